@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile  Set-up, build, own checks and sign-off of Ribstrand
+# ==============================================================================
+
+PYTHON_SYSTEM ?= python3
+VENV          := .venv
+PY            := $(VENV)/bin/python
+SETUP         := $(VENV)/.setup
+CONFIG        := signoff/ribstrand.toml
+BUILD         := build
+
+# ------------------------------------------------------------------------------
+# Pinned packages
+# ------------------------------------------------------------------------------
+
+# ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
+PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 pytest==9.2.0 psutil==7.2.2
+
+.PHONY: all venv netlists layouts cells checks check-placement check-rings unit signoff test clean clean-venv
+
+all: netlists layouts
+
+venv: $(SETUP)
+
+# A venv whose packages change is made anew with make clean-venv.
+$(SETUP):
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Views from source
+# ------------------------------------------------------------------------------
+
+netlists: $(SETUP)
+	$(PY) -m ribstrand.build netlist --out $(BUILD)/cells
+
+layouts: $(SETUP)
+	$(PY) -m ribstrand.build layout --out $(BUILD)/gds
+
+# Rewrites the committed netlists, which [[rebuilt]] holds to the built ones.
+cells: $(SETUP)
+	$(PY) -m ribstrand.build netlist --out cells
+
+# ------------------------------------------------------------------------------
+# Own checks and tests
+# ------------------------------------------------------------------------------
+
+check-placement: layouts
+	$(PY) -m ribstrand.checks.placement $(BUILD)/gds/ccpair.gds
+
+check-rings: layouts
+	$(PY) -m ribstrand.checks.ring $(BUILD)/gds/ccpair.gds $(BUILD)/gds/pring.gds
+
+checks: check-placement check-rings
+
+unit: $(SETUP)
+	$(PY) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+# signoff exits 0 on PASS and OPEN; the last line is judged again so that no other verdict slips by.
+signoff: netlists layouts
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
+	tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: unit checks signoff
+
+clean:
+	rm -rf $(BUILD)
+
+clean-venv:
+	rm -rf $(VENV)

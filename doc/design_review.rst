@@ -1,0 +1,131 @@
+.. =============================================================================
+.. doc/design_review.rst  Design review findings and their coverage
+.. =============================================================================
+
+=============================
+Ribstrand design review table
+=============================
+
+1 Scope
+=======
+
+Design review of the Ribstrand plan raised seven findings, R1 to R7. This table gives the failing
+case, severity and fix of each, and the test or run of this project meant to cover it. Only the
+primitives ccpair and pring, the placement and ring continuity checks, and the faults dummy_removed
+and ring_deleted are built. Every finding falls on cgm_bias, its benches or its sizing, none of
+which is built yet, so no finding is covered today and no run named below has been made.
+
+2 Findings
+==========
+
+The findings and the tests or runs meant to cover them are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 32 25 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1, supply row with the plain core
+     - high
+     - The drains of MN2 and MP4 follow VDD one for one. I_BIAS moved 10.6 % over 1.08 to
+       1.32 V at tt 27 C and up to 13 % over corners, against 3 %. A longer pMOS did not help.
+     - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
+       0.83 V at 1.08 V, ss_wcs and -40 C.
+     - The supply row at 7 corners and 3 temperatures and a recorded core-only supply run, not
+       built yet and held open by ribstrand:spec:supply and unbuilt:study:crossings.
+   * - R2, R* bounded at the wrong corner
+     - high
+     - R* I_S1 follows Rs I_BIAS, which is lowest cold. R* sized at ff_bcs, 125 C and 1.32 V let
+       S3 carry 2.8 to 3.9 % of I_BIAS at tt 27 C and 13 to 18 % at ff_wcs -40 C, against 1 %.
+     - R* takes its largest value over all corners, temperatures and supplies, about 115 to
+       130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
+     - The startup_leg row at 7 corners and 3 temperatures and the crossing run at 1.32 V cold,
+       not built yet and held open by ribstrand:spec:startup_leg and unbuilt:study:crossings.
+   * - R3, gm Rs replica reads low
+     - high
+     - At ff_wcs -40 C, with S3 leaking into VBN, the short form (gm/Id) x V(NS) of an MN1
+       replica read 1.138 and passed, while the device probe read 1.353 against 1.15.
+     - gm_rs is gm of the MN1 replica at VBN times V(NS), over the current of an MN2 replica at
+       VBN, NS and ND2, with ND2 labelled.
+     - A comparison with the schematic device probe at tt 27 C, ff_wcs -40 C and ss_bcs 125 C
+       within 0.5 %, not built yet and held open by ribstrand:spec:gm_rs.
+   * - R4, mismatch budget does not close
+     - high
+     - 300 samples of the core alone gave a sigma/mean of 1.37 % against 1.333 %, with 1.38 % from
+       the 20u/2u pMOS mirror and 0.39 % from Rs, which the budget left out.
+     - The budget of Ribstrand architecture, section 2.1, at most 1.0 % in total. The 40-sample
+       gate stays, and a 300-sample run is made outside CI.
+     - The eight mismatch rows, not built yet and held open by ribstrand:spec:mismatch_snk1 to
+       mismatch_snk4 and mismatch_src1 to mismatch_src4. The 300-sample run has not been made.
+   * - R5, start-up rows cannot fail a cell that never starts
+     - high
+     - With S3 removed, at ss_bcs -40 C, the outputs stayed at 53 to 59 pA for 100 us. Judged
+       against their own final value they stayed above 90 %, so settle_us read 0 and passed.
+     - The reference is each output's working point from an .op with .nodeset in the same deck.
+       The window runs at least 50 us past the release or the ramp, and an output that never
+       arrives prints the window length.
+     - A case with S3 removed at ss_bcs -40 C that must print settle_us above 10, and the
+       startup_open fault, not built yet and held open by ribstrand:spec:startup_zero and
+       unbuilt:fault:startup_open.
+   * - R6, wide-swing bias leaves the sink bottom device in triode
+     - medium
+     - With a quarter-width VBNC diode at tt 27 C the bottom device had a VDS of 95 to 123 mV
+       against a vdsat of 130 mV. Outputs read 8.74 to 8.91 uA and spread 2.3 to 2.7 % over
+       0.35 to 0.95 V.
+     - The exercise N1 leg with R sized from the simulated vdsat near R I = 0.2 V, and the bottom
+       reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
+     - The compliance and nominal rows and a printed VDS - vdsat margin in the schematic op run,
+       not built yet and held open by ribstrand:spec:compliance, nominal_low and nominal_high.
+   * - R7, supply-current stretch does not close hot
+     - medium, stretch
+     - At ff_bcs 125 C, with I_BIAS at 15.85 uA, the core, start-up leg and one full-current bias
+       leg per output kind drew 72 to 78 uA, against 60 uA.
+     - Feed the bias legs at a quarter of I_BIAS through ratioed mirrors, with their mismatch in
+       the R4 budget, or print the row unmet with its best figure.
+     - The supply_current stretch row at every corner and temperature, not built yet. It gates
+       nothing and stays open until cgm_bias and its op bench exist.
+
+3 Checked and sound
+===================
+
+Design review of the Ribstrand plan, section Checked and sound, reports that gm Rs spans 0.957 to
+1.101 at the mismatch-sized units, that mirror_2x drives it to 0.6 to 0.7, that sink compliance
+with ideal copies and full cascodes is 1.2 to 1.6 %, and that a 1 ms ramp took 6.5 s, which closes
+the CI budget. It finds that the ROW/schematic pending rows pass the lock and that the
+ribstrand:faults:* row matches the faults check of signoff. These are the review's own statements,
+and none of them was rerun by this project.
+
+4 Cases of the second review
+============================
+
+A second review of the plan raised two cases from reading the plan and the specification.
+Nothing was simulated for either case, because cgm_bias does not exist yet.
+
+4.1 Start-up lifts only VBN
+---------------------------
+
+From zero current at -40 C and 1.2 V, S3 lifts VBN alone. The cascode of MN2 still has 0 V on its
+gate, so MP3 carries nothing, VBNC and VBPC wait for copies of a current that does not flow, and S1
+pulls SU down once VBN is high. So the self-biased cascodes can hold every output at zero.
+
+When cgm_bias is built, its start-up must also lift VBNC and hence VBPC, for example with a second
+start-up device gated by SU from VDD to VBNC. The restart bench starts with VBN, VBNC and VBNO at
+VSS and VBP, VBPC, VBPO and SU at VDD, so that no cascode net is left partly alive. The case stands
+open as the pending row miss:review2_startup_cascodes.
+
+4.2 Source outputs without a voltage range
+------------------------------------------
+
+Ribstrand architecture, section 2.4, gives the sinks 0.35 to 0.95 V and the sources no range, and
+the compliance bench sweeps only the sinks. A source that needs 0.45 V below VDD thus passes every
+row, yet a user who loads it at 0.85 V leaves it 0.35 V, so its cascode enters triode and its
+current drops.
+
+When cgm_bias is built, the source outputs ISRC1 to ISRC4 get a stated range of 0.25 V to
+VDD - 0.35 V. The compliance bench sweeps each source over that range, with a project check of at
+most 2 % beside the locked sink row. The case stands open as the pending row
+miss:review2_source_compliance.

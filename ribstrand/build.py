@@ -1,0 +1,51 @@
+# ==============================================================================
+# ribstrand/build.py  Write netlists and layouts of the test cells
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+GENERATOR = "ribstrand.build"
+CELLS = ("ccpair", "pring")
+
+
+def schematic(name: str):
+    from ribstrand.schematic.ccpair import ccpair
+    from ribstrand.schematic.ring import pring_cell
+    from ribstrand.testcells import CORE_PAIR
+    return {"ccpair": lambda: ccpair(CORE_PAIR), "pring": pring_cell}[name]()
+
+
+def write_netlist(name: str, folder: Path) -> Path:
+    from ribstrand.schematic.netlist import spice
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(spice(schematic(name), f"{GENERATOR} from ribstrand/schematic"))
+    return path
+
+
+def write_layout(name: str, folder: Path) -> Path:
+    from ribstrand.layout.cells import write_gds
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    write_gds(name, str(path))
+    return path
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m ribstrand.build")
+    parser.add_argument("view", choices=("netlist", "layout"))
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+        writer = write_netlist if args.view == "netlist" else write_layout
+        print(writer(name, args.out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+# ==============================================================================
+# ribstrand/layout/draw.py  Shapes, vias, contacts and labels in um
+# ==============================================================================
+
+import math
+
+from ribstrand import kit
+
+# ------------------------------------------------------------------------------
+# Rules used by the drawing (um)
+# ------------------------------------------------------------------------------
+
+CONT_SIZE   = 0.16
+CONT_SPACE  = 0.18
+CONT_ENC    = 0.07
+VIA_SIZE    = 0.19
+TRACK_WIDTH = 0.40
+TRACK_PITCH = 0.80
+STUB_WIDTH  = 0.30
+
+
+def nm(value_um: float) -> int:
+    return int(round(value_um * 1000))
+
+
+def layer(cell, spec):
+    return cell.layout().layer(*spec)
+
+
+def box(cell, spec, x1, y1, x2, y2):
+    import klayout.db as db
+    cell.shapes(layer(cell, spec)).insert(
+        db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, spec, x, y, size):
+    box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y):
+    square(cell, kit.VIA1, x, y, VIA_SIZE)
+
+
+def via2(cell, x, y):
+    square(cell, kit.VIA2, x, y, VIA_SIZE)
+
+
+def label(cell, metal, text, x, y):
+    import klayout.db as db
+    cell.shapes(layer(cell, kit.TEXT_OF[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def contact_row(cell, x1, x2, y1, y2):
+    """Contacts centred along a strip at the kit's pitch, each CONT_ENC inside."""
+    horizontal = (x2 - x1) >= (y2 - y1)
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    across = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    room = stop - start - 2 * CONT_ENC
+    count = int(math.floor((room + CONT_SPACE) / (CONT_SIZE + CONT_SPACE) + 1e-9))
+    if count < 1:
+        raise ValueError(f"no room for a contact between {start:.3f} and {stop:.3f} um")
+    used = count * CONT_SIZE + (count - 1) * CONT_SPACE
+    first = start + CONT_ENC + (room - used) / 2 + CONT_SIZE / 2
+    for k in range(count):
+        along = round((first + k * (CONT_SIZE + CONT_SPACE)) / 0.005) * 0.005
+        if horizontal:
+            square(cell, kit.CONT, along, across, CONT_SIZE)
+        else:
+            square(cell, kit.CONT, across, along, CONT_SIZE)

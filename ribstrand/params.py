@@ -1,0 +1,134 @@
+# ==============================================================================
+# ribstrand/params.py  Parameter records shared by both generators
+# ==============================================================================
+
+from dataclasses import dataclass
+from typing import List, Optional, Tuple
+
+GRID_UM        = 0.005
+MIN_LENGTH_UM  = 0.13
+MIN_FINGER_UM  = 0.15
+BROKEN_BELOW_UM = 0.3
+KINDS          = ("nmos", "pmos")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def on_grid(value_um: float, step_um: float) -> bool:
+    steps = value_um / step_um
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check_finger(width_um: float, fingers: int) -> float:
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ParameterError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    finger = width_um / fingers
+    if finger < MIN_FINGER_UM - 1e-9:
+        raise ParameterError(f"finger width {finger:.4g} um is below the kit's {MIN_FINGER_UM} um")
+    if not on_grid(finger, GRID_UM):
+        raise ParameterError(f"finger width {finger:.4g} um is off the {GRID_UM * 1000:.0f} nm grid")
+
+    # The SG13_dev PCells draw such a finger with no contacts and carry on.
+    if finger < BROKEN_BELOW_UM - 1e-9 and not on_grid(finger, 0.01):
+        raise ParameterError(
+            f"finger width {finger:.4g} um is under {BROKEN_BELOW_UM} um and no multiple of 10 nm,"
+            " which the kit's PCell draws without contacts")
+    return finger
+
+
+def check_length(length_um: float) -> None:
+    if length_um < MIN_LENGTH_UM - 1e-9:
+        raise ParameterError(f"length {length_um:.4g} um is below the kit's {MIN_LENGTH_UM} um")
+    if not on_grid(length_um, GRID_UM):
+        raise ParameterError(f"length {length_um:.4g} um is off the {GRID_UM * 1000:.0f} nm grid")
+
+
+# ------------------------------------------------------------------------------
+# Common-centroid pair
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PairParams:
+    kind:    str              = "nmos"
+    width:   float            = 16.0
+    length:  float            = 7.5
+    fingers: int              = 2
+    ratio:   Tuple[int, int]  = (1, 4)
+    rows:    int              = 1
+    dummies: int              = 1
+
+    @property
+    def units(self) -> int:
+        return self.ratio[0] + self.ratio[1]
+
+    @property
+    def columns(self) -> int:
+        return self.units // self.rows
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+
+def check_pair(p: PairParams) -> None:
+    if p.kind not in KINDS:
+        raise ParameterError(f"device kind {p.kind!r} is neither nmos nor pmos")
+    check_length(p.length)
+    check_finger(p.width, p.fingers)
+    if len(p.ratio) != 2 or not all(isinstance(n, int) for n in p.ratio):
+        raise ParameterError(f"ratio {p.ratio!r} must be two whole unit counts")
+    if min(p.ratio) < 1:
+        raise ParameterError(f"ratio {p.ratio[0]}:{p.ratio[1]} has a device with zero units")
+    if not isinstance(p.rows, int) or p.rows < 1:
+        raise ParameterError(f"rows must be a whole number of at least 1, not {p.rows!r}")
+    if p.units % p.rows:
+        raise ParameterError(f"{p.units} units do not fill {p.rows} equal rows")
+    if not isinstance(p.dummies, int) or p.dummies < 1:
+        raise ParameterError(f"dummies must be at least 1 at each row end, not {p.dummies!r}")
+
+    # A point-symmetric grid needs every count even, bar one odd count on the centre.
+    centre = p.rows % 2 == 1 and p.columns % 2 == 1
+    odd = sum(n % 2 for n in p.ratio)
+    if (centre and odd != 1) or (not centre and odd != 0):
+        raise ParameterError(
+            f"ratio {p.ratio[0]}:{p.ratio[1]} in {p.rows} row(s) of {p.columns} has no common centroid")
+
+
+def pair_placement(p: PairParams) -> List[List[str]]:
+    """Rows of unit roles ("A", "B", "D" for a dummy), bottom row first."""
+    check_pair(p)
+    rows, cols = p.rows, p.columns
+    cells = [(r, c) for r in range(rows) for c in range(cols)]
+
+    def offset(rc):
+        return (2 * rc[0] - (rows - 1), 2 * rc[1] - (cols - 1))
+
+    grid: List[List[Optional[str]]] = [[None] * cols for _ in range(rows)]
+    left = {"A": p.ratio[0], "B": p.ratio[1]}
+
+    # centre unit
+    centre = [rc for rc in cells if offset(rc) == (0, 0)]
+    if centre:
+        role = "A" if p.ratio[0] % 2 else "B"
+        grid[centre[0][0]][centre[0][1]] = role
+        left[role] -= 1
+
+    # symmetric pairs, nearest the centre first
+    pairs = []
+    for rc in cells:
+        dy, dx = offset(rc)
+        if (dy, dx) > (0, 0):
+            pairs.append(((dx * dx + dy * dy, -dy, dx), rc, (rows - 1 - rc[0], cols - 1 - rc[1])))
+    pairs.sort()
+    target = dict(left)
+    for _, one, other in pairs:
+        role = min(("A", "B"), key=lambda k: ((target[k] - left[k]) / target[k] if target[k] else 2.0,
+                                              k) if left[k] else (3.0, k))
+        left[role] -= 2
+        grid[one[0]][one[1]] = role
+        grid[other[0]][other[1]] = role
+
+    ends = ["D"] * p.dummies
+    return [ends + list(row) + ends for row in grid]

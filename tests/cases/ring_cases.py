@@ -1,0 +1,287 @@
+# ==============================================================================
+# tests/cases/ring_cases.py  Test layouts for the guard ring check
+# ==============================================================================
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Dict, List, Tuple
+
+# Run as a script, Python puts only this folder on sys.path, so the checkout goes first.
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+import ribstrand.layout  # noqa: E402,F401  registers SG13_dev
+from ribstrand import kit  # noqa: E402
+from ribstrand.layout import draw  # noqa: E402
+from ribstrand.layout.mos import draw_device  # noqa: E402
+from ribstrand.layout.ring import IMPLANT_ENC, RING_WIDTH, draw_pring  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Group and ring dimensions (um)
+# ------------------------------------------------------------------------------
+
+DEVICE       = (1.0, 0.5)     # width, length
+MARGIN       = 1.5            # device to the ring's inner edge
+GROUP_PITCH  = 8.0            # between two groups side by side
+WELL_ENC     = 0.31           # NWell beyond the n+ ring, as the pMOS PCell draws it
+WELL_TO_RING = 0.60           # NWell to a p+ ring drawn around it
+GAP          = 0.005          # one grid step
+
+
+@dataclass
+class Case:
+    name:    str
+    expect:  str                        # "pass", "error" or the word a finding starts with
+    build:   Callable
+    miss:    str = ""                   # why the check judges this case wrongly, when it does
+
+
+@dataclass
+class Written:
+    case:    Case
+    path:    Path
+    outside: List[str] = field(default_factory=list)    # gate positions the check has to name
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+
+def _group(top, kind: str, x: float, y: float) -> Tuple[db.DBox, str]:
+    """One small MOS placed at (x, y); its ring's inner edge and its gate centre as the check words it."""
+    layout = top.layout()
+    width, length = DEVICE
+    device = draw_device(layout, kind, width, length, 1, f"{top.name}_{kind}_{int(x * 1000)}")
+    top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(x + MARGIN, y + MARGIN)))
+    inner = db.DBox(x, y, x + 2 * MARGIN + device.width, y + 2 * MARGIN + device.strap_y[1])
+    centre = f"({x + MARGIN + device.width / 2:.3f}, {y + MARGIN + device.height / 2:.3f}) um"
+    return inner, centre
+
+
+def _layer_region(cell, spec) -> db.Region:
+    return db.Region(cell.shapes(draw.layer(cell, spec)))
+
+
+def _replace(cell, spec, shapes: db.Region) -> None:
+    target = cell.shapes(draw.layer(cell, spec))
+    target.clear()
+    target.insert(shapes)
+
+
+def _cut(cell, inner: db.DBox, layers) -> None:
+    """Cut one grid step across the ring's left side, between two contacts."""
+    dbu = cell.layout().dbu
+    contacts = _layer_region(cell, kit.CONT)
+    left = inner.left - RING_WIDTH - IMPLANT_ENC - 0.1
+    right = inner.left + IMPLANT_ENC + 0.1
+    for step in range(int(inner.height() / GAP)):
+        y = inner.center().y + step * GAP
+        slit = db.DBox(left, y, right, y + GAP).to_itype(dbu)
+        if (contacts & db.Region(slit)).is_empty():
+            break
+    else:
+        raise RuntimeError(f"no contact-free place for a cut on the ring of {cell.name}")
+    for spec in layers:
+        _replace(cell, spec, _layer_region(cell, spec) - db.Region(slit))
+
+
+def _draw_nring(cell, inner: db.DBox, net: str = "VDD") -> db.DBox:
+    """n+ well ring: the p+ ring without its implant, in an NWell reaching WELL_ENC beyond it."""
+    ring = cell.layout().create_cell(f"{cell.name}_nring_{int(inner.left * 1000)}")
+    outer = draw_pring(ring, inner, net)
+    ring.shapes(draw.layer(ring, kit.PSD)).clear()
+    draw.box(ring, kit.NWELL, outer.left - WELL_ENC, outer.bottom - WELL_ENC,
+             outer.right + WELL_ENC, outer.top + WELL_ENC)
+    cell.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    return outer
+
+
+# ------------------------------------------------------------------------------
+# nMOS cases
+# ------------------------------------------------------------------------------
+
+
+def nmos_ring(top):
+    inner, _ = _group(top, "nmos", 0, 0)
+    draw_pring(top, inner)
+    return []
+
+
+def _ring_with_cut(layers):
+    def build(top):
+        inner, _ = _group(top, "nmos", 0, 0)
+        draw_pring(top, inner)
+        _cut(top, inner, layers)
+        return []
+    return build
+
+
+def nmos_no_ring(top):
+    _group(top, "nmos", 0, 0)
+    return []
+
+
+def nmos_ring_beside(top):
+    inner, centre = _group(top, "nmos", 0, 0)
+    shift = inner.width() + 2 * RING_WIDTH + 1.0
+    draw_pring(top, inner.moved(shift, 0))
+    return [centre]
+
+
+def nmos_ringed_left(top):
+    inner, _ = _group(top, "nmos", 0, 0)
+    _, centre = _group(top, "nmos", GROUP_PITCH, 0)
+    draw_pring(top, inner)
+    return [centre]
+
+
+def nmos_ringed_right(top):
+    _, centre = _group(top, "nmos", 0, 0)
+    inner, _ = _group(top, "nmos", GROUP_PITCH, 0)
+    draw_pring(top, inner)
+    return [centre]
+
+
+def nmos_two_rings_one_cut(top):
+    inner, _ = _group(top, "nmos", 0, 0)
+    draw_pring(top, inner)
+    inner, centre = _group(top, "nmos", GROUP_PITCH, 0)
+    draw_pring(top, inner)
+    _cut(top, inner, [kit.ACTIV])
+    return [centre]
+
+
+def nmos_ring_corner_touch(top):
+    """Two L-shaped halves of Activ and Metal1 that meet only at two corner points."""
+    inner, _ = _group(top, "nmos", 0, 0)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    lower_left = [(outer.left, outer.bottom), (inner.right, outer.bottom), (inner.right, inner.bottom),
+                  (inner.left, inner.bottom), (inner.left, inner.top), (outer.left, inner.top)]
+    upper_right = [(inner.right, inner.bottom), (outer.right, inner.bottom), (outer.right, outer.top),
+                   (inner.left, outer.top), (inner.left, inner.top), (inner.right, inner.top)]
+    for points in (lower_left, upper_right):
+        polygon = db.DPolygon([db.DPoint(x, y) for x, y in points]).to_itype(top.layout().dbu)
+        top.shapes(draw.layer(top, kit.ACTIV)).insert(polygon)
+        top.shapes(draw.layer(top, kit.METAL1)).insert(polygon)
+    implant = outer.enlarged(IMPLANT_ENC, IMPLANT_ENC)
+    frame = db.Region(implant.to_itype(top.layout().dbu)) - \
+        db.Region(inner.enlarged(-IMPLANT_ENC, -IMPLANT_ENC).to_itype(top.layout().dbu))
+    top.shapes(draw.layer(top, kit.PSD)).insert(frame)
+    return []
+
+
+# ------------------------------------------------------------------------------
+# pMOS cases
+# ------------------------------------------------------------------------------
+
+
+def pmos_nring(top):
+    inner, _ = _group(top, "pmos", 0, 0)
+    _draw_nring(top, inner)
+    return []
+
+
+def pmos_no_ring(top):
+    inner, _ = _group(top, "pmos", 0, 0)
+    draw.box(top, kit.NWELL, inner.left, inner.bottom, inner.right, inner.top)
+    return []
+
+
+def pmos_pring(top):
+    """Only a substrate ring around the well, which is the wrong kind for a pMOS."""
+    inner, _ = _group(top, "pmos", 0, 0)
+    draw.box(top, kit.NWELL, inner.left, inner.bottom, inner.right, inner.top)
+    draw_pring(top, inner.enlarged(WELL_TO_RING, WELL_TO_RING))
+    return []
+
+
+def cmos_rings(top):
+    inner, _ = _group(top, "nmos", 0, 0)
+    draw_pring(top, inner)
+    inner, _ = _group(top, "pmos", GROUP_PITCH, 0)
+    _draw_nring(top, inner)
+    return []
+
+
+def nmos_under_psd(top):
+    """A p+ implant drawn over the whole device, so its gate is of neither kind."""
+    inner, _ = _group(top, "nmos", 0, 0)
+    draw_pring(top, inner)
+    draw.box(top, kit.PSD, inner.left + 1.0, inner.bottom + 1.0, inner.right - 1.0, inner.top - 1.0)
+    return []
+
+
+def pmos_without_psd(top):
+    """The pMOS flattened and its implant cleared, so the gate sits in NWell without pSD."""
+    inner, _ = _group(top, "pmos", 0, 0)
+
+    # Flatten first, since a layer cleared in the placed PCell comes back in the written GDS.
+    top.flatten(True)
+    top.shapes(draw.layer(top, kit.PSD)).clear()
+    _draw_nring(top, inner)
+    return []
+
+
+def empty_top(top):
+    return []
+
+
+# ------------------------------------------------------------------------------
+# Case list
+# ------------------------------------------------------------------------------
+
+CASES = [
+    Case("nmos_ring",               "pass",     nmos_ring),
+    Case("nmos_ring_activ_gap",     "open",     _ring_with_cut([kit.ACTIV])),
+    Case("nmos_ring_activ_psd_gap", "open",     _ring_with_cut([kit.ACTIV, kit.PSD])),
+    Case("nmos_ring_psd_gap",       "open",     _ring_with_cut([kit.PSD])),
+    Case("nmos_ring_metal_gap",     "open",     _ring_with_cut([kit.METAL1])),
+    Case("nmos_two_rings_one_cut",  "outside",  nmos_two_rings_one_cut),
+    Case("nmos_ring_corner_touch",  "open",     nmos_ring_corner_touch),
+    Case("nmos_no_ring",            "missing",  nmos_no_ring),
+    Case("nmos_ring_beside",        "outside",  nmos_ring_beside),
+    Case("nmos_ringed_left",        "outside",  nmos_ringed_left),
+    Case("nmos_ringed_right",       "outside",  nmos_ringed_right),
+    Case("pmos_nring",              "pass",     pmos_nring),
+    Case("pmos_no_ring",            "missing",  pmos_no_ring),
+    Case("pmos_pring",              "missing",  pmos_pring),
+    Case("cmos_rings",              "pass",     cmos_rings),
+    Case("nmos_under_psd",          "unjudged", nmos_under_psd),
+    Case("pmos_without_psd",        "unjudged", pmos_without_psd),
+    Case("empty_top",               "error",    empty_top),
+]
+
+BY_NAME = {case.name: case for case in CASES}
+
+
+def write_case(case: Case, folder: Path) -> Written:
+    layout = kit.new_layout()
+    top = layout.create_cell(case.name)
+    outside = case.build(top)
+    path = Path(folder) / f"{case.name}.gds"
+    layout.write(str(path))
+    return Written(case, path, outside)
+
+
+def write_cases(folder) -> Dict[str, Written]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return {case.name: write_case(case, folder) for case in CASES}
+
+
+def main(argv) -> int:
+    if len(argv) != 1:
+        print("usage: python tests/cases/ring_cases.py OUTDIR", file=sys.stderr)
+        return 2
+    for written in write_cases(argv[0]).values():
+        print(f"{written.path}  expect {written.case.expect}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,29 @@
+# Notes for Ribstrand developers
+
+## 1 Known traps
+
+The traps below were met on this machine. Each row says what goes wrong and what the
+project does about it.
+
+| Trap | What goes wrong | What the project does |
+|---|---|---|
+| Hdl21 units | `IhpMosParams(w=4)` is netlisted as w='4', which the kit reads as metres | ribstrand/schematic/devices.py gives every size with `µ`; the tests read the written netlist |
+| Hdl21 fingers | `npar` of `h.Mos` is not written as ng | the kit device is called with ng in its own parameters |
+| Deck parameter names | a top-level `.param` named ln or lp collides with the kit's subcircuit parameters | benches use whole words for their parameters |
+| SG13_dev in the PyPI klayout module | `import sg13g2_pycell_lib` fails on `cni` | ribstrand/kit.py sets KLAYOUT_PATH to the kit's klayout folder, puts its python and pycell4klayout-api/source/python folders on sys.path and sets the layout's technology_name to sg13g2 |
+| psutil | the PCell library prints a warning at every PCell without it | psutil is in the venv |
+| A lone nMOS | the kit's deck flags LU.b with no substrate tie within 20 um | every nMOS group sits in its p+ ring |
+| Gate contacts | the nmos and pmos PCells draw no gate contact, and a Cont on GatPoly over Activ breaks Cnt.j | ribstrand/layout/mos.py draws a poly bar, contacts and a Metal1 strap beyond the top end of the gates |
+| Narrow fingers | the PCells draw a finger under 0.3 um that is no multiple of 10 nm without contacts | ribstrand/params.py refuses it |
+| Port labels | labels must sit in the top cell on the metal they name | text on the metal's pin text layer (8/25, 10/25, 30/25) over its drawing |
+| Device probes | `@n.xm1...[gm]` works in a schematic run only | extracted benches use replicas on labelled nets |
+| Hdl21 and pydantic | hdl21 7.0.0 pins pydantic 2.6.4 | only the project's venv holds them |
+| Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
+
+## 2 Working rules
+
+A fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its
+first lines say that it is a deliberate test bug. The product has no switch for it.
+
+A check that cannot judge its input fails. The own checks raise CheckError for a
+missing, empty or garbled GDS, and their command lines exit 1.

@@ -1,0 +1,63 @@
+# Ribstrand
+
+Ribstrand is a Python library of layout primitives on the IHP SG13G2 1.2 V devices
+(sg13_lv_nmos, sg13_lv_pmos and rppd), and the shared constant-gm bias cell `cgm_bias`
+that is built only from them. Each primitive has two generators that take the same
+parameters: an Hdl21 generator writes the schematic netlist, and a klayout.db generator
+places the kit's SG13_dev PCells and routes them. The two views are written apart, so
+that LVS compares two independent descriptions of each cell.
+
+## 1 Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | makes the project's venv and builds the default cells' netlists (build/cells) and layouts (build/gds) from source |
+| `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
+
+`make cells` rewrites the committed netlists in cells/ from the generators. `.ci/run`
+calls `make test` and prints the open items of signoff/pending.
+
+## 2 Tools
+
+The project needs the following tools on the machine. The venv holds its Python packages.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS by Magic and netgen, extraction, the specification's rows and the faults |
+| IHP SG13G2 kit under `$PDK_ROOT` | models, PCells (SG13_dev) and rule decks |
+| Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil and pytest |
+| ngspice, Magic, netgen, KLayout | called by `signoff` |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every check that failed is listed in signoff/pending, which is the one list of unmet
+figures and parts not built yet. Every package that the specification names is served
+by PyPI, so no substitute is used.
+
+## 3 Cells
+
+The signed-off cells are the primitives' test cells below. The bias cell joins them once
+it has a schematic.
+
+| Cell | Contents |
+|---|---|
+| ccpair | MN1:MN2 of the core, a 1:4 nMOS common-centroid pair of 16u x 7.5u units in two fingers, one dummy at each row end, inside its p+ ring |
+| pring | the p+ substrate ring around one 1u x 0.5u nMOS |
+
+## 4 Layout
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| ribstrand/params.py | parameter records shared by both generators, and their refusals |
+| ribstrand/schematic/ | Hdl21 generators |
+| ribstrand/layout/ | klayout.db generators |
+| ribstrand/checks/ | own checks on built GDS (placement, ring continuity) |
+| cells/ | generated netlists, committed |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
+| doc/ | design review table |
+
+DEVELOPERS.md holds the traps seen on this machine.
