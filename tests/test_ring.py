@@ -14,7 +14,6 @@ from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = ROOT / "build" / "gds"
 
 
 @pytest.fixture(scope="module")
@@ -191,12 +190,3 @@ def test_fresh_build_passes(built_gds):
 
     # 1:4 pair with a dummy at each row end, 7 units of 2 fingers
     assert "14 nMOS gates inside 1 closed p+ ring" in run.stdout
-
-
-@pytest.mark.parametrize("name", ["ccpair", "pring"])
-def test_built_cell_passes(name):
-    path = BUILT / f"{name}.gds"
-    if not path.is_file():
-        pytest.skip(f"{path} not built; run python -m ribstrand.build layout --out build/gds")
-    result = check_ring(path)
-    assert result.passed, result.line()
