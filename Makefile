@@ -14,7 +14,7 @@ BUILD         := build
 # ------------------------------------------------------------------------------
 
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
-PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 pytest==9.2.0 psutil==7.2.2
+PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
 
 .PHONY: all venv netlists layouts cells checks check-placement check-rings unit signoff test clean clean-venv
 

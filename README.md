@@ -17,7 +17,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
 
 `make cells` rewrites the committed netlists in cells/ from the generators. `.ci/run`
-calls `make test` and prints the open items of signoff/pending.
+calls `make test` and prints the open items of signoff/pending. From the venv,
+`python -m ribstrand.sizing` prints the first sizes of the bias cell, and
+`python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
 
 ## 2 Tools
 
@@ -52,12 +54,14 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | ribstrand/params.py | parameter records shared by both generators, and their refusals |
+| ribstrand/sizing.py, ribstrand/fit.py | hand sizing, and the fit of its SG13G2 record |
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity) |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
-| doc/ | design review table |
+| benches/ | ngspice decks, fit/ for the sizing record |
+| doc/ | design review table and hand sizing |
 
 DEVELOPERS.md holds the traps seen on this machine.
