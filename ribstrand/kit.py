@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 
@@ -64,7 +66,16 @@ def load_pcells():
                        klayout_dir / "python"):
             if str(folder) not in sys.path:
                 sys.path.insert(0, str(folder))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The library writes and deletes /tmp/NAME_pre.py while it loads, so two builds that
+        # start together delete each other's files; give each process a folder of its own.
+        saved = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = saved
         _loaded = True
     import klayout.db as db
     if db.Library.library_by_name("SG13_dev") is None:

@@ -18,6 +18,7 @@ project does about it.
 | Port labels | labels must sit in the top cell on the metal they name | text on the metal's pin text layer (8/25, 10/25, 30/25) over its drawing |
 | Device probes | `@n.xm1...[gm]` works in a schematic run only | extracted benches use replicas on labelled nets |
 | Hdl21 and pydantic | hdl21 7.0.0 pins pydantic 2.6.4 | only the project's venv holds them |
+| SG13_dev loading in parallel | the library writes and deletes /tmp/NAME_pre.py while it loads, so two builds that start together break each other | ribstrand/kit.py gives each process its own temporary folder while the library loads |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules
