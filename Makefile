@@ -16,7 +16,7 @@ BUILD         := build
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
 PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
 
-.PHONY: all venv netlists layouts cells checks check-placement check-rings unit signoff test clean clean-venv
+.PHONY: all venv netlists layouts cells checks check-placement check-rings check-lu-b unit signoff test clean clean-venv
 
 all: netlists layouts
 
@@ -46,13 +46,20 @@ cells: $(SETUP)
 # Own checks and tests
 # ------------------------------------------------------------------------------
 
+CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow
+GDS   := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
+
 check-placement: layouts
-	$(PY) -m ribstrand.checks.placement $(BUILD)/gds/ccpair.gds
+	$(PY) -m ribstrand.checks.placement $(BUILD)/gds/ccpair.gds $(BUILD)/gds/ccpair_two_rows.gds
+	$(PY) -m ribstrand.checks.placement --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
 
 check-rings: layouts
-	$(PY) -m ribstrand.checks.ring $(BUILD)/gds/ccpair.gds $(BUILD)/gds/pring.gds
+	$(PY) -m ribstrand.checks.ring $(GDS)
 
-checks: check-placement check-rings
+check-lu-b: layouts
+	$(PY) -m ribstrand.checks.lu_b $(GDS)
+
+checks: check-placement check-rings check-lu-b
 
 unit: $(SETUP)
 	$(PY) -m pytest -q tests

@@ -7,14 +7,12 @@ import sys
 from pathlib import Path
 
 GENERATOR = "ribstrand.build"
-CELLS = ("ccpair", "pring")
+CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow")
 
 
 def schematic(name: str):
-    from ribstrand.schematic.ccpair import ccpair
-    from ribstrand.schematic.ring import pring_cell
-    from ribstrand.testcells import CORE_PAIR
-    return {"ccpair": lambda: ccpair(CORE_PAIR), "pring": pring_cell}[name]()
+    from ribstrand.schematic.cells import BUILDERS
+    return BUILDERS[name]()
 
 
 def write_netlist(name: str, folder: Path) -> Path:

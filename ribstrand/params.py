@@ -132,3 +132,71 @@ def pair_placement(p: PairParams) -> List[List[str]]:
 
     ends = ["D"] * p.dummies
     return [ends + list(row) + ends for row in grid]
+
+
+# ------------------------------------------------------------------------------
+# Cascode stack
+# ------------------------------------------------------------------------------
+
+# Source and drain run on two Metal2 tracks across every finger's active area.
+TRACK_ROOM_UM = 1.4
+
+
+@dataclass(frozen=True)
+class CascodeParams:
+    kind:           str   = "nmos"
+    width:          float = 36.5     # both devices, all fingers
+    bottom_length:  float = 12.0
+    cascode_length: float = 1.0
+    fingers:        int   = 2
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+
+def check_cascode(p: CascodeParams) -> float:
+    """The finger width, once the stack can be drawn."""
+    if p.kind not in KINDS:
+        raise ParameterError(f"device kind {p.kind!r} is neither nmos nor pmos")
+    check_length(p.bottom_length)
+    check_length(p.cascode_length)
+    finger = check_finger(p.width, p.fingers)
+    if finger < TRACK_ROOM_UM - 1e-9:
+        raise ParameterError(f"finger width {finger:.4g} um leaves no room for the source and drain"
+                             f" contacts to their tracks, which need {TRACK_ROOM_UM} um")
+    return finger
+
+
+# ------------------------------------------------------------------------------
+# rppd array
+# ------------------------------------------------------------------------------
+
+MIN_SEGMENT_UM   = 0.5
+SEGMENT_SPACE_UM = 0.82     # least gap between bodies, their salicide blocks 0.42 apart (Sal.b)
+
+
+@dataclass(frozen=True)
+class ArrayParams:
+    segments: int   = 8
+    width:    float = 2.5
+    length:   float = 12.0      # one segment's body
+    spacing:  float = 1.0       # between bodies
+    dummies:  int   = 1         # at each end
+
+
+def check_array(p: ArrayParams) -> None:
+    if not isinstance(p.segments, int) or p.segments < 1:
+        raise ParameterError(f"segments must be a whole number of at least 1, not {p.segments!r}")
+    if not isinstance(p.dummies, int) or p.dummies < 1:
+        raise ParameterError(f"dummies must be at least 1 at each end, not {p.dummies!r}")
+    for name, value in (("width", p.width), ("length", p.length)):
+        if value < MIN_SEGMENT_UM - 1e-9:
+            raise ParameterError(f"segment {name} {value:.4g} um is below the kit's {MIN_SEGMENT_UM} um")
+        if not on_grid(value, GRID_UM):
+            raise ParameterError(f"segment {name} {value:.4g} um is off the {GRID_UM * 1000:.0f} nm grid")
+    if p.spacing < SEGMENT_SPACE_UM - 1e-9:
+        raise ParameterError(f"segments {p.spacing:.4g} um apart overlap in their salicide block and"
+                             f" implant, which need {SEGMENT_SPACE_UM} um")
+    if not on_grid(p.spacing, GRID_UM):
+        raise ParameterError(f"segment spacing {p.spacing:.4g} um is off the {GRID_UM * 1000:.0f} nm grid")

@@ -356,9 +356,9 @@ def first_sizes(current: float = 10e-6, k: int = 4) -> CellSizes:
     n_mid = tt.device("nmos", 2.0)
     gm_id_out = 2 / OUTPUT_VOV
     output_area = 2 * (math.sqrt(2) * gm_id_out * AVT_NMOS / BUDGET["output"]) ** 2
-    sink = _sized("nmos", ratio_for_overdrive(current, OUTPUT_VOV, n_mid), output_area)
+    sink = _sized("nmos", ratio_for_overdrive(current, OUTPUT_VOV, n_mid), output_area, fingers=2)
     source = _sized("pmos", ratio_for_overdrive(current, OUTPUT_VOV, tt.device("pmos", 2.0)),
-                    output_area * (AVT_PMOS / AVT_NMOS) ** 2)
+                    output_area * (AVT_PMOS / AVT_NMOS) ** 2, fingers=2)
     leg = current * LEG_SHARE
 
     # start-up leg, R* at its largest over the corners (finding R2)
@@ -391,7 +391,9 @@ def first_sizes(current: float = 10e-6, k: int = 4) -> CellSizes:
         "S1":   unit,
         "S3":   s3,
         "SINK": sink,
+        "SNKC": Size("nmos", sink.width, START_LENGTH, sink.fingers),
         "SRC":  source,
+        "SRCC": Size("pmos", source.width, START_LENGTH, source.fingers),
     }
     return CellSizes(current, devices, rs_array, _rppd(r_star, 1.0, 10),
                      _rppd(LEG_DROP / leg, 1.0, 4), points, budget)

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ribstrand.build import CELLS
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -17,11 +19,11 @@ def test_builds_that_start_together_both_finish(tmp_path):
         output, _ = run.communicate(timeout=120)
         assert run.returncode == 0, output
     for k in range(3):
-        assert sorted(p.name for p in (tmp_path / str(k)).iterdir()) == ["ccpair.gds", "pring.gds"]
+        assert sorted(p.name for p in (tmp_path / str(k)).iterdir()) == sorted(f"{c}.gds" for c in CELLS)
 
 
 def test_committed_netlists_equal_the_generators(tmp_path):
     subprocess.run([sys.executable, "-m", "ribstrand.build", "netlist", "--out", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True)
-    for name in ("ccpair", "pring"):
+    for name in CELLS:
         assert (tmp_path / f"{name}.spice").read_text() == (ROOT / "cells" / f"{name}.spice").read_text()

@@ -184,7 +184,8 @@ def test_case_script_runs(tmp_path):
 
 def test_fresh_build_passes(built_gds):
     files = sorted(str(p) for p in built_gds.glob("*.gds"))
-    assert [Path(f).stem for f in files] == ["ccpair", "pring"]
+    assert [Path(f).stem for f in files] == ["cascode", "cascode_narrow", "ccpair", "ccpair_two_rows", "nring",
+                                            "pring", "rarray"]
     run = _run("-m", "ribstrand.checks.ring", *files)
     assert run.returncode == 0, run.stdout + run.stderr
 

@@ -2,6 +2,9 @@
 # ribstrand/checks/gds.py  Reading a built GDS for the own checks
 # ==============================================================================
 
+import contextlib
+import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -41,3 +44,39 @@ def region(layout, top, spec) -> db.Region:
 
 def um(layout, value_dbu) -> float:
     return value_dbu * layout.dbu
+
+
+# ------------------------------------------------------------------------------
+# Command lines of the checks
+# ------------------------------------------------------------------------------
+
+@contextlib.contextmanager
+def reader_warnings_to_stderr():
+    # klayout writes reader warnings straight to descriptor 1, so point it at stderr while reading.
+    sys.stdout.flush()
+    kept = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        yield
+    finally:
+        os.dup2(kept, 1)
+        os.close(kept)
+
+
+def report(paths, judge) -> int:
+    """One PASS or FAIL line a file; 1 when any file fails or cannot be judged."""
+    failed = False
+    for path in paths:
+        try:
+            with reader_warnings_to_stderr():
+                result = judge(path)
+        except CheckError as error:
+            words = str(error)
+            if not words.startswith(f"{path}: "):
+                words = f"{path}: {words}"
+            print(f"FAIL {words}")
+            failed = True
+            continue
+        print(result.line())
+        failed = failed or not result.passed
+    return 1 if failed else 0

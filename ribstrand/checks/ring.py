@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import argparse
-import contextlib
-import os
 import sys
 from dataclasses import dataclass, field
 from typing import List
@@ -12,7 +10,7 @@ from typing import List
 import klayout.db as db
 
 from ribstrand import kit
-from ribstrand.checks.gds import CheckError, read_top, region, um
+from ribstrand.checks.gds import CheckError, read_top, region, report, um
 
 # ------------------------------------------------------------------------------
 # Result
@@ -150,39 +148,12 @@ def check_ring(path) -> RingResult:
 # ------------------------------------------------------------------------------
 
 
-@contextlib.contextmanager
-def _reader_warnings_to_stderr():
-    # Send klayout's reader warnings to stderr, since it writes them to descriptor 1 past sys.stdout.
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        yield
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ribstrand.checks.ring",
                                      description="Guard ring closure and enclosure on built GDS files")
     parser.add_argument("files", nargs="+", help="GDS files to check")
     args = parser.parse_args(argv)
-    failed = False
-    for path in args.files:
-        try:
-            with _reader_warnings_to_stderr():
-                result = check_ring(path)
-        except CheckError as error:
-            words = str(error)
-            if not words.startswith(f"{path}: "):
-                words = f"{path}: {words}"
-            print(f"FAIL {words}")
-            failed = True
-            continue
-        print(result.line())
-        failed = failed or not result.passed
-    return 1 if failed else 0
+    return report(args.files, check_ring)
 
 
 if __name__ == "__main__":

@@ -136,6 +136,12 @@ def _tie_dummy(cell, unit: Device, x0: float, base: float, block_bottom: float, 
     gx = x0 + unit.width / 2
     draw.box(cell, kit.METAL1, gx - half, base + unit.strap_y[0], gx + half, block_top)
 
+    # The first strip joins the gate strap, so that a dummy between two rows is tied both ways.
+    left = x0 + unit.strips[0]
+    draw.box(cell, kit.METAL1, left - half, base, left + half, base + unit.strap_y[1])
+    draw.box(cell, kit.METAL1, left - half, base + unit.strap_y[0], x0 + unit.strap[0] + 0.1,
+             base + unit.strap_y[1])
+
     # bars on the block edges meet the ring or the next row's dummy
     draw.box(cell, kit.METAL1, x0, block_bottom, x0 + unit.width, block_bottom + DUMMY_BAR)
     draw.box(cell, kit.METAL1, x0, block_top - DUMMY_BAR, x0 + unit.width, block_top)

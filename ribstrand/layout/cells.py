@@ -6,10 +6,20 @@ import klayout.db as db
 
 from ribstrand import kit
 from ribstrand.layout import draw
+from ribstrand.layout.cascode import draw_cascode
 from ribstrand.layout.ccpair import draw_ccpair
 from ribstrand.layout.mos import draw_device
-from ribstrand.layout.ring import draw_pring
-from ribstrand.testcells import CORE_PAIR, RING_DEVICE
+from ribstrand.layout.rarray import draw_rarray
+from ribstrand.layout.ring import draw_nring, draw_pring
+from ribstrand.testcells import (CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RING_DEVICE, RS_ARRAY, SINK_STACK,
+                                 TWO_ROW_PAIR)
+
+
+def _labelled(top, drawn, ring, net):
+    for name, (metal, x, y) in drawn.ports.items():
+        draw.label(top, metal, name, x, y)
+    ring(top, drawn.outline, net)
+    return top
 
 
 def ccpair_cell(layout, name: str = "ccpair"):
@@ -19,6 +29,31 @@ def ccpair_cell(layout, name: str = "ccpair"):
         draw.label(top, metal, net, x, y)
     draw_pring(top, drawn.outline, CORE_PAIR.bulk)
     return top
+
+
+def nring_cell(layout, name: str = "nring"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_ccpair(top, MIRROR_PAIR, prefix=name), draw_nring, MIRROR_PAIR.bulk)
+
+
+def cascode_cell(layout, name: str = "cascode"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_cascode(top, SINK_STACK, prefix=name), draw_pring, SINK_STACK.bulk)
+
+
+def ccpair_two_rows_cell(layout, name: str = "ccpair_two_rows"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_ccpair(top, TWO_ROW_PAIR, prefix=name), draw_pring, TWO_ROW_PAIR.bulk)
+
+
+def cascode_narrow_cell(layout, name: str = "cascode_narrow"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_cascode(top, NARROW_STACK, prefix=name), draw_pring, NARROW_STACK.bulk)
+
+
+def rarray_cell(layout, name: str = "rarray"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_rarray(top, RS_ARRAY, prefix=name), draw_pring, "VSS")
 
 
 def pring_cell(layout, name: str = "pring"):
@@ -45,7 +80,15 @@ def pring_cell(layout, name: str = "pring"):
     return top
 
 
-BUILDERS = {"ccpair": ccpair_cell, "pring": pring_cell}
+BUILDERS = {
+    "ccpair":          ccpair_cell,
+    "pring":           pring_cell,
+    "cascode":         cascode_cell,
+    "rarray":          rarray_cell,
+    "nring":           nring_cell,
+    "ccpair_two_rows": ccpair_two_rows_cell,
+    "cascode_narrow":  cascode_narrow_cell,
+}
 
 
 def write_gds(name: str, path: str) -> None:

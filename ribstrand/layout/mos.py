@@ -17,7 +17,7 @@ BAR_BOTTOM   = 0.30
 BAR_TOP      = 0.60
 STRAP_BOTTOM = 0.32
 STRAP_TOP    = 0.58
-BAR_MIN      = 0.30
+BAR_MIN      = 0.40         # keeps the strap over Metal1's least area
 
 
 @dataclass

@@ -13,6 +13,7 @@ from ribstrand.layout import draw
 
 RING_WIDTH  = 0.62
 IMPLANT_ENC = 0.03
+WELL_ENC    = 0.31
 
 
 def _frame(cell, spec, inner: db.DBox, width: float):
@@ -26,10 +27,22 @@ def _frame(cell, spec, inner: db.DBox, width: float):
 
 def draw_pring(cell, inner: db.DBox, net: str = "VSS") -> db.DBox:
     """p+ substrate ring whose inner edge is inner; returns its outer edge."""
+    _frame(cell, kit.PSD, inner.enlarged(-IMPLANT_ENC, -IMPLANT_ENC), RING_WIDTH + 2 * IMPLANT_ENC)
+    return _tap(cell, inner, net)
+
+
+def draw_nring(cell, inner: db.DBox, net: str = "VDD") -> db.DBox:
+    """n+ ring in one n-well that also covers everything inside it; returns the ring's outer edge."""
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    well = outer.enlarged(WELL_ENC, WELL_ENC)
+    draw.box(cell, kit.NWELL, well.left, well.bottom, well.right, well.top)
+    return _tap(cell, inner, net)
+
+
+def _tap(cell, inner: db.DBox, net: str) -> db.DBox:
     width = RING_WIDTH
     _frame(cell, kit.ACTIV, inner, width)
     _frame(cell, kit.METAL1, inner, width)
-    _frame(cell, kit.PSD, inner.enlarged(IMPLANT_ENC, IMPLANT_ENC), width + 2 * IMPLANT_ENC)
 
     # contacts along the centre line, corners with the long sides
     outer = inner.enlarged(width, width)

@@ -15,6 +15,13 @@ def pring(name: str = "pring_ring") -> h.Module:
     return m
 
 
+def nring(name: str = "nring_ring") -> h.Module:
+    """The n-well ring, likewise a wire to VDD."""
+    m = h.Module(name=name)
+    m.add(h.Port(name="VDD"))
+    return m
+
+
 def pring_cell(name: str = "pring") -> h.Module:
     kind, width, length = RING_DEVICE
     m = h.Module(name=name)

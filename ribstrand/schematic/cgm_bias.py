@@ -1,0 +1,74 @@
+# ==============================================================================
+# ribstrand/schematic/cgm_bias.py  Constant-gm bias cell from the primitives
+# ==============================================================================
+
+import hdl21 as h
+
+from ribstrand.design import DESIGN, BiasDesign
+from ribstrand.schematic.cascode import cascode
+from ribstrand.schematic.ccpair import ccpair
+from ribstrand.schematic.devices import mos
+from ribstrand.schematic.rarray import rarray
+
+# labelled inner nets, ND1 for the MN1 replica
+INNER = ("VBN", "NS", "ND1", "ND2", "SU", "VBP", "VBNO", "VBNC", "VBPO", "VBPC", "PD3", "PD4")
+
+
+def ports(outputs: int = 4):
+    return ["VDD", "VSS"] + [f"ISNK{k}" for k in range(1, outputs + 1)] + \
+           [f"ISRC{k}" for k in range(1, outputs + 1)]
+
+
+def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
+    m = h.Module(name=name)
+    net = {}
+    for port in ports(d.outputs):
+        net[port] = m.add(h.Port(name=port))
+    for inner in INNER:
+        net[inner] = m.add(h.Signal(name=inner))
+    vdd, vss = net["VDD"], net["VSS"]
+
+    def pair(module, **conns):
+        return module(**{k: net[v] for k, v in conns.items()})
+
+    # beta-multiplier core, K = 4
+    m.add(pair(ccpair(d.core, f"{name}_core"), GA="VBN", GB="VBN", DA="ND1", DB="ND2",
+               SA="VSS", SB="NS", VSS="VSS"), name="core")
+    m.add(pair(ccpair(d.core_cascodes, f"{name}_core_cascodes"), GA="VBNC", GB="VBNC", SA="ND1", DA="VBN",
+               SB="ND2", DB="VBP", VSS="VSS"), name="core_cascodes")
+    m.add(pair(ccpair(d.mirror, f"{name}_mirror"), GA="VBP", GB="VBP", SA="VDD", SB="VDD", DA="PD3",
+               DB="PD4", VDD="VDD"), name="mirror")
+    m.add(pair(ccpair(d.mirror_cascodes, f"{name}_mirror_cascodes"), GA="VBPC", GB="VBPC", SA="PD3",
+               DA="VBP", SB="PD4", DB="VBN", VDD="VDD"), name="mirror_cascodes")
+    m.add(pair(rarray(d.rs, f"{name}_rs"), A="NS", B="VSS", VSS="VSS"), name="rs")
+
+    # start-up, S4 lifts VBNC so that the cascodes cannot hold the loop off
+    m.add(pair(rarray(d.r_star, f"{name}_r_star"), A="VDD", B="SU", VSS="VSS"), name="r_star")
+    for label, dev, conns in (("s1", d.s1, dict(d="SU", g="VBN", s="VSS")),
+                              ("s3", d.s3, dict(d="VDD", g="SU", s="VBN")),
+                              ("s4", d.s4, dict(d="VDD", g="SU", s="VBNC"))):
+        device = mos(dev.kind, dev.width, dev.length, dev.fingers)
+        m.add(device(b=vss, **{k: net[v] for k, v in conns.items()}), name=label)
+
+    # sink bias, exercise N1 leg fed by a pMOS copy
+    m.add(pair(cascode(d.p_copy, f"{name}_p_copy"), S="VDD", GB="VBP", GC="VBPC", D="VBNC", VDD="VDD"),
+          name="p_copy")
+    m.add(pair(rarray(d.r_sink_leg, f"{name}_r_sink_leg"), A="VBNC", B="VBNO", VSS="VSS"), name="r_sink_leg")
+    m.add(pair(cascode(d.sink_reference, f"{name}_sink_reference"), S="VSS", GB="VBNO", GC="VBNC", D="VBNO",
+               VSS="VSS"), name="sink_reference")
+
+    # source bias, the dual leg fed by an nMOS copy
+    m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="VSS", GB="VBN", GC="VBNC", D="VBPC", VSS="VSS"),
+          name="n_copy")
+    m.add(pair(rarray(d.r_source_leg, f"{name}_r_source_leg"), A="VBPO", B="VBPC", VSS="VSS"),
+          name="r_source_leg")
+    m.add(pair(cascode(d.source_reference, f"{name}_source_reference"), S="VDD", GB="VBPO", GC="VBPC",
+               D="VBPO", VDD="VDD"), name="source_reference")
+
+    # outputs
+    sink = cascode(d.sink, f"{name}_sink")
+    source = cascode(d.source, f"{name}_source")
+    for k in range(1, d.outputs + 1):
+        m.add(sink(S=vss, GB=net["VBNO"], GC=net["VBNC"], D=net[f"ISNK{k}"], VSS=vss), name=f"sink{k}")
+        m.add(source(S=vdd, GB=net["VBPO"], GC=net["VBPC"], D=net[f"ISRC{k}"], VDD=vdd), name=f"source{k}")
+    return m

@@ -19,6 +19,8 @@ project does about it.
 | Device probes | `@n.xm1...[gm]` works in a schematic run only | extracted benches use replicas on labelled nets |
 | Hdl21 and pydantic | hdl21 7.0.0 pins pydantic 2.6.4 | only the project's venv holds them |
 | SG13_dev loading in parallel | the library writes and deletes /tmp/NAME_pre.py while it loads, so two builds that start together break each other | ribstrand/kit.py gives each process its own temporary folder while the library loads |
+| rppd segments side by side | their salicide blocks need 0.42 um (Sal.b), which the PCell's own outline does not keep | ribstrand/params.py refuses bodies closer than 0.82 um |
+| Dummies between rows | a dummy's gate strap and its strips meet the next row's dummy, not the ring, so one of the two floats | the first strip of every dummy is joined to its gate strap |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules

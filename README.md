@@ -46,6 +46,14 @@ it has a schematic.
 |---|---|
 | ccpair | MN1:MN2 of the core, a 1:4 nMOS common-centroid pair of 16u x 7.5u units in two fingers, one dummy at each row end, inside its p+ ring |
 | pring | the p+ substrate ring around one 1u x 0.5u nMOS |
+| cascode | one sink output, a 36.5u x 12u nMOS bottom device under a 36.5u x 1u cascode in one diffusion, two fingers, inside its p+ ring |
+| rarray | Rs of the core, eight 2.5u x 12u rppd segments in series with a dummy at each end, inside a p+ ring |
+| nring | MP3:MP4 of the core, a 2:2 pMOS common-centroid pair of 18u x 5u units, inside its n+ ring in one n-well |
+| ccpair_two_rows | a 2:2 nMOS pair of 4u x 1u units in two rows, which holds the row joiners and the dummies between rows to the rules |
+| cascode_narrow | a stack at the least finger that the generator accepts, 1.4u x 0.13u |
+
+The cascode, rarray and nring cells take their sizes from the first sizes of
+ribstrand/sizing.py. The common-centroid test cell keeps the plan's 120 um2 unit.
 
 ## 4 Layout
 
@@ -57,7 +65,7 @@ The repository is laid out as follows.
 | ribstrand/sizing.py, ribstrand/fit.py | hand sizing, and the fit of its SG13G2 record |
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
-| ribstrand/checks/ | own checks on built GDS (placement, ring continuity) |
+| ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b) |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
