@@ -10,10 +10,10 @@ Ribstrand design review table
 =======
 
 Design review of the Ribstrand plan raised seven findings, R1 to R7. This table gives the failing
-case, severity and fix of each, and the test or run of this project meant to cover it. Only the
-primitives ccpair and pring, the placement and ring continuity checks, and the faults dummy_removed
-and ring_deleted are built. Every finding falls on cgm_bias, its benches or its sizing, none of
-which is built yet, so no finding is covered today and no run named below has been made.
+case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
+their own checks, the sizing code, the schematic of cgm_bias and its op bench are built. The other
+benches, the layout of cgm_bias and most faults are not, so several findings are covered only in
+part, and the table says which.
 
 2 Findings
 ==========
@@ -43,16 +43,18 @@ The findings and the tests or runs meant to cover them are the following.
        S3 carry 2.8 to 3.9 % of I_BIAS at tt 27 C and 13 to 18 % at ff_wcs -40 C, against 1 %.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
-     - The startup_leg row at 7 corners and 3 temperatures and the crossing run at 1.32 V cold,
-       not built yet and held open by ribstrand:spec:startup_leg and unbuilt:study:crossings.
+     - The startup_leg row, met on the schematic at 7 corners and 3 temperatures at 1.2 V, and held
+       open by ribstrand:spec:startup_leg until the layout exists. The crossing run at 1.32 V cold
+       is not made, held open by unbuilt:study:crossings.
    * - R3, gm Rs replica reads low
      - high
      - At ff_wcs -40 C, with S3 leaking into VBN, the short form (gm/Id) x V(NS) of an MN1
        replica read 1.138 and passed, while the device probe read 1.353 against 1.15.
      - gm_rs is gm of the MN1 replica at VBN times V(NS), over the current of an MN2 replica at
        VBN, NS and ND2, with ND2 labelled.
-     - A comparison with the schematic device probe at tt 27 C, ff_wcs -40 C and ss_bcs 125 C
-       within 0.5 %, not built yet and held open by ribstrand:spec:gm_rs.
+     - tests/test_op_bench.py compares the replica figures of the op bench with the schematic's
+       device probes at tt 27 C, ff_wcs -40 C and ss_bcs 125 C within 0.5 %. The row is met on
+       the schematic and stays open as ribstrand:spec:gm_rs until cgm_bias has a layout.
    * - R4, mismatch budget does not close
      - high
      - 300 samples of the core alone gave a sigma/mean of 1.37 % against 1.333 %, with 1.38 % from
@@ -78,8 +80,10 @@ The findings and the tests or runs meant to cover them are the following.
        0.35 to 0.95 V.
      - The exercise N1 leg with R sized from the simulated vdsat near R I = 0.2 V, and the bottom
        reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
-     - The compliance and nominal rows and a printed VDS - vdsat margin in the schematic op run,
-       not built yet and held open by ribstrand:spec:compliance, nominal_low and nominal_high.
+     - tests/test_op_bench.py prints the VDS - vdsat margin of every output's bottom device at the
+       three points above and fails on a negative one. The nominal rows are met on the schematic
+       and stay open until the layout exists. The compliance bench is not built yet, held open by
+       ribstrand:spec:compliance.
    * - R7, supply-current stretch does not close hot
      - medium, stretch
      - At ff_bcs 125 C, with I_BIAS at 15.85 uA, the core, start-up leg and one full-current bias
@@ -112,10 +116,13 @@ From zero current at -40 C and 1.2 V, S3 lifts VBN alone. The cascode of MN2 sti
 gate, so MP3 carries nothing, VBNC and VBPC wait for copies of a current that does not flow, and S1
 pulls SU down once VBN is high. So the self-biased cascodes can hold every output at zero.
 
-When cgm_bias is built, its start-up must also lift VBNC and hence VBPC, for example with a second
-start-up device gated by SU from VDD to VBNC. The restart bench starts with VBN, VBNC and VBNO at
-VSS and VBP, VBPC, VBPO and SU at VDD, so that no cascode net is left partly alive. The case stands
-open as the pending row miss:review2_startup_cascodes.
+The case held on the schematic of cgm_bias. A transient at ss_bcs and -40 C, started with VBN,
+VBNC and VBNO at VSS and VBP, VBPC, VBPO and SU at VDD, left the first sink at 3 nA after 60 us
+without a second start-up device. The cell now has S4, gated by SU from VDD to VBNC, and the same
+run reached the working point of the op bench, with the first sink past 8 uA after 1.9 us. These
+runs were made by hand with a scratch deck and are not yet a bench. The restart bench must start
+from the same forced state, and until it exists the case stands open as the pending row
+miss:review2_startup_cascodes.
 
 4.2 Source outputs without a voltage range
 ------------------------------------------

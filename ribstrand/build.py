@@ -8,6 +8,7 @@ from pathlib import Path
 
 GENERATOR = "ribstrand.build"
 CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow")
+SCHEMATIC_ONLY = ("cgm_bias",)
 
 
 def schematic(name: str):
@@ -35,11 +36,12 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ribstrand.build")
     parser.add_argument("view", choices=("netlist", "layout"))
     parser.add_argument("--out", required=True, type=Path)
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
-    args = parser.parse_args(argv)
-    for name in args.cells:
-        if name not in CELLS:
-            parser.error(f"unknown cell {name}")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_intermixed_args(argv)
+    known = CELLS + SCHEMATIC_ONLY if args.view == "netlist" else CELLS
+    for name in args.cells or known:
+        if name not in known:
+            parser.error(f"no {args.view} of cell {name}")
         writer = write_netlist if args.view == "netlist" else write_layout
         print(writer(name, args.out))
     return 0

@@ -42,21 +42,21 @@ class BiasDesign:
 # ------------------------------------------------------------------------------
 
 DESIGN = BiasDesign(
-    core             = PairParams("nmos", width=23.5, length=14.0, fingers=2, ratio=(1, 4)),
+    core             = PairParams("nmos", width=23.5, length=14.0, fingers=4, ratio=(1, 4)),
     core_cascodes    = PairParams("nmos", width=10.0, length=2.0,  fingers=1, ratio=(2, 2)),
     mirror           = PairParams("pmos", width=18.0, length=5.0,  fingers=2, ratio=(2, 2)),
     mirror_cascodes  = PairParams("pmos", width=18.0, length=1.0,  fingers=2, ratio=(2, 2)),
-    rs               = ArrayParams(segments=8,  width=2.5, length=12.0),
+    rs               = ArrayParams(segments=8,  width=2.5, length=11.3),
     r_star           = ArrayParams(segments=10, width=1.0, length=69.3),
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
     r_source_leg     = ArrayParams(segments=4,  width=1.0, length=77.0),
-    s1               = Device("nmos", width=23.5, length=14.0, fingers=2),
+    s1               = Device("nmos", width=23.5, length=14.0, fingers=4),
     s3               = Device("nmos", width=1.0,  length=1.0),
     s4               = Device("nmos", width=1.0,  length=1.0),
     p_copy           = CascodeParams("pmos", width=9.0,    bottom_length=5.0,  cascode_length=1.0, fingers=1),
     n_copy           = CascodeParams("nmos", width=5.875,  bottom_length=14.0, cascode_length=2.0, fingers=1),
     sink_reference   = CascodeParams("nmos", width=9.125,  bottom_length=12.0, cascode_length=2.0, fingers=1),
     source_reference = CascodeParams("pmos", width=11.375, bottom_length=3.5,  cascode_length=1.0, fingers=1),
-    sink             = CascodeParams("nmos", width=36.5,   bottom_length=12.0, cascode_length=2.0, fingers=2),
-    source           = CascodeParams("pmos", width=45.5,   bottom_length=3.5,  cascode_length=1.0, fingers=2),
+    sink             = CascodeParams("nmos", width=36.5,   bottom_length=12.0, cascode_length=2.0, fingers=4),
+    source           = CascodeParams("pmos", width=45.5,   bottom_length=3.5,  cascode_length=1.0, fingers=4),
 )

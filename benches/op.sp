@@ -1,0 +1,73 @@
+* op.sp  Operating point of cgm_bias, every output held at 0.6 V
+* ==============================================================================
+* Replicas of MN1, MN2 (four units) and S3 sit on copies of the cell's labelled
+* nets, so that gm_rs and startup_pct read the same on an extracted netlist,
+* whose devices are renumbered.
+* ==============================================================================
+
+.param vout = 0.6
+
+* supply and loads
+Vdd     vdd    0      {vdd}
+Xdut    vdd    0      snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
+Vsnk1   snk1   0      {vout}
+Vsnk2   snk2   0      {vout}
+Vsnk3   snk3   0      {vout}
+Vsnk4   snk4   0      {vout}
+Vsrc1   src1   0      {vout}
+Vsrc2   src2   0      {vout}
+Vsrc3   src3   0      {vout}
+Vsrc4   src4   0      {vout}
+
+* copies of the labelled nets
+Ebn     rbn    0      xdut.VBN  0   1
+Ens     rns    0      xdut.NS   0   1
+End1    rnd1   0      xdut.ND1  0   1
+End2    rnd2   0      xdut.ND2  0   1
+Esu     rsu    0      xdut.SU   0   1
+
+* replica of MN1
+Vmn1    rnd1   rd1    0
+Xmn1    rd1    rbn    0      0    sg13_lv_nmos w=23.5u l=14u ng=4
+
+* replica of MN2, four units
+Vmn2    rnd2   rd2    0
+Xmn2a   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
+Xmn2b   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
+Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
+Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
+
+* replica of S3, read by its channel current, since its junctions leak more than it conducts
+Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=1u l=1u ng=1
+
+.control
+op
+let gm1     = @n.xmn1.nsg13_lv_nmos[gm]
+let ibias   = i(Vmn2)
+let ibias_ua = 1e6 * ibias
+let gm_rs   = gm1 * v(rns) / ibias
+let startup = 100 * @n.xs3.nsg13_lv_nmos[ids] / ibias
+let isnk1   = -1e6 * i(Vsnk1)
+let isnk2   = -1e6 * i(Vsnk2)
+let isnk3   = -1e6 * i(Vsnk3)
+let isnk4   = -1e6 * i(Vsnk4)
+let isrc1   = 1e6 * i(Vsrc1)
+let isrc2   = 1e6 * i(Vsrc2)
+let isrc3   = 1e6 * i(Vsrc3)
+let isrc4   = 1e6 * i(Vsrc4)
+let iq      = -1e6 * i(Vdd) - isrc1 - isrc2 - isrc3 - isrc4
+echo "gm_rs = $&gm_rs"
+echo "startup_pct = $&startup"
+echo "ibias_ua = $&ibias_ua"
+echo "iq_ua = $&iq"
+echo "isnk1_ua = $&isnk1"
+echo "isnk2_ua = $&isnk2"
+echo "isnk3_ua = $&isnk3"
+echo "isnk4_ua = $&isnk4"
+echo "isrc1_ua = $&isrc1"
+echo "isrc2_ua = $&isrc2"
+echo "isrc3_ua = $&isrc3"
+echo "isrc4_ua = $&isrc4"
+.endc
+
+.end

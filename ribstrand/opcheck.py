@@ -1,0 +1,105 @@
+# ==============================================================================
+# ribstrand/opcheck.py  Op bench on the schematic with device probes
+# ==============================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from ribstrand.design import DESIGN
+from ribstrand.kit import pdk_root
+from ribstrand.spice import SimulationError, run_deck
+
+ROOT  = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "op.sp"
+CELL  = ROOT / "cells" / "cgm_bias.spice"
+
+# corner: cornerMOSlv section, cornerRES section, as the specification names them
+CORNERS = {
+    "tt":     ("mos_tt", "res_typ"),
+    "ss_wcs": ("mos_ss", "res_wcs"),
+    "ff_bcs": ("mos_ff", "res_bcs"),
+    "ss_bcs": ("mos_ss", "res_bcs"),
+    "ff_wcs": ("mos_ff", "res_wcs"),
+    "sf":     ("mos_sf", "res_typ"),
+    "fs":     ("mos_fs", "res_typ"),
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _probes() -> str:
+    units = DESIGN.core.ratio[1]
+    lines = ["let gm_probe = @n.xdut.xcore.xma0.nsg13_lv_nmos[gm]",
+             "let irs_probe = " + " + ".join(f"@n.xdut.xcore.xmb{k}.nsg13_lv_nmos[ids]" for k in range(units)),
+             "let gm_rs_probe = gm_probe * v(xdut.NS) / irs_probe",
+             "let startup_probe = 100 * @n.xdut.xs3.nsg13_lv_nmos[ids] / irs_probe",
+             'echo "gm_rs_probe = $&gm_rs_probe"',
+             'echo "startup_pct_probe = $&startup_probe"']
+
+    # VDS - vdsat of every finger of each output's bottom device
+    for kind, name, device in (("nmos", "sink", DESIGN.sink), ("pmos", "source", DESIGN.source)):
+        for k in range(1, DESIGN.outputs + 1):
+            for f in range(device.fingers):
+                probe = f"@n.xdut.x{name}{k}.xmb{f}.nsg13_lv_{kind}"
+                lines.append(f"let margin = 1000 * (abs({probe}[vds]) - abs({probe}[vdss]))")
+                lines.append(f'echo "margin_{name}{k}_{f}_mv = $&margin"')
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(corner: str, temp: float, vdd: float = 1.2) -> str:
+    if corner not in CORNERS:
+        raise SimulationError(f"no corner {corner!r}; known: {', '.join(CORNERS)}")
+    mos, res = CORNERS[corner]
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    bench = BENCH.read_text().split("\n", 1)[1]
+    if ".endc" not in bench:
+        raise SimulationError(f"{BENCH} has no control block")
+    header = (f"* op bench with probes at {corner}, {temp} C, {vdd} V\n"
+              f".lib {models / 'cornerMOSlv.lib'} {mos}\n"
+              f".lib {models / 'cornerRES.lib'} {res}\n"
+              f".temp {temp}\n"
+              f".param vdd={vdd}\n"
+              f".include {CELL}\n")
+    return header + bench.replace(".endc", _probes() + ".endc", 1)
+
+
+def run(corner: str, temp: float, folder: Path, vdd: float = 1.2) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "op_probes.sp"
+    deck.write_text(deck_text(corner, temp, vdd))
+    log = run_deck(deck, folder / "run")
+    figures = {name: float(value) for name, value in
+               re.findall(rf"^(\w+) = ({NUMBER})\s*$", log, re.M)}
+    if "gm_rs" not in figures or "gm_rs_probe" not in figures:
+        raise SimulationError(f"op bench at {corner} {temp} C printed no gm_rs")
+    return figures
+
+
+def margins(figures: dict) -> dict:
+    """Least VDS - vdsat over the fingers of each output, in mV."""
+    least = {}
+    for name, value in figures.items():
+        found = re.fullmatch(r"margin_(\w+?\d)_\d+_mv", name)
+        if found:
+            least[found.group(1)] = min(least.get(found.group(1), float("inf")), value)
+    return least
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m ribstrand.opcheck")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "opcheck")
+    parser.add_argument("points", nargs="*", default=["tt:27", "ff_wcs:-40", "ss_bcs:125"],
+                        help="CORNER:TEMP")
+    args = parser.parse_args(argv)
+    for point in args.points:
+        corner, temp = point.split(":")
+        figures = run(corner, float(temp), args.folder / f"{corner}_{temp}")
+        least = margins(figures)
+        print(f"{corner} {temp} C: gm_rs {figures['gm_rs']:.5f} replica, {figures['gm_rs_probe']:.5f} probe; "
+              f"least VDS - vdsat {min(least.values()):.1f} mV at {min(least, key=least.get)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

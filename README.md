@@ -20,6 +20,8 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 calls `make test` and prints the open items of signoff/pending. From the venv,
 `python -m ribstrand.sizing` prints the first sizes of the bias cell, and
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
+`signoff sim signoff/ribstrand.toml op --schematic` runs the op bench of cgm_bias at every
+corner, and `python -m ribstrand.opcheck` prints its replica figures beside the device probes.
 
 ## 2 Tools
 
@@ -39,8 +41,9 @@ by PyPI, so no substitute is used.
 
 ## 3 Cells
 
-The signed-off cells are the primitives' test cells below. The bias cell joins them once
-it has a schematic.
+The cells below are the primitives' test cells, signed off in DRC, LVS and extraction. The
+bias cell `cgm_bias` is a schematic only so far. Its op bench runs on the schematic at every
+corner and temperature of the specification, and its rows stay open until it has a layout.
 
 | Cell | Contents |
 |---|---|
@@ -63,13 +66,15 @@ The repository is laid out as follows.
 |---|---|
 | ribstrand/params.py | parameter records shared by both generators, and their refusals |
 | ribstrand/sizing.py, ribstrand/fit.py | hand sizing, and the fit of its SG13G2 record |
+| ribstrand/design.py | sizes of cgm_bias, as records of the primitives |
+| ribstrand/opcheck.py | the op bench on the schematic with device probes |
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b) |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
-| benches/ | ngspice decks, fit/ for the sizing record |
+| benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
 | doc/ | design review table and hand sizing |
 
 DEVELOPERS.md holds the traps seen on this machine.
