@@ -28,14 +28,14 @@ Esu     rsu    0      xdut.SU   0   1
 
 * replica of MN1
 Vmn1    rnd1   rd1    0
-Xmn1    rd1    rbn    0      0    sg13_lv_nmos w=23.5u l=14u ng=4
+Xmn1    rd1    rbn    0      0    sg13_lv_nmos w=47u l=14u ng=4
 
 * replica of MN2, four units
 Vmn2    rnd2   rd2    0
-Xmn2a   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
-Xmn2b   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
-Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
-Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=23.5u l=14u ng=4
+Xmn2a   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
+Xmn2b   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
+Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
+Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
 
 * replica of S3, read by its channel current, since its junctions leak more than it conducts
 Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=1u l=1u ng=1

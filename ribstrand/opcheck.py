@@ -47,30 +47,41 @@ def _probes() -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck_text(corner: str, temp: float, vdd: float = 1.2) -> str:
+def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: str = "") -> str:
+    """A bench with the kit's corner sections and the committed netlist; control goes before .endc."""
     if corner not in CORNERS:
         raise SimulationError(f"no corner {corner!r}; known: {', '.join(CORNERS)}")
     mos, res = CORNERS[corner]
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
-    bench = BENCH.read_text().split("\n", 1)[1]
-    if ".endc" not in bench:
-        raise SimulationError(f"{BENCH} has no control block")
-    header = (f"* op bench with probes at {corner}, {temp} C, {vdd} V\n"
+    text = bench.read_text().split("\n", 1)[1]
+    if ".endc" not in text:
+        raise SimulationError(f"{bench} has no control block")
+    header = (f"* {bench.name} on the schematic at {corner}, {temp} C, {vdd} V\n"
               f".lib {models / 'cornerMOSlv.lib'} {mos}\n"
               f".lib {models / 'cornerRES.lib'} {res}\n"
               f".temp {temp}\n"
               f".param vdd={vdd}\n"
               f".include {CELL}\n")
-    return header + bench.replace(".endc", _probes() + ".endc", 1)
+    return header + text.replace(".endc", control + ".endc", 1)
+
+
+def run_bench(bench: Path, corner: str, temp: float, folder: Path, vdd: float = 1.2,
+              control: str = "") -> tuple:
+    """The log and the run folder of one schematic run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / bench.name
+    deck.write_text(deck_text(bench, corner, temp, vdd, control))
+    log = run_deck(deck, folder / "run")
+    return log, folder / "run"
+
+
+def figures_of(log: str) -> dict:
+    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", log, re.M)}
 
 
 def run(corner: str, temp: float, folder: Path, vdd: float = 1.2) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "op_probes.sp"
-    deck.write_text(deck_text(corner, temp, vdd))
-    log = run_deck(deck, folder / "run")
-    figures = {name: float(value) for name, value in
-               re.findall(rf"^(\w+) = ({NUMBER})\s*$", log, re.M)}
+    log, _ = run_bench(BENCH, corner, temp, folder, vdd, _probes())
+    figures = figures_of(log)
     if "gm_rs" not in figures or "gm_rs_probe" not in figures:
         raise SimulationError(f"op bench at {corner} {temp} C printed no gm_rs")
     return figures

@@ -19,7 +19,9 @@ class SimulationError(RuntimeError):
 def run_deck(deck: Path, folder: Path, extra=()) -> str:
     """Run deck in folder with the kit's .spiceinit on one thread; returns the log."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice sizes its own thread pool to the machine, whatever OMP_NUM_THREADS says.
+    init = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     shutil.copy(deck, folder / deck.name)
     for path in extra:
         shutil.copy(path, folder / Path(path).name)

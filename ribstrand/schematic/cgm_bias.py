@@ -58,7 +58,7 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
                VSS="VSS"), name="sink_reference")
 
     # source bias, the dual leg fed by an nMOS copy
-    m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="VSS", GB="VBN", GC="VBNC", D="VBPC", VSS="VSS"),
+    m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="VSS", GB="VBNO", GC="VBNC", D="VBPC", VSS="VSS"),
           name="n_copy")
     m.add(pair(rarray(d.r_source_leg, f"{name}_r_source_leg"), A="VBPO", B="VBPC", VSS="VSS"),
           name="r_source_leg")

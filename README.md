@@ -42,8 +42,9 @@ by PyPI, so no substitute is used.
 ## 3 Cells
 
 The cells below are the primitives' test cells, signed off in DRC, LVS and extraction. The
-bias cell `cgm_bias` is a schematic only so far. Its op bench runs on the schematic at every
-corner and temperature of the specification, and its rows stay open until it has a layout.
+bias cell `cgm_bias` is a schematic only so far. Its op, supply, compliance and mc benches run
+on the schematic at every corner and temperature of the specification, and its rows stay open
+until it has a layout.
 
 | Cell | Contents |
 |---|---|
@@ -75,6 +76,6 @@ The repository is laid out as follows.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
-| doc/ | design review table and hand sizing |
+| doc/ | design review table, hand sizing and the characterisation runs |
 
 DEVELOPERS.md holds the traps seen on this machine.
