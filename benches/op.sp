@@ -38,7 +38,7 @@ Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
 Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
 
 * replica of S3, read by its channel current, since its junctions leak more than it conducts
-Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=1u l=1u ng=1
+Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=4u l=1u ng=1
 
 .control
 op

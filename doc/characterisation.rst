@@ -23,7 +23,9 @@ times the current for twice the width at the low overdrive of the outputs (a 9.1
 against an 18.25u finger at a gate voltage of 0.29 V, tt 27 C). MN1, MN2 and the pMOS
 mirror are twice as wide, to free the headroom that the copies of I_BIAS need at
 ss_bcs, 125 C and 1.08 V. The nMOS copy that feeds the source leg is a copy of the sink
-reference on VBNO and VBNC, not of MN1, for the same reason.
+reference on VBNO and VBNC, not of MN1, for the same reason. The start-up leg has four
+devices that the first sizes lack, S2, S4, S5 and S6 (section 5), and S3 is four times
+as wide, since its gate sits well below its source at rest and leaks little.
 
 The sizes are the following.
 
@@ -51,9 +53,15 @@ The sizes are the following.
    * - R*
      - rarray
      - 10 segments of 1u x 69.3u
-   * - S1, S3, S4
+   * - S1, S2
      - kit devices
-     - 47u x 14u in 4 fingers, 1u x 1u, 1u x 1u
+     - 47u x 14u in 4 fingers, 10u x 2u
+   * - S3, S4
+     - kit devices
+     - 4u x 1u each
+   * - S5, S6
+     - kit devices
+     - 1u x 4u, 20u x 1u
    * - Sinks and their reference
      - cascode, nMOS
      - 9.125u fingers, bottom 12u, cascode 2u, 4 fingers a sink
@@ -82,13 +90,13 @@ and the same with ``--corner ss_wcs``, run on 2026-12-25.
    * - tt
      - 27 C
      - 0.29 %
-     - 0.51 %
+     - 0.56 %
    * - ss_wcs
      - -40 C
      - 0.55 %
      - 0.82 %
 
-The worst figure over every corner and temperature was 1.94 % at ss_bcs and 125 C, in
+The worst figure over every corner and temperature was 2.02 % at ss_bcs and 125 C, in
 the run of ``signoff sim signoff/ribstrand.toml supply --schematic`` on the same day.
 
 4 Mismatch
@@ -106,29 +114,83 @@ from ``signoff sim signoff/ribstrand.toml mc --schematic`` with and without
      - sigma/mean, 40 samples
      - sigma/mean, 300 samples
    * - ISNK1
-     - 0.735 %
-     - 0.794 %
+     - 0.698 %
+     - 0.799 %
    * - ISNK2
-     - 0.730 %
-     - 0.775 %
+     - 0.706 %
+     - 0.791 %
    * - ISNK3
-     - 0.685 %
-     - 0.772 %
+     - 0.705 %
+     - 0.796 %
    * - ISNK4
-     - 0.795 %
-     - 0.786 %
+     - 0.739 %
+     - 0.784 %
    * - ISRC1
-     - 0.917 %
-     - 0.942 %
+     - 0.964 %
+     - 0.990 %
    * - ISRC2
-     - 0.975 %
-     - 0.950 %
+     - 0.937 %
+     - 0.984 %
    * - ISRC3
-     - 0.880 %
-     - 0.933 %
+     - 0.961 %
+     - 0.987 %
    * - ISRC4
-     - 0.907 %
-     - 0.951 %
+     - 1.005 %
+     - 1.012 %
 
-Every output holds the budget total of 1.0 % in the 300-sample run, against the row's
-1.333 %. The sources carry one more mirror stage than the sinks, which the figures show.
+Every output meets the row's 1.333 % in both runs. ISRC4 reads 1.012 % in the
+300-sample run, just past the budget total of 1.0 % in Ribstrand architecture, section
+2.1, and the other sources lie within 2 % of it. The sources carry one more mirror stage
+than the sinks, which the figures show. By a hand estimate from the kit's sigma(VT), the
+copy's 110 um2 and a gm/Id near 20 per volt, the nMOS copy that feeds the source leg
+adds about 0.7 %, the largest term of that stage, so a wider copy would restore the
+margin. No run has tried it yet. The runs
+were made after the start-up devices of section 5 were added, which reorders the
+random draws, and the 300-sample sigma is known only to about 4 %.
+
+5 Start-up
+==========
+
+S3 lifts VBN from the zero-current state, as in exercise N3. The cascode gates VBNC and
+VBPC come from copies of a current that does not flow yet, so the cell frees them too,
+but only while S3 acts. S4 passes VBN on to VBNC while SU is high, and S5 and S6 in
+series pull VBPC down while SU is high and VBN has risen. S2 cascodes S1 on VBNC, so that
+SU stays high until VBNC has risen as well. Without S3 none of them acts, and the cell
+stays at zero (second review, case 1, in Ribstrand design review table, section 4.1).
+
+S5 is long because it leaks into the source reference at rest, with only SU, about
+70 mV, on its gate. At ff_wcs and 125 C it carries 59 nA at 1.32 V against about 14 uA
+in the source leg. S6 is wide because its gate sits near threshold during start-up when
+cold.
+
+Both start-up benches integrate with Gear's method. With the trapezoidal rule the output
+currents rang from one step to the next without decay after the release.
+
+The worst settle times are the following, from ``signoff sim signoff/ribstrand.toml
+startup --schematic`` and ``signoff sim signoff/ribstrand.toml restart --schematic``, run
+on 2026-12-25 over 7 corners and 3 temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Ramp
+     - Worst settle time
+     - Where
+   * - startup
+     - 1 us
+     - 1.96 us
+     - ss_wcs, 125 C
+   * - startup
+     - 10, 100 and 1000 us
+     - 0 us
+     - every point
+   * - restart
+     - none
+     - 2.26 us
+     - ss_wcs, 125 C
+
+With the 1 us ramp, VBPC and VBPO start near 0.35 V, where the outputs held at 0.6 V pull
+them while VDD is still 0 V, and are carried above VDD by the ramp. S5 and S6 bring VBPC
+back down. The same startup run with S6 at 1u x 1u, made on the same day, read 6.6 us at
+ss_wcs and -40 C, because S6 then held the pull on VBPC to well under a microampere.

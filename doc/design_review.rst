@@ -11,9 +11,9 @@ Ribstrand design review table
 
 Design review of the Ribstrand plan raised seven findings, R1 to R7. This table gives the failing
 case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
-their own checks, the sizing code, the schematic of cgm_bias and its op bench are built. The other
-benches, the layout of cgm_bias and most faults are not, so several findings are covered only in
-part, and the table says which.
+their own checks, the sizing code, the schematic of cgm_bias and all of its benches are built. The
+layout of cgm_bias, the extracted runs and the rs_short fault are not, so several findings are
+covered only in part, and the table says which.
 
 2 Findings
 ==========
@@ -35,7 +35,7 @@ The findings and the tests or runs meant to cover them are the following.
        1.32 V at tt 27 C and up to 13 % over corners, against 3 %. A longer pMOS did not help.
      - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
        0.83 V at 1.08 V, ss_wcs and -40 C.
-     - The supply row, met on the schematic at 7 corners and 3 temperatures, worst 1.94 % at
+     - The supply row, met on the schematic at 7 corners and 3 temperatures, worst 2.02 % at
        ss_bcs 125 C, and held open by ribstrand:spec:supply until the layout exists. The
        core-only figures are recorded in cgm_bias characterisation, section 3.
    * - R2, R* bounded at the wrong corner
@@ -44,9 +44,13 @@ The findings and the tests or runs meant to cover them are the following.
        S3 carry 2.8 to 3.9 % of I_BIAS at tt 27 C and 13 to 18 % at ff_wcs -40 C, against 1 %.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
-     - The startup_leg row, met on the schematic at 7 corners and 3 temperatures at 1.2 V, and held
-       open by ribstrand:spec:startup_leg until the layout exists. The crossing run at 1.32 V cold
-       is not made, held open by unbuilt:study:crossings.
+     - The startup_leg row, met on the schematic at 7 corners and 3 temperatures at 1.2 V, worst
+       0.0066 % at ff_wcs 125 C, and held open by ribstrand:spec:startup_leg until the layout
+       exists. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
+       test_restart_without_s3_never_settles and the startup_open fault show that the restart
+       bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
+       a core at K = 2. The crossing run at 1.32 V cold is not made, held open by
+       unbuilt:study:crossings.
    * - R3, gm Rs replica reads low
      - high
      - At ff_wcs -40 C, with S3 leaking into VBN, the short form (gm/Id) x V(NS) of an MN1
@@ -62,9 +66,10 @@ The findings and the tests or runs meant to cover them are the following.
        the 20u/2u pMOS mirror and 0.39 % from Rs, which the budget left out.
      - The budget of Ribstrand architecture, section 2.1, at most 1.0 % in total. The 40-sample
        gate stays, and a 300-sample run is made outside CI.
-     - The eight mismatch rows, met on the schematic with 40 samples, worst 0.975 % at ISRC2,
+     - The eight mismatch rows, met on the schematic with 40 samples, worst 1.005 % at ISRC4,
        and held open by their ribstrand:spec:mismatch rows until the layout exists. The
-       300-sample run is recorded in cgm_bias characterisation, section 4.
+       300-sample run, worst 1.012 % at ISRC4 and so just past the budget total, is recorded in
+       cgm_bias characterisation, section 4.
    * - R5, start-up rows cannot fail a cell that never starts
      - high
      - With S3 removed, at ss_bcs -40 C, the outputs stayed at 53 to 59 pA for 100 us. Judged
@@ -72,9 +77,11 @@ The findings and the tests or runs meant to cover them are the following.
      - The reference is each output's working point from an .op with .nodeset in the same deck.
        The window runs at least 50 us past the release or the ramp, and an output that never
        arrives prints the window length.
-     - A case with S3 removed at ss_bcs -40 C that must print settle_us above 10, and the
-       startup_open fault, not built yet and held open by ribstrand:spec:startup_zero and
-       unbuilt:fault:startup_open.
+     - The test case test_restart_without_s3_never_settles in tests/test_startup_benches.py
+       removes S3 with tests/faults/s3_removed.patch and reads 60 us, the whole window, at
+       ss_bcs -40 C. The faults startup_open and mirror_2x fail the startup_zero and gm_rs items
+       of the schematic in the faults check of signoff. Both faults stay listed until they also
+       patch the layout.
    * - R6, wide-swing bias leaves the sink bottom device in triode
      - medium
      - With a quarter-width VBNC diode at tt 27 C the bottom device had a VDS of 95 to 123 mV
@@ -108,8 +115,8 @@ and none of them was rerun by this project.
 4 Cases of the second review
 ============================
 
-A second review of the plan raised two cases from reading the plan and the specification.
-Nothing was simulated for either case, because cgm_bias does not exist yet.
+A second review of the plan raised two cases from reading the plan and the specification. Both
+held for the plan, and each was then run on the schematic of cgm_bias.
 
 4.1 Start-up lifts only VBN
 ---------------------------
@@ -118,13 +125,19 @@ From zero current at -40 C and 1.2 V, S3 lifts VBN alone. The cascode of MN2 sti
 gate, so MP3 carries nothing, VBNC and VBPC wait for copies of a current that does not flow, and S1
 pulls SU down once VBN is high. So the self-biased cascodes can hold every output at zero.
 
-The case held on the schematic of cgm_bias. A transient at ss_bcs and -40 C, started with VBN,
-VBNC and VBNO at VSS and VBP, VBPC, VBPO and SU at VDD, left the first sink at 3 nA after 60 us
-without a second start-up device. The cell now has S4, gated by SU from VDD to VBNC, and the same
-run reached the working point of the op bench, with the first sink past 8 uA after 1.9 us. These
-runs were made by hand with a scratch deck and are not yet a bench. The restart bench must start
-from the same forced state, and until it exists the case stands open as the pending row
-miss:review2_startup_cascodes.
+The case held on the schematic of cgm_bias. Started with VBN, VBNC and VBNO at VSS and VBP, VBPC,
+VBPO and SU at VDD, at ss_bcs and -40 C, the cell with S3 alone left the first sink at 3 nA after
+60 us. A first fix, S4 from VDD to VBNC gated by SU, started the cell, but it also biased the
+outputs of a core that had never started, so a cell without S3 still passed the restart bench.
+
+The cell now frees both cascode gates only while S3 lifts VBN. S4, gated by SU, passes VBN on to
+VBNC. S5, gated by SU, and S6, gated by VBN, pull VBPC down in series. S2, a cascode of S1 on
+VBNC, keeps SU up until VBNC has risen as well, since VBN rises with no current in the core. The
+restart bench starts from the forced state above, and the startup_zero row is met on the
+schematic at all 7 corners and 3 temperatures, worst 2.26 us at ss_wcs and 125 C. Without S3 the
+same bench reads the whole window of 60 us, which test_restart_without_s3_never_settles holds.
+The figures come from ``signoff sim signoff/ribstrand.toml restart --schematic``, run on
+2026-12-25.
 
 4.2 Source outputs without a voltage range
 ------------------------------------------

@@ -26,8 +26,11 @@ class BiasDesign:
     r_sink_leg:      ArrayParams       # exercise N1 leg between VBNC and VBNO
     r_source_leg:    ArrayParams       # between VBPO and VBPC
     s1:              Device            # pulls SU down, a copy of MN1
+    s2:              Device            # cascode of S1 on VBNC
     s3:              Device            # start-up into VBN
-    s4:              Device            # start-up into VBNC
+    s4:              Device            # passes S3's lift on from VBN to VBNC
+    s5:              Device            # with S6, pulls VBPC down while S3 lifts VBN
+    s6:              Device
     p_copy:          CascodeParams     # pMOS copy of I_BIAS feeding the sink leg
     n_copy:          CascodeParams     # nMOS copy of I_BIAS feeding the source leg
     sink_reference:  CascodeParams     # bottom reference under its own cascode, VBNO and VBNC
@@ -51,8 +54,11 @@ DESIGN = BiasDesign(
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
     r_source_leg     = ArrayParams(segments=4,  width=1.0, length=61.5),
     s1               = Device("nmos", width=47.0, length=14.0, fingers=4),
-    s3               = Device("nmos", width=1.0,  length=1.0),
-    s4               = Device("nmos", width=1.0,  length=1.0),
+    s2               = Device("nmos", width=10.0, length=2.0),
+    s3               = Device("nmos", width=4.0,  length=1.0),
+    s4               = Device("nmos", width=4.0,  length=1.0),
+    s5               = Device("nmos", width=1.0,  length=4.0),
+    s6               = Device("nmos", width=20.0, length=1.0),
     p_copy           = CascodeParams("pmos", width=18.0,   bottom_length=5.0,  cascode_length=1.0, fingers=1),
     n_copy           = CascodeParams("nmos", width=9.125,  bottom_length=12.0, cascode_length=2.0, fingers=1),
     sink_reference   = CascodeParams("nmos", width=9.125,  bottom_length=12.0, cascode_length=2.0, fingers=1),

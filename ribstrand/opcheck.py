@@ -47,7 +47,8 @@ def _probes() -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: str = "") -> str:
+def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: str = "",
+              params: dict = None, cell: Path = None) -> str:
     """A bench with the kit's corner sections and the committed netlist; control goes before .endc."""
     if corner not in CORNERS:
         raise SimulationError(f"no corner {corner!r}; known: {', '.join(CORNERS)}")
@@ -61,16 +62,17 @@ def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: 
               f".lib {models / 'cornerRES.lib'} {res}\n"
               f".temp {temp}\n"
               f".param vdd={vdd}\n"
-              f".include {CELL}\n")
+              + "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+              + f".include {cell or CELL}\n")
     return header + text.replace(".endc", control + ".endc", 1)
 
 
 def run_bench(bench: Path, corner: str, temp: float, folder: Path, vdd: float = 1.2,
-              control: str = "") -> tuple:
+              control: str = "", params: dict = None, cell: Path = None) -> tuple:
     """The log and the run folder of one schematic run."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / bench.name
-    deck.write_text(deck_text(bench, corner, temp, vdd, control))
+    deck.write_text(deck_text(bench, corner, temp, vdd, control, params, cell))
     log = run_deck(deck, folder / "run")
     return log, folder / "run"
 

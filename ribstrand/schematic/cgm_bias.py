@@ -42,11 +42,19 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
                DA="VBP", SB="PD4", DB="VBN", VDD="VDD"), name="mirror_cascodes")
     m.add(pair(rarray(d.rs, f"{name}_rs"), A="NS", B="VSS", VSS="VSS"), name="rs")
 
-    # start-up, S4 lifts VBNC so that the cascodes cannot hold the loop off
+    # start-up
+    # S4, S5 and S6 act only while S3 lifts VBN, so that they cannot bias the outputs of a
+    # core that never started; they free the cascodes on VBNC and VBPC, which would hold it off.
+    # S2 keeps SU up until VBNC has risen too, since VBN alone rises with no current flowing.
     m.add(pair(rarray(d.r_star, f"{name}_r_star"), A="VDD", B="SU", VSS="VSS"), name="r_star")
-    for label, dev, conns in (("s1", d.s1, dict(d="SU", g="VBN", s="VSS")),
+    net["S5X"] = m.add(h.Signal(name="S5X"))
+    net["S1X"] = m.add(h.Signal(name="S1X"))
+    for label, dev, conns in (("s1", d.s1, dict(d="S1X", g="VBN", s="VSS")),
+                              ("s2", d.s2, dict(d="SU", g="VBNC", s="S1X")),
                               ("s3", d.s3, dict(d="VDD", g="SU", s="VBN")),
-                              ("s4", d.s4, dict(d="VDD", g="SU", s="VBNC"))):
+                              ("s4", d.s4, dict(d="VBN", g="SU", s="VBNC")),
+                              ("s5", d.s5, dict(d="VBPC", g="SU", s="S5X")),
+                              ("s6", d.s6, dict(d="S5X", g="VBN", s="VSS"))):
         device = mos(dev.kind, dev.width, dev.length, dev.fingers)
         m.add(device(b=vss, **{k: net[v] for k, v in conns.items()}), name=label)
 

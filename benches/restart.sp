@@ -1,0 +1,75 @@
+* restart.sp  Release of cgm_bias from a forced zero-current state at full supply
+* ==============================================================================
+* Every bias net starts where the cell carries nothing: VBN, VBNC and VBNO at VSS,
+* VBP, VBPC, VBPO and SU at VDD. The .ic holds them only in the transient's first
+* point, without uic, so that the extracted netlist's pieces of a net follow too.
+* The reference is the working point of this deck's own .op, found from the
+* .nodeset below. The transient writes restart.txt for benches/settle_post.py.
+* ==============================================================================
+
+.param vout = 0.6
+
+* Gear integration, since the trapezoidal rule left the output currents ringing
+* step to step without decay after the release.
+.option method=gear
+.param window_us = 60
+.csparam window = {window_us}
+
+* supply and loads
+Vdd     vdd    0      {vdd}
+Xdut    vdd    0      snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
+Vsnk1   snk1   0      {vout}
+Vsnk2   snk2   0      {vout}
+Vsnk3   snk3   0      {vout}
+Vsnk4   snk4   0      {vout}
+Vsrc1   src1   0      {vout}
+Vsrc2   src2   0      {vout}
+Vsrc3   src3   0      {vout}
+Vsrc4   src4   0      {vout}
+
+* working point of tt 27 C for the .op
+.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.50 v(xdut.VBNO)=0.30 v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)=0.74 v(xdut.VBPC)=0.60 v(xdut.VBPO)=0.76
+
+* zero-current state for the transient
+.ic v(xdut.VBN)=0 v(xdut.VBNC)=0 v(xdut.VBNO)=0
+.ic v(xdut.VBP)={vdd} v(xdut.VBPC)={vdd} v(xdut.VBPO)={vdd} v(xdut.SU)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+op
+let ref = -1e6 * i(Vsnk1)
+echo "ref_isnk1_ua = $&ref"
+let ref = -1e6 * i(Vsnk2)
+echo "ref_isnk2_ua = $&ref"
+let ref = -1e6 * i(Vsnk3)
+echo "ref_isnk3_ua = $&ref"
+let ref = -1e6 * i(Vsnk4)
+echo "ref_isnk4_ua = $&ref"
+let ref = 1e6 * i(Vsrc1)
+echo "ref_isrc1_ua = $&ref"
+let ref = 1e6 * i(Vsrc2)
+echo "ref_isrc2_ua = $&ref"
+let ref = 1e6 * i(Vsrc3)
+echo "ref_isrc3_ua = $&ref"
+let ref = 1e6 * i(Vsrc4)
+echo "ref_isrc4_ua = $&ref"
+echo "release_us = 0"
+echo "window_us = $&window"
+let stop = window * 1e-6
+let step = 0.2e-6
+tran $&step $&stop 0 $&step
+let isnk1 = -1e6 * i(Vsnk1)
+let isnk2 = -1e6 * i(Vsnk2)
+let isnk3 = -1e6 * i(Vsnk3)
+let isnk4 = -1e6 * i(Vsnk4)
+let isrc1 = 1e6 * i(Vsrc1)
+let isrc2 = 1e6 * i(Vsrc2)
+let isrc3 = 1e6 * i(Vsrc3)
+let isrc4 = 1e6 * i(Vsrc4)
+wrdata restart.txt isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4
+.endc
+
+.end

@@ -1,0 +1,114 @@
+# ==============================================================================
+# benches/settle_post.py  Settle time of the start-up and restart benches
+# ==============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+OUTPUTS   = [f"isnk{k}" for k in range(1, 5)] + [f"isrc{k}" for k in range(1, 5)]
+SHARE     = 0.9          # of each output's working-point current
+MIN_AFTER = 50.0         # us of window after the release that a run must hold
+NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def printed(text: str, name: str) -> float:
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise PostError(f"{name} printed {len(found)} times or not as a number")
+    return float(found[0])
+
+
+def read_waves(path: Path) -> tuple:
+    """Time in us and each output's current in uA from a wrdata file with vector names."""
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or lines[0][1:] != OUTPUTS:
+        raise PostError(f"{path} does not start with the columns {' '.join(OUTPUTS)}")
+    times, waves = [], {name: [] for name in OUTPUTS}
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"{path} line {number} is not numbers") from None
+        if len(values) != len(OUTPUTS) + 1 or any(v != v for v in values):
+            raise PostError(f"{path} line {number} has {len(values)} fields or a nan")
+        times.append(values[0] * 1e6)
+        for name, value in zip(OUTPUTS, values[1:]):
+            waves[name].append(value)
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise PostError(f"{path} has time running backwards")
+    return times, waves
+
+
+# ------------------------------------------------------------------------------
+# Settle time
+# ------------------------------------------------------------------------------
+
+def settle_time(times: list, values: list, reference: float, release: float) -> float:
+    """us from release after which values stay at or above SHARE of reference; the window when never."""
+    if not reference > 0:
+        raise PostError(f"reference {reference} is not positive")
+    window = times[-1] - release
+    if window < MIN_AFTER - 1e-9:
+        raise PostError(f"the run ends {window:.3g} us after the release, short of {MIN_AFTER} us")
+    level = SHARE * reference
+    below = [k for k, value in enumerate(values) if value < level]
+    if not below:
+        return 0.0
+    last = below[-1]
+    if last == len(values) - 1:
+        return window
+    t1, t2, v1, v2 = times[last], times[last + 1], values[last], values[last + 1]
+    crossing = t1 + (t2 - t1) * (level - v1) / (v2 - v1)
+    return max(0.0, crossing - release)
+
+
+def slowest(settles: dict) -> tuple:
+    name = max(settles, key=settles.get)
+    return name, settles[name]
+
+
+def settle(folder: Path, wave_file: str) -> list:
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PostError(f"{log} is missing")
+    text = log.read_text()
+    release = printed(text, "release_us")
+    times, waves = read_waves(folder / wave_file)
+    settles = {name: settle_time(times, waves[name], printed(text, f"ref_{name}_ua"), release)
+               for name in OUTPUTS}
+    name, value = slowest(settles)
+    return [f"settle_us = {value:.6g}", f"* slowest {name}"]
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("startup", "restart"):
+        print("usage: settle_post.py startup|restart", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("settle_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = settle(Path(folder), f"{argv[0]}.txt")
+    except PostError as error:
+        print(f"settle_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

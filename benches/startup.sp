@@ -1,0 +1,70 @@
+* startup.sp  VDD ramp from 0 to its value over ramp_us, outputs held at 0.6 V
+* ==============================================================================
+* The reference of every output is its working point from this deck's own .op at
+* the full supply, found from the .nodeset below. The transient runs window_us past
+* the end of the ramp and writes startup.txt for benches/settle_post.py.
+* ==============================================================================
+
+.param vout = 0.6
+
+* Gear integration, since the trapezoidal rule left the output currents ringing
+* step to step without decay after the release.
+.option method=gear
+.param window_us = 60
+.csparam ramp = {ramp_us}
+.csparam window = {window_us}
+
+* supply ramp; the .op takes the DC value
+Vdd     vdd    0      DC {vdd} PWL(0 0 {ramp_us * 1u} {vdd})
+Xdut    vdd    0      snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
+Vsnk1   snk1   0      {vout}
+Vsnk2   snk2   0      {vout}
+Vsnk3   snk3   0      {vout}
+Vsnk4   snk4   0      {vout}
+Vsrc1   src1   0      {vout}
+Vsrc2   src2   0      {vout}
+Vsrc3   src3   0      {vout}
+Vsrc4   src4   0      {vout}
+
+* working point of tt 27 C, so that the .op does not settle in the zero-current state
+.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.50 v(xdut.VBNO)=0.30 v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)=0.74 v(xdut.VBPC)=0.60 v(xdut.VBPO)=0.76
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+op
+let ref = -1e6 * i(Vsnk1)
+echo "ref_isnk1_ua = $&ref"
+let ref = -1e6 * i(Vsnk2)
+echo "ref_isnk2_ua = $&ref"
+let ref = -1e6 * i(Vsnk3)
+echo "ref_isnk3_ua = $&ref"
+let ref = -1e6 * i(Vsnk4)
+echo "ref_isnk4_ua = $&ref"
+let ref = 1e6 * i(Vsrc1)
+echo "ref_isrc1_ua = $&ref"
+let ref = 1e6 * i(Vsrc2)
+echo "ref_isrc2_ua = $&ref"
+let ref = 1e6 * i(Vsrc3)
+echo "ref_isrc3_ua = $&ref"
+let ref = 1e6 * i(Vsrc4)
+echo "ref_isrc4_ua = $&ref"
+echo "release_us = $&ramp"
+echo "window_us = $&window"
+let stop = (ramp + window) * 1e-6
+let step = 0.2e-6
+tran $&step $&stop 0 $&step
+let isnk1 = -1e6 * i(Vsnk1)
+let isnk2 = -1e6 * i(Vsnk2)
+let isnk3 = -1e6 * i(Vsnk3)
+let isnk4 = -1e6 * i(Vsnk4)
+let isrc1 = 1e6 * i(Vsrc1)
+let isrc2 = 1e6 * i(Vsrc2)
+let isrc3 = 1e6 * i(Vsrc3)
+let isrc4 = 1e6 * i(Vsrc4)
+wrdata startup.txt isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4
+.endc
+
+.end

@@ -21,6 +21,9 @@ project does about it.
 | SG13_dev loading in parallel | the library writes and deletes /tmp/NAME_pre.py while it loads, so two builds that start together break each other | ribstrand/kit.py gives each process its own temporary folder while the library loads |
 | rppd segments side by side | their salicide blocks need 0.42 um (Sal.b), which the PCell's own outline does not keep | ribstrand/params.py refuses bodies closer than 0.82 um |
 | Dummies between rows | a dummy's gate strap and its strips meet the next row's dummy, not the ring, so one of the two floats | the first strip of every dummy is joined to its gate strap |
+| Transients after a release | with the trapezoidal rule the output currents of cgm_bias rang from one step to the next without decay | the startup and restart benches set method=gear |
+| A pMOS output held above VDD | while VDD ramps from 0 V, outputs held at 0.6 V pull VBPC and VBPO up to about 0.35 V, and the ramp carries them above VDD | the start-up pulls VBPC down through S5 and S6, and the startup bench keeps its loads at 0.6 V from the start |
+| The kit's .spiceinit | run by hand without PDK=ihp-sg13g2, it loads another kit's OSDI models and the deck fails | ribstrand/spice.py sets PDK for every run |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules

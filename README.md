@@ -42,9 +42,9 @@ by PyPI, so no substitute is used.
 ## 3 Cells
 
 The cells below are the primitives' test cells, signed off in DRC, LVS and extraction. The
-bias cell `cgm_bias` is a schematic only so far. Its op, supply, compliance and mc benches run
-on the schematic at every corner and temperature of the specification, and its rows stay open
-until it has a layout.
+bias cell `cgm_bias` is a schematic only so far. Its op, supply, compliance, mc, startup and
+restart benches run on the schematic at every corner, temperature and ramp of the
+specification, and its rows stay open until it has a layout.
 
 | Cell | Contents |
 |---|---|
