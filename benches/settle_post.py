@@ -7,14 +7,12 @@ import re
 import sys
 from pathlib import Path
 
+from sweep_post import PostError, read_table
+
 OUTPUTS   = [f"isnk{k}" for k in range(1, 5)] + [f"isrc{k}" for k in range(1, 5)]
 SHARE     = 0.9          # of each output's working-point current
 MIN_AFTER = 50.0         # us of window after the release that a run must hold
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class PostError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -30,25 +28,14 @@ def printed(text: str, name: str) -> float:
 
 def read_waves(path: Path) -> tuple:
     """Time in us and each output's current in uA from a wrdata file with vector names."""
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or lines[0][1:] != OUTPUTS:
-        raise PostError(f"{path} does not start with the columns {' '.join(OUTPUTS)}")
-    times, waves = [], {name: [] for name in OUTPUTS}
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PostError(f"{path} line {number} is not numbers") from None
-        if len(values) != len(OUTPUTS) + 1 or any(v != v for v in values):
-            raise PostError(f"{path} line {number} has {len(values)} fields or a nan")
-        times.append(values[0] * 1e6)
-        for name, value in zip(OUTPUTS, values[1:]):
-            waves[name].append(value)
+    columns = read_table(path)
+    names = list(columns)
+    if names[1:] != OUTPUTS:
+        raise PostError(f"{path} does not hold the columns {' '.join(OUTPUTS)} after the time")
+    times = [value * 1e6 for value in columns[names[0]]]
     if any(b < a for a, b in zip(times, times[1:])):
         raise PostError(f"{path} has time running backwards")
-    return times, waves
+    return times, {name: columns[name] for name in OUTPUTS}
 
 
 # ------------------------------------------------------------------------------

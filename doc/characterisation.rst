@@ -190,6 +190,23 @@ on 2026-12-25 over 7 corners and 3 temperatures.
      - 2.26 us
      - ss_wcs, 125 C
 
+The rows ask for 1.2 V only. The same benches with ``--at vdd=1.08`` and ``--at
+vdd=1.32``, the startup bench at the 1 us ramp, run on the same day, gave the following
+worst figures, all at ss_wcs and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - startup, 1 us ramp
+     - restart
+   * - 1.08 V
+     - 2.18 us
+     - 2.47 us
+   * - 1.32 V
+     - 1.77 us
+     - 2.10 us
+
 With the 1 us ramp, VBPC and VBPO start near 0.35 V, where the outputs held at 0.6 V pull
 them while VDD is still 0 V, and are carried above VDD by the ramp. S5 and S6 bring VBPC
 back down. The same startup run with S6 at 1u x 1u, made on the same day, read 6.6 us at
