@@ -2,12 +2,11 @@
 # benches/settle_post.py  Settle time of the start-up and restart benches
 # ==============================================================================
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from sweep_post import PostError, read_table
+from sweep_post import PostError, read_table, run
 
 OUTPUTS   = [f"isnk{k}" for k in range(1, 5)] + [f"isrc{k}" for k in range(1, 5)]
 SHARE     = 0.9          # of each output's working-point current
@@ -79,22 +78,12 @@ def settle(folder: Path, wave_file: str) -> list:
     return [f"settle_us = {value:.6g}", f"* slowest {name}"]
 
 
+BENCHES = {"startup": lambda folder: settle(folder, "startup.txt"),
+           "restart": lambda folder: settle(folder, "restart.txt")}
+
+
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("startup", "restart"):
-        print("usage: settle_post.py startup|restart", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("settle_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        lines = settle(Path(folder), f"{argv[0]}.txt")
-    except PostError as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run("settle_post", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

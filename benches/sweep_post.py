@@ -107,22 +107,26 @@ def compliance(folder: Path) -> list:
 BENCHES = {"supply": supply, "compliance": compliance}
 
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: sweep_post.py {'|'.join(BENCHES)}", file=sys.stderr)
+def run(program: str, benches: dict, argv: list) -> int:
+    """Print the figures of the bench named in argv from the run in SIGNOFF_DIR."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: {program}.py {'|'.join(benches)}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("sweep_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        lines = BENCHES[argv[0]](Path(folder))
+        lines = benches[argv[0]](Path(folder))
     except PostError as error:
-        print(f"sweep_post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None) -> int:
+    return run("sweep_post", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -111,38 +111,14 @@ def test_no_nplus_note(written):
 
 
 # ------------------------------------------------------------------------------
-# Unreadable input
+# Truncated input
 # ------------------------------------------------------------------------------
-
-
-def test_missing_gds(tmp_path, capsys):
-    path = tmp_path / "absent.gds"
-    with pytest.raises(CheckError):
-        check_lu_b(path)
-    assert main([str(path)]) == 1
-    assert capsys.readouterr().out.startswith(f"FAIL {path}: ")
-
-
-def test_garbled_gds(tmp_path, capsys):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(bytes(range(256)) * 8)
-    with pytest.raises(CheckError):
-        check_lu_b(path)
-    assert main([str(path)]) == 1
-    assert capsys.readouterr().out.startswith(f"FAIL {path}: ")
 
 
 def test_truncated_gds(written, tmp_path):
     data = written["under_limit"].path.read_bytes()
     path = tmp_path / "truncated.gds"
     path.write_bytes(data[:len(data) // 2])
-    with pytest.raises(CheckError):
-        check_lu_b(path)
-
-
-def test_empty_file(tmp_path):
-    path = tmp_path / "empty.gds"
-    path.write_bytes(b"")
     with pytest.raises(CheckError):
         check_lu_b(path)
 

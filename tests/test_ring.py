@@ -101,38 +101,14 @@ def test_substrate_ring_does_not_serve_pmos(written):
 
 
 # ------------------------------------------------------------------------------
-# Unreadable input
+# Truncated input
 # ------------------------------------------------------------------------------
-
-
-def test_missing_gds(tmp_path, capsys):
-    path = tmp_path / "absent.gds"
-    with pytest.raises(CheckError):
-        check_ring(path)
-    assert main([str(path)]) == 1
-    assert capsys.readouterr().out.startswith(f"FAIL {path}: ")
-
-
-def test_garbled_gds(tmp_path, capsys):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(bytes(range(256)) * 8)
-    with pytest.raises(CheckError):
-        check_ring(path)
-    assert main([str(path)]) == 1
-    assert capsys.readouterr().out.startswith(f"FAIL {path}: ")
 
 
 def test_truncated_gds(written, tmp_path):
     data = written["nmos_ring"].path.read_bytes()
     path = tmp_path / "truncated.gds"
     path.write_bytes(data[:len(data) // 2])
-    with pytest.raises(CheckError):
-        check_ring(path)
-
-
-def test_empty_file(tmp_path):
-    path = tmp_path / "empty.gds"
-    path.write_bytes(b"")
     with pytest.raises(CheckError):
         check_ring(path)
 

@@ -2,13 +2,13 @@
 # ribstrand/layout/cascode.py  Bottom device and cascode in one diffusion
 # ==============================================================================
 
-from dataclasses import dataclass, field
-from typing import Dict, List, Tuple
+from typing import List, Tuple
 
 import klayout.db as db
 
 from ribstrand import kit
 from ribstrand.layout import draw
+from ribstrand.layout.draw import Drawn
 from ribstrand.layout.mos import BAR_MIN, pcell_string
 from ribstrand.params import CascodeParams, check_cascode
 
@@ -26,12 +26,6 @@ PAD_WIDTH      = 0.21          # Metal1 under a via on a 0.16 um strip
 PAD_HEIGHT     = 0.29
 SIDE_MARGIN    = 1.00
 END_MARGIN     = 0.60
-
-
-@dataclass
-class Drawn:
-    outline: db.DBox
-    ports:   Dict[str, Tuple[tuple, float, float]] = field(default_factory=dict)
 
 
 def stack_roles(fingers: int) -> Tuple[List[str], List[str]]:

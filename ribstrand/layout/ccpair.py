@@ -2,13 +2,13 @@
 # ribstrand/layout/ccpair.py  Ratioed common-centroid pair with row-end dummies
 # ==============================================================================
 
-from dataclasses import dataclass
-from typing import Dict, Tuple
+from typing import Tuple
 
 import klayout.db as db
 
 from ribstrand import kit
 from ribstrand.layout import draw
+from ribstrand.layout.draw import Drawn
 from ribstrand.layout.mos import Device, draw_device
 from ribstrand.params import PairParams, pair_placement
 
@@ -26,12 +26,6 @@ JOINER_OFFSET = 0.50
 
 BOTTOM_TRACKS = ("DA", "DB", "SA", "SB")
 GATE_TRACKS   = ("GA", "GB")
-
-
-@dataclass
-class Drawn:
-    outline: db.DBox
-    ports:   Dict[str, Tuple[tuple, float, float]]   # net: (metal, x, y)
 
 
 def bottom_track(index: int) -> Tuple[float, float]:

@@ -3,6 +3,10 @@
 # ==============================================================================
 
 import math
+from dataclasses import dataclass
+from typing import Dict, Tuple
+
+import klayout.db as db
 
 from ribstrand import kit
 
@@ -17,6 +21,12 @@ VIA_SIZE    = 0.19
 TRACK_WIDTH = 0.40
 TRACK_PITCH = 0.80
 STUB_WIDTH  = 0.30
+
+
+@dataclass
+class Drawn:
+    outline: db.DBox
+    ports:   Dict[str, Tuple[tuple, float, float]]   # net: (metal, x, y)
 
 
 def nm(value_um: float) -> int:

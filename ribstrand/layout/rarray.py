@@ -2,25 +2,19 @@
 # ribstrand/layout/rarray.py  rppd segments in series with end dummies
 # ==============================================================================
 
-from dataclasses import dataclass, field
-from typing import Dict, List, Tuple
+from typing import List, Tuple
 
 import klayout.db as db
 
 from ribstrand import kit
 from ribstrand.layout import draw
+from ribstrand.layout.draw import Drawn
 from ribstrand.layout.mos import pcell_string
 from ribstrand.params import ArrayParams, check_array
 
 SIDE_MARGIN = 1.0
 END_MARGIN  = 1.0
 TIE_WIDTH   = 0.30
-
-
-@dataclass
-class Drawn:
-    outline: db.DBox
-    ports:   Dict[str, Tuple[tuple, float, float]] = field(default_factory=dict)
 
 
 def roles(p: ArrayParams) -> List[str]:

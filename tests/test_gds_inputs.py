@@ -1,0 +1,29 @@
+# ==============================================================================
+# tests/test_gds_inputs.py  Unreadable GDS input to the own layout checks
+# ==============================================================================
+
+import pytest
+
+from ribstrand.checks import lu_b, ring
+from ribstrand.checks.gds import CheckError
+
+CHECKS = [(lu_b.check_lu_b, lu_b.main), (ring.check_ring, ring.main)]
+NAMES  = ["lu_b", "ring"]
+
+CONTENTS = {
+    "absent.gds":  None,
+    "garbled.gds": bytes(range(256)) * 8,
+    "empty.gds":   b"",
+}
+
+
+@pytest.mark.parametrize("check, main", CHECKS, ids=NAMES)
+@pytest.mark.parametrize("name", list(CONTENTS))
+def test_unreadable_gds_fails(tmp_path, capsys, check, main, name):
+    path = tmp_path / name
+    if CONTENTS[name] is not None:
+        path.write_bytes(CONTENTS[name])
+    with pytest.raises(CheckError):
+        check(path)
+    assert main([str(path)]) == 1
+    assert capsys.readouterr().out.startswith(f"FAIL {path}: ")
