@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 GENERATOR = "ribstrand.build"
-CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow")
+CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow", "cascode_apart",
+         "bank")
 SCHEMATIC_ONLY = ("cgm_bias",)
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ribstrand.design import DESIGN
 from ribstrand.kit import pdk_root
+from ribstrand.params import check_bank
 from ribstrand.spice import SimulationError, run_deck
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -33,17 +34,18 @@ def _probes() -> str:
     lines = ["let gm_probe = @n.xdut.xcore.xma0.nsg13_lv_nmos[gm]",
              "let irs_probe = " + " + ".join(f"@n.xdut.xcore.xmb{k}.nsg13_lv_nmos[ids]" for k in range(units)),
              "let gm_rs_probe = gm_probe * v(xdut.NS) / irs_probe",
-             "let startup_probe = 100 * @n.xdut.xs3.nsg13_lv_nmos[ids] / irs_probe",
+             "let startup_probe = 100 * @n.xdut.xstartup_lift.xmc0.nsg13_lv_nmos[ids] / irs_probe",
              'echo "gm_rs_probe = $&gm_rs_probe"',
              'echo "startup_pct_probe = $&startup_probe"']
 
-    # VDS - vdsat of every finger of each output's bottom device
-    for kind, name, device in (("nmos", "sink", DESIGN.sink), ("pmos", "source", DESIGN.source)):
-        for k in range(1, DESIGN.outputs + 1):
-            for f in range(device.fingers):
-                probe = f"@n.xdut.x{name}{k}.xmb{f}.nsg13_lv_{kind}"
-                lines.append(f"let margin = 1000 * (abs({probe}[vds]) - abs({probe}[vdss]))")
-                lines.append(f'echo "margin_{name}{k}_{f}_mv = $&margin"')
+    # VDS - vdsat of every bottom finger of each output
+    for name, bank in (("sink", DESIGN.sinks), ("source", DESIGN.sources)):
+        for f, finger in enumerate(check_bank(bank)):
+            if finger.owner is None or finger.owner == "DR":
+                continue
+            probe = f"@n.xdut.x{name}s.xmb{f}.nsg13_lv_{bank.kind}"
+            lines.append(f"let margin = 1000 * (abs({probe}[vds]) - abs({probe}[vdss]))")
+            lines.append(f'echo "margin_{name}{finger.owner[1:]}_{f}_mv = $&margin"')
     return "\n".join(lines) + "\n"
 
 

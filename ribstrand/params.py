@@ -135,37 +135,138 @@ def pair_placement(p: PairParams) -> List[List[str]]:
 
 
 # ------------------------------------------------------------------------------
-# Cascode stack
+# Cascode stack and bank
 # ------------------------------------------------------------------------------
 
-# Source and drain run on two Metal2 tracks across every finger's active area.
-TRACK_ROOM_UM = 1.4
+# Metal2 tracks run across the fingers' active area, one a net, at this pitch.
+TRACK_PITCH_UM = 0.6
+TRACK_EDGE_UM  = 0.8
+DUMMY          = "D"
+
+
+@dataclass(frozen=True)
+class Level:
+    width:   float          # all fingers
+    length:  float
+    fingers: int = 1
+
+    @property
+    def finger(self) -> float:
+        return self.width / self.fingers
 
 
 @dataclass(frozen=True)
 class CascodeParams:
-    kind:           str   = "nmos"
-    width:          float = 36.5     # both devices, all fingers
-    bottom_length:  float = 12.0
-    cascode_length: float = 1.0
-    fingers:        int   = 2
+    kind:    str   = "nmos"
+    bottom:  Level = Level(36.5, 12.0, 2)
+    cascode: Level = Level(36.5, 1.0, 2)
+    middle:  bool  = False      # the middle node out as port X
 
     @property
     def bulk(self) -> str:
         return "VSS" if self.kind == "nmos" else "VDD"
 
+    @property
+    def shared(self) -> bool:
+        """Both levels finger by finger in one diffusion, else two devices side by side."""
+        return (self.bottom.fingers == self.cascode.fingers
+                and abs(self.bottom.finger - self.cascode.finger) < 1e-9)
 
-def check_cascode(p: CascodeParams) -> float:
-    """The finger width, once the stack can be drawn."""
+
+@dataclass(frozen=True)
+class BankParams:
+    kind:           str             = "nmos"
+    finger:         float           = 4.565
+    bottom_length:  float           = 12.0
+    cascode_length: float           = 2.0
+    roles:          Tuple[str, ...] = tuple("D11RR11D")   # owner of each finger, DUMMY at the ends
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+    @property
+    def outputs(self) -> List[str]:
+        """Owners in the order of their first finger."""
+        seen = []
+        for role in self.roles:
+            if role != DUMMY and role not in seen:
+                seen.append(role)
+        return seen
+
+
+@dataclass(frozen=True)
+class Finger:
+    owner:   Optional[str]       # drain port, None for a dummy
+    gates:   Tuple[str, str]     # "B" bottom and "C" cascode, left to right
+    strips:  Tuple[str, str, str]
+
+
+def track_room(tracks: int) -> float:
+    return (tracks - 1) * TRACK_PITCH_UM + TRACK_EDGE_UM
+
+
+def _room(finger: float, tracks: int) -> None:
+    need = track_room(tracks)
+    if finger < need - 1e-9:
+        raise ParameterError(f"finger width {finger:.4g} um leaves no room for the source and drain"
+                             f" contacts to their {tracks} tracks, which need {need:.4g} um")
+
+
+def _row(owners: List[Optional[str]], middle: bool) -> List[Finger]:
+    """Fingers sharing their outer strips; a finger that cannot share with its left neighbour is refused."""
+    fingers = []
+    left = "S"
+    for k, owner in enumerate(owners):
+        x = "X" if middle else f"x{k}"
+        if owner is None:
+            gates = ("C", "B") if k == 0 else ("B", "C")
+            if left != "S":
+                raise ParameterError(f"dummy finger {k} cannot share the strip {left} of finger {k - 1}")
+            fingers.append(Finger(None, gates, ("S", "S", "S")))
+            left = "S"
+        elif left == "S":
+            fingers.append(Finger(owner, ("B", "C"), ("S", x, owner)))
+            left = owner
+        elif left == owner:
+            fingers.append(Finger(owner, ("C", "B"), (owner, x, "S")))
+            left = "S"
+        else:
+            raise ParameterError(f"finger {k} of {owner} cannot share the strip {left} of finger {k - 1};"
+                                 " a drain strip is shared only within one output")
+    return fingers
+
+
+def check_cascode(p: CascodeParams) -> List[Finger]:
+    """The fingers of a shared stack, or an empty list for two devices side by side."""
+    if p.kind not in KINDS:
+        raise ParameterError(f"device kind {p.kind!r} is neither nmos nor pmos")
+    for level in (p.bottom, p.cascode):
+        check_length(level.length)
+        check_finger(level.width, level.fingers)
+    if p.shared:
+        _room(p.bottom.finger, 3 if p.middle else 2)
+        return _row(["D"] * p.bottom.fingers, p.middle)
+    for level in (p.bottom, p.cascode):
+        _room(level.finger, 2)
+    return []
+
+
+def check_bank(p: BankParams) -> List[Finger]:
     if p.kind not in KINDS:
         raise ParameterError(f"device kind {p.kind!r} is neither nmos nor pmos")
     check_length(p.bottom_length)
     check_length(p.cascode_length)
-    finger = check_finger(p.width, p.fingers)
-    if finger < TRACK_ROOM_UM - 1e-9:
-        raise ParameterError(f"finger width {finger:.4g} um leaves no room for the source and drain"
-                             f" contacts to their tracks, which need {TRACK_ROOM_UM} um")
-    return finger
+    check_finger(p.finger, 1)
+    roles = list(p.roles)
+    if len(roles) < 3 or roles[0] != DUMMY or roles[-1] != DUMMY:
+        raise ParameterError(f"bank {''.join(roles)} needs a dummy finger at both ends and an output between")
+    if DUMMY in roles[1:-1]:
+        raise ParameterError(f"bank {''.join(roles)} has a dummy finger inside the row")
+    if any(not role.isalnum() for role in roles):
+        raise ParameterError(f"bank roles {roles!r} must be letters or digits")
+    _room(p.finger, 1 + len(p.outputs))
+    return _row([None if r == DUMMY else "D" + r for r in roles], False)
 
 
 # ------------------------------------------------------------------------------

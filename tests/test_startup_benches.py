@@ -172,7 +172,7 @@ def test_restart_without_s3_never_settles(tmp_path):
                           cwd=copy, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     cell = copy / "cells" / "cgm_bias.spice"
-    assert "\nxs3\n" not in cell.read_text() and "\nxs4\n" in cell.read_text()
+    assert "\nxstartup_lift\n+ VBNC SU SU VBN VBN VSS" in cell.read_text()
 
     log, run = opcheck.run_bench(ROOT / "benches" / "restart.sp", "ss_bcs", -40.0, tmp_path / "sim", cell=cell)
     (run / "run.log").write_text(log)

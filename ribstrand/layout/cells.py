@@ -6,13 +6,13 @@ import klayout.db as db
 
 from ribstrand import kit
 from ribstrand.layout import draw
-from ribstrand.layout.cascode import draw_cascode
+from ribstrand.layout.cascode import draw_bank, draw_cascode
 from ribstrand.layout.ccpair import draw_ccpair
 from ribstrand.layout.mos import draw_device
 from ribstrand.layout.rarray import draw_rarray
 from ribstrand.layout.ring import draw_nring, draw_pring
-from ribstrand.testcells import (CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RING_DEVICE, RS_ARRAY, SINK_STACK,
-                                 TWO_ROW_PAIR)
+from ribstrand.testcells import (APART_STACK, CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RING_DEVICE, RS_ARRAY,
+                                 SINK_STACK, SMALL_BANK, TWO_ROW_PAIR)
 
 
 def _labelled(top, drawn, ring, net):
@@ -49,6 +49,16 @@ def ccpair_two_rows_cell(layout, name: str = "ccpair_two_rows"):
 def cascode_narrow_cell(layout, name: str = "cascode_narrow"):
     top = layout.create_cell(name)
     return _labelled(top, draw_cascode(top, NARROW_STACK, prefix=name), draw_pring, NARROW_STACK.bulk)
+
+
+def cascode_apart_cell(layout, name: str = "cascode_apart"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_cascode(top, APART_STACK, prefix=name), draw_pring, APART_STACK.bulk)
+
+
+def bank_cell(layout, name: str = "bank"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_bank(top, SMALL_BANK, prefix=name), draw_nring, SMALL_BANK.bulk)
 
 
 def rarray_cell(layout, name: str = "rarray"):
@@ -88,6 +98,8 @@ BUILDERS = {
     "nring":           nring_cell,
     "ccpair_two_rows": ccpair_two_rows_cell,
     "cascode_narrow":  cascode_narrow_cell,
+    "cascode_apart":   cascode_apart_cell,
+    "bank":            bank_cell,
 }
 
 

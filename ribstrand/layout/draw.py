@@ -29,8 +29,16 @@ class Drawn:
     ports:   Dict[str, Tuple[tuple, float, float]]   # net: (metal, x, y)
 
 
+GRID = 0.005
+
+
 def nm(value_um: float) -> int:
     return int(round(value_um * 1000))
+
+
+def on_grid(value_um: float) -> float:
+    """The nearest point of the kit's 5 nm drawing grid, halves rounded up."""
+    return math.floor(value_um / GRID + 0.5 + 1e-9) * GRID
 
 
 def layer(cell, spec):
@@ -70,9 +78,15 @@ def contact_row(cell, x1, x2, y1, y2):
     if count < 1:
         raise ValueError(f"no room for a contact between {start:.3f} and {stop:.3f} um")
     used = count * CONT_SIZE + (count - 1) * CONT_SPACE
-    first = start + CONT_ENC + (room - used) / 2 + CONT_SIZE / 2
+
+    # Snap the first contact once, so that every pitch stays whole; keep it inside the strip.
+    first = on_grid(start + CONT_ENC + (room - used) / 2 + CONT_SIZE / 2)
+    if first - CONT_SIZE / 2 < start + CONT_ENC - 1e-9:
+        first += GRID
+    if first + (count - 1) * (CONT_SIZE + CONT_SPACE) + CONT_SIZE / 2 > stop - CONT_ENC + 1e-9:
+        first -= GRID
     for k in range(count):
-        along = round((first + k * (CONT_SIZE + CONT_SPACE)) / 0.005) * 0.005
+        along = first + k * (CONT_SIZE + CONT_SPACE)
         if horizontal:
             square(cell, kit.CONT, along, across, CONT_SIZE)
         else:

@@ -4,12 +4,13 @@
 
 import hdl21 as h
 
-from ribstrand.schematic.cascode import cascode
+from ribstrand.schematic.cascode import bank, cascode
 from ribstrand.schematic.ccpair import ccpair
 from ribstrand.schematic.cgm_bias import cgm_bias
 from ribstrand.schematic.rarray import rarray
 from ribstrand.schematic.ring import nring, pring, pring_cell
-from ribstrand.testcells import CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RS_ARRAY, SINK_STACK, TWO_ROW_PAIR
+from ribstrand.testcells import (APART_STACK, CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RS_ARRAY, SINK_STACK, SMALL_BANK,
+                                 TWO_ROW_PAIR)
 
 
 def _in_ring(inner: h.Module, ring: h.Module, bulk: str, name: str) -> h.Module:
@@ -31,5 +32,7 @@ BUILDERS = {
     "nring":   lambda: _in_ring(ccpair(MIRROR_PAIR, "ccpair_mirror"), nring(), MIRROR_PAIR.bulk, "nring"),
     "ccpair_two_rows": lambda: _in_ring(ccpair(TWO_ROW_PAIR, "ccpair_rows"), pring(), "VSS", "ccpair_two_rows"),
     "cascode_narrow":  lambda: _in_ring(cascode(NARROW_STACK, "cascode_min"), pring(), "VSS", "cascode_narrow"),
+    "cascode_apart":   lambda: _in_ring(cascode(APART_STACK, "cascode_unequal"), pring(), "VSS", "cascode_apart"),
+    "bank":            lambda: _in_ring(bank(SMALL_BANK, "bank_rows"), nring(), "VDD", "bank"),
     "cgm_bias":        cgm_bias,
 }

@@ -5,13 +5,12 @@
 import hdl21 as h
 
 from ribstrand.design import DESIGN, BiasDesign
-from ribstrand.schematic.cascode import cascode
+from ribstrand.schematic.cascode import bank, cascode
 from ribstrand.schematic.ccpair import ccpair
-from ribstrand.schematic.devices import mos
 from ribstrand.schematic.rarray import rarray
 
 # labelled inner nets, ND1 for the MN1 replica
-INNER = ("VBN", "NS", "ND1", "ND2", "SU", "VBP", "VBNO", "VBNC", "VBPO", "VBPC", "PD3", "PD4")
+INNER = ("VBN", "NS", "ND1", "ND2", "SU", "VBP", "VBNO", "VBNC", "VBPO", "VBPC", "PD3", "PD4", "S1X", "S5X")
 
 
 def ports(outputs: int = 4):
@@ -26,7 +25,6 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
         net[port] = m.add(h.Port(name=port))
     for inner in INNER:
         net[inner] = m.add(h.Signal(name=inner))
-    vdd, vss = net["VDD"], net["VSS"]
 
     def pair(module, **conns):
         return module(**{k: net[v] for k, v in conns.items()})
@@ -47,36 +45,29 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
     # core that never started; they free the cascodes on VBNC and VBPC, which would hold it off.
     # S2 keeps SU up until VBNC has risen too, since VBN alone rises with no current flowing.
     m.add(pair(rarray(d.r_star, f"{name}_r_star"), A="VDD", B="SU", VSS="VSS"), name="r_star")
-    net["S5X"] = m.add(h.Signal(name="S5X"))
-    net["S1X"] = m.add(h.Signal(name="S1X"))
-    for label, dev, conns in (("s1", d.s1, dict(d="S1X", g="VBN", s="VSS")),
-                              ("s2", d.s2, dict(d="SU", g="VBNC", s="S1X")),
-                              ("s3", d.s3, dict(d="VDD", g="SU", s="VBN")),
-                              ("s4", d.s4, dict(d="VBN", g="SU", s="VBNC")),
-                              ("s5", d.s5, dict(d="VBPC", g="SU", s="S5X")),
-                              ("s6", d.s6, dict(d="S5X", g="VBN", s="VSS"))):
-        device = mos(dev.kind, dev.width, dev.length, dev.fingers)
-        m.add(device(b=vss, **{k: net[v] for k, v in conns.items()}), name=label)
+    m.add(pair(cascode(d.startup_pull, f"{name}_startup_pull"), S="VSS", GB="VBN", GC="VBNC", X="S1X", D="SU",
+               VSS="VSS"), name="startup_pull")
+    m.add(pair(cascode(d.startup_lift, f"{name}_startup_lift"), S="VBNC", GB="SU", GC="SU", X="VBN", D="VDD",
+               VSS="VSS"), name="startup_lift")
+    m.add(pair(cascode(d.startup_cascodes, f"{name}_startup_cascodes"), S="VSS", GB="VBN", GC="SU", X="S5X",
+               D="VBPC", VSS="VSS"), name="startup_cascodes")
 
     # sink bias, exercise N1 leg fed by a pMOS copy
     m.add(pair(cascode(d.p_copy, f"{name}_p_copy"), S="VDD", GB="VBP", GC="VBPC", D="VBNC", VDD="VDD"),
           name="p_copy")
     m.add(pair(rarray(d.r_sink_leg, f"{name}_r_sink_leg"), A="VBNC", B="VBNO", VSS="VSS"), name="r_sink_leg")
-    m.add(pair(cascode(d.sink_reference, f"{name}_sink_reference"), S="VSS", GB="VBNO", GC="VBNC", D="VBNO",
-               VSS="VSS"), name="sink_reference")
 
     # source bias, the dual leg fed by an nMOS copy
     m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="VSS", GB="VBNO", GC="VBNC", D="VBPC", VSS="VSS"),
           name="n_copy")
     m.add(pair(rarray(d.r_source_leg, f"{name}_r_source_leg"), A="VBPO", B="VBPC", VSS="VSS"),
           name="r_source_leg")
-    m.add(pair(cascode(d.source_reference, f"{name}_source_reference"), S="VDD", GB="VBPO", GC="VBPC",
-               D="VBPO", VDD="VDD"), name="source_reference")
 
-    # outputs
-    sink = cascode(d.sink, f"{name}_sink")
-    source = cascode(d.source, f"{name}_source")
-    for k in range(1, d.outputs + 1):
-        m.add(sink(S=vss, GB=net["VBNO"], GC=net["VBNC"], D=net[f"ISNK{k}"], VSS=vss), name=f"sink{k}")
-        m.add(source(S=vdd, GB=net["VBPO"], GC=net["VBPC"], D=net[f"ISRC{k}"], VDD=vdd), name=f"source{k}")
+    # output banks, each with its reference in the middle
+    outputs = {f"D{k}": f"ISNK{k}" for k in range(1, d.outputs + 1)}
+    m.add(pair(bank(d.sinks, f"{name}_sinks"), S="VSS", GB="VBNO", GC="VBNC", DR="VBNO", VSS="VSS", **outputs),
+          name="sinks")
+    outputs = {f"D{k}": f"ISRC{k}" for k in range(1, d.outputs + 1)}
+    m.add(pair(bank(d.sources, f"{name}_sources"), S="VDD", GB="VBPO", GC="VBPC", DR="VBPO", VDD="VDD",
+               **outputs), name="sources")
     return m

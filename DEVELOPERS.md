@@ -24,6 +24,8 @@ project does about it.
 | Transients after a release | with the trapezoidal rule the output currents of cgm_bias rang from one step to the next without decay | the startup and restart benches set method=gear |
 | A pMOS output held above VDD | while VDD ramps from 0 V, outputs held at 0.6 V pull VBPC and VBPO up to about 0.35 V, and the ramp carries them above VDD | the start-up pulls VBPC down through S5 and S6, and the startup bench keeps its loads at 0.6 V from the start |
 | The kit's .spiceinit | run by hand without PDK=ihp-sg13g2, it loads another kit's OSDI models and the deck fails | ribstrand/spice.py sets PDK for every run |
+| Contacts snapped one at a time | rounding each contact of a row to the 5 nm grid on its own rounds halves to even, so neighbours came 0.175 um apart (Cnt.b) and vias 0.189 um wide (V1.a) once a finger width such as 4.565 um put the row's centre on a half step | ribstrand/layout/draw.py snaps the first contact of a row and every track centre once, and steps from there by whole pitches |
+| A track over one strip | a Metal2 track 0.3 um wide over a single strip is under Metal2's least area (M2.d) | ribstrand/layout/cascode.py draws such a track at least 0.5 um long |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules
