@@ -3,13 +3,16 @@
 # ==============================================================================
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import ring_cases
+from ribstrand import kit
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
@@ -56,12 +59,14 @@ def test_case(written, name):
         return
 
     assert not result.passed, result.line()
-    assert result.findings
-    assert all(f.startswith(case.case.expect + ":") for f in result.findings), result.line()
+    words = [f.split(":")[0] for f in result.findings]
+    assert case.case.expect in words, result.line()
+    assert set(words) <= {case.case.expect, *case.case.also}, result.line()
     if case.case.expect == "outside":
-        assert len(result.findings) == len(case.outside)
+        outside = [f for f in result.findings if f.startswith("outside:")]
+        assert len(outside) == len(case.outside)
         for position in case.outside:
-            assert any(position in f for f in result.findings), (position, result.line())
+            assert any(position in f for f in outside), (position, result.line())
 
 
 def test_outside_position_by_hand(written):
@@ -84,7 +89,9 @@ def test_each_gate_judged(written, name, ringed, unringed):
 def test_gate_in_open_ring_beside_closed_one(written):
     result = check_ring(written["nmos_two_rings_one_cut"].path)
     assert result.findings == ["outside: nMOS gate at (10.090, 2.000) um is in no closed p+ ring, "
-                               "within the outline of an open p+ tap"]
+                               "within the outline of an open p+ tap",
+                               "open: p+ ring (7.380, -0.620) to (12.800, 5.200) um has its tap diffusion open, "
+                               "Metal1 alone closes it at (7.380, 2.290) to (8.000, 2.295) um"]
 
 
 def test_kind_without_gates_needs_no_ring(written):
@@ -98,6 +105,92 @@ def test_kind_without_gates_needs_no_ring(written):
 def test_substrate_ring_does_not_serve_pmos(written):
     result = check_ring(written["pmos_pring"].path)
     assert result.findings == ["missing: 1 pMOS gate and no n+ tap"]
+
+
+# ------------------------------------------------------------------------------
+# Rings without gates
+# ------------------------------------------------------------------------------
+
+# the hollow ring, inner edge 0..3 um, RING_WIDTH 0.62 um, pSD 0.03 um beyond the diffusion
+HOLLOW_RING = "(-0.620, -0.620) to (3.620, 3.620) um"
+
+
+def test_rarray_fault_caught(written):
+    result = check_ring(written["resistor_psd_side"].path)
+    assert not result.passed
+    assert len(result.findings) == 1
+    assert result.findings[0].startswith("implant: p+ ring ")
+    assert "lacks pSD along its left side" in result.findings[0]
+
+
+def test_missing_implant_by_hand(written):
+    # left side between the bottom and top sides' pSD, which reach 0.03 um inside the corners
+    result = check_ring(written["two_rings_bad_left"].path)
+    assert result.findings == [f"implant: p+ ring {HOLLOW_RING} lacks pSD along its left side, "
+                               "(-0.620, 0.030) to (0.000, 2.970) um"]
+
+
+@pytest.mark.parametrize("name, bad, good", [
+    ("two_rings_bad_left",  "(-0.620, -0.620) to (3.620, 3.620) um", "(7.380, -0.620) to (11.620, 3.620) um"),
+    ("two_rings_bad_right", "(7.380, -0.620) to (11.620, 3.620) um", "(-0.620, -0.620) to (3.620, 3.620) um"),
+])
+def test_each_ring_judged(written, name, bad, good):
+    result = check_ring(written[name].path)
+    words = result.line()
+    assert len(result.findings) == 1
+    assert bad in words and good not in words
+
+
+def test_implant_edge_on_the_diffusion_edge(written):
+    result = check_ring(written["ring_psd_flush"].path)
+    assert result.passed, result.line()
+    result = check_ring(written["ring_psd_short"].path)
+    assert result.findings == [f"implant: p+ ring {HOLLOW_RING} lacks pSD along its left side, "
+                               "(-0.620, -0.620) to (-0.615, 3.620) um"]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("ring_without_psd", f"implant: p+ ring {HOLLOW_RING} lacks pSD all round"),
+    ("ring_nwell_side",  f"implant: p+ ring {HOLLOW_RING} lies in NWell along its right side, "
+                         "(3.000, -0.620) to (3.620, 3.620) um"),
+    ("nring_psd_side",   f"implant: n+ ring {HOLLOW_RING} lies under pSD along its right side, "
+                         "(2.970, -0.620) to (3.620, 3.620) um"),
+    ("nring_well_short", f"implant: n+ ring {HOLLOW_RING} lies outside NWell along its left side, "
+                         "(-0.620, -0.620) to (-0.310, 3.620) um"),
+])
+def test_implant_words(written, name, words):
+    assert check_ring(written[name].path).findings == [words]
+
+
+def test_rings_without_gates_pass(written):
+    result = check_ring(written["resistor_ring"].path)
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+    result = check_ring(written["nring_hollow"].path)
+    assert "0 drawn p+ rings and 1 drawn n+ ring closed with their implant all round" in result.notes
+
+
+@pytest.mark.parametrize("name, words", [
+    ("resistor_activ_gap",  "has its tap diffusion open, Metal1 alone closes it at "
+                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_activ_side", "has its tap diffusion open, Metal1 alone closes it at "
+                                 "(-0.620, 0.000) to (0.000, 6.220) um"),
+    ("resistor_metal_gap",  "has no closed Metal1 strap over its tap diffusion, bare diffusion at "
+                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
+])
+def test_open_ring_without_gate(written, name, words):
+    result = check_ring(written[name].path)
+    assert len(result.findings) == 1
+    assert result.findings[0].startswith("open: p+ ring (-0.620, -0.620) to (4.520, 6.840) um ")
+    assert result.findings[0].endswith(words)
+
+
+def test_metal_loop_lined_by_half(written):
+    # lined for 6 + rise + 2 * 0.1 of 20 um: a ring when rise passes 3.8 um
+    result = check_ring(written["metal_loop_lined_past"].path)
+    assert [f.split(" has ")[1] for f in result.findings] == \
+        ["its tap diffusion open, Metal1 alone closes it at (-0.620, 0.000) to (6.620, 4.620) um"]
+    result = check_ring(written["metal_loop_lined_short"].path)
+    assert "no drawn ring" in result.notes
 
 
 # ------------------------------------------------------------------------------
@@ -167,3 +260,39 @@ def test_fresh_build_passes(built_gds):
 
     # 1:4 pair with a dummy at each row end, 7 units of 2 fingers
     assert "14 nMOS gates inside 1 closed p+ ring" in run.stdout
+    lines = run.stdout.splitlines()
+    assert len(lines) == len(files)
+    assert all(" drawn " in line and line.endswith("closed with their implant all round") for line in lines)
+    assert "1 drawn p+ ring and 0 drawn n+ rings" in lines[-1]
+
+
+def _without_left_side(built_gds, tmp_path, spec) -> Path:
+    """A copy of the rarray cell with the upright shape at the far left of its ring's layer spec removed."""
+    path = tmp_path / "rarray.gds"
+    shutil.copy(built_gds / "rarray.gds", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.find_layer(*spec))
+    upright = [shape for shape in shapes.each() if shape.is_box() and shape.box.height() > shape.box.width()]
+    assert len(upright) == 2
+    shapes.erase(min(upright, key=lambda shape: shape.box.left))
+    layout.write(str(path))
+    return path
+
+
+def test_rarray_cell_without_psd_on_one_side(built_gds, tmp_path):
+    assert check_ring(built_gds / "rarray.gds").passed
+    result = check_ring(_without_left_side(built_gds, tmp_path, kit.PSD))
+    assert not result.passed
+    assert len(result.findings) == 1
+    assert result.findings[0].startswith("implant: p+ ring (-0.620, -0.620) to ")
+    assert "lacks pSD along its left side, (-0.620, 0.030) to (0.000, " in result.findings[0]
+
+
+def test_rarray_cell_without_activ_on_one_side(built_gds, tmp_path):
+    result = check_ring(_without_left_side(built_gds, tmp_path, kit.ACTIV))
+    assert not result.passed
+    assert len(result.findings) == 1
+    assert "has its tap diffusion open, Metal1 alone closes it at (-0.620, 0.000) to (0.000, " \
+        in result.findings[0]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ribstrand/checks/ring.py  Guard ring closure and enclosure on a built GDS
+# ribstrand/checks/ring.py  Guard ring closure, implant and enclosure on GDS
 # ==============================================================================
 
 import argparse
@@ -105,6 +105,193 @@ def judge(layout, kind: RingKind, gates: db.Region, taps: db.Region, result: Rin
 
 
 # ------------------------------------------------------------------------------
+# Finding every drawn ring
+# ------------------------------------------------------------------------------
+
+REACH_UM = 0.10    # Metal1 this near tap diffusion counts as lying on it
+LINED    = 0.5     # share of a Metal1 loop's inner edge that tap diffusion must line
+
+
+@dataclass
+class DrawnRing:
+    diffusion: db.Region                                   # tap diffusion outside gates
+    inside:    db.Region                                   # what the ring encloses
+    gaps:      List[db.Box] = field(default_factory=list)  # outer edge closed by Metal1 alone
+
+
+def _holes(polygon: db.Polygon) -> db.Region:
+    holes = db.Region()
+    for k in range(polygon.holes()):
+        holes.insert(db.Polygon(list(polygon.each_point_hole(k))))
+    return holes
+
+
+def _closed_by_metal(layout, free: db.Region, metal: db.Region) -> List[DrawnRing]:
+    """Loops of tap diffusion that only Metal1 bridges close."""
+    if free.is_empty():
+        return []
+
+    # A bridge is Metal1 off the diffusion that lands on it in two places or more.
+    off = metal.overlapping(free) - free
+    off.min_coherence = True
+    off.merge()
+    landing = free.sized(1)
+    bridges = db.Region([piece for piece in off.each() if (db.Region(piece) & landing).merged().count() >= 2])
+    loop = free + bridges
+    loop.min_coherence = True
+    loop.merge()
+
+    # A hole counts when the diffusion lines more than LINED of its edge.
+    lined = free.sized(round(REACH_UM / layout.dbu))
+    rings = []
+    for part in loop.each():
+        inside = db.Region()
+        for hole in _holes(part).each():
+            hole = db.Region(hole)
+            edge = hole.sized(1) - hole
+            if (edge & lined).area() > LINED * edge.area():
+                inside += hole
+        if inside.is_empty():
+            continue
+        area = db.Region(part)
+        hull = db.Region(db.Polygon(list(part.each_point_hull())))
+        rim = (hull - hull.sized(-1)) - free
+        gaps = (area - free).interacting(rim)
+        rings.append(DrawnRing(free & area, inside, sorted((gap.bbox() for gap in gaps.each()),
+                                                           key=lambda b: (b.center().x, b.center().y))))
+    return rings
+
+
+def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region) -> List[DrawnRing]:
+    """Every ring of tap diffusion, of either implant, with or without a gate inside."""
+    diffusion = activ - gate
+    diffusion.min_coherence = True
+    diffusion.merge()
+    metal = metal1.dup()
+    metal.min_coherence = True
+    metal.merge()
+
+    # Diffusion that touches a gate is a source or drain, unless it closes a loop by itself.
+    rings = []
+    free = db.Region()
+    for polygon in diffusion.each():
+        if polygon.holes() > 0:
+            rings.append(DrawnRing(db.Region(polygon), _holes(polygon)))
+        elif db.Region(polygon).interacting(gate).is_empty():
+            free.insert(polygon)
+    rings += _closed_by_metal(layout, free, metal)
+    return sorted(rings, key=lambda r: (r.diffusion.bbox().center().x, r.diffusion.bbox().center().y))
+
+
+# ------------------------------------------------------------------------------
+# Judging every drawn ring
+# ------------------------------------------------------------------------------
+
+def _series(words: List[str]) -> str:
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def _sides(outer: db.Box, inside: db.Box, piece: db.Region) -> str:
+    """Roughly where on a ring a piece of it lies, as its sides or a corner."""
+    sides = {"left":   db.Box(outer.left, inside.bottom, inside.left, inside.top),
+             "bottom": db.Box(inside.left, outer.bottom, inside.right, inside.bottom),
+             "right":  db.Box(inside.right, inside.bottom, outer.right, inside.top),
+             "top":    db.Box(inside.left, inside.top, inside.right, outer.top)}
+    corners = {
+        "lower left":  (db.Box(outer.left, outer.bottom, inside.left, inside.bottom),  {"left", "bottom"}),
+        "lower right": (db.Box(inside.right, outer.bottom, outer.right, inside.bottom), {"right", "bottom"}),
+        "upper right": (db.Box(inside.right, inside.top, outer.right, outer.top),       {"right", "top"}),
+        "upper left":  (db.Box(outer.left, inside.top, inside.left, outer.top),         {"left", "top"}),
+    }
+
+    def common(box):
+        found = (piece & db.Region(box)).bbox()
+        return None if found.empty() or found.area() == 0 else found
+
+    # A side counts when the piece runs along it farther than the side is wide.
+    long, touched = [], set()
+    for side, band in sides.items():
+        found = common(band)
+        if found is None:
+            continue
+        touched.add(side)
+        upright = side in ("left", "right")
+        if (found.height() if upright else found.width()) > (band.width() if upright else band.height()):
+            long.append(side)
+    at = [corner for corner, (box, _) in corners.items() if common(box) is not None]
+
+    if len(long) == 4:
+        return "along all four sides"
+    if long:
+        return f"along its {_series(long)} side" + ("s" if len(long) > 1 else "")
+    if len(at) == 1 and touched <= corners[at[0]][1]:
+        return f"at its {at[0]} corner"
+    if not at and len(touched) == 1:
+        return f"on its {touched.pop()} side"
+    return "within its outline"
+
+
+def _strap_closed(ring: DrawnRing, metal1: db.Region) -> bool:
+    # The strap has to run round what the ring encloses, not merely form some loop.
+    strap = ring.diffusion & metal1
+    strap.min_coherence = True
+    strap.merge()
+    around = db.Region()
+    for polygon in strap.each():
+        around += _holes(polygon)
+    return (ring.inside - around).is_empty()
+
+
+def judge_rings(layout, rings: List[DrawnRing], metal1: db.Region, psd: db.Region, nwell: db.Region,
+                result: RingResult) -> None:
+    """Add to result whether every drawn ring is closed and carries its implant all round."""
+    if not rings:
+        result.notes.append("no drawn ring")
+        return
+    counts = {"p+": 0, "n+": 0}
+    for ring in rings:
+        diffusion = ring.diffusion
+        outer = diffusion.bbox()
+        for gap in ring.gaps:
+            outer += gap
+        inside = ring.inside.bbox()
+
+        # kind by the well, so that a wrong implant is named against it
+        kind = "n+" if (diffusion & nwell).area() > (diffusion - nwell).area() else "p+"
+        counts[kind] += 1
+        name = f"{kind} ring {_extent(layout, outer)}"
+
+        # closure of diffusion and strap
+        if ring.gaps:
+            where = " and ".join(_extent(layout, gap) for gap in ring.gaps)
+            result.findings.append(f"open: {name} has its tap diffusion open, Metal1 alone closes it at {where}")
+        elif not _strap_closed(ring, metal1):
+            words = f"open: {name} has no closed Metal1 strap over its tap diffusion"
+            bare = diffusion - metal1
+            if not bare.is_empty():
+                widest = max((p.bbox() for p in bare.each()), key=lambda b: b.width() + b.height())
+                words += f", bare diffusion at {_extent(layout, widest)}"
+            result.findings.append(words)
+
+        # implant all round
+        if kind == "p+":
+            wrong = (("lacks pSD", (diffusion - psd) - nwell), ("lies in NWell", diffusion & nwell))
+        else:
+            wrong = (("lies under pSD", (diffusion & nwell) & psd), ("lies outside NWell", diffusion - nwell))
+        for words, lacking in wrong:
+            lacking.merge()
+            if (diffusion - lacking).is_empty():
+                result.findings.append(f"implant: {name} {words} all round")
+                continue
+            pieces = sorted(lacking.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
+            for piece in pieces:
+                side = _sides(outer, inside, db.Region(piece))
+                result.findings.append(f"implant: {name} {words} {side}, {_extent(layout, piece.bbox())}")
+    result.notes.append(f"{_plural(counts['p+'], 'drawn p+ ring')} and {_plural(counts['n+'], 'drawn n+ ring')} "
+                        "closed with their implant all round")
+
+
+# ------------------------------------------------------------------------------
 # Check of one GDS
 # ------------------------------------------------------------------------------
 
@@ -132,6 +319,7 @@ def check_ring(path) -> RingResult:
     result = RingResult(str(path), True)
     judge(layout, NMOS, (gate - nwell) - psd, ((activ & psd) - nwell) & metal1, result)
     judge(layout, PMOS, (gate & nwell) & psd, ((activ & nwell) - psd) & metal1, result)
+    judge_rings(layout, find_rings(layout, activ, gate, metal1), metal1, psd, nwell, result)
 
     # A gate of neither kind leaves the ring it needs undecided, which fails.
     for where, stray in (("in pSD outside NWell", (gate - nwell) & psd),

@@ -17,7 +17,8 @@ import klayout.db as db  # noqa: E402
 import ribstrand.layout  # noqa: E402,F401  registers SG13_dev
 from ribstrand import kit  # noqa: E402
 from ribstrand.layout import draw  # noqa: E402
-from ribstrand.layout.mos import draw_device  # noqa: E402
+from ribstrand.checks.ring import REACH_UM  # noqa: E402
+from ribstrand.layout.mos import draw_device, pcell_string  # noqa: E402
 from ribstrand.layout.ring import IMPLANT_ENC, RING_WIDTH, draw_pring  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -30,6 +31,10 @@ GROUP_PITCH  = 8.0            # between two groups side by side
 WELL_ENC     = 0.31           # NWell beyond the n+ ring, as the pMOS PCell draws it
 WELL_TO_RING = 0.60           # NWell to a p+ ring drawn around it
 GAP          = 0.005          # one grid step
+RESISTOR     = (0.5, 2.0)     # rppd width, length in a ring without gates
+HOLLOW       = (3.0, 3.0)     # inside of an empty ring
+LOOP         = (6.0, 4.0)     # inside of a Metal1 loop lined partly by diffusion
+LINED_STEP   = 0.05           # diffusion beyond or short of lining half the loop
 
 
 @dataclass
@@ -37,6 +42,7 @@ class Case:
     name:    str
     expect:  str                        # "pass", "error" or the word a finding starts with
     build:   Callable
+    also:    Tuple[str, ...] = ()       # words further findings of the same fault may start with
     miss:    str = ""                   # why the check judges this case wrongly, when it does
 
 
@@ -99,6 +105,39 @@ def _draw_nring(cell, inner: db.DBox, net: str = "VDD") -> db.DBox:
              outer.right + WELL_ENC, outer.top + WELL_ENC)
     cell.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     return outer
+
+
+def _resistor(top, x: float, y: float) -> db.DBox:
+    """One rppd segment placed MARGIN inside a ring's inner edge at (x, y); that inner edge."""
+    layout = top.layout()
+    width, length = RESISTOR
+    segment = layout.create_cell("rppd", "SG13_dev", {"w": pcell_string(width), "l": pcell_string(length)})
+    outline = segment.dbbox()
+    top.insert(db.DCellInstArray(segment.cell_index(),
+                                 db.DTrans(x + MARGIN - outline.left, y + MARGIN - outline.bottom)))
+    return db.DBox(x, y, x + 2 * MARGIN + outline.width(), y + 2 * MARGIN + outline.height())
+
+
+def _hollow(x: float = 0.0, y: float = 0.0) -> db.DBox:
+    return db.DBox(x, y, x + HOLLOW[0], y + HOLLOW[1])
+
+
+def _clear(cell, spec, box: db.DBox) -> None:
+    _replace(cell, spec, _layer_region(cell, spec) - db.Region(box.to_itype(cell.layout().dbu)))
+
+
+def _left_band(inner: db.DBox, spec) -> db.DBox:
+    """The left side of a ring as draw_pring draws it on spec, between its bottom and top sides."""
+    if spec == kit.PSD:
+        return db.DBox(inner.left - RING_WIDTH - IMPLANT_ENC, inner.bottom + IMPLANT_ENC,
+                       inner.left + IMPLANT_ENC, inner.top - IMPLANT_ENC)
+    return db.DBox(inner.left - RING_WIDTH, inner.bottom, inner.left, inner.top)
+
+
+def _psd_short_left(inner: db.DBox, short: float) -> db.DBox:
+    """pSD cleared from beyond the ring's outer left edge to short inside it."""
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    return db.DBox(outer.left - 1.0, outer.bottom - 1.0, outer.left + short, outer.top + 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -227,6 +266,138 @@ def pmos_without_psd(top):
     return []
 
 
+# ------------------------------------------------------------------------------
+# Rings without gates
+# ------------------------------------------------------------------------------
+
+
+def resistor_ring(top):
+    draw_pring(top, _resistor(top, 0, 0))
+    return []
+
+
+def resistor_psd_side(top):
+    """The rarray fault: pSD drawn along three sides of the ring only."""
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _clear(top, kit.PSD, _left_band(inner, kit.PSD))
+    return []
+
+
+def resistor_activ_side(top):
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _clear(top, kit.ACTIV, _left_band(inner, kit.ACTIV))
+    return []
+
+
+def resistor_activ_gap(top):
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _cut(top, inner, [kit.ACTIV])
+    return []
+
+
+def resistor_metal_gap(top):
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _cut(top, inner, [kit.METAL1])
+    return []
+
+
+def resistor_cut_through(top):
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _cut(top, inner, [kit.ACTIV, kit.METAL1])
+    return []
+
+
+def ring_psd_flush(top):
+    """pSD ends on the ring's outer left edge, which the implant check allows."""
+    draw_pring(top, _hollow())
+    _clear(top, kit.PSD, _psd_short_left(_hollow(), 0.0))
+    return []
+
+
+def ring_psd_short(top):
+    draw_pring(top, _hollow())
+    _clear(top, kit.PSD, _psd_short_left(_hollow(), GAP))
+    return []
+
+
+def nring_hollow(top):
+    _draw_nring(top, _hollow())
+    return []
+
+
+def nring_psd_side(top):
+    """pSD drawn over the right side of an n+ ring."""
+    inner = _hollow()
+    _draw_nring(top, inner)
+    draw.box(top, kit.PSD, inner.right - IMPLANT_ENC, inner.bottom - RING_WIDTH - IMPLANT_ENC,
+             inner.right + RING_WIDTH + IMPLANT_ENC, inner.top + RING_WIDTH + IMPLANT_ENC)
+    return []
+
+
+def ring_without_psd(top):
+    draw_pring(top, _hollow())
+    _replace(top, kit.PSD, db.Region())
+    return []
+
+
+def ring_nwell_side(top):
+    """NWell drawn over the right side of a p+ ring."""
+    inner = _hollow()
+    draw_pring(top, inner)
+    draw.box(top, kit.NWELL, inner.right, inner.bottom - 2.0, inner.right + 3.0, inner.top + 2.0)
+    return []
+
+
+def nring_well_short(top):
+    """NWell ending short of the left side of an n+ ring."""
+    inner = _hollow()
+    _draw_nring(top, inner)
+    top.flatten(True)
+    _clear(top, kit.NWELL,
+           db.DBox(inner.left - 2.0, inner.bottom - 2.0, inner.left - RING_WIDTH / 2, inner.top + 2.0))
+    return []
+
+
+def two_rings_bad_left(top):
+    draw_pring(top, _hollow())
+    draw_pring(top, _hollow(GROUP_PITCH))
+    _clear(top, kit.PSD, _left_band(_hollow(), kit.PSD))
+    return []
+
+
+def two_rings_bad_right(top):
+    draw_pring(top, _hollow())
+    draw_pring(top, _hollow(GROUP_PITCH))
+    _clear(top, kit.PSD, _left_band(_hollow(GROUP_PITCH), kit.PSD))
+    return []
+
+
+def _metal_loop(step: float):
+    """A whole Metal1 and pSD frame over diffusion along the bottom side and part of the left side.
+
+    The diffusion, grown by REACH_UM, lines the loop's inner edge for a length of width + rise
+    + 2 REACH_UM out of 2 (width + height), so it lines half the edge when rise is height - 2 REACH_UM.
+    """
+    def build(top):
+        width, height = LOOP
+        inner = db.DBox(0, 0, width, height)
+        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+        rise = height - 2 * REACH_UM + step
+        draw.box(top, kit.ACTIV, outer.left, outer.bottom, outer.right, inner.bottom)
+        draw.box(top, kit.ACTIV, outer.left, inner.bottom, inner.left, inner.bottom + rise)
+        for spec, enclosure in ((kit.METAL1, 0.0), (kit.PSD, IMPLANT_ENC)):
+            frame = db.Region(outer.enlarged(enclosure, enclosure).to_itype(top.layout().dbu)) - \
+                db.Region(inner.enlarged(-enclosure, -enclosure).to_itype(top.layout().dbu))
+            top.shapes(draw.layer(top, spec)).insert(frame)
+        return []
+    return build
+
+
 def empty_top(top):
     return []
 
@@ -239,9 +410,9 @@ CASES = [
     Case("nmos_ring",               "pass",     nmos_ring),
     Case("nmos_ring_activ_gap",     "open",     _ring_with_cut([kit.ACTIV])),
     Case("nmos_ring_activ_psd_gap", "open",     _ring_with_cut([kit.ACTIV, kit.PSD])),
-    Case("nmos_ring_psd_gap",       "open",     _ring_with_cut([kit.PSD])),
+    Case("nmos_ring_psd_gap",       "open",     _ring_with_cut([kit.PSD]), also=("implant",)),
     Case("nmos_ring_metal_gap",     "open",     _ring_with_cut([kit.METAL1])),
-    Case("nmos_two_rings_one_cut",  "outside",  nmos_two_rings_one_cut),
+    Case("nmos_two_rings_one_cut",  "outside",  nmos_two_rings_one_cut, also=("open",)),
     Case("nmos_ring_corner_touch",  "open",     nmos_ring_corner_touch),
     Case("nmos_no_ring",            "missing",  nmos_no_ring),
     Case("nmos_ring_beside",        "outside",  nmos_ring_beside),
@@ -253,6 +424,24 @@ CASES = [
     Case("cmos_rings",              "pass",     cmos_rings),
     Case("nmos_under_psd",          "unjudged", nmos_under_psd),
     Case("pmos_without_psd",        "unjudged", pmos_without_psd),
+    Case("resistor_ring",           "pass",     resistor_ring),
+    Case("resistor_psd_side",       "implant",  resistor_psd_side),
+    Case("resistor_activ_side",     "open",     resistor_activ_side),
+    Case("resistor_activ_gap",      "open",     resistor_activ_gap),
+    Case("resistor_metal_gap",      "open",     resistor_metal_gap),
+    Case("resistor_cut_through",    "open",     resistor_cut_through,
+         miss="a ring without gates cut through its diffusion and Metal1 alike reads as a bent tap, not a ring"),
+    Case("ring_psd_flush",          "pass",     ring_psd_flush),
+    Case("ring_psd_short",          "implant",  ring_psd_short),
+    Case("nring_hollow",            "pass",     nring_hollow),
+    Case("nring_psd_side",          "implant",  nring_psd_side),
+    Case("ring_without_psd",        "implant",  ring_without_psd),
+    Case("ring_nwell_side",         "implant",  ring_nwell_side),
+    Case("nring_well_short",        "implant",  nring_well_short),
+    Case("two_rings_bad_left",      "implant",  two_rings_bad_left),
+    Case("two_rings_bad_right",     "implant",  two_rings_bad_right),
+    Case("metal_loop_lined_past",   "open",     _metal_loop(+LINED_STEP)),
+    Case("metal_loop_lined_short",  "pass",     _metal_loop(-LINED_STEP)),
     Case("empty_top",               "error",    empty_top),
 ]
 
