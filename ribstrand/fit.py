@@ -145,8 +145,9 @@ def record_text(record) -> str:
         "# ribstrand/sg13g2_fit.py  SG13G2 lv devices fitted at two corners",
         "# " + "=" * 78,
         "# Written by python -m ribstrand.fit from benches/fit/mos_sweep.sp; do not edit.",
-        "",
-        "from ribstrand.sizing import Mos",
+        "# Plain numbers by corner, kind and length in um, which ribstrand.sizing turns into",
+        "# Mos records, with kp in A/V2, vt in V and ua in V/um. The file imports nothing, so",
+        "# that sizing reads it without a circular import.",
         "",
         "RECORD = {",
     ]
@@ -155,8 +156,8 @@ def record_text(record) -> str:
         for kind in ("nmos", "pmos"):
             lines.append(f'        "{kind}": {{')
             for length, mos in sorted(kinds[kind].items()):
-                lines.append(f"            {length:<4}: Mos(kp={mos.kp:.4e}, vt={mos.vt:.4f}, "
-                             f"ua={mos.ua:7.3f}, n={mos.n:.4f}),")
+                lines.append(f'            {length:<4}: {{"kp": {mos.kp:.4e}, "vt": {mos.vt:.4f}, '
+                             f'"ua": {mos.ua:7.3f}, "n": {mos.n:.4f}}},')
             lines.append("        },")
         lines.append("    },")
     lines.append("}")

@@ -17,6 +17,8 @@ import math
 from dataclasses import dataclass, field
 from typing import Dict, List, Optional, Sequence
 
+from ribstrand import sg13g2_fit
+
 # ------------------------------------------------------------------------------
 # Technology records
 # ------------------------------------------------------------------------------
@@ -67,12 +69,13 @@ SERIES = Technology(
 
 def sg13g2(corner: str = "tt_27") -> Technology:
     """The record that ribstrand.fit fitted to the kit's models at one corner."""
-    from ribstrand.sg13g2_fit import RECORD
-    if corner not in RECORD:
-        raise SizingError(f"no SG13G2 record at corner {corner!r}; fitted: {', '.join(RECORD)}")
-    kinds = RECORD[corner]
+    record = sg13g2_fit.RECORD
+    if corner not in record:
+        raise SizingError(f"no SG13G2 record at corner {corner!r}; fitted: {', '.join(record)}")
+    kinds = {kind: {length: Mos(**fields) for length, fields in table.items()}
+             for kind, table in record[corner].items()}
     return Technology(name=f"SG13G2 lv, {corner}", vdd=1.2, lmin=0.13, cox=None,
-                      nmos=dict(kinds["nmos"]), pmos=dict(kinds["pmos"]))
+                      nmos=kinds["nmos"], pmos=kinds["pmos"])
 
 
 def _positive(**values) -> None:

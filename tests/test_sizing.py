@@ -2,6 +2,7 @@
 # tests/test_sizing.py  Hand sizing against the series and the kit's models
 # ==============================================================================
 
+import ast
 import math
 import re
 from pathlib import Path
@@ -166,6 +167,13 @@ def fresh_fit(tmp_path_factory):
 def test_record_is_the_fit_of_the_committed_deck(fresh_fit):
     text = fit.record_text(fresh_fit)
     assert (ROOT / "ribstrand" / "sg13g2_fit.py").read_text() == text
+
+
+def test_record_imports_nothing():
+    # sizing imports the record, so the record must not import sizing back
+    tree = ast.parse((ROOT / "ribstrand" / "sg13g2_fit.py").read_text())
+    assert not [node for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))]
+    assert sizing.sg13g2("ff_m40").device("pmos", 5.5) == sizing.Mos(kp=8.9622e-05, vt=0.3028, ua=8.384, n=1.1952)
 
 
 def test_record_in_a_plausible_range(fresh_fit):
