@@ -4,11 +4,19 @@
 
 import pytest
 
-from ribstrand.checks import lu_b, ring
+from ribstrand.checks import lu_b, placement, ring
 from ribstrand.checks.gds import CheckError
 
-CHECKS = [(lu_b.check_lu_b, lu_b.main), (ring.check_ring, ring.main)]
-NAMES  = ["lu_b", "ring"]
+BANK = ["--bank", "--reference", "DR"]
+
+CHECKS = [
+    (lu_b.check_lu_b, lu_b.main),
+    (ring.check_ring, ring.main),
+    (lambda path: placement.check_file(path, {"A": "GA", "B": "GB", "D": "VSS"}), placement.main),
+    (lambda path: placement.check_bank(path, {"B": "GB", "C": "GC", "D": "VSS"}, "DR"),
+     lambda argv: placement.main(BANK + argv)),
+]
+NAMES  = ["lu_b", "ring", "pair", "bank"]
 
 CONTENTS = {
     "absent.gds":  None,

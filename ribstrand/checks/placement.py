@@ -1,17 +1,17 @@
 # ==============================================================================
-# ribstrand/checks/placement.py  Dummies and centroids of a common-centroid pair
+# ribstrand/checks/placement.py  Dummies and centroids of pairs and banks
 # ==============================================================================
 
 import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from typing import Dict, List, Tuple
+from typing import Dict, List, Optional, Sequence, Tuple
 
 import klayout.db as db
 
 from ribstrand import kit
-from ribstrand.checks.gds import CheckError, read_top, region
+from ribstrand.checks.gds import CheckError, read_top, region, report
 
 TOLERANCE_UM = 0.1
 ROW_SNAP_UM  = 0.5
@@ -22,7 +22,7 @@ TEXTS     = ((kit.METAL1, kit.METAL1_TXT), (kit.METAL2, kit.METAL2_TXT), (kit.ME
 
 @dataclass
 class Unit:
-    role:   str                    # "A", "B" or "D"
+    role:   str                    # pair "A", "B", "D"; bank "B", "C", "D"
     net:    str
     centre: Tuple[float, float]    # gate centroid, um
     area:   float                  # gate area, um2
@@ -35,42 +35,95 @@ class Placement:
     centroids: Dict[str, Tuple[float, float]]
     distance:  float
     findings:  List[str] = field(default_factory=list)
+    path:      str = ""
 
     def roles(self) -> List[str]:
         return ["".join(u.role for u in row) for row in self.rows]
 
+    def line(self) -> str:
+        rows = " / ".join(self.roles())
+        if self.passed:
+            return f"PASS {self.path}: rows {rows}, centroids {self.distance:.4f} um apart"
+        return f"FAIL {self.path}: rows {rows}; " + "; ".join(self.findings)
+
+
+def centroid(units: Sequence[Unit]) -> Tuple[float, float]:
+    area = sum(u.area for u in units)
+    return (sum(u.area * u.centre[0] for u in units) / area,
+            sum(u.area * u.centre[1] for u in units) / area)
+
+
+def _at(layout, polygon) -> Tuple[float, float]:
+    box, dbu = polygon.bbox(), layout.dbu
+    return (round((box.left + box.right) / 2 * dbu, 4), round((box.bottom + box.top) / 2 * dbu, 4))
+
 
 # ------------------------------------------------------------------------------
-# Gate nets
+# Nets of gates and strips
 # ------------------------------------------------------------------------------
 
-def _gate_nets(layout, top):
-    """Connect poly up to Metal3 with the label texts, so every gate probes to a named net."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for spec in CONNECTED:
-        layers[spec] = l2n.make_polygon_layer(layout.layer(*spec), f"l{spec[0]}_{spec[1]}")
-        l2n.connect(layers[spec])
-    for lower, upper in zip(CONNECTED, CONNECTED[1:]):
-        l2n.connect(layers[lower], layers[upper])
-    for metal, text in TEXTS:
-        texts = l2n.make_text_layer(layout.layer(*text), f"t{text[0]}_{text[1]}")
-        l2n.connect(layers[metal], texts)
-    l2n.extract_netlist()
-    return l2n, layers[kit.GATPOLY]
+class Nets:
+    """Poly and source/drain strips connected up to Metal3 and named by the label texts."""
+
+    def __init__(self, layout, top):
+        # Strips are Activ less GatPoly, drawn on a scratch layer, so that no gate joins them.
+        strip_index = layout.insert_layer(db.LayerInfo())
+        top.shapes(strip_index).insert(region(layout, top, kit.ACTIV) - region(layout, top, kit.GATPOLY))
+
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for spec in CONNECTED:
+            layers[spec] = self.l2n.make_polygon_layer(layout.layer(*spec), f"l{spec[0]}_{spec[1]}")
+            self.l2n.connect(layers[spec])
+        for lower, upper in zip(CONNECTED, CONNECTED[1:]):
+            self.l2n.connect(layers[lower], layers[upper])
+        self.strip = self.l2n.make_polygon_layer(strip_index, "strip")
+        self.l2n.connect(self.strip)
+        self.l2n.connect(self.strip, layers[kit.CONT])
+        for metal, text in TEXTS:
+            texts = self.l2n.make_text_layer(layout.layer(*text), f"t{text[0]}_{text[1]}")
+            self.l2n.connect(layers[metal], texts)
+        self.l2n.extract_netlist()
+        self.poly = layers[kit.GATPOLY]
+
+    def name(self, layer, polygon) -> str:
+        """Label of the net under a polygon; "" when unlabelled, "A,B" when labelled twice."""
+        point = polygon.bbox().center()
+        if not polygon.inside(point):
+            corners = list(polygon.decompose_convex()[0].each_point())
+            count = len(corners)
+            point = db.Point(sum(p.x for p in corners) // count, sum(p.y for p in corners) // count)
+        net = self.l2n.probe_net(layer, point)
+        return net.name if net is not None and net.name else ""
 
 
-def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Unit]:
-    top.flatten(True)
+def _devices(layout, top, kind: str) -> Tuple[db.Region, db.Region]:
     activ = region(layout, top, kit.ACTIV)
     psd = region(layout, top, kit.PSD)
     well = region(layout, top, kit.NWELL)
     poly = region(layout, top, kit.GATPOLY)
     device = (activ - psd - well) if kind == "nmos" else (activ & psd & well)
-    if poly.is_empty() or device.is_empty():
+    if poly.is_empty() or (device & poly).is_empty():
         raise CheckError(f"no {kind} gate in the layout")
+    return device, poly
 
-    l2n, poly_layer = _gate_nets(layout, top)
+
+def _role(net: str, nets: Dict[str, str], at) -> str:
+    role = next((r for r, n in nets.items() if n == net), None)
+    if role is None:
+        raise CheckError(f"gate at {at} um is on {net or 'an unlabelled net'},"
+                         f" none of {', '.join(nets.values())}")
+    return role
+
+
+# ------------------------------------------------------------------------------
+# Pair units
+# ------------------------------------------------------------------------------
+
+def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Unit]:
+    top.flatten(True)
+    device, poly = _devices(layout, top, kind)
+    connectivity = Nets(layout, top)
     dbu = layout.dbu
     units = []
     for island in device.each():
@@ -82,8 +135,7 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Un
         sx = sy = 0.0
         for gate in gates.each():
             centre = gate.bbox().center()
-            probe = l2n.probe_net(poly_layer, db.Point(centre.x, centre.y))
-            names.add(probe.name if probe is not None and probe.name else "")
+            names.add(connectivity.name(connectivity.poly, gate))
             a = gate.area()
             area += a
             sx += a * centre.x
@@ -103,7 +155,7 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Un
 
 
 # ------------------------------------------------------------------------------
-# Judgement
+# Pair judgement
 # ------------------------------------------------------------------------------
 
 def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) -> Placement:
@@ -130,9 +182,7 @@ def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) 
         mine = [u for u in units if u.role == role]
         if not mine:
             raise CheckError(f"no unit of device {role}")
-        area = sum(u.area for u in mine)
-        centroids[role] = (sum(u.area * u.centre[0] for u in mine) / area,
-                           sum(u.area * u.centre[1] for u in mine) / area)
+        centroids[role] = centroid(mine)
     (ax, ay), (bx, by) = centroids["A"], centroids["B"]
     distance = math.hypot(ax - bx, ay - by)
     if distance > tolerance:
@@ -144,35 +194,247 @@ def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) 
 def check_file(path, nets: Dict[str, str], kind: str = "nmos", dummies: int = 1,
                tolerance: float = TOLERANCE_UM) -> Placement:
     layout, top = read_top(path)
-    return judge(find_units(layout, top, nets, kind), dummies, tolerance)
+    result = judge(find_units(layout, top, nets, kind), dummies, tolerance)
+    result.path = str(path)
+    return result
 
+
+# ------------------------------------------------------------------------------
+# Bank gates and fingers
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Gate(Unit):
+    strips: Tuple[str, str] = ("", "")    # nets left and right of the gate
+
+
+@dataclass
+class Finger:
+    gates:  Tuple[Gate, Gate]
+    output: str                           # drain net, "" for a dummy
+    source: str
+
+    @property
+    def dummy(self) -> bool:
+        return self.gates[0].role == "D"
+
+    @property
+    def centre(self) -> Tuple[float, float]:
+        return centroid(self.gates)
+
+
+def _placed_box(layout, top, name: str) -> db.Box:
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"no cell {name} in the layout")
+    if cell.cell_index() == top.cell_index():
+        return top.bbox()
+    found = db.RecursiveInstanceIterator(layout, top)
+    found.targets = [cell.cell_index()]
+    boxes = []
+    while not found.at_end():
+        boxes.append((found.trans() * found.inst_trans()) * cell.bbox())
+        found.next()
+    if len(boxes) != 1:
+        raise CheckError(f"cell {name} is placed {len(boxes)} times, a bank is judged in one placement")
+    return boxes[0]
+
+
+def find_gates(layout, top, nets: Dict[str, str], kind: str = "nmos",
+               cell: Optional[str] = None) -> List[List[Gate]]:
+    """Gates of each diffusion island, left to right, each with its net and the nets of its strips."""
+    box = _placed_box(layout, top, cell) if cell else None
+    top.flatten(True)
+    device, poly = _devices(layout, top, kind)
+    if box is not None:
+        device = device.inside(db.Region(box))
+    connectivity = Nets(layout, top)
+    area = layout.dbu * layout.dbu
+
+    islands = []
+    for island in sorted(device.each(), key=lambda p: p.bbox().left):
+        whole = db.Region(island)
+        gates = sorted((whole & poly).each(), key=lambda p: p.bbox().left)
+        if not gates:
+            continue
+        strips = sorted((whole - poly).each(), key=lambda p: p.bbox().left)
+        if len(strips) != len(gates) + 1 or any(
+                strips[k].bbox().right != gate.bbox().left or gate.bbox().right != strips[k + 1].bbox().left
+                for k, gate in enumerate(gates)):
+            raise CheckError(f"active area at {_at(layout, island)} um is not one row of gates across it")
+
+        names = [connectivity.name(connectivity.strip, strip) for strip in strips]
+        row = []
+        for k, gate in enumerate(gates):
+            at = _at(layout, gate)
+            net = connectivity.name(connectivity.poly, gate)
+            row.append(Gate(_role(net, nets, at), net, at, gate.area() * area, (names[k], names[k + 1])))
+        islands.append((island.bbox(), row))
+    if not islands:
+        raise CheckError(f"no {kind} gate in the bank")
+
+    top_edge = min(b.top for b, _ in islands)
+    if any(b.bottom >= top_edge for b, _ in islands):
+        raise CheckError("gates of the bank lie in more than one row")
+    return [row for _, row in islands]
+
+
+def _label(net: str) -> str:
+    return net or "an unlabelled net"
+
+
+def group_fingers(islands: List[List[Gate]]) -> List[Finger]:
+    """Neighbouring gates that share their middle strip, a bottom with a cascode or two dummies."""
+    fingers = []
+    for gates in islands:
+        for k in range(0, len(gates), 2):
+            pair = gates[k:k + 2]
+            roles = "".join(sorted(g.role for g in pair))
+            if roles not in ("BC", "DD"):
+                raise CheckError(f"gate at {pair[0].centre} um on {pair[0].net} has no partner"
+                                 " that shares its middle strip")
+            if roles == "DD":
+                fingers.append(Finger(tuple(pair), "", pair[0].strips[0]))
+                continue
+
+            # the drain is beyond the cascode gate, the source beyond the bottom gate
+            left, right = pair
+            cascode_left = left.role == "C"
+            drain = left.strips[0] if cascode_left else right.strips[1]
+            source = right.strips[1] if cascode_left else left.strips[0]
+            where = centroid(pair)
+            at = (round(where[0], 4), round(where[1], 4))
+            if not drain:
+                raise CheckError(f"finger at {at} um has its drain on an unlabelled net")
+            if "," in drain:
+                raise CheckError(f"finger at {at} um has its drain on a net labelled {drain}")
+            fingers.append(Finger(tuple(pair), drain, source))
+    return fingers
+
+
+# ------------------------------------------------------------------------------
+# Bank judgement
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Bank:
+    passed:    bool
+    fingers:   List[Finger]
+    reference: str
+    centroids: Dict[str, Tuple[float, float]]
+    distances: Dict[str, float]                  # each output's centroid from the reference's, um
+    findings:  List[str] = field(default_factory=list)
+    path:      str = ""
+
+    @property
+    def worst(self) -> str:
+        return max(sorted(self.distances), key=lambda name: self.distances[name])
+
+    def order(self) -> str:
+        runs: List[List] = []
+        for finger in self.fingers:
+            name = finger.output or "dummy"
+            if runs and runs[-1][0] == name:
+                runs[-1][1] += 1
+            else:
+                runs.append([name, 1])
+        return " ".join(name if count == 1 else f"{name}x{count}" for name, count in runs)
+
+    def line(self) -> str:
+        if self.passed:
+            spread = ", ".join(f"{name} {self.distances[name]:.4f}" for name in sorted(self.distances))
+            return f"PASS {self.path}: bank {self.order()}; from {self.reference} {spread} um"
+        return f"FAIL {self.path}: bank {self.order()}; " + "; ".join(self.findings)
+
+
+def judge_bank(fingers: List[Finger], reference: str, outputs: Optional[Sequence[str]] = None,
+               tolerance: float = TOLERANCE_UM) -> Bank:
+    fingers = sorted(fingers, key=lambda f: f.centre[0])
+    findings = []
+
+    # dummies at both row ends
+    for end, finger in (("left", fingers[0]), ("right", fingers[-1])):
+        if not finger.dummy:
+            findings.append(f"bank lacks its dummy at the {end} end")
+
+    # one source for every finger
+    sources = sorted({f.source for f in fingers if not f.dummy})
+    if len(sources) > 1:
+        findings.append("sources on several nets: " + ", ".join(_label(s) for s in sources))
+
+    # outputs against the reference
+    groups: Dict[str, List[Gate]] = {}
+    for finger in fingers:
+        if not finger.dummy:
+            groups.setdefault(finger.output, []).extend(finger.gates)
+    if reference not in groups:
+        raise CheckError(f"no finger drains to the reference {reference}")
+    if len(groups) < 2:
+        raise CheckError(f"no output besides the reference {reference}")
+    if outputs is not None:
+        for name in outputs:
+            if name not in groups:
+                findings.append(f"output {name} has no finger")
+        for name in sorted(set(groups) - set(outputs) - {reference}):
+            findings.append(f"fingers drain to {name}, which is not an output")
+
+    centroids = {name: centroid(gates) for name, gates in groups.items()}
+    rx, ry = centroids[reference]
+    distances = {name: math.hypot(x - rx, y - ry) for name, (x, y) in centroids.items() if name != reference}
+    for name in sorted(distances, key=lambda n: (-distances[n], n)):
+        if distances[name] > tolerance:
+            findings.append(f"{name} lies {distances[name]:.4f} um from {reference}, more than {tolerance} um")
+
+    return Bank(not findings, fingers, reference, centroids, distances, findings)
+
+
+def check_bank(path, nets: Dict[str, str], reference: str, kind: str = "nmos",
+               outputs: Optional[Sequence[str]] = None, cell: Optional[str] = None,
+               tolerance: float = TOLERANCE_UM) -> Bank:
+    layout, top = read_top(path)
+    result = judge_bank(group_fingers(find_gates(layout, top, nets, kind, cell)), reference, outputs, tolerance)
+    result.path = str(path)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m ribstrand.checks.placement")
+    parser = argparse.ArgumentParser(prog="python -m ribstrand.checks.placement",
+                                     description="Dummies and centroids of a pair or an output bank")
     parser.add_argument("gds", nargs="+")
-    parser.add_argument("--gates", nargs=2, default=("GA", "GB"), metavar=("A", "B"))
-    parser.add_argument("--bulk", default="VSS")
+    parser.add_argument("--bank", action="store_true", help="judge an output bank instead of a pair")
+    parser.add_argument("--gates", nargs=2, metavar=("FIRST", "SECOND"),
+                        help="gate nets, A and B of a pair (GA GB) or bottom and cascode of a bank (GB GC)")
+    parser.add_argument("--bulk", default="VSS", help="gate net of the dummies")
     parser.add_argument("--kind", choices=("nmos", "pmos"), default="nmos")
-    parser.add_argument("--dummies", type=int, default=1)
+    parser.add_argument("--dummies", type=int, help="dummies at each row end of a pair (1)")
+    parser.add_argument("--reference", help="drain net of the bank's reference")
+    parser.add_argument("--outputs", type=lambda text: [n for n in text.split(",") if n], metavar="NET,NET",
+                        help="drain nets that the bank must hold besides the reference")
+    parser.add_argument("--cell", help="judge the bank inside the one placement of this cell")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_UM)
     args = parser.parse_args(argv)
-    nets = {"A": args.gates[0], "B": args.gates[1], "D": args.bulk}
 
-    failed = False
-    for path in args.gds:
-        try:
-            result = check_file(path, nets, args.kind, args.dummies, args.tolerance)
-        except CheckError as error:
-            print(f"FAIL {path}: {error}")
-            failed = True
-            continue
-        rows = " / ".join(result.roles())
-        if result.passed:
-            print(f"PASS {path}: rows {rows}, centroids {result.distance:.4f} um apart")
-        else:
-            print(f"FAIL {path}: rows {rows}; " + "; ".join(result.findings))
-            failed = True
-    return 1 if failed else 0
+    if not args.bank:
+        for name in ("reference", "outputs", "cell"):
+            if getattr(args, name) is not None:
+                parser.error(f"--{name} needs --bank")
+        first, second = args.gates or ("GA", "GB")
+        nets = {"A": first, "B": second, "D": args.bulk}
+        dummies = 1 if args.dummies is None else args.dummies
+        return report(args.gds, lambda path: check_file(path, nets, args.kind, dummies, args.tolerance))
+
+    if args.reference is None:
+        parser.error("--bank needs --reference")
+    if args.dummies is not None:
+        parser.error("--dummies applies to a pair only")
+    bottom, cascode = args.gates or ("GB", "GC")
+    nets = {"B": bottom, "C": cascode, "D": args.bulk}
+    return report(args.gds, lambda path: check_bank(path, nets, args.reference, args.kind, args.outputs,
+                                                    args.cell, args.tolerance))
 
 
 if __name__ == "__main__":
