@@ -52,6 +52,7 @@ GDS   := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
 check-placement: layouts
 	$(PY) -m ribstrand.checks.placement $(BUILD)/gds/ccpair.gds $(BUILD)/gds/ccpair_two_rows.gds
 	$(PY) -m ribstrand.checks.placement --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
+	$(PY) -m ribstrand.checks.placement --bank --reference DR --outputs D1,D2 --kind pmos --bulk S $(BUILD)/gds/bank.gds
 
 check-rings: layouts
 	$(PY) -m ribstrand.checks.ring $(GDS)

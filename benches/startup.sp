@@ -8,8 +8,9 @@
 .param vout = 0.6
 
 * Gear integration, since the trapezoidal rule left the output currents ringing
-* step to step without decay after the release.
-.option method=gear
+* step to step without decay after the release. reltol is tightened because the
+* 10 us ramp at fs and -40 C stopped on a timestep too small at the default.
+.option method=gear reltol=1e-4
 .param window_us = 60
 .csparam ramp = {ramp_us}
 .csparam window = {window_us}

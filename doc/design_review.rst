@@ -9,7 +9,8 @@ Ribstrand design review table
 1 Scope
 =======
 
-Design review of the Ribstrand plan raised seven findings, R1 to R7. This table gives the failing
+Design review of the Ribstrand plan raised seven findings, R1 to R7, and its layout round five
+more, R8 to R12, and one survivor of a random layout-fault draw. This table gives the failing
 case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
 their own checks, the sizing code, the schematic of cgm_bias and all of its benches are built. The
 layout of cgm_bias, the extracted runs and the rs_short fault are not, so several findings are
@@ -153,3 +154,73 @@ it and prints compliance.source_spread_pct, which the project's own row source_c
 prints at every corner, and tests/test_sweep_benches.py holds it to 2 % on the schematic at
 all 7 corners and 3 temperatures. The worst figure in ``signoff sim signoff/ribstrand.toml
 compliance --schematic``, run on 2026-12-25, was 0.14 % at ss_bcs and 125 C.
+
+5 Layout round
+==============
+
+The layout round of the design review read the floorplan, the start-up stacks, the faults on the
+layout and the ring study. Its findings and the tests or runs meant to cover them are the
+following. The figures are from the schematic, since cgm_bias has no layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 32 25 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8, shared devices counted once in the mismatch budget
+     - high for the plan
+     - MN1 and MP3 set the core current and every output's copy again, with the same sign, so
+       the plan's per-stage budget hid about 0.9 % at the sources.
+     - The budget is checked on each output's whole chain by simulation (Ribstrand architecture,
+       section 2.1). The wider nMOS copy and the extracted 300-sample run come later.
+     - The eight mismatch rows with 40 samples on the schematic, and the 300-sample schematic run
+       of cgm_bias characterisation, section 4. ISRC figures above the 1.0 % budget stay recorded
+       there. The extracted run is held open by unbuilt:bench:extracted.
+   * - R9, quarter-current legs too slow to charge the bank gates
+     - medium, did not hold
+     - About 14 pF on VBNO lifted 0.5 V by a 1.5 uA leg was claimed to take 4.7 to 10 us at
+       ff_wcs, -40 C.
+     - No change, since S4 passes VBN to VBNC and S5 and S6 pull VBPC during start-up.
+     - The startup_ramp and startup_zero rows on the schematic at every corner, temperature and
+       ramp (cgm_bias characterisation, section 5). The run with wiring capacitance is held open
+       by unbuilt:bench:extracted.
+   * - R10, core devices at the edge of saturation
+     - medium, held in part
+     - MN2 sat 6.8 mV inside vdsat at ss_wcs, -40 C and 1.08 V, MN1 9.5 mV at ff_wcs, 125 C, and
+       MP3 1.3 mV at ff_wcs, -40 C and 1.08 V.
+     - Core and mirror cascodes sized wider than an output's cascode, and the op bench prints each
+       core device's VDS - vdsat through replicas on labelled nets.
+     - CORE_MARGIN_COVER
+   * - R11, layout landing breaks the design faults
+     - medium, holds
+     - A fault that patches only the schematic fails LVS once the layout exists, so it catches
+       nothing and the faults check fails.
+     - The faults that patch the design move in the same landing as the layout, each build
+       regenerating both views.
+     - Not built yet. mirror_2x and startup_open patch the schematic, and stay listed as
+       unbuilt:fault:mirror_2x and unbuilt:fault:startup_open until cgm_bias has a layout.
+   * - R12, output bank order gives the outputs different centroids
+     - low, holds
+     - In ISNK1 ISNK2 ref ISNK3 ISNK4 a linear gradient moves ISNK1 and ISNK4 by two pitches
+       against the reference and ISNK2 and ISNK3 by one, with opposite signs.
+     - Each bank is one row ordered D 1 2 3 4 R 4 3 2 1 D, each half two mirrored pairs of
+       fingers, drawn by the cascode primitive from a list of finger roles.
+     - The placement check judges each output's centroid against the reference's and the dummies
+       at both ends. tests/test_bank_placement.py holds banks with an output's halves on one side,
+       each offset just inside and just past 0.1 um, and a bank drawn by the generator with
+       output 1 left and output 2 right of the reference, which fail. The bank test cell passes
+       in make check-placement.
+   * - Random layout-fault draw, the survivor
+     - not graded
+     - The p+ ring of the rarray test cell, with its pSD removed along one side, passed every
+       check, because the ring check judged only rings that a gate needs.
+     - The ring check judges every drawn ring, closed in diffusion and Metal1 and carrying its
+       implant all round.
+     - tests/test_ring.py holds the rarray-like ring without pSD on one side, a copy of the
+       built rarray cell with its left pSD side removed, n+ rings under pSD, and two rings with
+       the bad one on either side. A gateless ring cut through both its diffusion and its Metal1
+       still passes, listed as miss:ring_resistor_cut_through.

@@ -233,3 +233,42 @@ def test_cli_refuses_mixed_options(gds, words):
     with pytest.raises(SystemExit) as stop:
         main(words + [str(gds["good"])])
     assert stop.value.code == 2
+
+
+# ------------------------------------------------------------------------------
+# Banks of the cascode generator
+# ------------------------------------------------------------------------------
+
+GENERATED = {"B": "GB", "C": "GC", "D": "S"}
+
+
+def generated(folder, roles):
+    import dataclasses
+
+    from ribstrand.layout import draw
+    from ribstrand.layout.cascode import draw_bank
+    from ribstrand.testcells import SMALL_BANK
+
+    layout = kit.new_layout()
+    top = layout.create_cell("bank")
+    drawn = draw_bank(top, dataclasses.replace(SMALL_BANK, roles=tuple(roles)))
+    for net, (metal, x, y) in drawn.ports.items():
+        draw.label(top, metal, net, x, y)
+    path = folder / f"{roles}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_built_bank_cell_passes(built_gds):
+    result = check_bank(built_gds / "bank.gds", GENERATED, "DR", kind="pmos", outputs=["D1", "D2"])
+    assert result.passed, result.findings
+    assert result.distances == {"D1": pytest.approx(0.0, abs=1e-6), "D2": pytest.approx(0.0, abs=1e-6)}
+
+
+def test_generated_bank_with_one_output_to_one_side_fails(tmp_path):
+    # Output 1 keeps both halves left of the reference, and output 2 both to the right.
+    result = check_bank(generated(tmp_path, "D1111RR2222D"), GENERATED, "DR", kind="pmos")
+    assert not result.passed
+    assert set(failing(result)) == {"D1", "D2"}
+    good = check_bank(generated(tmp_path, "D1122RR2211D"), GENERATED, "DR", kind="pmos")
+    assert good.passed, good.findings

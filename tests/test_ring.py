@@ -13,6 +13,7 @@ import pytest
 
 import ring_cases
 from ribstrand import kit
+from ribstrand.build import CELLS
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
@@ -253,8 +254,7 @@ def test_case_script_runs(tmp_path):
 
 def test_fresh_build_passes(built_gds):
     files = sorted(str(p) for p in built_gds.glob("*.gds"))
-    assert [Path(f).stem for f in files] == ["cascode", "cascode_narrow", "ccpair", "ccpair_two_rows", "nring",
-                                            "pring", "rarray"]
+    assert [Path(f).stem for f in files] == sorted(CELLS)
     run = _run("-m", "ribstrand.checks.ring", *files)
     assert run.returncode == 0, run.stdout + run.stderr
 
