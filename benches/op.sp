@@ -1,8 +1,8 @@
 * op.sp  Operating point of cgm_bias, every output held at 0.6 V
 * ==============================================================================
-* Replicas of MN1, MN2 (four units) and S3 sit on copies of the cell's labelled
-* nets, so that gm_rs and startup_pct read the same on an extracted netlist,
-* whose devices are renumbered.
+* Replicas of MN1, MN2 (four units), S3 and one unit each of MP3 and MP4 sit on
+* copies of the cell's labelled nets, so that gm_rs, startup_pct and the core
+* margins read the same on an extracted netlist, whose devices are renumbered.
 * ==============================================================================
 
 .param vout = 0.6
@@ -25,6 +25,9 @@ Ens     rns    0      xdut.NS   0   1
 End1    rnd1   0      xdut.ND1  0   1
 End2    rnd2   0      xdut.ND2  0   1
 Esu     rsu    0      xdut.SU   0   1
+Ebp     rbp    0      xdut.VBP  0   1
+Epd3    rpd3   0      xdut.PD3  0   1
+Epd4    rpd4   0      xdut.PD4  0   1
 
 * replica of MN1
 Vmn1    rnd1   rd1    0
@@ -39,6 +42,12 @@ Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
 
 * replica of S3, read by its channel current, since its junctions leak more than it conducts
 Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=4u l=1u ng=1
+
+* replicas of one unit of MP3 and of MP4
+* They draw from a supply of their own, so that iq_ua counts the cell alone.
+Vrep    rvdd   0      {vdd}
+Xmp3    rpd3   rbp    rvdd   rvdd sg13_lv_pmos w=36u l=5u ng=2
+Xmp4    rpd4   rbp    rvdd   rvdd sg13_lv_pmos w=36u l=5u ng=2
 
 .control
 op
@@ -56,6 +65,11 @@ let isrc2   = 1e6 * i(Vsrc2)
 let isrc3   = 1e6 * i(Vsrc3)
 let isrc4   = 1e6 * i(Vsrc4)
 let iq      = -1e6 * i(Vdd) - isrc1 - isrc2 - isrc3 - isrc4
+* The kit's PSP model gives a pMOS's vds and vdss as magnitudes, as for an nMOS.
+let margin_mn1 = 1000 * (@n.xmn1.nsg13_lv_nmos[vds] - @n.xmn1.nsg13_lv_nmos[vdss])
+let margin_mn2 = 1000 * (@n.xmn2a.nsg13_lv_nmos[vds] - @n.xmn2a.nsg13_lv_nmos[vdss])
+let margin_mp3 = 1000 * (@n.xmp3.nsg13_lv_pmos[vds] - @n.xmp3.nsg13_lv_pmos[vdss])
+let margin_mp4 = 1000 * (@n.xmp4.nsg13_lv_pmos[vds] - @n.xmp4.nsg13_lv_pmos[vdss])
 echo "gm_rs = $&gm_rs"
 echo "startup_pct = $&startup"
 echo "ibias_ua = $&ibias_ua"
@@ -68,6 +82,10 @@ echo "isrc1_ua = $&isrc1"
 echo "isrc2_ua = $&isrc2"
 echo "isrc3_ua = $&isrc3"
 echo "isrc4_ua = $&isrc4"
+echo "margin_mn1_mv = $&margin_mn1"
+echo "margin_mn2_mv = $&margin_mn2"
+echo "margin_mp3_mv = $&margin_mp3"
+echo "margin_mp4_mv = $&margin_mp4"
 .endc
 
 .end

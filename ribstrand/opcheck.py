@@ -27,6 +27,12 @@ CORNERS = {
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# core device, kind, instance path less the unit number, units
+CORE_UNITS = (("mn1", "nmos", "xcore.xma",   DESIGN.core.ratio[0]),
+              ("mn2", "nmos", "xcore.xmb",   DESIGN.core.ratio[1]),
+              ("mp3", "pmos", "xmirror.xma", DESIGN.mirror.ratio[0]),
+              ("mp4", "pmos", "xmirror.xmb", DESIGN.mirror.ratio[1]))
+
 
 def _probes() -> str:
     units = DESIGN.core.ratio[1]
@@ -44,6 +50,13 @@ def _probes() -> str:
                 probe = f"@n.xdut.x{name}{k}.xmb{f}.nsg13_lv_{kind}"
                 lines.append(f"let margin = 1000 * (abs({probe}[vds]) - abs({probe}[vdss]))")
                 lines.append(f'echo "margin_{name}{k}_{f}_mv = $&margin"')
+
+    # VDS - vdsat of every unit of the core devices
+    for device, kind, path, units in CORE_UNITS:
+        for k in range(units):
+            probe = f"@n.xdut.{path}{k}.nsg13_lv_{kind}"
+            lines.append(f"let margin = 1000 * (abs({probe}[vds]) - abs({probe}[vdss]))")
+            lines.append(f'echo "probe_{device}_{k}_mv = $&margin"')
     return "\n".join(lines) + "\n"
 
 
@@ -99,6 +112,16 @@ def margins(figures: dict) -> dict:
     return least
 
 
+def core_margins(figures: dict) -> dict:
+    """Least VDS - vdsat over the units of each core device by device probe, in mV."""
+    least = {}
+    for name, value in figures.items():
+        found = re.fullmatch(r"probe_(m[np]\d)_\d+_mv", name)
+        if found:
+            least[found.group(1)] = min(least.get(found.group(1), float("inf")), value)
+    return least
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ribstrand.opcheck")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "opcheck")
@@ -109,8 +132,12 @@ def main(argv=None) -> int:
         corner, temp = point.split(":")
         figures = run(corner, float(temp), args.folder / f"{corner}_{temp}")
         least = margins(figures)
+        core = core_margins(figures)
         print(f"{corner} {temp} C: gm_rs {figures['gm_rs']:.5f} replica, {figures['gm_rs_probe']:.5f} probe; "
               f"least VDS - vdsat {min(least.values()):.1f} mV at {min(least, key=least.get)}")
+        for device in sorted(core):
+            print(f"  {device.upper()} VDS - vdsat {figures[f'margin_{device}_mv']:.2f} mV replica, "
+                  f"{core[device]:.2f} mV probe")
     return 0
 
 

@@ -6,11 +6,13 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from ribstrand import opcheck
+from ribstrand.design import DESIGN
 from ribstrand.schematic.cgm_bias import INNER, ports
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +25,7 @@ def log(values: dict) -> str:
 
 
 FLAT = {name: 10.0 for name in op_post.OUTPUTS}
+CLEAR = {name: 80.0 for name in op_post.MARGINS}
 
 
 # ------------------------------------------------------------------------------
@@ -62,7 +65,7 @@ def run_post(folder):
 
 
 def test_post_prints_both_figures(tmp_path):
-    (tmp_path / "run.log").write_text("noise\n" + log(dict(FLAT, isrc1_ua=9.8)) + "more noise\n")
+    (tmp_path / "run.log").write_text("noise\n" + log(dict(FLAT, isrc1_ua=9.8)) + log(CLEAR) + "more noise\n")
     done = run_post(tmp_path)
     assert done.returncode == 0
     assert "iout_min_ua = 9.8\n" in done.stdout and "iout_max_ua = 10\n" in done.stdout
@@ -72,6 +75,77 @@ def test_post_fails_without_a_log(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 1
     assert "iout_min_ua" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Least core margin
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [("margin_mn1_mv", "margin_mp4_mv"), ("margin_mp4_mv", "margin_mn1_mv"),
+                                       ("margin_mn2_mv", "margin_mp3_mv"), ("margin_mp3_mv", "margin_mn2_mv")])
+def test_least_margin_in_both_orders(low, high):
+    values = dict(CLEAR, **{low: 51.5, high: 52.5})
+    device, margin = op_post.least_margin(op_post.read_margins(log(values)))
+    assert (device, margin) == (low.split("_")[1].upper(), 51.5)
+
+
+def test_negative_margin_is_the_least():
+    values = dict(CLEAR, margin_mp3_mv=-6.8)
+    assert op_post.least_margin(op_post.read_margins(log(values))) == ("MP3", -6.8)
+
+
+@pytest.mark.parametrize("value, met", [(49.99, False), (50.0, True), (50.01, True), (-0.01, False)])
+def test_margin_either_side_of_the_bound(value, met):
+    assert op_post.margin_met(value) is met
+
+
+def test_bound_is_the_rows_own():
+    config = tomllib.loads((ROOT / "signoff" / "ribstrand.toml").read_text())
+    row = [spec for spec in config["spec"] if spec["name"] == "core_margin"]
+    assert len(row) == 1
+    assert row[0]["figure"] == "op.core_margin_mv"
+    assert row[0]["min"] == op_post.MARGIN_MIN_MV
+
+
+@pytest.mark.parametrize("text", [
+    log({k: v for k, v in CLEAR.items() if k != "margin_mn2_mv"}),
+    log(CLEAR) + "margin_mp4_mv = 80.0\n",
+    log(dict(CLEAR, margin_mn1_mv="nan")),
+    log(dict(CLEAR, margin_mp3_mv="5O.2")),
+    "",
+])
+def test_missing_or_garbled_margin_fails(text):
+    with pytest.raises(op_post.PostError):
+        op_post.read_margins(text)
+
+
+@pytest.mark.parametrize("value, words", [(49.9, "falls short of 50 mV"), (50.1, "meets 50 mV")])
+def test_post_prints_the_least_margin(tmp_path, value, words):
+    (tmp_path / "run.log").write_text(log(FLAT) + log(dict(CLEAR, margin_mn2_mv=value, margin_mp4_mv=value + 0.5)))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert f"core_margin_mv = {value:g}\n" in done.stdout
+    assert f"* least core margin at MN2, which {words}\n" in done.stdout
+
+
+def test_post_fails_on_a_missing_margin(tmp_path):
+    (tmp_path / "run.log").write_text(log(FLAT) + log({k: v for k, v in CLEAR.items() if k != "margin_mp3_mv"}))
+    done = run_post(tmp_path)
+    assert done.returncode == 1
+    assert "core_margin_mv" not in done.stdout
+
+
+def test_replica_sizes_follow_the_design():
+    # The replicas are written by hand, so a changed unit must move them too.
+    bench = (ROOT / "benches" / "op.sp").read_text()
+    core, mirror = DESIGN.core, DESIGN.mirror
+    size = {"nmos": f"w={core.width:g}u l={core.length:g}u ng={core.fingers}",
+            "pmos": f"w={mirror.width:g}u l={mirror.length:g}u ng={mirror.fingers}"}
+    replicas = re.findall(r"^(X(?:mn1|mn2\w|mp3|mp4))\s.*\ssg13_lv_(\w+)\s+(.*?)\s*$", bench, re.M)
+    assert sorted(name for name, _, _ in replicas) == ["Xmn1", "Xmn2a", "Xmn2b", "Xmn2c", "Xmn2d", "Xmp3", "Xmp4"]
+    assert len([name for name, _, _ in replicas if name.startswith("Xmn2")]) == core.ratio[1]
+    for name, kind, words in replicas:
+        assert words == size[kind], name
 
 
 # ------------------------------------------------------------------------------
@@ -105,6 +179,46 @@ def test_output_bottom_devices_saturated(point, capsys):
         words = ", ".join(f"{k} {v:.0f}" for k, v in sorted(least.items()))
         print(f"\n  VDS - vdsat of the output bottom devices at {name} C, mV: {words}")
     assert min(least.values()) > 0
+
+
+# ------------------------------------------------------------------------------
+# Core margins on the schematic (finding R10)
+# ------------------------------------------------------------------------------
+
+# MP3 and MP4 differ by about 1 mV at tt 27 C and by about 15 mV at ff_wcs 125 C,
+# so the second point catches replicas on swapped drains.
+@pytest.fixture(scope="module", params=["tt:27", "ff_wcs:125"])
+def core_point(request, tmp_path_factory):
+    corner, temp = request.param.split(":")
+    return request.param, opcheck.run(corner, float(temp), tmp_path_factory.mktemp(f"core_{corner}"))
+
+
+@pytest.mark.parametrize("device", ["mn1", "mn2", "mp3", "mp4"])
+def test_core_margin_replica_against_probe(core_point, device):
+    _, figures = core_point
+    probe = opcheck.core_margins(figures)
+    assert sorted(probe) == ["mn1", "mn2", "mp3", "mp4"]
+    assert figures[f"margin_{device}_mv"] == pytest.approx(probe[device], rel=0.02, abs=1.0)
+
+
+def test_core_margin_at_every_point(tmp_path, capsys):
+    least = {}
+    for corner in opcheck.CORNERS:
+        for temp in (-40.0, 27.0, 125.0):
+            for vdd in (1.08, 1.32):
+                figures = opcheck.run(corner, temp, tmp_path / f"{corner}_{temp:g}_{vdd}", vdd)
+                margins = {name: figures[name] for name in op_post.MARGINS}
+                least[(corner, temp, vdd)] = op_post.least_margin(margins)
+    short = {point: found for point, found in least.items() if not op_post.margin_met(found[1])}
+    where = min(least, key=lambda point: least[point][1])
+    with capsys.disabled():
+        device, margin = least[where]
+        print(f"\n  least core margin {margin:.1f} mV at {device}, {where[0]} {where[1]:g} C {where[2]} V;"
+              f" {len(short)} of {len(least)} points under {op_post.MARGIN_MIN_MV:g} mV")
+        for (corner, temp, vdd), (device, margin) in sorted(short.items()):
+            print(f"    {device} {margin:.1f} mV at {corner} {temp:g} C {vdd} V")
+    assert len(least) == 42
+    assert not short
 
 
 # ------------------------------------------------------------------------------
