@@ -11,23 +11,29 @@ cgm_bias characterisation
 
 This page records runs of ``cgm_bias`` that CI does not make, each with the command
 and the date of the run that made it. All of them are on the schematic netlist
-cells/cgm_bias.spice, since the cell has no layout yet. The sizes are those of
-ribstrand/design.py on the commit that adds this page.
+cells/cgm_bias.spice, since the cell has no layout yet. The figures are those of the
+sizes in ribstrand/design.py on the commit that last changes this page, unless a
+section names earlier sizes.
 
 2 Sizes in use
 ==============
 
-The sizes in use depart from the first sizes of the hand sizing in four ways. Every
+The sizes in use depart from the first sizes of the hand sizing in five ways. Every
 ratioed mirror is made of fingers of one width, because the kit's lv models gave 2.5
 times the current for twice the width at the low overdrive of the outputs (a 9.125u
 against an 18.25u finger at a gate voltage of 0.29 V, tt 27 C). MN1, MN2 and the pMOS
 mirror are twice as wide, to free the headroom that the copies of I_BIAS need at
 ss_bcs, 125 C and 1.08 V. The nMOS copy that feeds the source leg is a copy of the sink
 reference on VBNO and VBNC, not of MN1, for the same reason. The start-up leg has four
-devices that the first sizes lack, S2, S4, S5 and S6 (section 5), and S3 is four times
-as wide, since its gate sits well below its source at rest and leaks little. The core
-and mirror cascodes are much wider than the outputs' cascodes, for the headroom of the
-core devices (section 6).
+devices that the first sizes lack, S2, S4, S5 and S6 (section 5), drawn as three
+cascode stacks. The core and mirror cascodes are much wider than the outputs'
+cascodes, for the headroom of the core devices (section 6).
+
+Each output bank holds its four outputs and their reference in one row of fingers,
+ordered D 1 2 3 4 R 4 3 2 1 D, where each half of an output is two mirrored pairs of
+fingers and the reference one pair (section 7). The fingers are therefore half as wide
+as before, 4.565u in the sinks and 11.375u in the sources, and the source leg resistor
+is longer, for the pMOS cascodes' headroom that the narrower source fingers took.
 
 The sizes are the following.
 
@@ -55,32 +61,38 @@ The sizes are the following.
    * - R*
      - rarray
      - 10 segments of 1u x 69.3u
-   * - S1, S2
-     - kit devices
-     - 47u x 14u in 4 fingers, 10u x 2u
-   * - S3, S4
-     - kit devices
-     - 4u x 1u each
-   * - S5, S6
-     - kit devices
-     - 1u x 4u, 20u x 1u
+   * - S1 under S2, middle S1X
+     - cascode, two devices side by side
+     - 47u x 14u in 4 fingers under 10u x 2u
+   * - S4 under S3, middle VBN
+     - cascode, one diffusion
+     - 4u x 1u under 4u x 1u
+   * - S6 under S5, middle S5X
+     - cascode, two devices side by side
+     - 20u x 1u in 2 fingers under 2u x 8u
+   * - pMOS copy
+     - cascode, one diffusion
+     - 18u, bottom 5u, cascode 1u
+   * - nMOS copy
+     - cascode, one diffusion
+     - 2 fingers of 4.565u, bottom 12u, cascode 2u
    * - Sinks and their reference
-     - cascode, nMOS
-     - 9.125u fingers, bottom 12u, cascode 2u, 4 fingers a sink
+     - bank, nMOS
+     - 4.565u fingers, bottom 12u, cascode 2u, 8 fingers a sink and 2 for the reference
    * - Sources and their reference
-     - cascode, pMOS
-     - 22.75u fingers, bottom 3.5u, cascode 1u, 4 fingers a source
+     - bank, pMOS
+     - 11.375u fingers, bottom 3.5u, cascode 1u, 8 fingers a source and 2 for the reference
    * - Leg resistors, sink and source
      - rarray
-     - 4 segments of 1u x 77u and of 1u x 61.5u
+     - 4 segments of 1u x 77u and of 1u x 68u
 
 3 Supply shift of the core and the cell
 =======================================
 
 The supply bench prints, beside the worst output, the shift of the current in Rs read
 through the replica of MN2, which is the core's own shift (finding R1). The figures
-below come from ``signoff sim signoff/ribstrand.toml supply --schematic --corner tt``
-and the same with ``--corner ss_wcs``, run on 2026-12-25.
+below come from ``signoff sim signoff/ribstrand.toml supply --schematic``, run on
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -91,15 +103,20 @@ and the same with ``--corner ss_wcs``, run on 2026-12-25.
      - Cell, worst output
    * - tt
      - 27 C
-     - 0.29 %
-     - 0.56 %
+     - 0.22 %
+     - 0.55 %
    * - ss_wcs
      - -40 C
+     - 0.22 %
      - 0.55 %
-     - 0.82 %
+   * - ss_bcs
+     - 125 C
+     - 0.55 %
+     - 2.63 %
 
-The worst figure over every corner and temperature was 2.02 % at ss_bcs and 125 C, in
-the run of ``signoff sim signoff/ribstrand.toml supply --schematic`` on the same day.
+The worst figure over every corner and temperature was 2.63 % at ss_bcs and 125 C, in
+ISRC1. The sources' chain is the longest, and the nMOS copy that feeds the source leg
+has the least headroom at 1.08 V when hot.
 
 4 Mismatch
 ==========
@@ -116,39 +133,39 @@ from ``signoff sim signoff/ribstrand.toml mc --schematic`` with and without
      - sigma/mean, 40 samples
      - sigma/mean, 300 samples
    * - ISNK1
-     - 0.698 %
-     - 0.799 %
+     - 0.744 %
+     - 0.844 %
    * - ISNK2
-     - 0.706 %
-     - 0.791 %
+     - 0.798 %
+     - 0.862 %
    * - ISNK3
-     - 0.705 %
-     - 0.796 %
+     - 0.781 %
+     - 0.831 %
    * - ISNK4
-     - 0.739 %
-     - 0.784 %
+     - 0.816 %
+     - 0.866 %
    * - ISRC1
-     - 0.964 %
-     - 0.990 %
+     - 1.087 %
+     - 1.069 %
    * - ISRC2
-     - 0.937 %
-     - 0.984 %
+     - 1.177 %
+     - 1.082 %
    * - ISRC3
-     - 0.961 %
-     - 0.987 %
+     - 1.130 %
+     - 1.074 %
    * - ISRC4
-     - 1.005 %
-     - 1.012 %
+     - 1.052 %
+     - 1.064 %
 
-Every output meets the row's 1.333 % in both runs. ISRC4 reads 1.012 % in the
-300-sample run, just past the budget total of 1.0 % in Ribstrand architecture, section
-2.1, and the other sources lie within 2 % of it. The sources carry one more mirror stage
-than the sinks, which the figures show. By a hand estimate from the kit's sigma(VT), the
-copy's 110 um2 and a gm/Id near 20 per volt, the nMOS copy that feeds the source leg
-adds about 0.7 %, the largest term of that stage, so a wider copy would restore the
-margin. No run has tried it yet. The runs
-were made after the start-up devices of section 5 were added, which reorders the
-random draws, and the 300-sample sigma is known only to about 4 %.
+Every output meets the row's 1.333 % in both runs. Every source reads 1.06 to 1.08 %
+in the 300-sample run, past the budget total of 1.0 % in Ribstrand architecture,
+section 2.1 (finding R8). With the earlier cascodes and banks the same run gave 0.98
+to 1.01 %. Trial runs that widened one kind of cascode of section 6 at a time put the
+rise on the pMOS cascodes, probably because MP3 and MP4 now sit well inside saturation. The sources carry one more
+mirror stage than the sinks. By a hand estimate from the kit's sigma(VT), the copy's
+110 um2 and a gm/Id near 20 per volt, the nMOS copy that feeds the source leg adds
+about 0.7 %, the largest term of that stage, so a wider copy would restore the margin.
+No run has tried it yet.
 
 5 Start-up
 ==========
@@ -159,14 +176,21 @@ but only while S3 acts. S4 passes VBN on to VBNC while SU is high, and S5 and S6
 series pull VBPC down while SU is high and VBN has risen. S2 cascodes S1 on VBNC, so that
 SU stays high until VBNC has risen as well. Without S3 none of them acts, and the cell
 stays at zero (second review, case 1, in Ribstrand design review table, section 4.1).
+The six devices are three stacks of the cascode primitive. S1 under S2 and S6 under S5
+have unequal levels and stand as two devices side by side, and S4 under S3 shares one
+diffusion, with VBN as its middle node.
 
-S5 is long because it leaks into the source reference at rest, with only SU, about
-70 mV, on its gate. At ff_wcs and 125 C it carries 59 nA at 1.32 V against about 14 uA
-in the source leg. S6 is wide because its gate sits near threshold during start-up when
-cold.
+S5 is long because it leaks into the source leg at rest, with only SU, about 70 mV, on
+its gate. It is 2u x 8u, where it was 1u x 4u, because a stack's finger needs 1.4 um
+for its two tracks. At ff_wcs, 125 C and 1.32 V it carries 66 nA against 3.4 uA in the
+source leg, from a schematic op with a device probe run on 2026-12-25. S6 is wide
+because its gate sits near threshold during start-up when cold.
 
 Both start-up benches integrate with Gear's method. With the trapezoidal rule the output
-currents rang from one step to the next without decay after the release.
+currents rang from one step to the next without decay after the release. The startup
+bench also runs at a relative tolerance of 1e-4, because its 10 us ramp at fs and -40 C
+stopped on a time step too small at the default with the sizes in use. The tighter
+tolerance cost nothing on a 1000 us ramp (10.0 s against 10.3 s).
 
 The worst settle times are the following, from ``signoff sim signoff/ribstrand.toml
 startup --schematic`` and ``signoff sim signoff/ribstrand.toml restart --schematic``, run
@@ -181,7 +205,7 @@ on 2026-12-25 over 7 corners and 3 temperatures.
      - Where
    * - startup
      - 1 us
-     - 1.96 us
+     - 3.56 us
      - ss_wcs, 125 C
    * - startup
      - 10, 100 and 1000 us
@@ -189,12 +213,11 @@ on 2026-12-25 over 7 corners and 3 temperatures.
      - every point
    * - restart
      - none
-     - 2.26 us
-     - ss_wcs, 125 C
+     - 4.60 us
+     - ff_wcs, 125 C
 
-The rows ask for 1.2 V only. The same benches with ``--at vdd=1.08`` and ``--at
-vdd=1.32``, the startup bench at the 1 us ramp, run on the same day, gave the following
-worst figures, all at ss_wcs and 125 C.
+The rows ask for 1.2 V only. The same benches with ``--at vdd=1.08,1.32``, the startup
+bench at the 1 us ramp, run on the same day, gave the following worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -203,25 +226,25 @@ worst figures, all at ss_wcs and 125 C.
      - startup, 1 us ramp
      - restart
    * - 1.08 V
-     - 2.18 us
-     - 2.47 us
+     - 3.74 us at ss_wcs, 125 C
+     - 4.82 us at ff_wcs, 125 C
    * - 1.32 V
-     - 1.77 us
-     - 2.10 us
+     - 3.40 us at ss_wcs, 125 C
+     - 4.40 us at ff_wcs, 125 C
 
-With the 1 us ramp, VBPC and VBPO start near 0.35 V, where the outputs held at 0.6 V pull
-them while VDD is still 0 V, and are carried above VDD by the ramp. S5 and S6 bring VBPC
-back down. The same startup run with S6 at 1u x 1u, made on the same day, read 6.6 us at
-ss_wcs and -40 C, because S6 then held the pull on VBPC to well under a microampere.
+Both settle times rose from 1.96 us and 2.26 us with the earlier cascodes, because the
+wider pMOS cascodes of section 6 load VBPC. With the 1 us ramp, VBPC and VBPO start near
+0.35 V, where the outputs held at 0.6 V pull them while VDD is still 0 V, and are
+carried above VDD by the ramp. S5 and S6 bring VBPC back down. An earlier startup run
+with S6 at 1u x 1u read 6.6 us at ss_wcs and -40 C, because S6 then held the pull on
+VBPC to well under a microampere.
 
 6 Core headroom
 ===============
 
-Every core device holds its VDS at least 50 mV above its vdsat at every corner,
-temperature and supply end (Ribstrand architecture, section 2.1), except MN1 when hot,
-as below. The cascodes of MN1, MN2, MP3 and MP4 share their gates VBNC and VBPC with the
-output banks, so they are sized wider than an output's cascode, for a gate voltage lower
-by the core devices' extra need. The sizes are the following.
+The cascodes of MN1, MN2, MP3 and MP4 share their gates VBNC and VBPC with the output
+banks, so they are sized wider than an output's cascode, for a gate voltage lower by the
+core devices' extra need (finding R10). The sizes are the following.
 
 .. list-table::
    :header-rows: 1
@@ -235,14 +258,19 @@ by the core devices' extra need. The sizes are the following.
    * - MPC3:MPC4, pMOS 2:2
      - units of 144u x 0.5u in 12 fingers
      - units of 18u x 1u in 2 fingers
+   * - Source leg resistor
+     - 4 segments of 1u x 68u
+     - 4 segments of 1u x 61.5u
 
 At this low current density the kit's lv models give a gate voltage that depends on
 the finger width. A wider nMOS finger lowers it, and a wider pMOS finger raises it,
 sharply beyond about 12u. At ff_wcs and -40 C, pMOS cascodes of 216u x 1u in 8 fingers
 left MP3 2 mV clear of vdsat, and the same width in 24 fingers 62 mV. The pMOS fingers
 are held at 12u for that reason. The pMOS cascode is short because the start-up benches
-slow with its width rather than its gate area, and a short device reaches the margin
-with less width.
+slow with its width rather than its gate area. The narrower source fingers of the bank
+(section 7) raised VBPC and left MP3 at 43.6 mV at ff_wcs, -40 C and 1.08 V, so the
+source leg resistor grew from 61.5u to 68u a segment, which lowers VBPC. A 70u segment
+gave 57.0 mV but a supply shift of 2.78 % at ss_bcs and 125 C.
 
 The op bench reads each core device's margin from replicas on the labelled nets, one
 unit of MP3 and of MP4 among them, and prints the least of the four as
@@ -257,84 +285,136 @@ signoff/ribstrand.toml op --schematic``, run on 2026-12-25.
      - Least VDS - vdsat
      - Where
    * - MN1
-     - 17.4 mV
+     - 17.8 mV
      - ff_wcs, 125 C, 1.08 V
    * - MN2
-     - 55.7 mV
+     - 69.9 mV
      - ss_wcs, -40 C, 1.08 V
    * - MP3
-     - 58.7 mV
+     - 53.9 mV
      - ff_wcs, -40 C, 1.08 V
    * - MP4
-     - 59.6 mV
+     - 54.8 mV
      - ff_wcs, -40 C, 1.08 V
 
-MN1 falls short of 50 mV at 125 C at three corners and every supply, reading 17.4 mV at
-ff_wcs, 32.3 mV at ff_bcs and 37.3 mV at fs, and 50.4 mV at tt. MN1 is diode-connected
-through its cascode, so its VDS stays below its own VGS whatever the cascode's size. At
-ff_wcs and 125 C its VGS is 0.247 V and its vdsat 0.226 V, and core cascode units of
-2000u x 2u still left it at 22.3 mV. The margin at these points is set by MN1's own
-VGS - vdsat, which the cascodes cannot move.
+MN2, MP3 and MP4 hold 50 mV at all 63 points. MN1 falls short at 125 C at three
+corners and every supply, reading 17.8 mV at ff_wcs, 32.7 mV at ff_bcs, 37.8 mV at fs
+and 51.0 mV at tt. MN1 is diode-connected through its cascode, so its VDS stays below its
+own VGS whatever the cascode's size, and the margin is bounded by MN1's own VGS -
+vdsat. At ff_wcs and 125 C its VGS is 0.247 V and its vdsat 0.226 V. The row
+core_margin prints the shortfall, and the test case test_core_margin_at_every_point
+stays in as a listed miss.
 
-The new sizes move the following rows, from ``signoff sim signoff/ribstrand.toml BENCH
---schematic`` for each bench, run on the same day on the sizes in use and on the earlier
-cascodes. The earlier startup_ramp figure is that of section 5. Sections 3 to 5 record
-runs with the earlier cascodes.
+Three attempts were made to close it, each run with the op bench on the schematic on
+2026-12-25, and the last with the supply and compliance benches as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - core cascode units widened step by step up to 2000u x 2u
+     - MN1 at most 22.3 mV at ff_wcs, 125 C
+   * - 2
+     - MN1:MN2 units of 47u x 28u, Rs segments of 12.6u
+     - MN1 38.8 mV at ff_wcs, 125 C, while MN2 fell to 33.3 mV and MP3 to 31.7 mV at
+       ss_wcs, -40 C, 1.08 V, since V(NS) and MN2's vdsat rose with MN1's inversion
+   * - 3
+     - MN1:MN2 units of 24u x 20u in 2 fingers, Rs segments of 12.9u, the sink leg at
+       95u and the source leg at 75u a segment
+     - every core margin at least 57.5 mV at all 63 points, but compliance 2.70 % at
+       ff_bcs, 125 C and supply 5.90 % at ss_bcs, 125 C failed. With the sink leg at 77u,
+       compliance held at 1.88 % but MN2 fell to 30.5 mV at ss_wcs, -40 C and 1.08 V, and
+       supply read 4.12 %
+
+A stronger inversion of MN1 raises its VGS - vdsat, but V(NS) = I / gm1 and MN2's vdsat
+rise with it, so MN2 then needs a higher VBNC when cold, while the sinks' compliance
+needs a lower VBNC when hot. Within the plan's topology no size met both at 1.08 V, and
+the sizes in use keep every binding row met.
+
+The rows on the sizes in use are the following, from ``signoff sim
+signoff/ribstrand.toml BENCH --schematic`` for each bench, run on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Earlier cascodes
-     - Sizes in use
-     - Where, sizes in use
+     - Worst figure
+     - Where
      - Limit
-   * - gm_rs, least
-     - 0.939
-     - 0.954
+   * - gm_rs
+     - 0.956, range to 1.002
      - ss_bcs, 125 C
      - 0.85 to 1.15
-   * - nominal_low
-     - 9.958 uA
-     - 9.855 uA
+   * - nominal_low, nominal_high
+     - 9.880 uA, 9.888 uA
      - tt, 27 C
-     - at least 9.5 uA
+     - 9.5 to 10.5 uA
    * - supply
-     - 2.02 %
-     - 2.33 %
+     - 2.63 %
      - ss_bcs, 125 C
      - at most 3 %
-   * - compliance
-     - 1.74 %
-     - 1.76 %
-     - ff_bcs, 125 C
-     - at most 2 %
    * - startup_ramp
-     - 1.96 us
-     - 3.36 us
+     - 3.56 us
      - ss_wcs, 125 C, 1 us ramp
      - at most 10 us
    * - startup_zero
-     - 2.26 us
-     - 4.31 us
+     - 4.60 us
      - ff_wcs, 125 C
      - at most 10 us
-   * - mismatch_src4
-     - 1.005 %
-     - 1.070 %
+   * - startup_leg
+     - 0.0062 %
+     - ff_wcs, 125 C
+     - at most 1 %
+   * - compliance
+     - 1.76 %
+     - ff_bcs, 125 C
+     - at most 2 %
+   * - mismatch, worst of eight
+     - 1.177 % at ISRC2
      - tt, 40 samples
      - at most 1.333 %
-
-The supply shift rises with the nMOS cascodes. At ss_bcs, 125 C and 1.08 V the wider
-MNC2 sits about 80 mV inside its vdsat, so the drain of MN2 follows VBP more. Every
-mismatch row rises by 6 to 8 %. Runs of an earlier trial of the sizes that widened one
-kind of cascode at a time put the whole rise on the pMOS cascodes. Every source now
-reads above the 1.0 % budget total of Ribstrand architecture, section 2.1. At 1.08 V
-and 1.32 V, startup with the 1 us ramp gave 3.54 us and 3.22 us and restart 4.51 us
-and 4.13 us, each its worst, from the same commands with ``--at vdd=1.08,1.32`` and,
-for startup, ``--at ramp_us=1``.
+   * - supply_current, stretch
+     - 52.5 uA
+     - ss_bcs, 125 C
+     - at most 60 uA
+   * - source_compliance, project
+     - 0.22 %
+     - ss_bcs, 125 C
+     - at most 2 %
+   * - core_margin, project
+     - 17.8 mV
+     - ff_wcs, 125 C, 1.08 V
+     - at least 50 mV
 
 Three trial sizes near those in use, with nMOS cascode units of 80u x 2u or 72u x 2u in
-4 fingers, each lost one startup run at -40 C to a time step too small at ND2, so that
-the row could not be judged. The sizes in use ran all 126 runs, every ramp at 1.2 V and
-the 1 us ramp at 1.08 V and 1.32 V.
+4 fingers, each lost one startup run at -40 C to a time step too small at ND2. The
+startup bench's tighter tolerance of section 5 came after the same failure at fs, -40 C
+and the 10 us ramp on the sizes in use.
+
+7 Output banks and start-up stacks
+==================================
+
+The cascode primitive draws a stack with a width, length and finger count for each
+level. Levels of one finger width and count share one diffusion finger by finger, and
+other levels stand as two devices side by side, joined by a Metal2 jog. The middle node
+can be a port. A bank is one row of stack fingers, each given its output, with a dummy
+finger at each end whose gates and strips are tied to the source net. Each output has a
+Metal2 track of its own over the fingers, so a finger must be wide enough for one track
+more than it has outputs (3.8 um for the sinks' six tracks).
+
+The sink and source banks are ordered D 1 2 3 4 R 4 3 2 1 D, each half two mirrored
+pairs of fingers that share their drain strip, so that every output has the
+reference's centroid (finding R12). The placement check judges each output's centroid
+against the reference's and the dummies at both ends.
+
+The banks and stacks at the sizes in use, each drawn alone in its ring, passed the
+kit's DRC and LVS through ``signoff run`` with ``--only drc,lvs`` on a configuration
+outside the repository, run on 2026-12-25. Two rule failures came up first and are
+fixed in the drawing. Tracks over one strip were short of Metal2's least area, and
+contacts and vias snapped one at a time to the 5 nm grid came 5 nm too close. The sink
+bank is 535 um long and 8.5 um high in its ring (4,528 um2), and the source bank
+194 um by 15.8 um (3,064 um2). The signed-off test cells cascode_apart (unequal levels, middle out) and
+bank (a pMOS bank D 1 1 2 2 R R 2 2 1 1 D) hold both drawings in CI.

@@ -36,7 +36,7 @@ The findings and the tests or runs meant to cover them are the following.
        1.32 V at tt 27 C and up to 13 % over corners, against 3 %. A longer pMOS did not help.
      - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
        0.83 V at 1.08 V, ss_wcs and -40 C.
-     - The supply row, met on the schematic at 7 corners and 3 temperatures, worst 2.02 % at
+     - The supply row, met on the schematic at 7 corners and 3 temperatures, worst 2.63 % at
        ss_bcs 125 C, and held open by ribstrand:spec:supply until the layout exists. The
        core-only figures are recorded in cgm_bias characterisation, section 3.
    * - R2, R* bounded at the wrong corner
@@ -46,7 +46,7 @@ The findings and the tests or runs meant to cover them are the following.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
      - The startup_leg row, met on the schematic at 7 corners and 3 temperatures at 1.2 V, worst
-       0.0066 % at ff_wcs 125 C, and held open by ribstrand:spec:startup_leg until the layout
+       0.0062 % at ff_wcs 125 C, and held open by ribstrand:spec:startup_leg until the layout
        exists. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
        test_restart_without_s3_never_settles and the startup_open fault show that the restart
        bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
@@ -67,9 +67,9 @@ The findings and the tests or runs meant to cover them are the following.
        the 20u/2u pMOS mirror and 0.39 % from Rs, which the budget left out.
      - The budget of Ribstrand architecture, section 2.1, at most 1.0 % in total. The 40-sample
        gate stays, and a 300-sample run is made outside CI.
-     - The eight mismatch rows, met on the schematic with 40 samples, worst 1.005 % at ISRC4,
+     - The eight mismatch rows, met on the schematic with 40 samples, worst 1.177 % at ISRC2,
        and held open by their ribstrand:spec:mismatch rows until the layout exists. The
-       300-sample run, worst 1.012 % at ISRC4 and so just past the budget total, is recorded in
+       300-sample run, worst 1.082 % at ISRC2 and so past the budget total, is recorded in
        cgm_bias characterisation, section 4.
    * - R5, start-up rows cannot fail a cell that never starts
      - high
@@ -79,7 +79,7 @@ The findings and the tests or runs meant to cover them are the following.
        The window runs at least 50 us past the release or the ramp, and an output that never
        arrives prints the window length.
      - The test case test_restart_without_s3_never_settles in tests/test_startup_benches.py
-       removes S3 with tests/faults/s3_removed.patch and reads 60 us, the whole window, at
+       takes S3 out with tests/faults/s3_removed.patch, which joins its drain to its source, and reads 60 us, the whole window, at
        ss_bcs -40 C. The faults startup_open and mirror_2x fail the startup_zero and gm_rs items
        of the schematic in the faults check of signoff. Both faults stay listed until they also
        patch the layout.
@@ -92,7 +92,7 @@ The findings and the tests or runs meant to cover them are the following.
        reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
      - tests/test_op_bench.py prints the VDS - vdsat margin of every output's bottom device at
        tt 27 C, ff_wcs -40 C and ss_bcs 125 C and fails on a negative one. The nominal and
-       compliance rows are met on the schematic, compliance worst 1.74 % at ff_bcs 125 C, and
+       compliance rows are met on the schematic, compliance worst 1.76 % at ff_bcs 125 C, and
        stay open until the layout exists.
    * - R7, supply-current stretch does not close hot
      - medium, stretch
@@ -101,7 +101,7 @@ The findings and the tests or runs meant to cover them are the following.
      - Feed the bias legs at a quarter of I_BIAS through ratioed mirrors, with their mismatch in
        the R4 budget, or print the row unmet with its best figure.
      - The supply_current stretch row, met on the schematic at every corner and temperature,
-       worst 51.7 uA at ss_bcs 125 C. It gates nothing.
+       worst 52.5 uA at ss_bcs 125 C. It gates nothing.
 
 3 Checked and sound
 ===================
@@ -135,7 +135,7 @@ The cell now frees both cascode gates only while S3 lifts VBN. S4, gated by SU, 
 VBNC. S5, gated by SU, and S6, gated by VBN, pull VBPC down in series. S2, a cascode of S1 on
 VBNC, keeps SU up until VBNC has risen as well, since VBN rises with no current in the core. The
 restart bench starts from the forced state above, and the startup_zero row is met on the
-schematic at all 7 corners and 3 temperatures, worst 2.26 us at ss_wcs and 125 C. Without S3 the
+schematic at all 7 corners and 3 temperatures, worst 4.60 us at ff_wcs and 125 C. Without S3 the
 same bench reads the whole window of 60 us, which test_restart_without_s3_never_settles holds.
 The figures come from ``signoff sim signoff/ribstrand.toml restart --schematic``, run on
 2026-12-25.
@@ -153,7 +153,7 @@ now have the range 0.25 V to VDD - 0.35 V. The compliance bench sweeps each sour
 it and prints compliance.source_spread_pct, which the project's own row source_compliance
 prints at every corner, and tests/test_sweep_benches.py holds it to 2 % on the schematic at
 all 7 corners and 3 temperatures. The worst figure in ``signoff sim signoff/ribstrand.toml
-compliance --schematic``, run on 2026-12-25, was 0.14 % at ss_bcs and 125 C.
+compliance --schematic``, run on 2026-12-25, was 0.22 % at ss_bcs and 125 C.
 
 5 Layout round
 ==============
@@ -194,7 +194,12 @@ following. The figures are from the schematic, since cgm_bias has no layout yet.
        MP3 1.3 mV at ff_wcs, -40 C and 1.08 V.
      - Core and mirror cascodes sized wider than an output's cascode, and the op bench prints each
        core device's VDS - vdsat through replicas on labelled nets.
-     - CORE_MARGIN_COVER
+     - The op bench prints core_margin_mv, the project's core_margin row reads it at every corner,
+       temperature and 1.08, 1.2 and 1.32 V, and tests/test_op_bench.py compares each replica
+       margin with the device probe and holds MN2, MP3 and MP4 at 50 mV or more at 42 points.
+       MN1 reads 17.8 mV at ff_wcs, 125 C and 1.08 V, held in part only, listed as
+       miss:test_core_margin_at_every_point with three attempts in cgm_bias characterisation,
+       section 6.
    * - R11, layout landing breaks the design faults
      - medium, holds
      - A fault that patches only the schematic fails LVS once the layout exists, so it catches

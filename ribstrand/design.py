@@ -38,14 +38,14 @@ class BiasDesign:
 # ------------------------------------------------------------------------------
 
 DESIGN = BiasDesign(
-    core             = PairParams("nmos", width=47.0, length=14.0, fingers=4, ratio=(1, 4)),
-    core_cascodes    = PairParams("nmos", width=96.0, length=2.0,  fingers=8, ratio=(2, 2)),
-    mirror           = PairParams("pmos", width=36.0, length=5.0,  fingers=2, ratio=(2, 2)),
-    mirror_cascodes  = PairParams("pmos", width=144.0, length=0.5, fingers=12, ratio=(2, 2)),
+    core             = PairParams("nmos", width=47.0,  length=14.0, fingers=4,  ratio=(1, 4)),
+    core_cascodes    = PairParams("nmos", width=96.0,  length=2.0,  fingers=8,  ratio=(2, 2)),
+    mirror           = PairParams("pmos", width=36.0,  length=5.0,  fingers=2,  ratio=(2, 2)),
+    mirror_cascodes  = PairParams("pmos", width=144.0, length=0.5,  fingers=12, ratio=(2, 2)),
     rs               = ArrayParams(segments=8,  width=2.5, length=8.9),
     r_star           = ArrayParams(segments=10, width=1.0, length=69.3),
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
-    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=61.5),
+    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=68.0),
     startup_pull     = CascodeParams("nmos", Level(47.0, 14.0, 4), Level(10.0, 2.0, 1), middle=True),
     startup_lift     = CascodeParams("nmos", Level(4.0,  1.0,  1), Level(4.0,  1.0, 1), middle=True),
     startup_cascodes = CascodeParams("nmos", Level(20.0, 1.0,  2), Level(2.0,  8.0, 1), middle=True),
