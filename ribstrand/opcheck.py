@@ -104,24 +104,23 @@ def run(corner: str, temp: float, folder: Path, vdd: float = 1.2) -> dict:
     return figures
 
 
-def margins(figures: dict) -> dict:
-    """Least VDS - vdsat over the fingers of each output, in mV."""
+def _least(figures: dict, pattern: str) -> dict:
     least = {}
     for name, value in figures.items():
-        found = re.fullmatch(r"margin_(\w+?\d)_\d+_mv", name)
+        found = re.fullmatch(pattern, name)
         if found:
             least[found.group(1)] = min(least.get(found.group(1), float("inf")), value)
     return least
+
+
+def margins(figures: dict) -> dict:
+    """Least VDS - vdsat over the fingers of each output, in mV."""
+    return _least(figures, r"margin_(\w+?\d)_\d+_mv")
 
 
 def core_margins(figures: dict) -> dict:
     """Least VDS - vdsat over the units of each core device by device probe, in mV."""
-    least = {}
-    for name, value in figures.items():
-        found = re.fullmatch(r"probe_(m[np]\d)_\d+_mv", name)
-        if found:
-            least[found.group(1)] = min(least.get(found.group(1), float("inf")), value)
-    return least
+    return _least(figures, r"probe_(m[np]\d)_\d+_mv")
 
 
 def main(argv=None) -> int:
