@@ -55,6 +55,8 @@ specification, and its rows stay open until it has a layout.
 | nring | MP3:MP4 of the core, a 2:2 pMOS common-centroid pair of 18u x 5u units, inside its n+ ring in one n-well |
 | ccpair_two_rows | a 2:2 nMOS pair of 4u x 1u units in two rows, which holds the row joiners and the dummies between rows to the rules |
 | cascode_narrow | a stack at the least finger that the generator accepts, 1.4u x 0.13u |
+| cascode_apart | a stack with unequal levels, a 6u x 2u nMOS in two fingers under a 2u x 0.5u cascode, side by side, with the middle node out as port X, inside its p+ ring |
+| bank | a pMOS output bank of 3u fingers ordered D 1 1 2 2 R R 2 2 1 1 D, two outputs split about their reference, inside its n+ ring |
 
 The cascode, rarray and nring cells take their sizes from the first sizes of
 ribstrand/sizing.py. The common-centroid test cell keeps the plan's 120 um2 unit.
