@@ -46,7 +46,7 @@ cells: $(SETUP)
 # Own checks and tests
 # ------------------------------------------------------------------------------
 
-CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow cascode_apart bank
+CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow cascode_apart bank cgm_bias
 GDS   := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
 
 check-placement: layouts

@@ -8,8 +8,7 @@ from pathlib import Path
 
 GENERATOR = "ribstrand.build"
 CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow", "cascode_apart",
-         "bank")
-SCHEMATIC_ONLY = ("cgm_bias",)
+         "bank", "cgm_bias")
 
 
 def schematic(name: str):
@@ -39,7 +38,7 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_intermixed_args(argv)
-    known = CELLS + SCHEMATIC_ONLY if args.view == "netlist" else CELLS
+    known = CELLS
     for name in args.cells or known:
         if name not in known:
             parser.error(f"no {args.view} of cell {name}")

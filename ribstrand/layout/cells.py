@@ -8,6 +8,7 @@ from ribstrand import kit
 from ribstrand.layout import draw
 from ribstrand.layout.cascode import draw_bank, draw_cascode
 from ribstrand.layout.ccpair import draw_ccpair
+from ribstrand.layout.cgm_bias import draw_cgm_bias
 from ribstrand.layout.mos import draw_device
 from ribstrand.layout.rarray import draw_rarray
 from ribstrand.layout.ring import draw_nring, draw_pring
@@ -66,6 +67,12 @@ def rarray_cell(layout, name: str = "rarray"):
     return _labelled(top, draw_rarray(top, RS_ARRAY, prefix=name), draw_pring, "VSS")
 
 
+def cgm_bias_cell(layout, name: str = "cgm_bias"):
+    top = layout.create_cell(name)
+    draw_cgm_bias(top)
+    return top
+
+
 def pring_cell(layout, name: str = "pring"):
     """One small nMOS inside the ring, its terminals brought out on Metal1."""
     top = layout.create_cell(name)
@@ -100,6 +107,7 @@ BUILDERS = {
     "cascode_narrow":  cascode_narrow_cell,
     "cascode_apart":   cascode_apart_cell,
     "bank":            bank_cell,
+    "cgm_bias":        cgm_bias_cell,
 }
 
 

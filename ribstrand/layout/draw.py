@@ -63,6 +63,10 @@ def via2(cell, x, y):
     square(cell, kit.VIA2, x, y, VIA_SIZE)
 
 
+def via3(cell, x, y):
+    square(cell, kit.VIA3, x, y, VIA_SIZE)
+
+
 def label(cell, metal, text, x, y):
     import klayout.db as db
     cell.shapes(layer(cell, kit.TEXT_OF[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))

@@ -1,0 +1,280 @@
+# ==============================================================================
+# ribstrand/layout/cgm_bias.py  Constant-gm bias cell placed from primitives
+# ==============================================================================
+
+from dataclasses import dataclass
+from typing import Dict, List, Optional, Tuple
+
+import klayout.db as db
+
+from ribstrand import kit
+from ribstrand.design import DESIGN, BiasDesign
+from ribstrand.layout import draw
+from ribstrand.layout.cascode import draw_bank, draw_cascode
+from ribstrand.layout.ccpair import draw_ccpair
+from ribstrand.layout.rarray import draw_rarray
+from ribstrand.layout.ring import RING_WIDTH, draw_nring, draw_pring
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+
+RAIL          = 2.5          # VSS along the bottom, VDD along the top, on Metal3
+EDGE          = 1.0          # rails from the parts' rings, and the cell's sides
+PART_GAP      = 2.0          # between parts in a row and between rows
+CHANNEL_GAP   = 2.0          # between the channel and the rows on either side
+TRACK         = 0.30         # Metal3 channel tracks and Metal4 drops
+TRACK_PITCH   = 0.80
+DROP_PITCH    = 0.70         # least distance between two Metal4 drops side by side
+DROP_CLEAR    = 0.50         # drops one above the other keep this much apart
+PAD           = 0.40         # Metal2 and Metal3 under a stacked via, above Metal2's least area
+PIN_MARGIN    = 0.35         # a drop keeps this far inside the end of its pin
+REACH         = 8.0          # a short pin, such as a resistor head, reaches its drop along Metal3
+METAL3_CLEAR  = 0.30
+
+# nMOS rows bottom first; the resistor column stands at the right of them.
+NMOS_ROWS     = (("sinks", "n_copy"),
+                 ("core_cascodes", "startup_pull", "startup_lift", "startup_cascodes"),
+                 ("core", "rs"))
+RESISTORS     = ("r_source_leg", "r_sink_leg", "r_star")
+PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy")
+
+# ------------------------------------------------------------------------------
+# Connections, written apart from the schematic so that LVS compares two views
+# ------------------------------------------------------------------------------
+
+SINKS   = {f"D{k}": f"ISNK{k}" for k in range(1, 5)}
+SOURCES = {f"D{k}": f"ISRC{k}" for k in range(1, 5)}
+
+NETS = {
+    "core":             dict(GA="VBN", GB="VBN", DA="ND1", DB="ND2", SA="VSS", SB="NS"),
+    "core_cascodes":    dict(GA="VBNC", GB="VBNC", SA="ND1", DA="VBN", SB="ND2", DB="VBP"),
+    "mirror":           dict(GA="VBP", GB="VBP", SA="VDD", SB="VDD", DA="PD3", DB="PD4"),
+    "mirror_cascodes":  dict(GA="VBPC", GB="VBPC", SA="PD3", DA="VBP", SB="PD4", DB="VBN"),
+    "rs":               dict(A="NS", B="VSS"),
+    "r_star":           dict(A="VDD", B="SU"),
+    "r_sink_leg":       dict(A="VBNC", B="VBNO"),
+    "r_source_leg":     dict(A="VBPO", B="VBPC"),
+    "startup_pull":     dict(S="VSS", GB="VBN", GC="VBNC", X="S1X", D="SU"),
+    "startup_lift":     dict(S="VBNC", GB="SU", GC="SU", X="VBN", D="VDD"),
+    "startup_cascodes": dict(S="VSS", GB="VBN", GC="SU", X="S5X", D="VBPC"),
+    "p_copy":           dict(S="VDD", GB="VBP", GC="VBPC", D="VBNC"),
+    "n_copy":           dict(S="VSS", GB="VBNO", GC="VBNC", D="VBPC"),
+    "sinks":            dict(S="VSS", GB="VBNO", GC="VBNC", DR="VBNO", **SINKS),
+    "sources":          dict(S="VDD", GB="VBPO", GC="VBPC", DR="VBPO", **SOURCES),
+}
+
+# channel tracks, bottom first; outputs reach the right edge
+CHANNEL = ("VBNO", "VBNC", "NS", "ND1", "ND2", "VBN", "SU", "S1X", "S5X",
+           "VBP", "PD3", "PD4", "VBPC", "VBPO") + tuple(SINKS.values()) + tuple(SOURCES.values())
+OUTPUTS = tuple(SINKS.values()) + tuple(SOURCES.values())
+
+
+@dataclass
+class Pin:
+    net:   str
+    part:  str
+    metal: tuple
+    x1:    float           # span along the pin's metal where a drop may land
+    x2:    float
+    y:     float
+    x:     Optional[float] = None     # the drop
+    via:   Optional[float] = None     # the via stack, apart from the drop on a short pin
+
+
+@dataclass
+class Part:
+    name:     str
+    cell:     object
+    ports:    Dict[str, Tuple[tuple, float, float]]
+    ring:     db.DBox          # outer edge of the ring, in the part's own frame
+    rotated:  bool = False
+    trans:    db.DTrans = None
+
+    def size(self) -> Tuple[float, float]:
+        box = self.ring
+        return (box.height(), box.width()) if self.rotated else (box.width(), box.height())
+
+
+# ------------------------------------------------------------------------------
+# Parts, each a primitive in its ring
+# ------------------------------------------------------------------------------
+
+def _draw_part(layout, d: BiasDesign, name: str) -> Part:
+    p = getattr(d, name)
+    cell = layout.create_cell(f"part_{name}")
+    prefix = f"part_{name}"
+    if hasattr(p, "roles"):
+        drawn = draw_bank(cell, p, prefix=prefix)
+    elif hasattr(p, "ratio"):
+        drawn = draw_ccpair(cell, p, prefix=prefix)
+    elif hasattr(p, "segments"):
+        drawn = draw_rarray(cell, p, prefix=prefix)
+    else:
+        drawn = draw_cascode(cell, p, prefix=prefix)
+    kind = getattr(p, "kind", "nmos")
+    ring = draw_pring(cell, drawn.outline, "VSS") if kind == "nmos" else draw_nring(cell, drawn.outline, "VDD")
+    return Part(name, cell, drawn.ports, ring, rotated=name in RESISTORS)
+
+
+def _place(top, part: Part, x: float, y: float) -> None:
+    """Lower left corner of the part's ring at (x, y); resistors turn a quarter, so their bodies lie along x."""
+    box = part.ring
+    if part.rotated:
+        part.trans = db.DTrans(db.DTrans.R90, db.DVector(x + box.top, y - box.left))
+    else:
+        part.trans = db.DTrans(db.DVector(x - box.left, y - box.bottom))
+    top.insert(db.DCellInstArray(part.cell.cell_index(), part.trans))
+
+
+def _row(top, parts: List[Part], x: float, y: float) -> float:
+    """Parts left to right from (x, y); the row's height."""
+    height = 0.0
+    for part in parts:
+        width, tall = part.size()
+        _place(top, part, x, y)
+        x += width + PART_GAP
+        height = max(height, tall)
+    return height
+
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+
+def _span(layout, part: Part, metal, x: float, y: float) -> Tuple[float, float]:
+    """Extent along x, in the top cell, of the metal under a port of the part."""
+    region = db.Region(part.cell.begin_shapes_rec(layout.layer(*metal)))
+    region.merge()
+    region.transform(part.trans.to_itype(layout.dbu))
+    at = part.trans * db.DPoint(x, y)
+    probe = db.Point(draw.nm(at.x), draw.nm(at.y))
+    band = db.Region(db.Box(probe.x - 1, probe.y - 1, probe.x + 1, probe.y + 1))
+    found = [p for p in region.each() if not (db.Region(p) & band).is_empty()]
+    if not found:
+        raise kit.KitError(f"{part.name}: no {metal} under its port at ({at.x:.3f}, {at.y:.3f})")
+    cut = db.Region(found[0]) & db.Region(db.Box(-10 ** 9, probe.y - 50, 10 ** 9, probe.y + 50))
+    piece = [p for p in cut.each() if p.bbox().contains(probe)][0].bbox()
+    return piece.left * layout.dbu, piece.right * layout.dbu
+
+
+def _pins(layout, parts: Dict[str, Part]) -> List[Pin]:
+    pins = []
+    for name, part in parts.items():
+        for port, (metal, x, y) in part.ports.items():
+            x1, x2 = _span(layout, part, metal, x, y)
+            at = part.trans * db.DPoint(x, y)
+            pins.append(Pin(NETS[name][port], name, metal, x1, x2, draw.on_grid(at.y)))
+
+        # the ring's side that faces its rail
+        ring = part.trans * part.ring
+        net = "VSS" if part.name not in PMOS_ROW else "VDD"
+        y = draw.on_grid(ring.bottom + RING_WIDTH / 2 if net == "VSS" else ring.top - RING_WIDTH / 2)
+        pins.append(Pin(net, name, kit.METAL1, ring.left + RING_WIDTH, ring.right - RING_WIDTH, y))
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Drops and channel
+# ------------------------------------------------------------------------------
+
+def _place_drops(pins: List[Pin], track_y: Dict[str, float]) -> None:
+    """Give every pin the x of its Metal4 drop, nearest its span's middle, clear of the drops placed."""
+    drops: List[Tuple[float, float, float]] = []
+    metal3: List[Tuple[float, float, float]] = []
+    for pin in sorted(pins, key=lambda p: (p.x2 - p.x1, p.x1)):
+        low, high = sorted((pin.y, track_y[pin.net]))
+        low, high = low - DROP_CLEAR, high + DROP_CLEAR
+        lo, hi = pin.x1 + PIN_MARGIN, pin.x2 - PIN_MARGIN
+        short = hi - lo < 2 * DROP_PITCH
+        middle = draw.on_grid((pin.x1 + pin.x2) / 2)
+        if short:
+            lo, hi = middle - REACH, middle + REACH
+        steps = int((hi - lo) / 2 / 0.05) + 1
+        for k in range(2 * steps + 1):
+            x = draw.on_grid(middle + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1))
+            if x < lo - 1e-9 or x > hi + 1e-9:
+                continue
+            if any(abs(x - px) < DROP_PITCH and high > pl and low < ph for px, pl, ph in drops):
+                continue
+            via = middle if short else x
+            x1, x2 = min(x, via) - PAD / 2, max(x, via) + PAD / 2
+            if any(abs(pin.y - y) < PAD + METAL3_CLEAR and x2 + METAL3_CLEAR > a and x1 - METAL3_CLEAR < b
+                   for y, a, b in metal3):
+                continue
+            pin.x, pin.via = x, via
+            drops.append((x, low, high))
+            metal3.append((pin.y, x1, x2))
+            break
+        else:
+            raise kit.KitError(f"no room for the drop of {pin.net} from {pin.part}")
+
+
+def _stack(top, pin: Pin) -> None:
+    """Vias from the pin's metal up to Metal3, along Metal3 to the drop, and up to Metal4."""
+    x, y = pin.via, pin.y
+    if pin.metal == kit.METAL1:
+        draw.via1(top, x, y)
+        draw.square(top, kit.METAL2, x, y, PAD)
+    draw.via2(top, x, y)
+    draw.square(top, kit.METAL3, x, y, PAD)
+    if pin.x != x:
+        draw.box(top, kit.METAL3, min(x, pin.x) - PAD / 2, y - PAD / 2, max(x, pin.x) + PAD / 2, y + PAD / 2)
+    draw.via3(top, pin.x, y)
+
+
+def draw_cgm_bias(top, d: BiasDesign = DESIGN) -> db.DBox:
+    layout = top.layout()
+    parts = {name: _draw_part(layout, d, name) for name in NETS}
+
+    # nMOS rows from the VSS rail up, the resistor column at their right
+    y = RAIL + EDGE
+    x0 = EDGE
+    right = 0.0
+    for names in NMOS_ROWS:
+        row = [parts[n] for n in names]
+        height = _row(top, row, x0, y)
+        right = max(right, x0 + sum(p.size()[0] for p in row) + PART_GAP * (len(row) - 1))
+        y += height + PART_GAP
+    column_x = right + PART_GAP
+    column_y = RAIL + EDGE
+    for name in RESISTORS:
+        part = parts[name]
+        _place(top, part, column_x, column_y)
+        column_y += part.size()[1] + PART_GAP
+    band_top = max(y, column_y) - PART_GAP
+    width = column_x + max(parts[n].size()[0] for n in RESISTORS) + EDGE
+
+    # channel, then the pMOS row
+    channel_y = band_top + CHANNEL_GAP
+    track_y = {net: channel_y + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
+    pmos_y = channel_y + (len(CHANNEL) - 1) * TRACK_PITCH + CHANNEL_GAP
+    pmos_height = _row(top, [parts[n] for n in PMOS_ROW], x0, pmos_y)
+    height = pmos_y + pmos_height + EDGE + RAIL
+    width = max(width, x0 + sum(parts[n].size()[0] for n in PMOS_ROW) + PART_GAP * (len(PMOS_ROW) - 1) + EDGE)
+    track_y["VSS"] = RAIL / 2
+    track_y["VDD"] = height - RAIL / 2
+
+    # drops from every pin to its track
+    pins = _pins(layout, parts)
+    _place_drops(pins, track_y)
+    for pin in pins:
+        _stack(top, pin)
+        ty = track_y[pin.net]
+        y1, y2 = sorted((pin.y, ty))
+        draw.box(top, kit.METAL4, pin.x - TRACK / 2, y1 - PAD / 2, pin.x + TRACK / 2, y2 + PAD / 2)
+        draw.via3(top, pin.x, ty)
+
+    # rails and channel tracks, each labelled
+    draw.box(top, kit.METAL3, 0, 0, width, RAIL)
+    draw.box(top, kit.METAL3, 0, height - RAIL, width, height)
+    draw.label(top, kit.METAL3, "VSS", 1.0, RAIL / 2)
+    draw.label(top, kit.METAL3, "VDD", 1.0, height - RAIL / 2)
+    for net in CHANNEL:
+        xs = [p.x for p in pins if p.net == net]
+        x1 = min(xs) - PAD
+        x2 = width if net in OUTPUTS else max(xs) + PAD
+        ty = track_y[net]
+        draw.box(top, kit.METAL3, x1, ty - TRACK / 2, x2, ty + TRACK / 2)
+        draw.label(top, kit.METAL3, net, x2 - 0.3 if net in OUTPUTS else x1 + 0.3, ty)
+    return db.DBox(0, 0, width, height)
