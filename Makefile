@@ -16,7 +16,7 @@ BUILD         := build
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
 PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
 
-.PHONY: all venv netlists layouts cells checks check-placement check-rings check-lu-b unit signoff test clean clean-venv
+.PHONY: all venv netlists layouts cells views checks check-placement check-rings check-lu-b unit signoff test clean clean-venv
 
 all: netlists layouts
 
@@ -41,6 +41,14 @@ layouts: $(SETUP)
 # Rewrites the committed netlists, which [[rebuilt]] holds to the built ones.
 cells: $(SETUP)
 	$(PY) -m ribstrand.build netlist --out cells
+
+# Picture and area by region of the built cgm_bias. The committed doc/cgm_bias.png is
+# generated here, copied from build/views by hand after a change of the layout.
+views: layouts
+	mkdir -p $(BUILD)/views
+	$(PY) -m ribstrand.views.picture $(BUILD)/gds/cgm_bias.gds $(BUILD)/views/cgm_bias.png
+	$(PY) -m ribstrand.views.area $(BUILD)/gds/cgm_bias.gds > $(BUILD)/views/cgm_bias_area.part
+	mv $(BUILD)/views/cgm_bias_area.part $(BUILD)/views/cgm_bias_area.txt
 
 # ------------------------------------------------------------------------------
 # Own checks and tests

@@ -16,7 +16,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | `make` | makes the project's venv and builds the default cells' netlists (build/cells) and layouts (build/gds) from source |
 | `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
 
-`make cells` rewrites the committed netlists in cells/ from the generators. `.ci/run`
+`make cells` rewrites the committed netlists in cells/ from the generators. `make views`
+draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
+floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
+of that picture. `.ci/run`
 calls `make test` and prints the open items of signoff/pending. From the venv,
 `python -m ribstrand.sizing` prints the first sizes of the bias cell, and
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
