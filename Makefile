@@ -49,10 +49,21 @@ cells: $(SETUP)
 CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow cascode_apart bank cgm_bias
 GDS   := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
 
+PLACEMENT := $(PY) -m ribstrand.checks.placement
+CGM_BIAS  := $(BUILD)/gds/cgm_bias.gds
+
+# Each pair and bank of cgm_bias is judged in its own instance. A and B of each pair share one gate
+# net, so the nets of their drains tell them apart.
 check-placement: layouts
-	$(PY) -m ribstrand.checks.placement $(BUILD)/gds/ccpair.gds $(BUILD)/gds/ccpair_two_rows.gds
-	$(PY) -m ribstrand.checks.placement --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
-	$(PY) -m ribstrand.checks.placement --bank --reference DR --outputs D1,D2 --kind pmos --bulk S $(BUILD)/gds/bank.gds
+	$(PLACEMENT) $(BUILD)/gds/ccpair.gds $(BUILD)/gds/ccpair_two_rows.gds
+	$(PLACEMENT) --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
+	$(PLACEMENT) --bank --reference DR --outputs D1,D2 --kind pmos --bulk S $(BUILD)/gds/bank.gds
+	$(PLACEMENT) --cell part_core            --gates VBN  VBN  --drains ND1 ND2 --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --cell part_core_cascodes   --gates VBNC VBNC --drains VBN VBP --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --cell part_mirror          --gates VBP  VBP  --drains PD3 PD4 --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --cell part_mirror_cascodes --gates VBPC VBPC --drains VBP VBN --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --bank --cell part_sinks   --reference VBNO --outputs ISNK1,ISNK2,ISNK3,ISNK4 --gates VBNO VBNC --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --bank --cell part_sources --reference VBPO --outputs ISRC1,ISRC2,ISRC3,ISRC4 --gates VBPO VBPC --kind pmos --bulk VDD $(CGM_BIAS)
 
 check-rings: layouts
 	$(PY) -m ribstrand.checks.ring $(GDS)

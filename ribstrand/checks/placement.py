@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import contextlib
 import math
 import sys
 from dataclasses import dataclass, field
@@ -16,8 +17,9 @@ from ribstrand.checks.gds import CheckError, read_top, region, report
 TOLERANCE_UM = 0.1
 ROW_SNAP_UM  = 0.5
 
-CONNECTED = (kit.GATPOLY, kit.CONT, kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3)
-TEXTS     = ((kit.METAL1, kit.METAL1_TXT), (kit.METAL2, kit.METAL2_TXT), (kit.METAL3, kit.METAL3_TXT))
+CONNECTED = (kit.GATPOLY, kit.CONT, kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4)
+TEXTS     = ((kit.METAL1, kit.METAL1_TXT), (kit.METAL2, kit.METAL2_TXT), (kit.METAL3, kit.METAL3_TXT),
+             (kit.METAL4, kit.METAL4_TXT))
 
 
 @dataclass
@@ -63,7 +65,7 @@ def _at(layout, polygon) -> Tuple[float, float]:
 # ------------------------------------------------------------------------------
 
 class Nets:
-    """Poly and source/drain strips connected up to Metal3 and named by the label texts."""
+    """Poly and source/drain strips connected up to Metal4 and named by the label texts."""
 
     def __init__(self, layout, top):
         # Strips are Activ less GatPoly, drawn on a scratch layer, so that no gate joins them.
@@ -108,6 +110,38 @@ def _devices(layout, top, kind: str) -> Tuple[db.Region, db.Region]:
     return device, poly
 
 
+def _placed_box(layout, top, name: str) -> db.Box:
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"no cell {name} in the layout")
+    if cell.cell_index() == top.cell_index():
+        return top.bbox()
+    found = db.RecursiveInstanceIterator(layout, top)
+    found.targets = [cell.cell_index()]
+    boxes = []
+    while not found.at_end():
+        boxes.append((found.trans() * found.inst_trans()) * cell.bbox())
+        found.next()
+    if len(boxes) != 1:
+        raise CheckError(f"cell {name} is placed {len(boxes)} times, it is judged in one placement")
+    return boxes[0]
+
+
+def _flat(layout, top, kind: str, cell: Optional[str]) -> Tuple[db.Region, db.Region, Nets]:
+    """Device islands, inside the one placement of cell when given, with poly and the nets."""
+    box = _placed_box(layout, top, cell) if cell else None
+    top.flatten(True)
+    device, poly = _devices(layout, top, kind)
+    if box is not None:
+        # An island merged across the cell's edge would drop out of the judgement unseen, so it fails.
+        outline = db.Region(box)
+        crossing = list(device.overlapping(outline).not_inside(outline).each())
+        if crossing:
+            raise CheckError(f"active area at {_at(layout, crossing[0])} um crosses the edge of the cell")
+        device = device.inside(outline)
+    return device, poly, Nets(layout, top)
+
+
 def _role(net: str, nets: Dict[str, str], at) -> str:
     role = next((r for r, n in nets.items() if n == net), None)
     if role is None:
@@ -116,14 +150,73 @@ def _role(net: str, nets: Dict[str, str], at) -> str:
     return role
 
 
+def _label(net: str) -> str:
+    return net or "an unlabelled net"
+
+
+def _where(path, cell: Optional[str]) -> str:
+    return f"{path} cell {cell}" if cell else str(path)
+
+
+@contextlib.contextmanager
+def _within(cell: Optional[str]):
+    """Names the judged cell in an error, so that six judgements of one file stay apart."""
+    try:
+        yield
+    except CheckError as error:
+        if cell is None or str(error).startswith((f"cell {cell}: ", f"cell {cell} ", f"no cell {cell} ")):
+            raise
+        raise CheckError(f"cell {cell}: {error}") from None
+
+
 # ------------------------------------------------------------------------------
 # Pair units
 # ------------------------------------------------------------------------------
 
-def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Unit]:
-    top.flatten(True)
-    device, poly = _devices(layout, top, kind)
-    connectivity = Nets(layout, top)
+def _by_drain(connectivity: Nets, island, poly, at, gate: str, nets: Dict[str, str],
+              drains: Dict[str, str]) -> str:
+    """Role of a unit from the nets of its strips. A dummy has every strip on the bulk."""
+    strips = sorted((db.Region(island) - poly).each(), key=lambda p: p.bbox().left)
+    names = [connectivity.name(connectivity.strip, strip) for strip in strips]
+    shown = ", ".join(_label(n) for n in names)
+    for name in names:
+        if "," in name:
+            raise CheckError(f"unit at {at} um has a strip on a net labelled {name}")
+
+    if gate == nets["D"]:
+        if any(name != gate for name in names):
+            raise CheckError(f"dummy at {at} um has its strips on {shown}, not all on {gate}")
+        return "D"
+
+    found = [role for role in ("A", "B") if drains[role] in names]
+    if not found:
+        raise CheckError(f"unit at {at} um drains to neither {drains['A']} nor {drains['B']};"
+                         f" its strips are on {shown}")
+    if len(found) == 2:
+        raise CheckError(f"unit at {at} um drains to both {drains['A']} and {drains['B']}")
+    role = found[0]
+
+    # drains on every other strip, the source on the rest
+    parity = names.index(drains[role]) % 2
+    sources = {name for k, name in enumerate(names) if k % 2 != parity}
+    if any(name != drains[role] for k, name in enumerate(names) if k % 2 == parity) or len(sources) > 1 \
+            or drains[role] in sources:
+        raise CheckError(f"unit at {at} um has its strips on {shown},"
+                         f" not {drains[role]} on every other strip")
+    if gate != nets[role]:
+        raise CheckError(f"unit at {at} um drains to {drains[role]} of {role}"
+                         f" but has its gate on {_label(gate)}, not {nets[role]}")
+    return role
+
+
+def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos",
+               drains: Optional[Dict[str, str]] = None, cell: Optional[str] = None) -> List[Unit]:
+    """Units of a pair, told apart by their gate nets, or by their drain nets when drains is given."""
+    if drains is None and nets["A"] == nets["B"]:
+        raise CheckError(f"A and B share the gate net {nets['A']}, and no drain nets tell them apart")
+    if drains is not None and drains["A"] == drains["B"]:
+        raise CheckError(f"A and B share the drain net {drains['A']}, which cannot tell them apart")
+    device, poly, connectivity = _flat(layout, top, kind, cell)
     dbu = layout.dbu
     units = []
     for island in device.each():
@@ -144,7 +237,10 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos") -> List[Un
         if len(names) != 1:
             raise CheckError(f"unit at {at} um has gates on several nets: {sorted(names)}")
         net = names.pop()
-        role = next((r for r, n in nets.items() if n == net), None)
+        if drains is not None:
+            role = _by_drain(connectivity, island, poly, at, net, nets, drains)
+        else:
+            role = next((r for r, n in nets.items() if n == net), None)
         if role is None:
             raise CheckError(f"unit at {at} um has its gate on {net or 'an unlabelled net'},"
                              f" none of {', '.join(nets.values())}")
@@ -192,10 +288,12 @@ def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) 
 
 
 def check_file(path, nets: Dict[str, str], kind: str = "nmos", dummies: int = 1,
-               tolerance: float = TOLERANCE_UM) -> Placement:
+               tolerance: float = TOLERANCE_UM, drains: Optional[Dict[str, str]] = None,
+               cell: Optional[str] = None) -> Placement:
     layout, top = read_top(path)
-    result = judge(find_units(layout, top, nets, kind), dummies, tolerance)
-    result.path = str(path)
+    with _within(cell):
+        result = judge(find_units(layout, top, nets, kind, drains, cell), dummies, tolerance)
+    result.path = _where(path, cell)
     return result
 
 
@@ -223,32 +321,10 @@ class Finger:
         return centroid(self.gates)
 
 
-def _placed_box(layout, top, name: str) -> db.Box:
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"no cell {name} in the layout")
-    if cell.cell_index() == top.cell_index():
-        return top.bbox()
-    found = db.RecursiveInstanceIterator(layout, top)
-    found.targets = [cell.cell_index()]
-    boxes = []
-    while not found.at_end():
-        boxes.append((found.trans() * found.inst_trans()) * cell.bbox())
-        found.next()
-    if len(boxes) != 1:
-        raise CheckError(f"cell {name} is placed {len(boxes)} times, a bank is judged in one placement")
-    return boxes[0]
-
-
 def find_gates(layout, top, nets: Dict[str, str], kind: str = "nmos",
                cell: Optional[str] = None) -> List[List[Gate]]:
     """Gates of each diffusion island, left to right, each with its net and the nets of its strips."""
-    box = _placed_box(layout, top, cell) if cell else None
-    top.flatten(True)
-    device, poly = _devices(layout, top, kind)
-    if box is not None:
-        device = device.inside(db.Region(box))
-    connectivity = Nets(layout, top)
+    device, poly, connectivity = _flat(layout, top, kind, cell)
     area = layout.dbu * layout.dbu
 
     islands = []
@@ -277,10 +353,6 @@ def find_gates(layout, top, nets: Dict[str, str], kind: str = "nmos",
     if any(b.bottom >= top_edge for b, _ in islands):
         raise CheckError("gates of the bank lie in more than one row")
     return [row for _, row in islands]
-
-
-def _label(net: str) -> str:
-    return net or "an unlabelled net"
 
 
 def group_fingers(islands: List[List[Gate]]) -> List[Finger]:
@@ -392,8 +464,9 @@ def check_bank(path, nets: Dict[str, str], reference: str, kind: str = "nmos",
                outputs: Optional[Sequence[str]] = None, cell: Optional[str] = None,
                tolerance: float = TOLERANCE_UM) -> Bank:
     layout, top = read_top(path)
-    result = judge_bank(group_fingers(find_gates(layout, top, nets, kind, cell)), reference, outputs, tolerance)
-    result.path = str(path)
+    with _within(cell):
+        result = judge_bank(group_fingers(find_gates(layout, top, nets, kind, cell)), reference, outputs, tolerance)
+    result.path = _where(path, cell)
     return result
 
 
@@ -414,23 +487,34 @@ def main(argv=None) -> int:
     parser.add_argument("--reference", help="drain net of the bank's reference")
     parser.add_argument("--outputs", type=lambda text: [n for n in text.split(",") if n], metavar="NET,NET",
                         help="drain nets that the bank must hold besides the reference")
-    parser.add_argument("--cell", help="judge the bank inside the one placement of this cell")
+    parser.add_argument("--drains", nargs=2, metavar=("DA", "DB"),
+                        help="drain nets that tell A from B in a pair whose devices share a gate net")
+    parser.add_argument("--cell", help="judge the pair or bank inside the one placement of this cell")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_UM)
     args = parser.parse_args(argv)
 
     if not args.bank:
-        for name in ("reference", "outputs", "cell"):
+        for name in ("reference", "outputs"):
             if getattr(args, name) is not None:
                 parser.error(f"--{name} needs --bank")
         first, second = args.gates or ("GA", "GB")
+        drains = None
+        if args.drains is not None:
+            drains = {"A": args.drains[0], "B": args.drains[1]}
+            if drains["A"] == drains["B"]:
+                parser.error("--drains names one net for A and B")
+        elif first == second:
+            parser.error("--gates names one net for A and B; tell them apart with --drains")
         nets = {"A": first, "B": second, "D": args.bulk}
         dummies = 1 if args.dummies is None else args.dummies
-        return report(args.gds, lambda path: check_file(path, nets, args.kind, dummies, args.tolerance))
+        return report(args.gds, lambda path: check_file(path, nets, args.kind, dummies, args.tolerance,
+                                                        drains, args.cell))
 
     if args.reference is None:
         parser.error("--bank needs --reference")
-    if args.dummies is not None:
-        parser.error("--dummies applies to a pair only")
+    for name in ("dummies", "drains"):
+        if getattr(args, name) is not None:
+            parser.error(f"--{name} applies to a pair only")
     bottom, cascode = args.gates or ("GB", "GC")
     nets = {"B": bottom, "C": cascode, "D": args.bulk}
     return report(args.gds, lambda path: check_bank(path, nets, args.reference, args.kind, args.outputs,

@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 import ribstrand.layout  # noqa: F401  registers SG13_dev
 from ribstrand import kit
 from ribstrand.layout import draw
@@ -56,10 +58,97 @@ CASES = {
 }
 
 
+# ------------------------------------------------------------------------------
+# Units on one gate net, told apart by their drains (um)
+# ------------------------------------------------------------------------------
+
+SHARED_NETS = {"A": "VG", "B": "VG", "D": "VSS"}
+DRAINS      = {"A": "DA", "B": "DB"}
+STRIPS      = {"A": ("S", "DA", "S"), "B": ("S", "DB", "S"), "D": ("VSS", "VSS", "VSS")}
+GATES_AT    = (0.6, 1.4)                  # gate centres from the unit's left edge
+SHORT       = 0.3                         # gate length
+STRIPS_AT   = (0.225, 1.0, 1.775)         # strip centres from the unit's left edge
+STRAY       = 10                          # column of the unit that --cell leaves out
+
+
+def shared_unit(cell, x, y, gate, strips):
+    """Activ crossed by two gates on one poly bar, each strip contacted up to a labelled Metal1 pad."""
+    draw.box(cell, kit.ACTIV, x, y, x + WIDTH, y + HEIGHT)
+
+    # gates joined above Activ
+    for gx in GATES_AT:
+        draw.box(cell, kit.GATPOLY, x + gx - SHORT / 2, y - 0.2, x + gx + SHORT / 2, y + HEIGHT + 0.8)
+    draw.box(cell, kit.GATPOLY, x + GATES_AT[0] - SHORT / 2, y + HEIGHT + 0.3,
+             x + GATES_AT[1] + SHORT / 2, y + HEIGHT + 0.8)
+    cx = x + WIDTH / 2
+    draw.square(cell, kit.CONT, cx, y + HEIGHT + 0.55, draw.CONT_SIZE)
+    draw.box(cell, kit.METAL1, cx - 0.2, y + HEIGHT + 0.35, cx + 0.2, y + HEIGHT + 0.75)
+    draw.label(cell, kit.METAL1, gate, cx, y + HEIGHT + 0.55)
+
+    # strips, a tuple of nets labelling one strip several times
+    for sx, names in zip(STRIPS_AT, strips):
+        draw.square(cell, kit.CONT, x + sx, y + HEIGHT / 2, draw.CONT_SIZE)
+        draw.box(cell, kit.METAL1, x + sx - 0.15, y + HEIGHT / 2 - 0.15, x + sx + 0.15, y + HEIGHT / 2 + 0.15)
+        for net in (names,) if isinstance(names, str) else names:
+            draw.label(cell, kit.METAL1, net, x + sx, y + HEIGHT / 2)
+
+
+def shared_row(cell, roles, shift, units):
+    for c, role in enumerate(roles):
+        gate, strips = units.get(c, (SHARED_NETS[role], STRIPS[role]))
+        shared_unit(cell, c * PITCH + shift.get(role, 0.0), 0.0, gate, strips)
+
+
+def shared_pair(path, roles=GOOD, shift=None, units=None, placed=(), stray=False, straddle=False):
+    """One row on the shared gate net, in the top cell or placed as the cell "pair" at each (x, y) um.
+
+    units puts the unit in a column on another gate net and strips, stray adds an A unit in the top
+    cell beside the row, and straddle an Activ of the top cell that merges with the right dummy.
+    """
+    shift, units = shift or {}, units or {}
+    layout = kit.new_layout()
+    top = layout.create_cell("case")
+    if placed:
+        inner = layout.create_cell("pair")
+        shared_row(inner, roles, shift, units)
+        for x, y in placed:
+            top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(x, y)))
+    else:
+        shared_row(top, roles, shift, units)
+    if stray:
+        shared_unit(top, STRAY * PITCH, 0.0, SHARED_NETS["A"], STRIPS["A"])
+    if straddle:
+        right = (len(roles) - 1) * PITCH + WIDTH
+        draw.box(top, kit.ACTIV, right - 0.1, 0.0, right + 1.0, HEIGHT)
+    layout.write(str(path))
+    return path
+
+
+SHARED_CASES = {
+    "shared_good":         dict(),
+    "shared_just_inside":  dict(shift={"A": 0.095}),
+    "shared_just_past":    dict(shift={"A": 0.105}),
+    "shared_a_further":    dict(shift={"A": 0.3, "B": 0.1}),
+    "shared_b_further":    dict(shift={"A": 0.1, "B": 0.3}),
+    "both_drains":         dict(units={3: ("VG", ("S", "DA", "DB"))}),
+    "no_drain":            dict(units={3: ("VG", ("S", "DX", "S"))}),
+    "drain_twice":         dict(units={3: ("VG", ("DA", "DA", "S"))}),
+    "shorted_strip":       dict(units={3: ("VG", ("S", ("DA", "DB"), "S"))}),
+    "dummy_off_bulk":      dict(units={0: ("VSS", ("VSS", "S", "VSS"))}),
+    "gate_off":            dict(units={3: ("VX", STRIPS["A"])}),
+    "placed":              dict(placed=[(40.0, 10.0)], stray=True),
+    "placed_twice":        dict(placed=[(0.0, 0.0), (0.0, 10.0)]),
+    "placed_gate_off":     dict(placed=[(0.0, 0.0)], units={3: ("VX", STRIPS["A"])}),
+    "straddle":            dict(placed=[(0.0, 0.0)], straddle=True),
+}
+
+
 def write_all(folder) -> dict:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return {name: pair(folder / f"{name}.gds", **spec) for name, spec in CASES.items()}
+    written = {name: pair(folder / f"{name}.gds", **spec) for name, spec in CASES.items()}
+    written.update({name: shared_pair(folder / f"{name}.gds", **spec) for name, spec in SHARED_CASES.items()})
+    return written
 
 
 if __name__ == "__main__":
