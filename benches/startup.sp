@@ -9,7 +9,9 @@
 
 * Gear integration, since the trapezoidal rule left the output currents ringing
 * step to step without decay after the release. reltol is tightened because the
-* 10 us ramp at fs and -40 C stopped on a timestep too small at the default.
+* 10 us ramp at fs and -40 C stopped on a timestep too small at the default, and
+* the step is held to 50 ns because the extracted cell at ss_wcs and -40 C still
+* stopped there on MN2's drain during the 10 us ramp with 200 ns.
 .option method=gear reltol=1e-4
 .param window_us = 60
 .csparam ramp = {ramp_us}
@@ -55,7 +57,7 @@ echo "ref_isrc4_ua = $&ref"
 echo "release_us = $&ramp"
 echo "window_us = $&window"
 let stop = (ramp + window) * 1e-6
-let step = 0.2e-6
+let step = 0.05e-6
 tran $&step $&stop 0 $&step
 let isnk1 = -1e6 * i(Vsnk1)
 let isnk2 = -1e6 * i(Vsnk2)

@@ -9,11 +9,11 @@ cgm_bias characterisation
 1 Scope
 =======
 
-This page records runs of ``cgm_bias`` that CI does not make, each with the command
-and the date of the run that made it. All of them are on the schematic netlist
-cells/cgm_bias.spice, since the cell has no layout yet. The figures are those of the
-sizes in ribstrand/design.py on the commit that last changes this page, unless a
-section names earlier sizes.
+This page records runs of ``cgm_bias``, each with the command and the date of the run
+that made it. Sections 2 to 7 are runs on the schematic netlist cells/cgm_bias.spice.
+Section 8 is the layout of the cell and the rows judged on its extracted netlist. The
+figures are those of the sizes in ribstrand/design.py on the commit that last changes
+this page, unless a section names earlier sizes.
 
 2 Sizes in use
 ==============
@@ -414,7 +414,243 @@ The banks and stacks at the sizes in use, each drawn alone in its ring, passed t
 kit's DRC and LVS through ``signoff run`` with ``--only drc,lvs`` on a configuration
 outside the repository, run on 2026-12-25. Two rule failures came up first and are
 fixed in the drawing. Tracks over one strip were short of Metal2's least area, and
-contacts and vias snapped one at a time to the 5 nm grid came 5 nm too close. The sink
-bank is 535 um long and 8.5 um high in its ring (4,528 um2), and the source bank
-194 um by 15.8 um (3,064 um2). The signed-off test cells cascode_apart (unequal levels, middle out) and
+contacts and vias snapped one at a time to the 5 nm grid came 5 nm too close. Measured
+to the outer edge of its ring in the built cgm_bias, the sink bank is 534.9 um by 8.4 um
+(4,496 um2), and the source bank 192.9 um by 15.2 um (2,935 um2), from ``make views``
+(section 8.2). The signed-off test cells cascode_apart (unequal levels, middle out) and
 bank (a pMOS bank D 1 1 2 2 R R 2 2 1 1 D) hold both drawings in CI.
+
+8 Layout and extracted rows
+===========================
+
+8.1 Floorplan
+-------------
+
+ribstrand/layout/cgm_bias.py places every part of the cell as an instance of a cell drawn
+by the primitives' generators, named part_ and the part's name, each inside its own guard
+ring. The cell generator places no PCell itself. Three rows of nMOS parts stand above the
+VSS rail, the sink bank and the nMOS copy at the bottom, the core cascodes and the three
+start-up stacks above them, and the core pair MN1:MN2 with Rs on top. The three leg
+resistors stand in a column at the right, turned so that their bodies lie along x. A
+channel of Metal3 tracks, one for each inner net and output, runs across the cell above
+the nMOS rows, and the pMOS row of the source bank, the mirror MP3:MP4, its cascodes and
+the pMOS copy stands above the channel, under the VDD rail. VDD and VSS run on Metal3
+2.5 um wide along the top and bottom edges. Each part's pins reach the channel through
+Metal4 drops, and every output leaves on its own track at the right edge. Every port and
+every labelled inner net is labelled on metal in the top cell. The picture below is
+doc/cgm_bias.png, drawn by KLayout from the built GDS with ``make views``.
+
+.. image:: cgm_bias.png
+   :width: 100%
+
+8.2 Area
+--------
+
+The cell is 655.42 um by 112.74 um, 73,892 um2, against the area stretch row's 20,000 um2.
+The regions of the floorplan tile the cell's bounding box exactly, as the following table
+gives them, from ``make views`` (python -m ribstrand.views.area) run on 2026-12-25. A
+row's area is the bounding box of its parts' rings, and the channel's that of its Metal3
+tracks. The rest is the edges, the gaps between regions, the Metal4 drops outside the
+rings, and the room right of the pMOS row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Parts
+     - Area
+     - Share
+   * - VSS rail
+     - 
+     - 1,639 um2
+     - 2.2 %
+   * - nMOS row 1
+     - sinks, n_copy
+     - 4,791 um2
+     - 6.5 %
+   * - nMOS row 2
+     - core_cascodes, startup_pull, startup_lift, startup_cascodes
+     - 4,402 um2
+     - 6.0 %
+   * - nMOS row 3
+     - core, rs
+     - 9,051 um2
+     - 12.2 %
+   * - Resistor column
+     - r_source_leg, r_sink_leg, r_star
+     - 4,783 um2
+     - 6.5 %
+   * - Metal3 channel
+     - 22 tracks
+     - 10,160 um2
+     - 13.8 %
+   * - pMOS row
+     - sources, mirror, mirror_cascodes, p_copy
+     - 9,366 um2
+     - 12.7 %
+   * - VDD rail
+     - 
+     - 1,639 um2
+     - 2.2 %
+   * - Rest
+     - 
+     - 28,062 um2
+     - 38.0 %
+
+The parts' rings hold 28,000 um2, 37.9 % of the cell. The largest are the core pair at
+8,267 um2, the sink bank at 4,496 um2 and the source bank at 2,935 um2. The sink bank's
+36 fingers of 4.565u in one row make it 535 um long, and that length sets the width of
+the cell, so the pMOS row above it leaves about 8,000 um2 empty at its right. Folding the
+banks into two rows each would shorten the cell, and is the first step toward the area
+stretch row, which is missed.
+
+8.3 Own checks on the cell
+--------------------------
+
+``make checks`` was run on the built cell on 2026-12-25. The placement check found the
+four pairs and both banks by their instances and passed each. The pairs are told apart by
+their drain nets, since the two devices of each share one gate net, and every centroid of
+a pair or bank output lay on its reference's to 0.0000 um. The ring check found 162 nMOS
+gates inside 11 closed p+ rings and 158 pMOS gates inside 4 closed n+ rings, with every
+drawn ring closed and carrying its implant all round. The LU.b script read 20 N+ areas and
+11 substrate ties, the worst point 9.49 um from a tie.
+
+8.4 Rows on the extracted netlist
+---------------------------------
+
+``signoff run signoff/ribstrand.toml`` checks the cell in the kit's DRC and in LVS by
+Magic and netgen, extracts it with Magic (wiring capacitance only, 3,389 fF in all, no
+wiring resistance), and judges every row on the extracted netlist. In the run of ``make
+test`` on 2026-12-25 the cell had no DRC error, its 215 devices and 10 ports matched in
+LVS, the spec check took 360 s, and the run ended in SIGNOFF PASS. The worst figure of
+each row is given in the following table beside the schematic's, from ``signoff run
+signoff/ribstrand.toml --only spec -v`` and ``signoff sim signoff/ribstrand.toml BENCH
+--schematic``, both run on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Limit
+   * - gm_rs
+     - 0.956 at ss_bcs, 125 C
+     - 0.956 at ss_bcs, 125 C
+     - 0.85 to 1.15
+   * - nominal_low, nominal_high
+     - 9.880 uA, 9.888 uA at tt, 27 C
+     - 9.880 uA, 9.889 uA at tt, 27 C
+     - 9.5 to 10.5 uA
+   * - supply
+     - 2.63 % at ss_bcs, 125 C
+     - 2.63 % at ss_bcs, 125 C
+     - at most 3 %
+   * - startup_ramp
+     - 3.56 us at ss_wcs, 125 C, 1 us ramp
+     - 3.71 us at ss_wcs, 125 C, 1 us ramp
+     - at most 10 us
+   * - startup_zero
+     - 4.60 us at ff_wcs, 125 C
+     - 4.76 us at ss_wcs, 125 C
+     - at most 10 us
+   * - startup_leg
+     - 0.0062 % at ff_wcs, 125 C
+     - 0.0062 % at ff_wcs, 125 C
+     - at most 1 %
+   * - compliance
+     - 1.76 % at ff_bcs, 125 C
+     - 1.76 % at ff_bcs, 125 C
+     - at most 2 %
+   * - mismatch, worst sink
+     - 0.816 % at ISNK4
+     - 0.900 % at ISNK1
+     - at most 1.333 %
+   * - mismatch, worst source
+     - 1.177 % at ISRC2
+     - 1.090 % at ISRC4
+     - at most 1.333 %
+   * - supply_current, stretch
+     - 52.5 uA at ss_bcs, 125 C
+     - 52.5 uA at ss_bcs, 125 C
+     - at most 60 uA
+   * - source_compliance, project
+     - 0.22 % at ss_bcs, 125 C
+     - 0.22 % at ss_bcs, 125 C
+     - at most 2 %
+   * - core_margin, project
+     - 17.8 mV at ff_wcs, 125 C, 1.08 V
+     - 17.8 mV at ff_wcs, 125 C, 1.08 V
+     - at least 50 mV
+
+Every binding row is met on the extracted netlist. The start-up rows move most, by about
+0.15 us, as the wiring capacitance of the channel and drops is charged. The mismatch
+figures are 40 samples with fixed seeds, and the extracted netlist holds each finger as a
+device of its own with its own draw, so the two columns are different samples of one
+spread rather than a shift. The 300-sample extracted run is not made, and stays open as
+unbuilt:bench:extracted.
+
+The first full run lost one startup run of 84 on the extracted netlist, at ss_wcs, -40 C
+and the 10 us ramp, to a time step too small at ND2 about 6.8 us into the ramp. On a copy
+of that run, a largest step of 50 ns, gmin of 1e-15 and trtol of 1 each let it finish, and
+maxord of 2 did not. The startup bench now holds its step to 50 ns, which moved the
+schematic's worst startup_ramp from 3.56 us to 3.555 us and doubled the bench's time.
+
+8.5 Replicas on the extracted netlist
+-------------------------------------
+
+The op bench reads gm_rs and the core margins from replicas on the labelled nets, since
+signoff renumbers the extracted devices. To show that the replicas read the extracted
+cell, a deck in a scratch folder outside the repository took the op run of tt, 27 C and
+1.2 V from ``signoff run signoff/ribstrand.toml --only spec`` of 2026-12-25 and probed the
+extracted devices directly, the 4 fingers of MN1 found by their nets ND1, VBN and VSS,
+and the 16 fingers of MN2 by ND2, VBN and NS. The following table compares the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Replica
+     - Extracted devices
+   * - gm of MN1
+     - 128.937 uS
+     - 128.937 uS
+   * - Current of MN2
+     - 9.94717 uA
+     - 9.94723 uA
+   * - gm_rs
+     - 0.979087
+     - 0.979081
+
+The replicas agree with the extracted devices to 6 ppm. Under mirror_2x the op bench's
+MN2 replica keeps four units while the cell's MN2 has two, so the bench then reads gm_rs
+of 0.27 to 0.39 rather than the cell's own figure. The fault is still caught, and
+replicas that follow the design are built in a later landing.
+
+8.6 Faults on the layout
+------------------------
+
+The faults mirror_2x and startup_open patch both views, so that a copy under either fault
+still passes LVS and fails its row on the extracted netlist. Each patch was applied to a
+copy of the project outside the repository on 2026-12-25, built with ``make cells
+layouts``, and checked with ``signoff run signoff/ribstrand.toml --only lvs,pex -v``. The
+results are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - LVS of cgm_bias on the copy
+     - Row failed in the faults check
+   * - mirror_2x
+     - 213 devices and 10 ports match
+     - gm_rs, 0.273 at ss_bcs, 125 C
+   * - startup_open
+     - 215 devices and 10 ports match
+     - startup_zero, 60 us at tt, -40 C
+
+The failed rows are from the faults check of ``signoff run signoff/ribstrand.toml -v``
+on 2026-12-25. ring_deleted draws cgm_bias's core pair without its p+ ring, and the ring
+check finds the pair's gates outside every closed ring. dummy_removed leaves one dummy out
+of every common-centroid pair, the core pair of cgm_bias among them, and the placement
+check finds it.

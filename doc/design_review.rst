@@ -12,9 +12,11 @@ Ribstrand design review table
 Design review of the Ribstrand plan raised seven findings, R1 to R7, and its layout round five
 more, R8 to R12, and one survivor of a random layout-fault draw. This table gives the failing
 case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
-their own checks, the sizing code, the schematic of cgm_bias and all of its benches are built. The
-layout of cgm_bias, the extracted runs and the rs_short fault are not, so several findings are
-covered only in part, and the table says which.
+their own checks, the sizing code, the schematic and layout of cgm_bias and all of its benches are
+built, and the specification's rows are judged on the extracted netlist by ``signoff run``. The
+300-sample extracted run, the crossing runs and the rs_short fault are not, so several findings are
+covered only in part, and the table says which. Extracted figures are from ``signoff run
+signoff/ribstrand.toml --only spec -v`` of 2026-12-25 (cgm_bias characterisation, section 8.4).
 
 2 Findings
 ==========
@@ -36,18 +38,17 @@ The findings and the tests or runs meant to cover them are the following.
        1.32 V at tt 27 C and up to 13 % over corners, against 3 %. A longer pMOS did not help.
      - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
        0.83 V at 1.08 V, ss_wcs and -40 C.
-     - The supply row, met on the schematic at 7 corners and 3 temperatures, worst 2.63 % at
-       ss_bcs 125 C, and held open by ribstrand:spec:supply until the layout exists. The
-       core-only figures are recorded in cgm_bias characterisation, section 3.
+     - The supply row, met on the extracted netlist at 7 corners and 3 temperatures, worst
+       2.63 % at ss_bcs 125 C, as on the schematic. The core-only figures are recorded in
+       cgm_bias characterisation, section 3.
    * - R2, R* bounded at the wrong corner
      - high
      - R* I_S1 follows Rs I_BIAS, which is lowest cold. R* sized at ff_bcs, 125 C and 1.32 V let
        S3 carry 2.8 to 3.9 % of I_BIAS at tt 27 C and 13 to 18 % at ff_wcs -40 C, against 1 %.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
-     - The startup_leg row, met on the schematic at 7 corners and 3 temperatures at 1.2 V, worst
-       0.0062 % at ff_wcs 125 C, and held open by ribstrand:spec:startup_leg until the layout
-       exists. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
+     - The startup_leg row, met on the extracted netlist at 7 corners and 3 temperatures at
+       1.2 V, worst 0.0062 % at ff_wcs 125 C, as on the schematic. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
        test_restart_without_s3_never_settles and the startup_open fault show that the restart
        bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
        a core at K = 2. The crossing run at 1.32 V cold is not made, held open by
@@ -60,16 +61,16 @@ The findings and the tests or runs meant to cover them are the following.
        VBN, NS and ND2, with ND2 labelled.
      - tests/test_op_bench.py compares the replica figures of the op bench with the schematic's
        device probes at tt 27 C, ff_wcs -40 C and ss_bcs 125 C within 0.5 %. The row is met on
-       the schematic and stays open as ribstrand:spec:gm_rs until cgm_bias has a layout.
+       the extracted netlist, worst 0.956 at ss_bcs 125 C, and at tt 27 C the replicas read the
+       extracted MN1 and MN2 fingers to 6 ppm (cgm_bias characterisation, section 8.5).
    * - R4, mismatch budget does not close
      - high
      - 300 samples of the core alone gave a sigma/mean of 1.37 % against 1.333 %, with 1.38 % from
        the 20u/2u pMOS mirror and 0.39 % from Rs, which the budget left out.
      - The budget of Ribstrand architecture, section 2.1, at most 1.0 % in total. The 40-sample
        gate stays, and a 300-sample run is made outside CI.
-     - The eight mismatch rows, met on the schematic with 40 samples, worst 1.177 % at ISRC2,
-       and held open by their ribstrand:spec:mismatch rows until the layout exists. The
-       300-sample run, worst 1.082 % at ISRC2 and so past the budget total, is recorded in
+     - The eight mismatch rows, met with 40 samples on the schematic, worst 1.177 % at ISRC2,
+       and on the extracted netlist, worst 1.090 % at ISRC4. The 300-sample schematic run, worst 1.082 % at ISRC2 and so past the budget total, is recorded in
        cgm_bias characterisation, section 4.
    * - R5, start-up rows cannot fail a cell that never starts
      - high
@@ -80,9 +81,9 @@ The findings and the tests or runs meant to cover them are the following.
        arrives prints the window length.
      - The test case test_restart_without_s3_never_settles in tests/test_startup_benches.py
        takes S3 out with tests/faults/s3_removed.patch, which joins its drain to its source, and reads 60 us, the whole window, at
-       ss_bcs -40 C. The faults startup_open and mirror_2x fail the startup_zero and gm_rs items
-       of the schematic in the faults check of signoff. Both faults stay listed until they also
-       patch the layout.
+       ss_bcs -40 C. The faults startup_open and mirror_2x patch the schematic and the layout
+       alike, and fail the startup_zero and gm_rs rows on the extracted netlist in the faults
+       check of signoff.
    * - R6, wide-swing bias leaves the sink bottom device in triode
      - medium
      - With a quarter-width VBNC diode at tt 27 C the bottom device had a VDS of 95 to 123 mV
@@ -92,16 +93,16 @@ The findings and the tests or runs meant to cover them are the following.
        reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
      - tests/test_op_bench.py prints the VDS - vdsat margin of every output's bottom device at
        tt 27 C, ff_wcs -40 C and ss_bcs 125 C and fails on a negative one. The nominal and
-       compliance rows are met on the schematic, compliance worst 1.76 % at ff_bcs 125 C, and
-       stay open until the layout exists.
+       compliance rows are met on the extracted netlist, compliance worst 1.76 % at ff_bcs
+       125 C.
    * - R7, supply-current stretch does not close hot
      - medium, stretch
      - At ff_bcs 125 C, with I_BIAS at 15.85 uA, the core, start-up leg and one full-current bias
        leg per output kind drew 72 to 78 uA, against 60 uA.
      - Feed the bias legs at a quarter of I_BIAS through ratioed mirrors, with their mismatch in
        the R4 budget, or print the row unmet with its best figure.
-     - The supply_current stretch row, met on the schematic at every corner and temperature,
-       worst 52.5 uA at ss_bcs 125 C. It gates nothing.
+     - The supply_current stretch row, met on the extracted netlist at every corner and
+       temperature, worst 52.5 uA at ss_bcs 125 C. It gates nothing.
 
 3 Checked and sound
 ===================
@@ -160,7 +161,7 @@ compliance --schematic``, run on 2026-12-25, was 0.22 % at ss_bcs and 125 C.
 
 The layout round of the design review read the floorplan, the start-up stacks, the faults on the
 layout and the ring study. Its findings and the tests or runs meant to cover them are the
-following. The figures are from the schematic, since cgm_bias has no layout yet.
+following.
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +186,10 @@ following. The figures are from the schematic, since cgm_bias has no layout yet.
      - About 14 pF on VBNO lifted 0.5 V by a 1.5 uA leg was claimed to take 4.7 to 10 us at
        ff_wcs, -40 C.
      - No change, since S4 passes VBN to VBNC and S5 and S6 pull VBPC during start-up.
-     - The startup_ramp and startup_zero rows on the schematic at every corner, temperature and
-       ramp (cgm_bias characterisation, section 5). The run with wiring capacitance is held open
-       by unbuilt:bench:extracted.
+     - The startup_ramp and startup_zero rows, judged by ``signoff run`` on the extracted netlist
+       with its 3,389 fF of wiring capacitance at every corner, temperature and ramp, worst
+       3.71 us at ss_wcs 125 C with the 1 us ramp and 4.76 us at ss_wcs 125 C from zero
+       (cgm_bias characterisation, section 8.4).
    * - R10, core devices at the edge of saturation
      - medium, held in part
      - MN2 sat 6.8 mV inside vdsat at ss_wcs, -40 C and 1.08 V, MN1 9.5 mV at ff_wcs, 125 C, and
@@ -206,8 +208,12 @@ following. The figures are from the schematic, since cgm_bias has no layout yet.
        nothing and the faults check fails.
      - The faults that patch the design move in the same landing as the layout, each build
        regenerating both views.
-     - Not built yet. mirror_2x and startup_open patch the schematic, and stay listed as
-       unbuilt:fault:mirror_2x and unbuilt:fault:startup_open until cgm_bias has a layout.
+     - The faults check of ``signoff run`` in ``make test``. mirror_2x patches
+       ribstrand/design.py, which both generators read, and startup_open the schematic and the
+       layout's connection table alike. Each builds both views again on the copy and fails its
+       row on the copy's extracted netlist, spec:gm_rs at 0.273 (ss_bcs 125 C) and
+       spec:startup_zero at 60 us (tt -40 C). ring_deleted and dummy_removed act on cgm_bias's
+       core pair and are caught by the ring and placement checks.
    * - R12, output bank order gives the outputs different centroids
      - low, holds
      - In ISNK1 ISNK2 ref ISNK3 ISNK4 a linear gradient moves ISNK1 and ISNK4 by two pitches

@@ -26,6 +26,8 @@ project does about it.
 | The kit's .spiceinit | run by hand without PDK=ihp-sg13g2, it loads another kit's OSDI models and the deck fails | ribstrand/spice.py sets PDK for every run |
 | Contacts snapped one at a time | rounding each contact of a row to the 5 nm grid on its own rounds halves to even, so neighbours came 0.175 um apart (Cnt.b) and vias 0.189 um wide (V1.a) once a finger width such as 4.565 um put the row's centre on a half step | ribstrand/layout/draw.py snaps the first contact of a row and every track centre once, and steps from there by whole pitches |
 | A track over one strip | a Metal2 track 0.3 um wide over a single strip is under Metal2's least area (M2.d) | ribstrand/layout/cascode.py draws such a track at least 0.5 um long |
+| Rerunning a signoff deck | a run folder under build/signoff holds run.sp and cells.spice but no .spiceinit, so ngspice run there finds no PSP model | copy build/signoff/ribstrand/spice/.spiceinit beside the deck first |
+| Time step on the extracted cell | the startup bench at ss_wcs, -40 C and the 10 us ramp stopped on a time step too small at ND2 with a 200 ns largest step | benches/startup.sp holds its step to 50 ns |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules

@@ -19,8 +19,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 `make cells` rewrites the committed netlists in cells/ from the generators. `make views`
 draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
 floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
-of that picture. `.ci/run`
-calls `make test` and prints the open items of signoff/pending. From the venv,
+of that picture. `make checks` runs the project's own placement, ring and LU.b checks on
+every built layout, cgm_bias among them. `.ci/run` calls `make test` and prints the open
+items of signoff/pending. From the venv,
 `python -m ribstrand.sizing` prints the first sizes of the bias cell, and
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
 `signoff sim signoff/ribstrand.toml op --schematic` runs the op bench of cgm_bias at every
@@ -44,10 +45,13 @@ by PyPI, so no substitute is used.
 
 ## 3 Cells
 
-The cells below are the primitives' test cells, signed off in DRC, LVS and extraction. The
-bias cell `cgm_bias` is a schematic only so far. Its op, supply, compliance, mc, startup and
-restart benches run on the schematic at every corner, temperature and ramp of the
-specification, and its rows stay open until it has a layout.
+The bias cell `cgm_bias` is laid out whole from instances of the primitives' cells, each in
+its own ring, and routed on Metal3 channels and Metal4 drops. `signoff run` checks it in DRC
+and LVS, extracts it, and judges the specification's rows on the extracted netlist with its
+op, supply, compliance, mc, startup and restart benches at every corner, temperature and ramp.
+doc/characterisation.rst records its floorplan, area and extracted figures.
+
+The other cells are the primitives' test cells, signed off in DRC, LVS and extraction.
 
 | Cell | Contents |
 |---|---|
@@ -77,6 +81,7 @@ The repository is laid out as follows.
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b) |
+| ribstrand/views/ | the picture of a built GDS and the area of cgm_bias by region |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
