@@ -34,13 +34,16 @@ $(SETUP):
 
 netlists: $(SETUP)
 	$(PY) -m ribstrand.build netlist --out $(BUILD)/cells
+	$(PY) -m ribstrand.replicas --out $(BUILD)/benches
 
 layouts: $(SETUP)
 	$(PY) -m ribstrand.build layout --out $(BUILD)/gds
 
-# Rewrites the committed netlists, which [[rebuilt]] holds to the built ones.
+# Rewrites the committed netlists and the op bench's replicas, which [[rebuilt]] holds to the
+# built ones. The faults' builds run it too, so that a patched design gets its own replicas.
 cells: $(SETUP)
 	$(PY) -m ribstrand.build netlist --out cells
+	$(PY) -m ribstrand.replicas --out benches
 
 # Picture and area by region of the built cgm_bias. The committed doc/cgm_bias.png is
 # generated here, copied from build/views by hand after a change of the layout.

@@ -1,8 +1,10 @@
 * op.sp  Operating point of cgm_bias, every output held at 0.6 V
 * ==============================================================================
-* Replicas of MN1, MN2 (four units), S3 and one unit each of MP3 and MP4 sit on
-* copies of the cell's labelled nets, so that gm_rs, startup_pct and the core
+* Replicas of MN1, MN2 (all its units), S3 and one unit each of MP3 and MP4 sit
+* on copies of the cell's labelled nets, so that gm_rs, startup_pct and the core
 * margins read the same on an extracted netlist, whose devices are renumbered.
+* Their sizes and MN2's unit count come from DESIGN through replicas.sp beside
+* this deck, which make cells writes with python -m ribstrand.replicas.
 * ==============================================================================
 
 .param vout = 0.6
@@ -29,25 +31,8 @@ Ebp     rbp    0      xdut.VBP  0   1
 Epd3    rpd3   0      xdut.PD3  0   1
 Epd4    rpd4   0      xdut.PD4  0   1
 
-* replica of MN1
-Vmn1    rnd1   rd1    0
-Xmn1    rd1    rbn    0      0    sg13_lv_nmos w=47u l=14u ng=4
-
-* replica of MN2, four units
-Vmn2    rnd2   rd2    0
-Xmn2a   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2b   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-
-* replica of S3, read by its channel current, since its junctions leak more than it conducts
-Xs3     vdd    rsu    rbn    0    sg13_lv_nmos w=4u l=1u ng=1
-
-* replicas of one unit of MP3 and of MP4
-* They draw from a supply of their own, so that iq_ua counts the cell alone.
-Vrep    rvdd   0      {vdd}
-Xmp3    rpd3   rbp    rvdd   rvdd sg13_lv_pmos w=36u l=5u ng=2
-Xmp4    rpd4   rbp    rvdd   rvdd sg13_lv_pmos w=36u l=5u ng=2
+* replicas of MN1, MN2, S3, MP3 and MP4
+.include replicas.sp
 
 .control
 op

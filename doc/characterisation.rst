@@ -622,10 +622,14 @@ and the 16 fingers of MN2 by ND2, VBN and NS. The following table compares the t
      - 0.979087
      - 0.979081
 
-The replicas agree with the extracted devices to 6 ppm. Under mirror_2x the op bench's
-MN2 replica keeps four units while the cell's MN2 has two, so the bench then reads gm_rs
-of 0.27 to 0.39 rather than the cell's own figure. The fault is still caught, and
-replicas that follow the design are built in a later landing.
+The replicas agree with the extracted devices to 6 ppm. The op bench takes their sizes
+and MN2's unit count from DESIGN through benches/replicas.sp, which ``make cells`` writes,
+so under mirror_2x its MN2 replica has two units, as the cell's MN2 has. On the patched
+copy's schematic at tt, 27 C and 1.2 V, the bench reads gm_rs of 0.61594 and the device
+probe reads 0.61594, and tests/test_replicas.py holds the two within 0.5 %. With the
+four hand-typed units of before, the bench read 0.308 at that point. The faults check of
+section 8.6 predates the written replicas, so its gm_rs figure for mirror_2x is that of
+four units.
 
 8.6 Faults on the layout
 ------------------------

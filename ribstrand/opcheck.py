@@ -62,6 +62,19 @@ def _probes() -> str:
     return "\n".join(lines) + "\n"
 
 
+def _includes_resolved(bench: Path, text: str) -> str:
+    """Relative .include paths made absolute from the bench's folder, since the deck runs elsewhere."""
+    def resolved(found):
+        path = Path(found.group(2))
+        if not path.is_absolute():
+            path = bench.parent / path
+        if not path.is_file():
+            raise SimulationError(f"{bench} includes {found.group(2)}, which is not in {bench.parent}")
+        return f"{found.group(1)}{path}"
+
+    return re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?[ \t]*$", resolved, text)
+
+
 def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: str = "",
               params: dict = None, cell: Path = None) -> str:
     """A bench with the kit's corner sections and the committed netlist; control goes before .endc."""
@@ -72,6 +85,7 @@ def deck_text(bench: Path, corner: str, temp: float, vdd: float = 1.2, control: 
     text = bench.read_text().split("\n", 1)[1]
     if ".endc" not in text:
         raise SimulationError(f"{bench} has no control block")
+    text = _includes_resolved(bench, text)
     header = (f"* {bench.name} on the schematic at {corner}, {temp} C, {vdd} V\n"
               f".lib {models / 'cornerMOSlv.lib'} {mos}\n"
               f".lib {models / 'cornerRES.lib'} {res}\n"

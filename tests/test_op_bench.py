@@ -136,14 +136,14 @@ def test_post_fails_on_a_missing_margin(tmp_path):
 
 
 def test_replica_sizes_follow_the_design():
-    # The replicas are written by hand, so a changed unit must move them too.
-    bench = (ROOT / "benches" / "op.sp").read_text()
+    # The op bench takes its replicas from benches/replicas.sp, written from DESIGN.
+    deck = (ROOT / "benches" / "replicas.sp").read_text()
     core, mirror = DESIGN.core, DESIGN.mirror
     size = {"nmos": f"w={core.width:g}u l={core.length:g}u ng={core.fingers}",
             "pmos": f"w={mirror.width:g}u l={mirror.length:g}u ng={mirror.fingers}"}
-    replicas = re.findall(r"^(X(?:mn1|mn2\w|mp3|mp4))\s.*\ssg13_lv_(\w+)\s+(.*?)\s*$", bench, re.M)
-    assert sorted(name for name, _, _ in replicas) == ["Xmn1", "Xmn2a", "Xmn2b", "Xmn2c", "Xmn2d", "Xmp3", "Xmp4"]
-    assert len([name for name, _, _ in replicas if name.startswith("Xmn2")]) == core.ratio[1]
+    units = [f"Xmn2{letter}" for letter in "abcdefghijklmnopqrstuvwxyz"[:core.ratio[1]]]
+    replicas = re.findall(r"^(X(?:mn1|mn2\w|mp3|mp4))\s.*\ssg13_lv_(\w+)\s+(.*?)\s*$", deck, re.M)
+    assert sorted(name for name, _, _ in replicas) == sorted(["Xmn1", "Xmp3", "Xmp4"] + units)
     for name, kind, words in replicas:
         assert words == size[kind], name
 

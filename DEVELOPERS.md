@@ -17,6 +17,7 @@ project does about it.
 | Narrow fingers | the PCells draw a finger under 0.3 um that is no multiple of 10 nm without contacts | ribstrand/params.py refuses it |
 | Port labels | labels must sit in the top cell on the metal they name | text on the metal's pin text layer (8/25, 10/25, 30/25) over its drawing |
 | Device probes | `@n.xm1...[gm]` works in a schematic run only | extracted benches use replicas on labelled nets |
+| Replicas typed by hand | under mirror_2x the op bench's MN2 replica kept four units, so it read gm_rs of 0.308 at tt 27 C where the cell's own figure is 0.616 | ribstrand/replicas.py writes the op bench's replicas from DESIGN in `make cells`, and [[rebuilt]] holds the committed deck to a built one |
 | Hdl21 and pydantic | hdl21 7.0.0 pins pydantic 2.6.4 | only the project's venv holds them |
 | SG13_dev loading in parallel | the library writes and deletes /tmp/NAME_pre.py while it loads, so two builds that start together break each other | ribstrand/kit.py gives each process its own temporary folder while the library loads |
 | rppd segments side by side | their salicide blocks need 0.42 um (Sal.b), which the PCell's own outline does not keep | ribstrand/params.py refuses bodies closer than 0.82 um |

@@ -13,10 +13,11 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | makes the project's venv and builds the default cells' netlists (build/cells) and layouts (build/gds) from source |
+| `make` | makes the project's venv and builds the default cells' netlists (build/cells), the op bench's replicas (build/benches) and layouts (build/gds) from source |
 | `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
 
-`make cells` rewrites the committed netlists in cells/ from the generators. `make views`
+`make cells` rewrites the committed netlists in cells/ from the generators, and the op
+bench's replicas in benches/replicas.sp from the design's sizes. `make views`
 draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
 floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
 of that picture. `make checks` runs the project's own placement, ring and LU.b checks on
@@ -78,6 +79,7 @@ The repository is laid out as follows.
 | ribstrand/sizing.py, ribstrand/fit.py | hand sizing, and the fit of its SG13G2 record |
 | ribstrand/design.py | sizes of cgm_bias, as records of the primitives |
 | ribstrand/opcheck.py | the op bench on the schematic with device probes |
+| ribstrand/replicas.py | the op bench's replica devices, written from the design's sizes |
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b) |
