@@ -16,7 +16,7 @@ BUILD         := build
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
 PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
 
-.PHONY: all venv netlists layouts cells views checks check-placement check-rings check-lu-b unit signoff test clean clean-venv
+.PHONY: all venv netlists layouts cells views checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
 
 all: netlists layouts
 
@@ -79,7 +79,10 @@ check-rings: layouts
 check-lu-b: layouts
 	$(PY) -m ribstrand.checks.lu_b $(GDS)
 
-checks: check-placement check-rings check-lu-b
+check-wide-space: layouts
+	$(PY) -m ribstrand.checks.wide_space $(GDS)
+
+checks: check-placement check-rings check-lu-b check-wide-space
 
 unit: $(SETUP)
 	$(PY) -m pytest -q tests

@@ -4,7 +4,7 @@
 
 import pytest
 
-from ribstrand.checks import lu_b, placement, ring
+from ribstrand.checks import lu_b, placement, ring, wide_space
 from ribstrand.checks.gds import CheckError
 
 BANK = ["--bank", "--reference", "DR"]
@@ -12,11 +12,12 @@ BANK = ["--bank", "--reference", "DR"]
 CHECKS = [
     (lu_b.check_lu_b, lu_b.main),
     (ring.check_ring, ring.main),
+    (wide_space.check_wide_space, wide_space.main),
     (lambda path: placement.check_file(path, {"A": "GA", "B": "GB", "D": "VSS"}), placement.main),
     (lambda path: placement.check_bank(path, {"B": "GB", "C": "GC", "D": "VSS"}, "DR"),
      lambda argv: placement.main(BANK + argv)),
 ]
-NAMES  = ["lu_b", "ring", "pair", "bank"]
+NAMES  = ["lu_b", "ring", "wide_space", "pair", "bank"]
 
 CONTENTS = {
     "absent.gds":  None,

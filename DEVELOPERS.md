@@ -28,6 +28,7 @@ project does about it.
 | A track over one strip | a Metal2 track 0.3 um wide over a single strip is under Metal2's least area (M2.d) | ribstrand/layout/cascode.py draws such a track at least 0.5 um long |
 | Rerunning a signoff deck | a run folder under build/signoff holds run.sp and cells.spice but no .spiceinit, so ngspice run there finds no PSP model | copy build/signoff/ribstrand/spice/.spiceinit beside the deck first |
 | Time step on the extracted cell | the startup bench at ss_wcs, -40 C and the 10 us ramp stopped on a time step too small at ND2 with a 200 ns largest step | benches/startup.sp holds its step to 50 ns |
+| Shielding in a two-layer check | klayout's separation check of a metal against its own wide part, with its default shielding, finds nothing between two wide lines, as the wide line's own edge on the gap counts as a shield | ribstrand/checks/wide_space.py checks with shielding off |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules

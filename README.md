@@ -19,8 +19,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 `make cells` rewrites the committed netlists in cells/ from the generators. `make views`
 draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
 floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
-of that picture. `make checks` runs the project's own placement, ring and LU.b checks on
-every built layout, cgm_bias among them. `.ci/run` calls `make test` and prints the open
+of that picture. `make checks` runs the project's own placement, ring, LU.b and wide-metal
+spacing checks on every built layout, cgm_bias among them. The wide-metal spacing check
+(`make check-wide-space`) prints the least spacing beside a wide line of Metal1 to Metal5 and
+TopMetal2 for each rule. `.ci/run` calls `make test` and prints the open
 items of signoff/pending. From the venv,
 `python -m ribstrand.sizing` prints the first sizes of the bias cell, and
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
@@ -80,7 +82,7 @@ The repository is laid out as follows.
 | ribstrand/opcheck.py | the op bench on the schematic with device probes |
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
-| ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b) |
+| ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b, wide-metal spacing) |
 | ribstrand/views/ | the picture of a built GDS and the area of cgm_bias by region |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
