@@ -1,7 +1,7 @@
-* replicas.sp  Replicas of cgm_bias devices for the op bench
+* replicas.sp  Replicas of cgm_bias devices for the benches
 * ==============================================================================
 * Written by ribstrand.replicas from DESIGN in ribstrand/design.py; do not edit.
-* benches/op.sp includes it, and make cells rewrites it.
+* benches/op.sp and benches/supply.sp include it, and make cells rewrites it.
 * ==============================================================================
 
 * replica of MN1

@@ -18,15 +18,18 @@ Vsrc2   src2   0      {vout}
 Vsrc3   src3   0      {vout}
 Vsrc4   src4   0      {vout}
 
-* replica of MN2, four units, for the core's own shift
+* copies of the labelled nets
 Ebn     rbn    0      xdut.VBN  0   1
 Ens     rns    0      xdut.NS   0   1
+End1    rnd1   0      xdut.ND1  0   1
 End2    rnd2   0      xdut.ND2  0   1
-Vmn2    rnd2   rd2    0
-Xmn2a   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2b   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2c   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
-Xmn2d   rd2    rbn    rns    0    sg13_lv_nmos w=47u l=14u ng=4
+Esu     rsu    0      xdut.SU   0   1
+Ebp     rbp    0      xdut.VBP  0   1
+Epd3    rpd3   0      xdut.PD3  0   1
+Epd4    rpd4   0      xdut.PD4  0   1
+
+* replicas of the op bench, of which MN2's current gives the core's own shift
+.include replicas.sp
 
 .control
 set wr_singlescale

@@ -55,10 +55,10 @@ def deck(design: BiasDesign = DESIGN) -> str:
     unit = _size("nmos", core.width, core.length, core.fingers)
     s3 = _size("nmos", lift.cascode.width, lift.cascode.length, lift.cascode.fingers)
     half = _size("pmos", mirror.width, mirror.length, mirror.fingers)
-    lines = [f"* {NAME}  Replicas of cgm_bias devices for the op bench",
+    lines = [f"* {NAME}  Replicas of cgm_bias devices for the benches",
              RULE,
              f"* Written by {GENERATOR} from DESIGN in ribstrand/design.py; do not edit.",
-             "* benches/op.sp includes it, and make cells rewrites it.",
+             "* benches/op.sp and benches/supply.sp include it, and make cells rewrites it.",
              RULE,
              "",
              "* replica of MN1",
