@@ -50,7 +50,7 @@ DESIGN = BiasDesign(
     startup_lift     = CascodeParams("nmos", Level(4.0,  1.0,  1), Level(4.0,  1.0, 1), middle=True),
     startup_cascodes = CascodeParams("nmos", Level(20.0, 1.0,  2), Level(2.0,  8.0, 1), middle=True),
     p_copy           = CascodeParams("pmos", Level(18.0, 5.0,  1), Level(18.0, 1.0, 1)),
-    n_copy           = CascodeParams("nmos", Level(9.13, 12.0, 2), Level(9.13, 2.0, 2)),
+    n_copy           = CascodeParams("nmos", Level(18.26, 28.0, 4), Level(18.26, 2.0, 4)),
     sinks            = BankParams("nmos", finger=4.565,  bottom_length=12.0, cascode_length=2.0, roles=OUTPUT_ROLES),
     sources          = BankParams("pmos", finger=11.375, bottom_length=3.5,  cascode_length=1.0, roles=OUTPUT_ROLES),
 )

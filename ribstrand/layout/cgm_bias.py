@@ -33,8 +33,8 @@ REACH         = 8.0          # a short pin, such as a resistor head, reaches its
 METAL3_CLEAR  = 0.30
 
 # nMOS rows bottom first; the resistor column stands at the right of them.
-NMOS_ROWS     = (("sinks", "n_copy"),
-                 ("core_cascodes", "startup_pull", "startup_lift", "startup_cascodes"),
+NMOS_ROWS     = (("sinks",),
+                 ("core_cascodes", "startup_pull", "startup_lift", "startup_cascodes", "n_copy"),
                  ("core", "rs"))
 RESISTORS     = ("r_source_leg", "r_sink_leg", "r_star")
 PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy")
