@@ -13,7 +13,9 @@ This page records runs of ``cgm_bias``, each with the command and the date of th
 that made it. Sections 2 to 7 are runs on the schematic netlist cells/cgm_bias.spice.
 Section 8 is the layout of the cell and the rows judged on its extracted netlist. The
 figures are those of the sizes in ribstrand/design.py on the commit that last changes
-this page, unless a section names earlier sizes.
+this page, unless a section names earlier sizes. Sections 3 to 8 were run before the
+nMOS copy that feeds the source leg grew from 2 fingers of 4.565u x 12u to 4 fingers of
+4.565u x 28u, and section 9 gives every row again on the sizes in use.
 
 2 Sizes in use
 ==============
@@ -24,7 +26,8 @@ times the current for twice the width at the low overdrive of the outputs (a 9.1
 against an 18.25u finger at a gate voltage of 0.29 V, tt 27 C). MN1, MN2 and the pMOS
 mirror are twice as wide, to free the headroom that the copies of I_BIAS need at
 ss_bcs, 125 C and 1.08 V. The nMOS copy that feeds the source leg is a copy of the sink
-reference on VBNO and VBNC, not of MN1, for the same reason. The start-up leg has four
+reference on VBNO and VBNC, not of MN1, for the same reason, and it is long, for the
+sources' mismatch (section 9.3). The start-up leg has four
 devices that the first sizes lack, S2, S4, S5 and S6 (section 5), drawn as three
 cascode stacks. The core and mirror cascodes are much wider than the outputs'
 cascodes, for the headroom of the core devices (section 6).
@@ -75,7 +78,7 @@ The sizes are the following.
      - 18u, bottom 5u, cascode 1u
    * - nMOS copy
      - cascode, one diffusion
-     - 2 fingers of 4.565u, bottom 12u, cascode 2u
+     - 4 fingers of 4.565u, bottom 28u, cascode 2u
    * - Sinks and their reference
      - bank, nMOS
      - 4.565u fingers, bottom 12u, cascode 2u, 8 fingers a sink and 2 for the reference
@@ -165,7 +168,7 @@ rise on the pMOS cascodes, probably because MP3 and MP4 now sit well inside satu
 mirror stage than the sinks. By a hand estimate from the kit's sigma(VT), the copy's
 110 um2 and a gm/Id near 20 per volt, the nMOS copy that feeds the source leg adds
 about 0.7 %, the largest term of that stage, so a wider copy would restore the margin.
-No run has tried it yet.
+Section 9.3 records that attempt, which brought every source under 1.0 % and is kept.
 
 5 Start-up
 ==========
@@ -429,8 +432,8 @@ bank (a pMOS bank D 1 1 2 2 R R 2 2 1 1 D) hold both drawings in CI.
 ribstrand/layout/cgm_bias.py places every part of the cell as an instance of a cell drawn
 by the primitives' generators, named part_ and the part's name, each inside its own guard
 ring. The cell generator places no PCell itself. Three rows of nMOS parts stand above the
-VSS rail, the sink bank and the nMOS copy at the bottom, the core cascodes and the three
-start-up stacks above them, and the core pair MN1:MN2 with Rs on top. The three leg
+VSS rail, the sink bank at the bottom, the core cascodes, the three start-up stacks and the
+nMOS copy above it, and the core pair MN1:MN2 with Rs on top. The three leg
 resistors stand in a column at the right, turned so that their bodies lie along x. A
 channel of Metal3 tracks, one for each inner net and output, runs across the cell above
 the nMOS rows, and the pMOS row of the source bank, the mirror MP3:MP4, its cascodes and
@@ -446,9 +449,11 @@ doc/cgm_bias.png, drawn by KLayout from the built GDS with ``make views``.
 8.2 Area
 --------
 
-The cell is 655.42 um by 112.74 um, 73,892 um2, against the area stretch row's 20,000 um2.
+The cell is 620.36 um by 112.74 um, 69,939 um2, against the area stretch row's 20,000 um2.
 The regions of the floorplan tile the cell's bounding box exactly, as the following table
-gives them, from ``make views`` (python -m ribstrand.views.area) run on 2026-12-25. A
+gives them, from ``make views`` (python -m ribstrand.views.area) run on 2026-12-25 on the
+sizes in use. Before the nMOS copy was widened (section 9.3) it stood in the first row,
+and the cell was 655.42 um by 112.74 um, 73,892 um2. A
 row's area is the bounding box of its parts' rings, and the channel's that of its Metal3
 tracks. The rest is the edges, the gaps between regions, the Metal4 drops outside the
 rings, and the room right of the pMOS row.
@@ -462,45 +467,45 @@ rings, and the room right of the pMOS row.
      - Share
    * - VSS rail
      - 
-     - 1,639 um2
+     - 1,551 um2
      - 2.2 %
    * - nMOS row 1
-     - sinks, n_copy
-     - 4,791 um2
-     - 6.5 %
+     - sinks
+     - 4,496 um2
+     - 6.4 %
    * - nMOS row 2
-     - core_cascodes, startup_pull, startup_lift, startup_cascodes
-     - 4,402 um2
-     - 6.0 %
+     - core_cascodes, startup_pull, startup_lift, startup_cascodes, n_copy
+     - 7,002 um2
+     - 10.0 %
    * - nMOS row 3
      - core, rs
      - 9,051 um2
-     - 12.2 %
+     - 12.9 %
    * - Resistor column
      - r_source_leg, r_sink_leg, r_star
      - 4,783 um2
-     - 6.5 %
+     - 6.8 %
    * - Metal3 channel
      - 22 tracks
-     - 10,160 um2
-     - 13.8 %
+     - 9,561 um2
+     - 13.7 %
    * - pMOS row
      - sources, mirror, mirror_cascodes, p_copy
      - 9,366 um2
-     - 12.7 %
+     - 13.4 %
    * - VDD rail
      - 
-     - 1,639 um2
+     - 1,551 um2
      - 2.2 %
    * - Rest
      - 
-     - 28,062 um2
-     - 38.0 %
+     - 22,579 um2
+     - 32.3 %
 
-The parts' rings hold 28,000 um2, 37.9 % of the cell. The largest are the core pair at
+The parts' rings hold 28,786 um2, 41.2 % of the cell. The largest are the core pair at
 8,267 um2, the sink bank at 4,496 um2 and the source bank at 2,935 um2. The sink bank's
 36 fingers of 4.565u in one row make it 535 um long, and that length sets the width of
-the cell, so the pMOS row above it leaves about 8,000 um2 empty at its right. Folding the
+the cell, so the pMOS row above it leaves about 6,800 um2 empty at its right. Folding the
 banks into two rows each would shorten the cell, and is the first step toward the area
 stretch row, which is missed.
 

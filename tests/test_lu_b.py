@@ -3,19 +3,16 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 import lu_b_cases
+from support import ROOT, case_params, run_python
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.lu_b import LU_LIMIT_UM, check_lu_b, main
 
-ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.002      # um, the disk polygon and the grid between the true and the reported figure
 
 
@@ -24,27 +21,12 @@ def written(tmp_path_factory):
     return lu_b_cases.write_cases(tmp_path_factory.mktemp("lu_b"))
 
 
-def _run(*args, cwd=ROOT, path=True):
-    environment = dict(os.environ)
-    environment.pop("PYTHONPATH", None)
-    if path:
-        environment["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, *args], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
 # ------------------------------------------------------------------------------
 # Generated cases
 # ------------------------------------------------------------------------------
 
 
-def _params():
-    for case in lu_b_cases.CASES:
-        marks = [pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else []
-        yield pytest.param(case.name, marks=marks, id=case.name)
-
-
-@pytest.mark.parametrize("name", list(_params()))
+@pytest.mark.parametrize("name", list(case_params(lu_b_cases.CASES)))
 def test_case(written, name):
     case = written[name].case
     path = written[name].path
@@ -148,18 +130,18 @@ def test_cli_module_exit(written, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02junk" * 64)
 
-    run = _run("-m", "ribstrand.checks.lu_b", good)
+    run = run_python("-m", "ribstrand.checks.lu_b", good)
     assert run.returncode == 0, run.stdout + run.stderr
-    run = _run("-m", "ribstrand.checks.lu_b", good, str(garbled))
+    run = run_python("-m", "ribstrand.checks.lu_b", good, str(garbled))
     assert run.returncode == 1, run.stdout + run.stderr
     lines = run.stdout.splitlines()
     assert len(lines) == 2 and lines[1].startswith(f"FAIL {garbled}: ")
-    run = _run("-m", "ribstrand.checks.lu_b")
+    run = run_python("-m", "ribstrand.checks.lu_b")
     assert run.returncode != 0
 
 
 def test_case_script_runs(tmp_path):
-    run = _run(str(ROOT / "tests" / "cases" / "lu_b_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
+    run = run_python(str(ROOT / "tests" / "cases" / "lu_b_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
     assert run.returncode == 0, run.stderr
     assert sorted(p.stem for p in tmp_path.glob("*.gds")) == sorted(c.name for c in lu_b_cases.CASES)
 
@@ -172,7 +154,7 @@ def test_case_script_runs(tmp_path):
 def test_fresh_build_passes(built_gds):
     files = sorted(str(p) for p in built_gds.glob("*.gds"))
     assert {"ccpair", "pring"} <= {Path(f).stem for f in files}
-    run = _run("-m", "ribstrand.checks.lu_b", *files)
+    run = run_python("-m", "ribstrand.checks.lu_b", *files)
     assert run.returncode == 0, run.stdout + run.stderr
 
     lines = run.stdout.splitlines()

@@ -2,22 +2,19 @@
 # tests/test_ring.py  Guard ring check on generated and built layouts
 # ==============================================================================
 
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 import ring_cases
+from support import ROOT, case_params, run_python
 from ribstrand import kit
 from ribstrand.build import CELLS
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -25,27 +22,12 @@ def written(tmp_path_factory):
     return ring_cases.write_cases(tmp_path_factory.mktemp("ring"))
 
 
-def _run(*args, cwd=ROOT, path=True):
-    environment = dict(os.environ)
-    environment.pop("PYTHONPATH", None)
-    if path:
-        environment["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, *args], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
 # ------------------------------------------------------------------------------
 # Generated cases
 # ------------------------------------------------------------------------------
 
 
-def _params():
-    for case in ring_cases.CASES:
-        marks = [pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else []
-        yield pytest.param(case.name, marks=marks, id=case.name)
-
-
-@pytest.mark.parametrize("name", list(_params()))
+@pytest.mark.parametrize("name", list(case_params(ring_cases.CASES)))
 def test_case(written, name):
     case = written[name]
     if case.case.expect == "error":
@@ -231,18 +213,18 @@ def test_cli_module_exit(written, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02junk" * 64)
 
-    run = _run("-m", "ribstrand.checks.ring", good)
+    run = run_python("-m", "ribstrand.checks.ring", good)
     assert run.returncode == 0, run.stdout + run.stderr
-    run = _run("-m", "ribstrand.checks.ring", good, str(garbled))
+    run = run_python("-m", "ribstrand.checks.ring", good, str(garbled))
     assert run.returncode == 1, run.stdout + run.stderr
     lines = run.stdout.splitlines()
     assert len(lines) == 2 and lines[1].startswith(f"FAIL {garbled}: ")
-    run = _run("-m", "ribstrand.checks.ring")
+    run = run_python("-m", "ribstrand.checks.ring")
     assert run.returncode != 0
 
 
 def test_case_script_runs(tmp_path):
-    run = _run(str(ROOT / "tests" / "cases" / "ring_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
+    run = run_python(str(ROOT / "tests" / "cases" / "ring_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
     assert run.returncode == 0, run.stderr
     assert sorted(p.stem for p in tmp_path.glob("*.gds")) == sorted(c.name for c in ring_cases.CASES)
 
@@ -255,7 +237,7 @@ def test_case_script_runs(tmp_path):
 def test_fresh_build_passes(built_gds):
     files = sorted(str(p) for p in built_gds.glob("*.gds"))
     assert [Path(f).stem for f in files] == sorted(CELLS)
-    run = _run("-m", "ribstrand.checks.ring", *files)
+    run = run_python("-m", "ribstrand.checks.ring", *files)
     assert run.returncode == 0, run.stdout + run.stderr
 
     # 1:4 pair with a dummy at each row end, 7 units of 2 fingers

@@ -2,19 +2,16 @@
 # tests/test_wide_space.py  Wide-metal spacing check on generated and built layouts
 # ==============================================================================
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 import wide_space_cases as cases
+from support import ROOT, case_params, run_python
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.wide_space import BY_NAME, RULES, check_wide_space, main
 
-ROOT = Path(__file__).resolve().parents[1]
 EXACT = 1e-9      # um, the figures come from whole database units
 
 
@@ -23,27 +20,12 @@ def written(tmp_path_factory):
     return cases.write_cases(tmp_path_factory.mktemp("wide_space"))
 
 
-def _run(*args, cwd=ROOT, path=True):
-    environment = dict(os.environ)
-    environment.pop("PYTHONPATH", None)
-    if path:
-        environment["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, *args], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
 # ------------------------------------------------------------------------------
 # Generated cases
 # ------------------------------------------------------------------------------
 
 
-def _params():
-    for case in cases.CASES:
-        marks = [pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else []
-        yield pytest.param(case.name, marks=marks, id=case.name)
-
-
-@pytest.mark.parametrize("name", list(_params()))
+@pytest.mark.parametrize("name", list(case_params(cases.CASES)))
 def test_case(written, name):
     case = written[name].case
     path = written[name].path
@@ -130,7 +112,7 @@ def test_least_spacing_on_either_side(written, name, left, right):
     assert [v.extent for v in figure.violations] == [pytest.approx(gaps[s], abs=EXACT) for s in close]
 
 
-def test_jogged_neighbour_is_one_run(written):
+def test_jogged_neighbour_is_onerun_python(written):
     # Each step of the neighbour runs 0.9 um alone; together they keep 0.21 um for 1.8 um.
     figure = check_wide_space(written["jog_within"].path).figures["M1.e"]
     assert len(figure.violations) == 1
@@ -177,7 +159,7 @@ def test_cli_unreadable_exit(written, tmp_path, name, contents):
     if contents is not None:
         path.write_bytes(contents)
 
-    run = _run("-m", "ribstrand.checks.wide_space", good, str(path))
+    run = run_python("-m", "ribstrand.checks.wide_space", good, str(path))
     assert run.returncode == 1, run.stdout + run.stderr
     lines = run.stdout.splitlines()
     assert len(lines) == 2 and lines[0].startswith("PASS ") and lines[1].startswith(f"FAIL {path}: ")
@@ -204,16 +186,16 @@ def test_cli_lines_and_exit(written, capsys):
 
 
 def test_cli_module_exit(written):
-    run = _run("-m", "ribstrand.checks.wide_space", str(written["m1_e_space_inside"].path))
+    run = run_python("-m", "ribstrand.checks.wide_space", str(written["m1_e_space_inside"].path))
     assert run.returncode == 0, run.stdout + run.stderr
-    run = _run("-m", "ribstrand.checks.wide_space", str(written["m1_e_space_past"].path))
+    run = run_python("-m", "ribstrand.checks.wide_space", str(written["m1_e_space_past"].path))
     assert run.returncode == 1, run.stdout + run.stderr
-    run = _run("-m", "ribstrand.checks.wide_space")
+    run = run_python("-m", "ribstrand.checks.wide_space")
     assert run.returncode != 0
 
 
 def test_case_script_runs(tmp_path):
-    run = _run(str(ROOT / "tests" / "cases" / "wide_space_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
+    run = run_python(str(ROOT / "tests" / "cases" / "wide_space_cases.py"), str(tmp_path), cwd=tmp_path, path=False)
     assert run.returncode == 0, run.stderr
     assert sorted(p.stem for p in tmp_path.glob("*.gds")) == sorted(c.name for c in cases.CASES)
 
@@ -226,7 +208,7 @@ def test_case_script_runs(tmp_path):
 def test_fresh_build_passes(built_gds):
     files = sorted(str(p) for p in built_gds.glob("*.gds"))
     assert {"ccpair", "cgm_bias"} <= {Path(f).stem for f in files}
-    run = _run("-m", "ribstrand.checks.wide_space", *files)
+    run = run_python("-m", "ribstrand.checks.wide_space", *files)
     assert run.returncode == 0, run.stdout + run.stderr
 
     lines = run.stdout.splitlines()

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import case_files  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 from ribstrand import kit  # noqa: E402
@@ -236,18 +237,11 @@ def write_case(case: Case, folder: Path) -> Written:
 
 
 def write_cases(folder) -> Dict[str, Written]:
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return {case.name: write_case(case, folder) for case in CASES}
+    return case_files.write_all(CASES, write_case, folder)
 
 
 def main(argv) -> int:
-    if len(argv) != 1:
-        print("usage: python tests/cases/wide_space_cases.py OUTDIR", file=sys.stderr)
-        return 2
-    for written in write_cases(argv[0]).values():
-        print(f"{written.path}  expect {written.case.expect}")
-    return 0
+    return case_files.main(argv, "wide_space_cases.py", write_cases)
 
 
 if __name__ == "__main__":
