@@ -13,10 +13,10 @@ Design review of the Ribstrand plan raised seven findings, R1 to R7, and its lay
 more, R8 to R12, and one survivor of a random layout-fault draw. This table gives the failing
 case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
 their own checks, the sizing code, the schematic and layout of cgm_bias and all of its benches are
-built, and the specification's rows are judged on the extracted netlist by ``signoff run``. The
-300-sample extracted run, the crossing runs and the rs_short fault are not, so several findings are
-covered only in part, and the table says which. Extracted figures are from ``signoff run
-signoff/ribstrand.toml --only spec -v`` of 2026-12-25 (cgm_bias characterisation, section 8.4).
+built, every bench has run in full on the extracted netlist, and the specification's rows are
+judged there by ``signoff run``. The crossing runs and the ring study are not, so some findings
+are covered only in part, and the table says which. Figures are those of the sizes in use, from
+the runs of cgm_bias characterisation, section 9, made on 2026-12-25.
 
 2 Findings
 ==========
@@ -39,7 +39,7 @@ The findings and the tests or runs meant to cover them are the following.
      - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
        0.83 V at 1.08 V, ss_wcs and -40 C.
      - The supply row, met on the extracted netlist at 7 corners and 3 temperatures, worst
-       2.63 % at ss_bcs 125 C, as on the schematic. The core-only figures are recorded in
+       2.32 % at ss_bcs 125 C, as on the schematic. The core-only figures are recorded in
        cgm_bias characterisation, section 3.
    * - R2, R* bounded at the wrong corner
      - high
@@ -48,7 +48,7 @@ The findings and the tests or runs meant to cover them are the following.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
      - The startup_leg row, met on the extracted netlist at 7 corners and 3 temperatures at
-       1.2 V, worst 0.0062 % at ff_wcs 125 C, as on the schematic. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
+       1.2 V, worst 0.0063 % at ff_wcs 125 C, as on the schematic. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
        test_restart_without_s3_never_settles and the startup_open fault show that the restart
        bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
        a core at K = 2. The crossing run at 1.32 V cold is not made, held open by
@@ -69,9 +69,10 @@ The findings and the tests or runs meant to cover them are the following.
        the 20u/2u pMOS mirror and 0.39 % from Rs, which the budget left out.
      - The budget of Ribstrand architecture, section 2.1, at most 1.0 % in total. The 40-sample
        gate stays, and a 300-sample run is made outside CI.
-     - The eight mismatch rows, met with 40 samples on the schematic, worst 1.177 % at ISRC2,
-       and on the extracted netlist, worst 1.090 % at ISRC4. The 300-sample schematic run, worst 1.082 % at ISRC2 and so past the budget total, is recorded in
-       cgm_bias characterisation, section 4.
+     - The eight mismatch rows, met with 40 samples on the schematic, worst 1.033 % at ISRC2,
+       and on the extracted netlist, worst 1.029 % at ISRC4. The 300-sample runs, worst 0.921 %
+       on the schematic and 0.945 % on the extracted netlist, both at ISRC2, hold the budget
+       total (cgm_bias characterisation, section 9).
    * - R5, start-up rows cannot fail a cell that never starts
      - high
      - With S3 removed, at ss_bcs -40 C, the outputs stayed at 53 to 59 pA for 100 us. Judged
@@ -93,7 +94,7 @@ The findings and the tests or runs meant to cover them are the following.
        reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
      - tests/test_op_bench.py prints the VDS - vdsat margin of every output's bottom device at
        tt 27 C, ff_wcs -40 C and ss_bcs 125 C and fails on a negative one. The nominal and
-       compliance rows are met on the extracted netlist, compliance worst 1.76 % at ff_bcs
+       compliance rows are met on the extracted netlist, compliance worst 1.75 % at ff_bcs
        125 C.
    * - R7, supply-current stretch does not close hot
      - medium, stretch
@@ -102,7 +103,7 @@ The findings and the tests or runs meant to cover them are the following.
      - Feed the bias legs at a quarter of I_BIAS through ratioed mirrors, with their mismatch in
        the R4 budget, or print the row unmet with its best figure.
      - The supply_current stretch row, met on the extracted netlist at every corner and
-       temperature, worst 52.5 uA at ss_bcs 125 C. It gates nothing.
+       temperature, worst 52.4 uA at ss_bcs 125 C. It gates nothing.
 
 3 Checked and sound
 ===================
@@ -177,19 +178,22 @@ following.
      - MN1 and MP3 set the core current and every output's copy again, with the same sign, so
        the plan's per-stage budget hid about 0.9 % at the sources.
      - The budget is checked on each output's whole chain by simulation (Ribstrand architecture,
-       section 2.1). The wider nMOS copy and the extracted 300-sample run come later.
-     - The eight mismatch rows with 40 samples on the schematic, and the 300-sample schematic run
-       of cgm_bias characterisation, section 4. ISRC figures above the 1.0 % budget stay recorded
-       there. The extracted run is held open by unbuilt:bench:extracted.
+       section 2.1). The nMOS copy that feeds the source leg is four times its first gate area.
+     - The eight mismatch rows with 40 samples, and the 300-sample runs of ``signoff sim
+       signoff/ribstrand.toml mc --samples 300`` on the extracted netlist, every sink 0.838 to
+       0.891 % and every source 0.928 to 0.945 %, and on the schematic (cgm_bias
+       characterisation, section 9.3). The sources read 1.007 to 1.029 % extracted with the
+       earlier copy.
    * - R9, quarter-current legs too slow to charge the bank gates
      - medium, did not hold
      - About 14 pF on VBNO lifted 0.5 V by a 1.5 uA leg was claimed to take 4.7 to 10 us at
        ff_wcs, -40 C.
      - No change, since S4 passes VBN to VBNC and S5 and S6 pull VBPC during start-up.
-     - The startup_ramp and startup_zero rows, judged by ``signoff run`` on the extracted netlist
-       with its 3,389 fF of wiring capacitance at every corner, temperature and ramp, worst
-       3.71 us at ss_wcs 125 C with the 1 us ramp and 4.76 us at ss_wcs 125 C from zero
-       (cgm_bias characterisation, section 8.4).
+     - The startup_ramp and startup_zero rows, judged by ``signoff run`` and by ``signoff sim
+       signoff/ribstrand.toml startup restart`` on the extracted netlist with its 3,435 fF of
+       wiring capacitance at every corner, temperature and ramp, worst 4.33 us at ff_wcs 125 C
+       with the 1 us ramp and 5.50 us at ff_wcs 125 C from zero (cgm_bias characterisation,
+       section 9.2).
    * - R10, core devices at the edge of saturation
      - medium, held in part
      - MN2 sat 6.8 mV inside vdsat at ss_wcs, -40 C and 1.08 V, MN1 9.5 mV at ff_wcs, 125 C, and
