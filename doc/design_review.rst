@@ -14,8 +14,8 @@ more, R8 to R12, and one survivor of a random layout-fault draw. This table give
 case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
 their own checks, the sizing code, the schematic and layout of cgm_bias and all of its benches are
 built, every bench has run in full on the extracted netlist, and the specification's rows are
-judged there by ``signoff run``. The crossing runs and the ring study are not, so some findings
-are covered only in part, and the table says which. Figures are those of the sizes in use, from
+judged there by ``signoff run``. The crossing runs are recorded in cgm_bias crossing runs. The
+ring study is not built, so some findings are covered only in part, and the table says which. Figures are those of the sizes in use, from
 the runs of cgm_bias characterisation, section 9, made on 2026-12-25.
 
 2 Findings
@@ -51,8 +51,8 @@ The findings and the tests or runs meant to cover them are the following.
        1.2 V, worst 0.0063 % at ff_wcs 125 C, as on the schematic. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
        test_restart_without_s3_never_settles and the startup_open fault show that the restart
        bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
-       a core at K = 2. The crossing run at 1.32 V cold is not made, held open by
-       unbuilt:study:crossings.
+       a core at K = 2. The crossing runs at 1.32 V and -40 C read 1.6e-08 % at ss_wcs and
+       1.8e-05 % at ff_wcs (cgm_bias crossing runs, section 3).
    * - R3, gm Rs replica reads low
      - high
      - At ff_wcs -40 C, with S3 leaking into VBN, the short form (gm/Id) x V(NS) of an MN1

@@ -23,7 +23,9 @@ floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.pn
 of that picture. `make checks` runs the project's own placement, ring, LU.b and wide-metal
 spacing checks on every built layout, cgm_bias among them. The wide-metal spacing check
 (`make check-wide-space`) prints the least spacing beside a wide line of Metal1 to Metal5 and
-TopMetal2 for each rule. `.ci/run` calls `make test` and prints the open
+TopMetal2 for each rule. `benches/crossings.sh` runs
+the op, restart, compliance and startup benches on the extracted cell at the crossings of
+doc/crossings.rst, outside CI. `.ci/run` calls `make test` and prints the open
 items of signoff/pending. From the venv,
 `python -m ribstrand.sizing` prints the first sizes of the bias cell, and
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
@@ -90,6 +92,6 @@ The repository is laid out as follows.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
-| doc/ | design review table, hand sizing and the characterisation runs |
+| doc/ | design review table, hand sizing, the characterisation runs and the crossing runs |
 
 DEVELOPERS.md holds the traps seen on this machine.
