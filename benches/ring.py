@@ -1,0 +1,337 @@
+# ==============================================================================
+# benches/ring.py  Ring frequency spread on cgm_bias and on a resistor
+# ==============================================================================
+
+import fcntl
+import hashlib
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import CancelledError, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ribstrand.kit import KitError, pdk_root          # noqa: E402
+from ribstrand.spice import SimulationError, run_deck  # noqa: E402
+
+BENCHES = ROOT / "benches"
+LIMITS  = ROOT / "signoff" / "ribstrand.limits.toml"
+RING    = BENCHES / "ring.sp"
+FEEDS   = {"cgm": BENCHES / "ring_cgm.sp", "fixed": BENCHES / "ring_fixed.sp"}
+TEMPS   = (-40.0, 27.0, 125.0)
+TYPICAL = ("tt", 27.0)
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+STAGES   = 5
+PERIODS  = 10        # rising edges 3 to 13
+SETTLED  = 0.01      # greatest difference of the two halves' periods, relative
+SINK_V   = (0.35, 0.95)   # range of ISNK1, Ribstrand architecture section 2.4
+WORKERS  = 2
+MEASURES = ("t_first", "t_middle", "t_last", "t_high", "t_low")
+
+
+class RingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    res:     str
+    vdd:     float
+
+
+@dataclass(frozen=True)
+class Run:
+    feed_ua: float
+    feed_v:  float
+    f_mhz:   float
+
+
+# ------------------------------------------------------------------------------
+# Corners and decks
+# ------------------------------------------------------------------------------
+
+def corners(path: Path = LIMITS) -> list:
+    """The specification's [[corner]] entries, in its order."""
+    if not path.is_file():
+        raise RingError(f"{path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise RingError(f"{path} is not TOML: {error}") from None
+    found = []
+    for entry in entries if isinstance(entries, list) else [None]:
+        try:
+            corner = Corner(str(entry.get("name", "")), str(entry.get("process", "")),
+                            str(entry.get("res", "typ")), float(entry.get("vdd", 0)))
+        except (AttributeError, TypeError, ValueError):
+            raise RingError(f"{path}: a [[corner]] entry is not read: {entry!r}") from None
+        if corner.process not in ("tt", "ss", "ff", "sf", "fs") or corner.res not in ("typ", "wcs", "bcs"):
+            raise RingError(f"{path}: corner {corner.name!r} has process {corner.process!r}, res {corner.res!r}")
+        if not corner.vdd > 0:
+            raise RingError(f"{path}: corner {corner.name!r} has no vdd")
+        found.append(corner)
+    names = [corner.name for corner in found]
+    if TYPICAL[0] not in names or len(set(names)) != len(names):
+        raise RingError(f"{path} holds the corners {names}, without tt or with a name twice")
+    return found
+
+
+def label(temp: float) -> str:
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def run_name(feed: str, corner: str, temp: float) -> str:
+    return f"{feed}_{corner}_{label(temp)}"
+
+
+def corner_header(header: str, corner: Corner, temp: float) -> str:
+    """The signoff header moved to another corner and temperature; the lines that set no corner stay."""
+    dio = corner.process if corner.process in ("ss", "ff") else "tt"
+    changes = (
+        (r"(?im)^(\.lib\s+\S*cornerMOSlv\.lib\s+)\S+[ \t]*$", f"mos_{corner.process}", True),
+        (r"(?im)^(\.lib\s+\S*cornerMOShv\.lib\s+)\S+[ \t]*$", f"mos_{corner.process}", False),
+        (r"(?im)^(\.lib\s+\S*cornerRES\.lib\s+)\S+[ \t]*$",   f"res_{corner.res}",      True),
+        (r"(?im)^(\.lib\s+\S*cornerDIO\.lib\s+)\S+[ \t]*$",   f"dio_{dio}",             False),
+        (r"(?im)^(\.temp\s+)\S+[ \t]*$",                      f"{temp:g}",              True),
+        (r"(?im)^(\.param\s+vdd\s*=\s*)\S+[ \t]*$",           f"{corner.vdd:g}",        True),
+    )
+    if re.search(r"(?i)_(mismatch|stat)\b", header):
+        raise RingError("the header loads statistical models, and the ring study runs without mismatch")
+    # Its comment names the corner of the command, which is not the run's.
+    header = "".join(line for line in header.splitlines(keepends=True) if not line.lstrip().startswith("*"))
+    for pattern, value, needed in changes:
+        count = len(re.findall(pattern, header))
+        if count > 1 or needed and count == 0:
+            raise RingError(f"the header holds {count} lines of the form {pattern!r}, expected one")
+        header = re.sub(pattern, lambda found: found.group(1) + value, header)
+    return header
+
+
+def deck_text(feed: str, header: str, corner: Corner, temp: float) -> str:
+    """One run's deck; the cgm feed includes the cell from cells.spice one folder up."""
+    if feed not in FEEDS:
+        raise RingError(f"no feed {feed!r}")
+    cell = ".include ../cells.spice\n" if feed == "cgm" else ""
+    return (f"* ring study, {feed} feed at {corner.name}, {temp:g} C\n"
+            + corner_header(header, corner, temp) + cell
+            + FEEDS[feed].read_text() + RING.read_text())
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+def printed(log: str, name: str) -> float:
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise RingError(f"{name} printed {len(found)} times or not as a number: {found}")
+    return float(found[0])
+
+
+def read_run(log: str, temp: float = None) -> Run:
+    """Feed current and frequency of one run's log; a ring that did not oscillate fails."""
+    if re.search(r"(?im)timestep too small|simulation\(s\) aborted|^\s*error", log):
+        raise RingError("ngspice stopped with an error")
+    if temp is not None:
+        temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+        if not temps or any(abs(value - temp) > 0.01 for value in temps):
+            raise RingError(f"the run was at {sorted(temps)} C, not {temp:g} C")
+    feed = printed(log, "feed_ua")
+    if not feed > 0:
+        raise RingError(f"the feed carries {feed} uA")
+    try:
+        times = {name: printed(log, name) for name in MEASURES}
+    except RingError as error:
+        raise RingError(f"the ring did not oscillate in full swing for 13 periods: {error}") from None
+    first, middle, last = times["t_first"], times["t_middle"], times["t_last"]
+    if not 0 < first < middle < last:
+        raise RingError(f"the edges at {first}, {middle}, {last} s are out of order")
+    early, late = (middle - first) / 5, (last - middle) / 5
+    if abs(early - late) > SETTLED * late:
+        raise RingError(f"the period moved from {early:.5g} to {late:.5g} s, so the ring had not settled")
+    return Run(feed, printed(log, "feed_v"), PERIODS / (last - first) / 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Spread and gain
+# ------------------------------------------------------------------------------
+
+def spread(frequencies: dict) -> tuple:
+    """(f_max - f_min) / f(tt, 27 C), and the points of the fastest and the slowest."""
+    if TYPICAL not in frequencies:
+        raise RingError("no frequency at tt and 27 C")
+    if any(not value > 0 for value in frequencies.values()):
+        raise RingError("a frequency is not positive")
+    fastest = max(frequencies, key=frequencies.get)
+    slowest = min(frequencies, key=frequencies.get)
+    value = (frequencies[fastest] - frequencies[slowest]) / frequencies[TYPICAL]
+    return value, fastest, slowest
+
+
+def check_sink(results: dict) -> None:
+    """ISNK1 must stay in its range on the ring's pMOS diode, or the cgm feed is not the cell's."""
+    for (feed, corner, temp), run in results.items():
+        if feed == "cgm" and not SINK_V[0] <= run.feed_v <= SINK_V[1]:
+            raise RingError(f"ISNK1 sits at {run.feed_v:.4g} V at {corner} {temp:g} C, "
+                            f"outside {SINK_V[0]} to {SINK_V[1]} V")
+
+
+def gain(spread_fixed: float, spread_cgm: float) -> float:
+    if not spread_cgm > 0:
+        raise RingError(f"the spread on cgm_bias is {spread_cgm}, so no gain can be formed")
+    return spread_fixed / spread_cgm
+
+
+# ------------------------------------------------------------------------------
+# Study
+# ------------------------------------------------------------------------------
+
+def spice_init() -> str:
+    try:
+        return (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    except KitError as error:
+        raise RingError(str(error)) from None
+
+
+def run_one(deck: Path, folder: Path, temp: float) -> Run:
+    try:
+        log = run_deck(deck, folder)
+    except SimulationError as error:
+        # ngspice reports an edge that never came as an error of its measure.
+        text = (folder / "run.txt").read_text() if (folder / "run.txt").is_file() else ""
+        if re.search(r"(?m)^Error: measure\s+t_\w+\s.*out of interval", text):
+            raise RingError(f"{folder}: the ring did not oscillate in full swing for 13 periods "
+                            f"within the bound of the run: {error}") from None
+        raise RingError(str(error)) from None
+    try:
+        return read_run(log, temp)
+    except RingError as error:
+        raise RingError(f"{folder}: {error}") from None
+
+
+def study(folder: Path, header: str, netlist: str, points: list) -> dict:
+    """{(feed, corner, temp): Run} over points [(feed, Corner, temp)].
+
+    The seven corners' commands share one set of runs: the first to take the lock runs them
+    in a folder named by the hash of every deck, and the others read the logs it left. One
+    lock for every set keeps the commands that signoff starts together to WORKERS runs."""
+    # every deck, and the key of the set
+    decks = {run_name(feed, corner.name, temp): deck_text(feed, header, corner, temp)
+             for feed, corner, temp in points}
+    digest = hashlib.sha256()
+    for text in [netlist, spice_init()] + [f"{name}\n{text}" for name, text in sorted(decks.items())]:
+        digest.update(text.encode() + b"\0")
+    key = digest.hexdigest()[:16]
+    runs = folder.parent / "ring_runs"
+    shared = runs / key
+    runs.mkdir(parents=True, exist_ok=True)
+
+    # runs, once a set
+    with open(runs / "study.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done, failed = shared / "done", shared / "failed"
+        if failed.is_file():
+            raise RingError(f"the shared runs in {shared} failed: {failed.read_text().strip()}")
+        if not done.is_file():
+            (shared / "decks").mkdir(parents=True, exist_ok=True)
+            (shared / "cells.spice").write_text(netlist)
+            for name, text in decks.items():
+                (shared / "decks" / f"{name}.sp").write_text(text)
+            errors = _run_all(shared, points)
+            if errors:
+                failed.write_text("\n".join(errors) + "\n")
+                raise RingError(f"{len(errors)} runs failed; first: {errors[0]}")
+            done.write_text(f"{len(decks)} runs\n")
+
+    # every log, read by every command
+    results = {}
+    for feed, corner, temp in points:
+        name = run_name(feed, corner.name, temp)
+        log = shared / name / "run.txt"
+        if not log.is_file():
+            raise RingError(f"{log} is missing")
+        try:
+            results[(feed, corner.name, temp)] = read_run(log.read_text(), temp)
+        except RingError as error:
+            raise RingError(f"{shared / name}: {error}") from None
+    return results
+
+
+def _run_all(shared: Path, points: list) -> list:
+    errors = []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = []
+        for feed, corner, temp in points:
+            name = run_name(feed, corner.name, temp)
+            futures.append(pool.submit(run_one, shared / "decks" / f"{name}.sp", shared / name, temp))
+        # The first failure cancels the runs not yet started.
+        for future in futures:
+            try:
+                future.result()
+            except CancelledError:
+                continue
+            except RingError as error:
+                errors.append(str(error))
+                for other in futures:
+                    other.cancel()
+    return errors
+
+
+def report(results: dict, corner_names: list) -> list:
+    check_sink(results)
+    lines, spreads = [], {}
+
+    # frequencies and feed currents
+    for feed in FEEDS:
+        for corner in corner_names:
+            for temp in TEMPS:
+                lines.append(f"f_{feed}_{corner}_{label(temp)}_mhz = {results[(feed, corner, temp)].f_mhz:.6g}")
+    for feed in FEEDS:
+        for corner in corner_names:
+            for temp in TEMPS:
+                lines.append(f"i_{feed}_{corner}_{label(temp)}_ua = {results[(feed, corner, temp)].feed_ua:.6g}")
+
+    # spreads and gain
+    for feed in FEEDS:
+        frequencies = {(corner, temp): run.f_mhz for (one, corner, temp), run in results.items() if one == feed}
+        spreads[feed], fastest, slowest = spread(frequencies)
+        lines += [f"spread_{feed} = {spreads[feed]:.6g}",
+                  f"* {feed}: fastest {fastest[0]} {fastest[1]:g} C, slowest {slowest[0]} {slowest[1]:g} C"]
+    lines.append(f"spread_gain = {gain(spreads['fixed'], spreads['cgm']):.6g}")
+    return lines
+
+
+def main() -> int:
+    try:
+        names = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
+        if not all(names.values()):
+            raise RingError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must all be set")
+        header, netlist = Path(names["HEADER"]), Path(names["NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise RingError(f"{path} is missing")
+        if not re.search(r"(?im)^\.subckt\s+cgm_bias\s", netlist.read_text()):
+            raise RingError(f"{netlist} defines no cgm_bias")
+        chosen = corners()
+        points = [(feed, corner, temp) for feed in FEEDS for corner in chosen for temp in TEMPS]
+        start = time.monotonic()
+        results = study(Path(names["DIR"]), header.read_text(), netlist.read_text(), points)
+        lines = report(results, [corner.name for corner in chosen])
+    except RingError as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"* {len(points)} runs, {time.monotonic() - start:.0f} s in this command")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,384 @@
+# ==============================================================================
+# tests/test_ring_bench.py  Ring study: spread, gain, logs and a hand check
+# ==============================================================================
+
+import io
+import sys
+from contextlib import redirect_stdout
+from pathlib import Path
+
+import pytest
+
+from ribstrand import opcheck
+from ribstrand.kit import pdk_root
+from ribstrand.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import ring  # noqa: E402
+
+CASES   = ROOT / "tests" / "cases"
+ROW_MIN = 1.0          # ring_spread in the specification
+TT      = ring.Corner("tt", "tt", "typ", 1.2)
+SS_WCS  = ring.Corner("ss_wcs", "ss", "wcs", 1.2)
+
+
+def header(process: str = "tt", res: str = "typ", temp: float = 27) -> str:
+    """The header in signoff's form, for one corner."""
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    dio = process if process in ("ss", "ff") else "tt"
+    return (f"* {process}\n"
+            f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{res}\n"
+            f".lib {models}/cornerCAP.lib cap_typ\n"
+            f".lib {models}/cornerHBT.lib hbt_typ\n"
+            f".lib {models}/cornerDIO.lib dio_{dio}\n"
+            f".include {models}/sg13g2_bondpad.lib\n"
+            f".option seed=1 \n"
+            f".temp {temp}\n"
+            f".param vdd=1.2\n")
+
+
+def log(feed: float = 10.0, feed_v: float = 0.6, period: float = 8e-9, drift: float = 0.0,
+        temp: float = 27.0, drop: tuple = (), lines: dict = None) -> str:
+    """A run's log in ngspice's form; drift lengthens the second five periods, relative."""
+    first = 20e-9
+    middle = first + 5 * period
+    values = {"t_first": first, "t_middle": middle, "t_last": middle + 5 * period * (1 + drift),
+              "t_high": first + 9.1 * period, "t_low": first + 9.6 * period}
+    values.update(lines or {})
+    text = f"feed_ua = {feed}\nfeed_v = {feed_v}\n"
+    text += f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n\n"
+    text += "  Measurements for Transient Analysis\n\n"
+    text += "".join(f"{name:<20}=   {value}\n" for name, value in values.items() if name not in drop)
+    return text + "\nngspice-45 done\n"
+
+
+# ------------------------------------------------------------------------------
+# Spread and gain
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fast, slow", [("ff_bcs", "ss_wcs"), ("ss_wcs", "ff_bcs")])
+def test_spread_picks_greatest_and_least_in_either_order(fast, slow):
+    values = {("tt", 27.0): 100.0, (fast, 125.0): 130.0, (slow, -40.0): 80.0, ("sf", 27.0): 95.0}
+    value, fastest, slowest = ring.spread(values)
+    assert value == pytest.approx(0.5)
+    assert fastest == (fast, 125.0) and slowest == (slow, -40.0)
+
+
+def test_spread_refers_to_the_typical_point():
+    values = {("tt", 27.0): 120.0, ("ff_bcs", 125.0): 150.0, ("ss_wcs", -40.0): 50.0}
+    assert ring.spread(values)[0] == pytest.approx(100.0 / 120.0)
+
+
+def test_spread_without_the_typical_point_fails():
+    with pytest.raises(ring.RingError, match="tt and 27"):
+        ring.spread({("ff_bcs", 27.0): 150.0, ("ss_wcs", 27.0): 50.0})
+
+
+def test_spread_of_a_zero_frequency_fails():
+    with pytest.raises(ring.RingError, match="not positive"):
+        ring.spread({("tt", 27.0): 100.0, ("ss_wcs", -40.0): 0.0})
+
+
+@pytest.mark.parametrize("fixed, cgm, expected", [(0.6, 0.3, 2.0), (0.3, 0.6, 0.5)])
+def test_gain_is_the_fixed_spread_over_the_cgm_spread(fixed, cgm, expected):
+    assert ring.gain(fixed, cgm) == pytest.approx(expected)
+
+
+def test_gain_over_no_spread_fails():
+    with pytest.raises(ring.RingError, match="no gain"):
+        ring.gain(0.4, 0.0)
+
+
+def study_results(spread_cgm: float, spread_fixed: float) -> dict:
+    """100 MHz everywhere but ff_bcs at 125 C, which sets each spread."""
+    results = {}
+    for feed, value in (("cgm", spread_cgm), ("fixed", spread_fixed)):
+        for name in opcheck.CORNERS:
+            for temp in ring.TEMPS:
+                top = (name, temp) == ("ff_bcs", 125.0)
+                results[(feed, name, temp)] = ring.Run(10.0, 0.6, 100.0 * (1 + value) if top else 100.0)
+    return results
+
+
+@pytest.mark.parametrize("spread_fixed, met", [(0.5005, True), (0.4995, False)])
+def test_gain_just_either_side_of_the_row(spread_fixed, met):
+    lines = ring.report(study_results(0.5, spread_fixed), list(opcheck.CORNERS))
+    value = float(next(line for line in lines if line.startswith("spread_gain =")).split("=")[1])
+    assert value == pytest.approx(spread_fixed / 0.5, abs=1e-6)
+    assert (value >= ROW_MIN) == met
+
+
+# ------------------------------------------------------------------------------
+# One run's log
+# ------------------------------------------------------------------------------
+
+def test_frequency_from_ten_periods():
+    run = ring.read_run(log(feed=9.5, feed_v=0.61, period=8e-9), 27.0)
+    assert (run.feed_ua, run.feed_v) == (9.5, 0.61)
+    assert run.f_mhz == pytest.approx(125.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("drift, settled", [(0.009, True), (0.011, False)])
+def test_period_drift_just_either_side_of_settled(drift, settled):
+    if settled:
+        ring.read_run(log(drift=drift))
+    else:
+        with pytest.raises(ring.RingError, match="not settled"):
+            ring.read_run(log(drift=drift))
+
+
+GARBLED = {
+    "empty":             "",
+    "no_first_edge":     log(drop=("t_first",)),
+    "no_last_edge":      log(drop=("t_last",)),
+    "no_full_swing":     log(drop=("t_high",)),
+    "no_low_swing":      log(drop=("t_low",)),
+    "measure_failed":    log(lines={"t_last": "failed"}),
+    "measure_nan":       log(lines={"t_middle": "nan"}),
+    "printed_twice":     log() + "t_first             =   2.1e-08\n",
+    "no_feed":           log().replace("feed_ua = 10.0\n", ""),
+    "no_feed_voltage":   log().replace("feed_v = 0.6\n", ""),
+    "no_feed_current":   log(feed=0.0),
+    "edges_reversed":    log(lines={"t_first": 9e-8}),
+    "error_line":        log() + "Error: unknown subckt: cgm_bias\n",
+    "step_too_small":    log() + "doAnalyses: TRAN:  Timestep too small; time = 1e-8\n",
+    "aborted":           log() + "tran simulation(s) aborted\n",
+    "other_temperature": log(temp=-40.0),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_missing_or_garbled_log_fails(name):
+    with pytest.raises(ring.RingError):
+        ring.read_run(GARBLED[name], 27.0)
+
+
+@pytest.mark.parametrize("volts, inside", [(0.349, False), (0.351, True), (0.949, True), (0.951, False)])
+def test_isnk1_just_either_side_of_its_range(volts, inside):
+    results = {("cgm", "tt", 27.0): ring.Run(10.0, volts, 100.0), ("fixed", "tt", 27.0): ring.Run(10.0, 0.2, 100.0)}
+    if inside:
+        ring.check_sink(results)
+    else:
+        with pytest.raises(ring.RingError, match="ISNK1"):
+            ring.check_sink(results)
+
+
+# ------------------------------------------------------------------------------
+# Corners and headers
+# ------------------------------------------------------------------------------
+
+def test_corners_are_the_specification_seven():
+    found = ring.corners()
+    assert [corner.name for corner in found] == list(opcheck.CORNERS)
+    for corner in found:
+        assert (f"mos_{corner.process}", f"res_{corner.res}") == opcheck.CORNERS[corner.name]
+        assert corner.vdd == 1.2
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]\n", "corner = 3\n", '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "high"\n',
+                                  '[[corner]]\nname = "tt"\nprocess = "xx"\nvdd = 1.2\n',
+                                  '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\n',
+                                  '[[corner]]\nname = "tt"\nprocess = "tt"\n'])
+def test_garbled_corners_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ring.RingError):
+        ring.corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ring.RingError, match="missing"):
+        ring.corners(tmp_path / "none.toml")
+
+
+def test_header_moved_to_the_run_corner():
+    text = ring.corner_header(header(), SS_WCS, -40.0)
+    assert "cornerMOSlv.lib mos_ss\n" in text and "cornerMOShv.lib mos_ss\n" in text
+    assert "cornerRES.lib res_wcs\n" in text and "cornerDIO.lib dio_ss\n" in text
+    assert ".temp -40\n" in text and ".param vdd=1.2\n" in text
+    assert "cornerCAP.lib cap_typ\n" in text and ".option seed=1" in text
+    assert "* tt" not in text and "mos_tt" not in text
+
+
+def test_header_of_every_command_gives_the_same_deck():
+    decks = {ring.deck_text("cgm", header(process, res, 27), SS_WCS, 125.0)
+             for process, res in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))}
+    assert len(decks) == 1
+
+
+@pytest.mark.parametrize("cut", [".temp 27\n", ".param vdd=1.2\n", "cornerRES.lib res_typ\n", "cornerMOSlv.lib mos_tt\n"])
+def test_header_lacking_a_corner_line_fails(cut):
+    text = "".join(line for line in header().splitlines(keepends=True) if not line.endswith(cut))
+    with pytest.raises(ring.RingError, match="expected one"):
+        ring.corner_header(text, TT, 27.0)
+
+
+def test_header_with_a_line_twice_fails():
+    with pytest.raises(ring.RingError, match="expected one"):
+        ring.corner_header(header() + ".temp 125\n", TT, 27.0)
+
+
+def test_header_with_mismatch_models_fails():
+    with pytest.raises(ring.RingError, match="mismatch"):
+        ring.corner_header(header().replace("mos_tt\n", "mos_tt_mismatch\n"), TT, 27.0)
+
+
+# ------------------------------------------------------------------------------
+# Shared runs and the command
+# ------------------------------------------------------------------------------
+
+class FakeRuns:
+    """Stands in for run_deck: writes each run's log, from a frequency by feed, corner and temperature."""
+
+    def __init__(self, fail: str = ""):
+        self.calls, self.fail = [], fail
+
+    @staticmethod
+    def frequency(name: str) -> float:
+        feed, rest = name.split("_", 1)
+        corner, temp = rest.rsplit("_", 1)
+        temp = -40.0 if temp == "m40" else float(temp)
+        step = list(opcheck.CORNERS).index(corner)
+        return 100.0 * (1 + (0.04 if feed == "cgm" else 0.01) * step) * (1 + (0.004 if feed == "cgm" else 0.001) * (temp - 27))
+
+    def __call__(self, deck: Path, folder: Path, extra=()) -> str:
+        self.calls.append(folder.name)
+        if folder.name == self.fail:
+            raise SimulationError(f"{deck.name} failed in {folder}: Error: no convergence")
+        folder.mkdir(parents=True, exist_ok=True)
+        text = log(period=1e-6 / self.frequency(folder.name), temp=float(deck.read_text().split(".temp ")[1].split()[0]))
+        (folder / "run.txt").write_text(text)
+        return text
+
+
+POINTS = [(feed, corner, temp) for feed in ring.FEEDS for corner in (TT, SS_WCS) for temp in (27.0, 125.0)]
+
+
+def test_commands_share_one_set_of_runs(tmp_path, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(ring, "run_deck", fake)
+    first = ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    second = ring.study(tmp_path / "ss_wcs", header("ss", "wcs"), "* cells\n", POINTS)
+    assert len(fake.calls) == len(POINTS)
+    assert first == second
+    assert first[("cgm", "ss_wcs", 125.0)].f_mhz == pytest.approx(FakeRuns.frequency("cgm_ss_wcs_125"), rel=1e-9)
+
+
+def test_another_netlist_runs_anew(tmp_path, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(ring, "run_deck", fake)
+    ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    ring.study(tmp_path / "ss_wcs", header(), "* other cells\n", POINTS)
+    assert len(fake.calls) == 2 * len(POINTS)
+
+
+def test_a_failed_set_fails_every_command(tmp_path, monkeypatch):
+    fake = FakeRuns(fail="fixed_tt_27")
+    monkeypatch.setattr(ring, "run_deck", fake)
+    with pytest.raises(ring.RingError, match="no convergence"):
+        ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    count = len(fake.calls)
+    with pytest.raises(ring.RingError, match="no convergence"):
+        ring.study(tmp_path / "ss_wcs", header(), "* cells\n", POINTS)
+    assert len(fake.calls) == count
+
+
+def test_a_log_gone_from_a_finished_set_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "run_deck", FakeRuns())
+    ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    next((tmp_path / "ring_runs").glob("*/cgm_tt_125/run.txt")).unlink()
+    with pytest.raises(ring.RingError, match="missing"):
+        ring.study(tmp_path / "ss_wcs", header(), "* cells\n", POINTS)
+
+
+def command_environment(tmp_path, netlist_text: str = ".subckt cgm_bias VDD VSS\n.ends\n") -> dict:
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "header.spice").write_text(header())
+    (tmp_path / "tt" / "cells.spice").write_text(netlist_text)
+    return {"SIGNOFF_HEADER": str(tmp_path / "tt" / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "tt" / "cells.spice"), "SIGNOFF_DIR": str(tmp_path / "tt")}
+
+
+def test_command_prints_every_frequency_both_spreads_and_the_gain(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "run_deck", FakeRuns())
+    for name, value in command_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        assert ring.main() == 0
+    figures = dict(line.split(" = ") for line in printed.getvalue().splitlines() if " = " in line)
+    assert len([name for name in figures if name.startswith("f_") and name.endswith("_mhz")]) == 42
+    assert len([name for name in figures if name.startswith("i_") and name.endswith("_ua")]) == 42
+
+    # fs at 125 C is the fastest and tt at -40 C the slowest of both feeds
+    def expected(feed):
+        return (FakeRuns.frequency(f"{feed}_fs_125") - FakeRuns.frequency(f"{feed}_tt_m40")) / FakeRuns.frequency(f"{feed}_tt_27")
+
+    assert float(figures["f_cgm_ss_wcs_m40_mhz"]) == pytest.approx(FakeRuns.frequency("cgm_ss_wcs_m40"), rel=1e-5)
+    assert float(figures["spread_cgm"]) == pytest.approx(expected("cgm"), rel=1e-5)
+    assert float(figures["spread_fixed"]) == pytest.approx(expected("fixed"), rel=1e-5)
+    assert float(figures["spread_gain"]) == pytest.approx(expected("fixed") / expected("cgm"), rel=1e-5)
+    assert "* cgm: fastest fs 125 C, slowest tt -40 C" in printed.getvalue()
+
+
+@pytest.mark.parametrize("trouble", ["no_environment", "no_header", "no_cell"])
+def test_command_without_its_inputs_fails(tmp_path, monkeypatch, trouble):
+    fake = FakeRuns()
+    monkeypatch.setattr(ring, "run_deck", fake)
+    environment = command_environment(tmp_path, "* no cell\n" if trouble == "no_cell" else ".subckt cgm_bias A\n.ends\n")
+    if trouble == "no_header":
+        Path(environment["SIGNOFF_HEADER"]).unlink()
+    for name, value in environment.items():
+        if trouble == "no_environment" and name == "SIGNOFF_NETLIST":
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert ring.main() == 1
+    assert fake.calls == []
+
+
+# ------------------------------------------------------------------------------
+# Runs of ngspice
+# ------------------------------------------------------------------------------
+
+def run_ring(tmp_path, feed: str, cell: Path = None) -> ring.Run:
+    (tmp_path / "decks").mkdir()
+    if cell:
+        (tmp_path / "cells.spice").write_text(cell.read_text())
+    deck = tmp_path / "decks" / f"{feed}.sp"
+    deck.write_text(ring.deck_text(feed, header(), TT, 27.0))
+    return ring.run_one(deck, tmp_path / feed, 27.0)
+
+
+# Load of a node at mid-swing, from the kit's PSP operating point at tt and 27 C (fF): the
+# next stage's gates with their overlaps (nMOS 0.179 + 0.318 + 0.304, pMOS 0.386 + 0.514
+# + 0.481), the own drain junctions (0.177 + 0.313) and the own gate-drain overlaps (0.304
+# + 0.481), beside the MIM's 1.5 fF/um2 x 2.53 um x 2.53 um + 0.04 fF/um x 10.12 um.
+LOAD_FF      = 10.006
+PARASITIC_FF = 3.458
+
+
+def test_frequency_against_hand_calculation(tmp_path):
+    """f = I / (N C V): each stage slews its node over V/2 at I, twice a period, N stages.
+
+    The plain load of 10 fF alone gives 167 MHz, 28 % above the run, since a node carries
+    3.46 fF more of gates, junctions and overlaps. With them the formula reads 5 % below the
+    run, as the starved nodes of a stage dump their charge into the output when it switches.
+    15 % holds that and still fails a factor of 2 in the current, the load or the stages."""
+    run = run_ring(tmp_path, "fixed")
+    assert run.feed_ua == pytest.approx(10.0, rel=0.01)
+    hand = run.feed_ua * 1e-6 / (ring.STAGES * (LOAD_FF + PARASITIC_FF) * 1e-15 * 1.2) / 1e6
+    assert run.f_mhz == pytest.approx(hand, rel=0.15)
+
+
+def test_ring_on_a_starved_bias_does_not_oscillate_and_fails(tmp_path):
+    with pytest.raises(ring.RingError, match="did not oscillate"):
+        run_ring(tmp_path, "cgm", CASES / "ring_slow_bias.spice")
+
+
+def test_ring_on_a_dead_bias_fails(tmp_path):
+    with pytest.raises(ring.RingError, match="did not oscillate"):
+        run_ring(tmp_path, "cgm", CASES / "ring_dead_bias.spice")
