@@ -2,14 +2,11 @@
 # benches/ring.py  Ring frequency spread on cgm_bias and on a resistor
 # ==============================================================================
 
-import fcntl
-import hashlib
 import os
 import re
 import sys
 import time
 import tomllib
-from concurrent.futures import CancelledError, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,7 +28,6 @@ STAGES   = 5
 PERIODS  = 10        # rising edges 3 to 13
 SETTLED  = 0.01      # greatest difference of the two halves' periods, relative
 SINK_V   = (0.35, 0.95)   # range of ISNK1, Ribstrand architecture section 2.4
-WORKERS  = 2
 MEASURES = ("t_first", "t_middle", "t_last", "t_high", "t_low")
 
 
@@ -218,71 +214,20 @@ def run_one(deck: Path, folder: Path, temp: float) -> Run:
 
 
 def study(folder: Path, header: str, netlist: str, points: list) -> dict:
-    """{(feed, corner, temp): Run} over points [(feed, Corner, temp)].
+    """{(feed, corner, temp): Run} over points [(feed, Corner, temp)], run one after another.
 
-    The seven corners' commands share one set of runs: the first to take the lock runs them
-    in a folder named by the hash of every deck, and the others read the logs it left. One
-    lock for every set keeps the commands that signoff starts together to WORKERS runs."""
-    # every deck, and the key of the set
-    decks = {run_name(feed, corner.name, temp): deck_text(feed, header, corner, temp)
-             for feed, corner, temp in points}
-    digest = hashlib.sha256()
-    for text in [netlist, spice_init()] + [f"{name}\n{text}" for name, text in sorted(decks.items())]:
-        digest.update(text.encode() + b"\0")
-    key = digest.hexdigest()[:16]
-    runs = folder.parent / "ring_runs"
-    shared = runs / key
-    runs.mkdir(parents=True, exist_ok=True)
-
-    # runs, once a set
-    with open(runs / "study.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done, failed = shared / "done", shared / "failed"
-        if failed.is_file():
-            raise RingError(f"the shared runs in {shared} failed: {failed.read_text().strip()}")
-        if not done.is_file():
-            (shared / "decks").mkdir(parents=True, exist_ok=True)
-            (shared / "cells.spice").write_text(netlist)
-            for name, text in decks.items():
-                (shared / "decks" / f"{name}.sp").write_text(text)
-            errors = _run_all(shared, points)
-            if errors:
-                failed.write_text("\n".join(errors) + "\n")
-                raise RingError(f"{len(errors)} runs failed; first: {errors[0]}")
-            done.write_text(f"{len(decks)} runs\n")
-
-    # every log, read by every command
+    signoff starts this command once for each of its corners, so every corner's command
+    makes the whole set in its own folder, and all of them print the same figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist)
     results = {}
     for feed, corner, temp in points:
         name = run_name(feed, corner.name, temp)
-        log = shared / name / "run.txt"
-        if not log.is_file():
-            raise RingError(f"{log} is missing")
-        try:
-            results[(feed, corner.name, temp)] = read_run(log.read_text(), temp)
-        except RingError as error:
-            raise RingError(f"{shared / name}: {error}") from None
+        deck = folder / "decks" / f"{name}.sp"
+        deck.parent.mkdir(exist_ok=True)
+        deck.write_text(deck_text(feed, header, corner, temp))
+        results[(feed, corner.name, temp)] = run_one(deck, folder / name, temp)
     return results
-
-
-def _run_all(shared: Path, points: list) -> list:
-    errors = []
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = []
-        for feed, corner, temp in points:
-            name = run_name(feed, corner.name, temp)
-            futures.append(pool.submit(run_one, shared / "decks" / f"{name}.sp", shared / name, temp))
-        # The first failure cancels the runs not yet started.
-        for future in futures:
-            try:
-                future.result()
-            except CancelledError:
-                continue
-            except RingError as error:
-                errors.append(str(error))
-                for other in futures:
-                    other.cancel()
-    return errors
 
 
 def report(results: dict, corner_names: list) -> list:

@@ -257,41 +257,19 @@ class FakeRuns:
 POINTS = [(feed, corner, temp) for feed in ring.FEEDS for corner in (TT, SS_WCS) for temp in (27.0, 125.0)]
 
 
-def test_commands_share_one_set_of_runs(tmp_path, monkeypatch):
+def test_study_runs_every_point_in_its_own_folder(tmp_path, monkeypatch):
     fake = FakeRuns()
     monkeypatch.setattr(ring, "run_deck", fake)
-    first = ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
-    second = ring.study(tmp_path / "ss_wcs", header("ss", "wcs"), "* cells\n", POINTS)
-    assert len(fake.calls) == len(POINTS)
-    assert first == second
-    assert first[("cgm", "ss_wcs", 125.0)].f_mhz == pytest.approx(FakeRuns.frequency("cgm_ss_wcs_125"), rel=1e-9)
+    results = ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    assert sorted(fake.calls) == sorted(ring.run_name(f, c.name, t) for f, c, t in POINTS)
+    assert results[("cgm", "ss_wcs", 125.0)].f_mhz == pytest.approx(FakeRuns.frequency("cgm_ss_wcs_125"), rel=1e-9)
+    assert (tmp_path / "tt" / "cgm_ss_wcs_125" / "run.txt").is_file()
 
 
-def test_another_netlist_runs_anew(tmp_path, monkeypatch):
-    fake = FakeRuns()
-    monkeypatch.setattr(ring, "run_deck", fake)
-    ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
-    ring.study(tmp_path / "ss_wcs", header(), "* other cells\n", POINTS)
-    assert len(fake.calls) == 2 * len(POINTS)
-
-
-def test_a_failed_set_fails_every_command(tmp_path, monkeypatch):
-    fake = FakeRuns(fail="fixed_tt_27")
-    monkeypatch.setattr(ring, "run_deck", fake)
+def test_a_failed_run_fails_the_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "run_deck", FakeRuns(fail="fixed_tt_27"))
     with pytest.raises(ring.RingError, match="no convergence"):
         ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
-    count = len(fake.calls)
-    with pytest.raises(ring.RingError, match="no convergence"):
-        ring.study(tmp_path / "ss_wcs", header(), "* cells\n", POINTS)
-    assert len(fake.calls) == count
-
-
-def test_a_log_gone_from_a_finished_set_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ring, "run_deck", FakeRuns())
-    ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
-    next((tmp_path / "ring_runs").glob("*/cgm_tt_125/run.txt")).unlink()
-    with pytest.raises(ring.RingError, match="missing"):
-        ring.study(tmp_path / "ss_wcs", header(), "* cells\n", POINTS)
 
 
 def command_environment(tmp_path, netlist_text: str = ".subckt cgm_bias VDD VSS\n.ends\n") -> dict:

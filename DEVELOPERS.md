@@ -30,7 +30,7 @@ project does about it.
 | Rerunning a signoff deck | a run folder under build/signoff holds run.sp and cells.spice but no .spiceinit, so ngspice run there finds no PSP model | copy build/signoff/ribstrand/spice/.spiceinit beside the deck first |
 | Time step on the extracted cell | the startup bench at ss_wcs, -40 C and the 10 us ramp stopped on a time step too small at ND2 with a 200 ns largest step | benches/startup.sp holds its step to 50 ns |
 | Shielding in a two-layer check | klayout's separation check of a metal against its own wide part, with its default shielding, finds nothing between two wide lines, as the wide line's own edge on the gap counts as a shield | ribstrand/checks/wide_space.py checks with shielding off |
-| A command bench with no_corners | signoff still runs the command once for each of the seven corners, so the ring study's 42 runs would be made seven times | benches/ring.py runs the set once under a lock, in a folder named by the hash of its decks, and every corner's command reads those logs |
+| A command bench with no_corners | signoff still runs the command once for each of the seven corners, so the ring study's 42 runs are made seven times | benches/ring.py makes them in each corner's own folder, one after another, and each prints the same figures |
 | A .control block without quit | ngspice -b runs the circuit once more after the block and prints the .meas results a second time | benches/ring.sp ends its block with quit, and benches/ring.py takes a figure printed twice as garbled |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
