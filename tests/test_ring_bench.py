@@ -344,8 +344,9 @@ def test_frequency_against_hand_calculation(tmp_path):
 
     The plain load of 10 fF alone gives 167 MHz, 28 % above the run, since a node carries
     3.46 fF more of gates, junctions and overlaps. With them the formula reads 5 % below the
-    run, as the starved nodes of a stage dump their charge into the output when it switches.
-    15 % holds that and still fails a factor of 2 in the current, the load or the stages."""
+    run, probably from the charge of a stage's starved nodes reaching its output as it
+    switches, which no run has measured. 15 % holds that and still fails a factor of 2 in the
+    current, the load or the stages."""
     run = run_ring(tmp_path, "fixed")
     assert run.feed_ua == pytest.approx(10.0, rel=0.01)
     hand = run.feed_ua * 1e-6 / (ring.STAGES * (LOAD_FF + PARASITIC_FF) * 1e-15 * 1.2) / 1e6
