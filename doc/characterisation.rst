@@ -817,3 +817,112 @@ The wider copy is kept, since every output is under 1.0 % in the extracted run a
 other row is still met. The start-up rows were its cost. The larger gate of the copy
 loads VBNO and VBNC, and the slowest start moved from ss_wcs to ff_wcs, 125 C, from 3.71
 to 4.33 us with the 1 us ramp and from 4.76 to 5.50 us from zero, on the extracted netlist.
+
+10 Ring study
+=============
+
+10.1 Runs
+---------
+
+The ring bench runs a five-stage current-starved inverter ring at schematic level, each
+stage loaded by a kit MIM capacitor of 2.53 um x 2.53 um (10.0 fF) besides the next
+stage's gates. Its current enters a pMOS diode, whose copy feeds an nMOS diode, and both
+starve every stage. The ring is fed once from ISNK1 of the extracted cgm_bias, and once
+from one rppd of 1u x 328u into an nMOS diode, copied 1:1, which gives 10.0 uA at tt and
+27 C. The figures below come from ``signoff sim signoff/ribstrand.toml ring -j 7``, run on
+2026-12-25, which made the 42 runs at the 7 corners and -40, 27 and 125 C at 1.2 V for each
+corner's command.
+
+10.2 Results
+------------
+
+The frequencies in MHz are given in the following table, each feed at the three
+temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cgm_bias, -40 C
+     - cgm_bias, 27 C
+     - cgm_bias, 125 C
+     - Resistor, -40 C
+     - Resistor, 27 C
+     - Resistor, 125 C
+   * - tt
+     - 92.75
+     - 128.47
+     - 198.10
+     - 124.83
+     - 129.90
+     - 133.94
+   * - ss_wcs
+     - 77.48
+     - 106.95
+     - 164.52
+     - 98.78
+     - 105.13
+     - 113.24
+   * - ff_bcs
+     - 107.48
+     - 150.49
+     - 234.00
+     - 153.11
+     - 155.00
+     - 153.53
+   * - ss_bcs
+     - 99.42
+     - 137.24
+     - 205.97
+     - 114.30
+     - 121.16
+     - 130.17
+   * - ff_wcs
+     - 81.12
+     - 112.56
+     - 175.75
+     - 130.55
+     - 131.84
+     - 130.14
+   * - sf
+     - 92.82
+     - 128.13
+     - 197.21
+     - 121.18
+     - 125.93
+     - 129.38
+   * - fs
+     - 92.54
+     - 128.50
+     - 198.12
+     - 128.25
+     - 133.39
+     - 138.00
+
+On cgm_bias the ring spreads by 1.218 of its frequency at tt and 27 C, from 77.48 MHz at
+ss_wcs and -40 C to 234.00 MHz at ff_bcs and 125 C. On the resistor it spreads by 0.433,
+from 98.78 MHz at ss_wcs and -40 C to 155.00 MHz at ff_bcs and 27 C. ring.spread_gain is
+0.433 / 1.218 = 0.355, under the stretch row's 1.0. The ring spreads about three times
+more on cgm_bias than on a plain resistor, so for this ring cgm_bias makes the drift
+worse, and the row is missed.
+
+10.3 Why it spreads
+-------------------
+
+A current-starved stage slews its load over the swing at the starving current, so its
+delay goes as C V / I and the frequency follows the feed. Across all 42 runs the frequency
+over the feed current stays between 11.3 and 13.3 MHz/uA, and the spread of each ring is
+very nearly that of its current. The cgm_bias feed runs from 6.20 uA at ff_wcs and -40 C
+to 18.24 uA at ss_bcs and 125 C. A constant-gm current goes as 1 / (mu Rs^2), and the
+mobility falls with temperature, so the current doubles from -40 to 125 C at every corner,
+and Rs at its bcs and wcs ends moves it further. The resistor's current is (VDD - VGS) / R,
+from 8.38 to 11.82 uA, which moves only with R and a little with the diode's VGS. The
+ring's own devices add less, the ratio of frequency to current falling by about a tenth
+at the ss corners.
+
+At tt and 27 C on the resistor feed, 9.996 uA gives 129.9 MHz. The form f = I / (N C V),
+with N = 5 stages, V = 1.2 V and the MIM's 10.0 fF alone, gives 166.6 MHz, 28 % high. Each
+node also carries 3.46 fF of the next stage's gates, its own drain junctions and its
+overlaps, read from the kit model's operating point, and with 13.46 fF the form gives
+123.7 MHz, 5 % below the run. tests/test_ring_bench.py holds the run to this form within
+15 %, which a factor of 2 in the current, the load or the stage count would fail.

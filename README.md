@@ -23,7 +23,8 @@ floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.pn
 of that picture. `make checks` runs the project's own placement, ring, LU.b and wide-metal
 spacing checks on every built layout, cgm_bias among them. The wide-metal spacing check
 (`make check-wide-space`) prints the least spacing beside a wide line of Metal1 to Metal5 and
-TopMetal2 for each rule. `benches/crossings.sh` runs
+TopMetal2 for each rule. `signoff sim signoff/ribstrand.toml ring` runs the ring study of doc/characterisation.rst,
+section 10, which `signoff run` also makes. `benches/crossings.sh` runs
 the op, restart, compliance and startup benches on the extracted cell at the crossings of
 doc/crossings.rst, outside CI. `.ci/run` calls `make test` and prints the open
 items of signoff/pending. From the venv,
