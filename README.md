@@ -32,6 +32,8 @@ items of signoff/pending. From the venv,
 `python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
 `signoff sim signoff/ribstrand.toml op --schematic` runs the op bench of cgm_bias at every
 corner, and `python -m ribstrand.opcheck` prints its replica figures beside the device probes.
+models/cgm_bias.va is a Verilog-A model of the cell's outputs at tt for OpenVAF and ngspice,
+described in doc/model.rst, and `python -m ribstrand.views.vafit` refits it to the extracted runs.
 
 ## 2 Tools
 
@@ -43,6 +45,7 @@ The project needs the following tools on the machine. The venv holds its Python 
 | IHP SG13G2 kit under `$PDK_ROOT` | models, PCells (SG13_dev) and rule decks |
 | Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil and pytest |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
+| OpenVAF | compiles the Verilog-A model of cgm_bias for the unit tests |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in signoff/pending, which is the one list of unmet
@@ -88,11 +91,12 @@ The repository is laid out as follows.
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b, wide-metal spacing) |
-| ribstrand/views/ | the picture of a built GDS and the area of cgm_bias by region |
+| ribstrand/views/ | the picture of a built GDS, the area of cgm_bias by region and the fit of its Verilog-A model |
+| models/ | the Verilog-A model of cgm_bias, its generated fitted values and points, and the knee deck |
 | cells/ | generated netlists, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
-| doc/ | design review table, hand sizing, the characterisation runs and the crossing runs |
+| doc/ | design review table, hand sizing, the characterisation runs, the crossing runs and the model |
 
 DEVELOPERS.md holds the traps seen on this machine.
