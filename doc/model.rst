@@ -223,8 +223,9 @@ The worst errors found are the following.
 
 The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 201 %
 off at the op bench, and one with a current doubled or halved, which is 100 % or 50 % off,
-and the test holds both. It does not tell apart the sinks' and the sources' fitted values,
-which differ by 1.2 % at 27 C but by 8 % at -40 C and 4 % at 125 C.
+and the test holds both. The sinks' and the sources' currents differ by only 1.2 % at
+27 C, against 8 % at -40 C and 4 % at 125 C, so a model with the two kinds' currents
+exchanged fails at 27 C with little to spare, as the test holds too.
 
 7 Limits
 ========

@@ -117,6 +117,13 @@ def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
         vafit.held(vafit.errors("op", "27", model, points["op"]["27"]))
 
 
+# The two kinds differ by only 1.2 % at 27 C, just past the tolerance.
+def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
+    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": 9.998e-6, "src_i0": 9.884e-6})
+    with pytest.raises(vafit.FitError):
+        vafit.held(vafit.errors("op", "27", model, points["op"]["27"]))
+
+
 def test_missing_openvaf_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="openvaf"):
