@@ -16,7 +16,7 @@ BUILD         := build
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
 PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
 
-.PHONY: all venv netlists layouts cells views checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
+.PHONY: all venv netlists layouts lef cells views checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
 
 all: netlists layouts
 
@@ -38,6 +38,12 @@ netlists: $(SETUP)
 
 layouts: $(SETUP)
 	$(PY) -m ribstrand.build layout --out $(BUILD)/gds
+
+# The LEF abstract of the built cgm_bias. The committed lef/cgm_bias.lef is a copy of it,
+# which [[rebuilt]] holds equal to the one built here.
+lef: layouts
+	mkdir -p $(BUILD)/lef
+	$(PY) -m ribstrand.views.lef $(BUILD)/gds/cgm_bias.gds $(BUILD)/lef/cgm_bias.lef
 
 # Rewrites the committed netlists and the op bench's replicas, which [[rebuilt]] holds to the
 # built ones. The faults' builds run it too, so that a patched design gets its own replicas.
@@ -95,7 +101,7 @@ unit: $(SETUP)
 # ------------------------------------------------------------------------------
 
 # signoff exits 0 on PASS and OPEN; the last line is judged again so that no other verdict slips by.
-signoff: netlists layouts
+signoff: netlists layouts lef
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
 	tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -48,7 +48,8 @@ VIA3       = (49, 0)
 METAL4     = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TXT = (50, 25)
-METAL5     = (67, 0)       # Metal5 and TopMetal2 as the kit's KLayout layer map gives them
+METAL5     = (67, 0)       # Metal5 and the top metals as the kit's KLayout layer map gives them
+TOPMETAL1  = (126, 0)
 TOPMETAL2  = (134, 0)
 
 TEXT_OF = {METAL1: METAL1_TXT, METAL2: METAL2_TXT, METAL3: METAL3_TXT, METAL4: METAL4_TXT}

@@ -20,10 +20,15 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 bench's replicas in benches/replicas.sp from the design's sizes. `make views`
 draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
 floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
-of that picture. `make checks` runs the project's own placement, ring, LU.b and wide-metal
-spacing checks on every built layout, cgm_bias among them. The wide-metal spacing check
-(`make check-wide-space`) prints the least spacing beside a wide line of Metal1 to Metal5 and
-TopMetal2 for each rule. `signoff sim signoff/ribstrand.toml ring` runs the ring study of doc/characterisation.rst,
+of that picture. `make lef` writes the LEF abstract of the built cgm_bias to
+build/lef/cgm_bias.lef, and `make test` builds it before sign-off. Its pins are the
+whole Metal3 shapes under the port labels, the two rails and the eight output tracks
+that reach the right edge, and every other piece of metal is an obstruction on its own
+layer. The committed lef/cgm_bias.lef is a copy of the built file, which the sign-off
+holds equal to it and judges against the layout. `make checks` runs the project's own
+placement, ring, LU.b and wide-metal spacing checks on every built layout, cgm_bias among
+them. The wide-metal spacing check (`make check-wide-space`) prints the least spacing
+beside a wide line of Metal1 to Metal5 and TopMetal2 for each rule. `signoff sim signoff/ribstrand.toml ring` runs the ring study of doc/characterisation.rst,
 section 10, which `signoff run` also makes. `benches/crossings.sh` runs
 the op, restart, compliance and startup benches on the extracted cell at the crossings of
 doc/crossings.rst, outside CI. `.ci/run` calls `make test` and prints the open
@@ -88,8 +93,9 @@ The repository is laid out as follows.
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b, wide-metal spacing) |
-| ribstrand/views/ | the picture of a built GDS and the area of cgm_bias by region |
+| ribstrand/views/ | the picture of a built GDS, the area of cgm_bias by region and its LEF abstract |
 | cells/ | generated netlists, committed |
+| lef/ | the generated LEF abstract of cgm_bias, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
