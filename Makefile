@@ -35,15 +35,18 @@ $(SETUP):
 netlists: $(SETUP)
 	$(PY) -m ribstrand.build netlist --out $(BUILD)/cells
 	$(PY) -m ribstrand.replicas --out $(BUILD)/benches
+	$(PY) -m ribstrand.views.symbol --netlist $(BUILD)/cells/cgm_bias.spice --out $(BUILD)/cells
 
 layouts: $(SETUP)
 	$(PY) -m ribstrand.build layout --out $(BUILD)/gds
 
-# Rewrites the committed netlists and the op bench's replicas, which [[rebuilt]] holds to the
-# built ones. The faults' builds run it too, so that a patched design gets its own replicas.
+# Rewrites the committed netlists, the op bench's replicas and the xschem symbol of cgm_bias,
+# which [[rebuilt]] holds to the built ones. The faults' builds run it too, so that a patched
+# design gets its own replicas.
 cells: $(SETUP)
 	$(PY) -m ribstrand.build netlist --out cells
 	$(PY) -m ribstrand.replicas --out benches
+	$(PY) -m ribstrand.views.symbol --netlist cells/cgm_bias.spice --out cells
 
 # Picture and area by region of the built cgm_bias. The committed doc/cgm_bias.png is
 # generated here, copied from build/views by hand after a change of the layout.

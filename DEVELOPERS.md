@@ -32,6 +32,8 @@ project does about it.
 | Shielding in a two-layer check | klayout's separation check of a metal against its own wide part, with its default shielding, finds nothing between two wide lines, as the wide line's own edge on the gap counts as a shield | ribstrand/checks/wide_space.py checks with shielding off |
 | A command bench with no_corners | signoff still runs the command once for each of the seven corners, so the ring study's 42 runs are made seven times | benches/ring.py makes them in each corner's own folder, one after another, and each prints the same figures |
 | A .control block without quit | ngspice -b runs the circuit once more after the block and prints the .meas results a second time | benches/ring.sp ends its block with quit, and benches/ring.py takes a figure printed twice as garbled |
+| A subcircuit symbol without a schematic | xschem looks for cgm_bias.sch, writes an empty .subckt cgm_bias that hides the cell's netlist, and a spice_sym_def that includes the netlist makes it reorder the pins by the .subckt's names, so that a wrong pin order passes unseen | cells/cgm_bias.sym sets spice_primitive=true, and the user includes cells/cgm_bias.spice |
+| xschem in batch | it creates ~/.xschem at start and writes no netlist where HOME cannot hold it, and without --rcfile a user's ~/.xschem/xschemrc sets the library path | tests/test_symbol.py runs xschem with its own rcfile and a fresh HOME in the test's folder |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules

@@ -17,7 +17,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
 
 `make cells` rewrites the committed netlists in cells/ from the generators, and the op
-bench's replicas in benches/replicas.sp from the design's sizes. `make views`
+bench's replicas in benches/replicas.sp from the design's sizes. It also writes the xschem
+symbol cells/cgm_bias.sym from the cell's netlist with `python -m ribstrand.views.symbol`,
+its pins in the netlist's port order, and `make netlists` writes it to build/cells. `make views`
 draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
 floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
 of that picture. `make checks` runs the project's own placement, ring, LU.b and wide-metal
@@ -43,6 +45,7 @@ The project needs the following tools on the machine. The venv holds its Python 
 | IHP SG13G2 kit under `$PDK_ROOT` | models, PCells (SG13_dev) and rule decks |
 | Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil and pytest |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
+| xschem | netlists the symbol's testbench in the unit tests |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in signoff/pending, which is the one list of unmet
@@ -88,8 +91,8 @@ The repository is laid out as follows.
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b, wide-metal spacing) |
-| ribstrand/views/ | the picture of a built GDS and the area of cgm_bias by region |
-| cells/ | generated netlists, committed |
+| ribstrand/views/ | the picture of a built GDS, the area of cgm_bias by region and its xschem symbol |
+| cells/ | generated netlists and the xschem symbol of cgm_bias, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
