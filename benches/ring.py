@@ -2,6 +2,7 @@
 # benches/ring.py  Ring frequency spread on cgm_bias and on a resistor
 # ==============================================================================
 
+import argparse
 import os
 import re
 import sys
@@ -111,14 +112,16 @@ def corner_header(header: str, corner: Corner, temp: float) -> str:
     return header
 
 
-def deck_text(feed: str, header: str, corner: Corner, temp: float) -> str:
+def deck_text(feed: str, header: str, corner: Corner, temp: float, ring: Path = RING) -> str:
     """One run's deck; the cgm feed includes the cell from cells.spice one folder up."""
     if feed not in FEEDS:
         raise RingError(f"no feed {feed!r}")
+    if not ring.is_file():
+        raise RingError(f"the ring deck {ring} is missing")
     cell = ".include ../cells.spice\n" if feed == "cgm" else ""
     return (f"* ring study, {feed} feed at {corner.name}, {temp:g} C\n"
             + corner_header(header, corner, temp) + cell
-            + FEEDS[feed].read_text() + RING.read_text())
+            + FEEDS[feed].read_text() + ring.read_text())
 
 
 # ------------------------------------------------------------------------------
@@ -213,7 +216,7 @@ def run_one(deck: Path, folder: Path, temp: float) -> Run:
         raise RingError(f"{folder}: {error}") from None
 
 
-def study(folder: Path, header: str, netlist: str, points: list) -> dict:
+def study(folder: Path, header: str, netlist: str, points: list, ring: Path = RING) -> dict:
     """{(feed, corner, temp): Run} over points [(feed, Corner, temp)], run one after another.
 
     signoff starts this command once for each of its corners, so every corner's command
@@ -225,7 +228,7 @@ def study(folder: Path, header: str, netlist: str, points: list) -> dict:
         name = run_name(feed, corner.name, temp)
         deck = folder / "decks" / f"{name}.sp"
         deck.parent.mkdir(exist_ok=True)
-        deck.write_text(deck_text(feed, header, corner, temp))
+        deck.write_text(deck_text(feed, header, corner, temp, ring))
         results[(feed, corner.name, temp)] = run_one(deck, folder / name, temp)
     return results
 
@@ -254,8 +257,17 @@ def report(results: dict, corner_names: list) -> list:
     return lines
 
 
-def main() -> int:
+def arguments(argv: list) -> argparse.Namespace:
+    parser = argparse.ArgumentParser(prog="ring.py", description="ring frequency spread on cgm_bias and on a resistor")
+    parser.add_argument("--ring", type=Path, default=RING, help="ring deck after the feed (default benches/ring.sp)")
+    return parser.parse_args(argv)
+
+
+def main(argv: list = ()) -> int:
+    options = arguments(argv)
     try:
+        if not options.ring.is_file():
+            raise RingError(f"the ring deck {options.ring} is missing")
         names = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
         if not all(names.values()):
             raise RingError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must all be set")
@@ -268,7 +280,7 @@ def main() -> int:
         chosen = corners()
         points = [(feed, corner, temp) for feed in FEEDS for corner in chosen for temp in TEMPS]
         start = time.monotonic()
-        results = study(Path(names["DIR"]), header.read_text(), netlist.read_text(), points)
+        results = study(Path(names["DIR"]), header.read_text(), netlist.read_text(), points, options.ring)
         lines = report(results, [corner.name for corner in chosen])
     except RingError as error:
         print(f"ring: {error}", file=sys.stderr)
@@ -279,4 +291,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import io
+import math
 import sys
 from contextlib import redirect_stdout
 from pathlib import Path
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
 
 CASES   = ROOT / "tests" / "cases"
+GM_RING = ROOT / "benches" / "ring_gm.sp"
 ROW_MIN = 1.0          # ring_spread in the specification
 TT      = ring.Corner("tt", "tt", "typ", 1.2)
 SS_WCS  = ring.Corner("ss_wcs", "ss", "wcs", 1.2)
@@ -319,15 +321,67 @@ def test_command_without_its_inputs_fails(tmp_path, monkeypatch, trouble):
 
 
 # ------------------------------------------------------------------------------
+# Choice of the ring deck
+# ------------------------------------------------------------------------------
+
+def test_deck_defaults_to_the_signoff_ring():
+    text = ring.deck_text("fixed", header(), TT, 27.0)
+    assert text == ring.deck_text("fixed", header(), TT, 27.0, ring.RING)
+    assert text.endswith(ring.RING.read_text())
+    assert ring.arguments([]).ring == ring.RING
+
+
+def test_deck_takes_the_chosen_ring(tmp_path):
+    chosen = tmp_path / "other.sp"
+    chosen.write_text("* other ring\n.end\n")
+    text = ring.deck_text("cgm", header(), TT, 27.0, chosen)
+    assert text.endswith(ring.FEEDS["cgm"].read_text() + "* other ring\n.end\n")
+    assert "ring_stage" not in text
+
+
+def test_missing_ring_deck_fails(tmp_path):
+    with pytest.raises(ring.RingError, match="missing"):
+        ring.deck_text("fixed", header(), TT, 27.0, tmp_path / "none.sp")
+
+
+def test_command_runs_the_chosen_ring(tmp_path, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(ring, "run_deck", fake)
+    for name, value in command_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    with redirect_stdout(io.StringIO()):
+        assert ring.main(["--ring", str(GM_RING)]) == 0
+    decks = list((tmp_path / "tt" / "decks").glob("*.sp"))
+    assert len(decks) == 42 == len(fake.calls)
+    assert all("gm_stage" in deck.read_text() and "ring_stage" not in deck.read_text() for deck in decks)
+
+
+@pytest.mark.parametrize("argv", [["--ring", "none.sp"], ["--ring", "benches"]])
+def test_command_without_its_ring_deck_fails(tmp_path, monkeypatch, argv):
+    fake = FakeRuns()
+    monkeypatch.setattr(ring, "run_deck", fake)
+    for name, value in command_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    assert ring.main([argv[0], str(tmp_path / argv[1]) if argv[1] == "none.sp" else str(ROOT / argv[1])]) == 1
+    assert fake.calls == []
+
+
+def test_command_with_an_unknown_option_fails():
+    with pytest.raises(SystemExit) as stopped:
+        ring.main(["--rings", str(GM_RING)])
+    assert stopped.value.code != 0
+
+
+# ------------------------------------------------------------------------------
 # Runs of ngspice
 # ------------------------------------------------------------------------------
 
-def run_ring(tmp_path, feed: str, cell: Path = None) -> ring.Run:
+def run_ring(tmp_path, feed: str, cell: Path = None, deck_path: Path = ring.RING) -> ring.Run:
     (tmp_path / "decks").mkdir()
     if cell:
         (tmp_path / "cells.spice").write_text(cell.read_text())
     deck = tmp_path / "decks" / f"{feed}.sp"
-    deck.write_text(ring.deck_text(feed, header(), TT, 27.0))
+    deck.write_text(ring.deck_text(feed, header(), TT, 27.0, deck_path))
     return ring.run_one(deck, tmp_path / feed, 27.0)
 
 
@@ -360,3 +414,42 @@ def test_ring_on_a_starved_bias_does_not_oscillate_and_fails(tmp_path):
 def test_ring_on_a_dead_bias_fails(tmp_path):
     with pytest.raises(ring.RingError, match="did not oscillate"):
         run_ring(tmp_path, "cgm", CASES / "ring_dead_bias.spice")
+
+
+# Load of an output node of the C / gm ring at balance, from the kit's PSP operating point at
+# tt and 27 C (fF): the diode's gate and drain as one node (cgg 35.58 - cdg 12.21) with its
+# drain junction 0.99, the gate of the other side's cross-coupled device 7.22, the next
+# stage's pMOS gate 22.22, the drain junctions of the own cross-coupled device 0.21 and pMOS
+# 2.22, beside the MIM's 1.5 fF/um2 x 8.1 um x 8.1 um + 0.04 fF/um x 32.4 um.
+GM_MIM_FF  = 99.71
+GM_NODE_FF = 155.93
+
+
+def printed_figures(log: str) -> dict:
+    names = ("gm_load_us", "gds_load_us", "gm_cross_us", "gds_cross_us", "gds_pair_us")
+    return {name: ring.printed(log, name) for name in names}
+
+
+def test_gm_ring_against_hand_calculation(tmp_path):
+    """f = g / (2 pi C): four stages, each a single pole at g / C, turn 45 degrees each.
+
+    g is the node's conductance at balance, the diode's gm less the cross-coupled device's,
+    with the output conductances; C is the MIM and the devices' own load. The formula is the
+    small-signal one, and each stage gives 1.29 times the gain the ring needs at that frequency,
+    so the swing grows until it compresses the pair, which slows the ring: the run reads 26 %
+    below the formula. 35 % holds that and still fails a factor of 2 in g or in C."""
+    run = run_ring(tmp_path, "cgm", ROOT / "cells" / "cgm_bias.spice", GM_RING)
+    figures = printed_figures((tmp_path / "cgm" / "run.txt").read_text())
+    conductance = (figures["gm_load_us"] + figures["gds_load_us"] - figures["gm_cross_us"]
+                   + figures["gds_cross_us"] + figures["gds_pair_us"]) * 1e-6
+    hand = conductance / (2 * math.pi * GM_NODE_FF * 1e-15) / 1e6
+    assert run.feed_ua == pytest.approx(10.0, rel=0.05)
+    assert run.f_mhz == pytest.approx(hand, rel=0.35)
+
+    # Without the devices' load the formula would read twice the run.
+    assert hand * GM_NODE_FF / GM_MIM_FF > 1.35 * run.f_mhz
+
+
+def test_gm_ring_on_a_dead_bias_fails(tmp_path):
+    with pytest.raises(ring.RingError, match="did not oscillate|feed carries"):
+        run_ring(tmp_path, "cgm", CASES / "ring_dead_bias.spice", GM_RING)
