@@ -926,3 +926,103 @@ node also carries 3.46 fF of the next stage's gates, its own drain junctions and
 overlaps, read from the kit model's operating point, and with 13.46 fF the form gives
 123.7 MHz, 5 % below the run. tests/test_ring_bench.py holds the run to this form within
 15 %, which a factor of 2 in the current, the load or the stage count would fail.
+
+10.4 A delay that follows cgm_bias
+----------------------------------
+
+The gain is under 1, so one further run shows which delay cell would follow cgm_bias. The
+cell holds gm of a device at MN1's current density constant, gm1 x Rs = gm_rs from 0.956
+to 1.002, so a stage whose delay is C / gm of such a device follows only Rs and C. The deck
+benches/ring_gm.sp is a differential ring of four stages with one crossing. Each stage is
+a pMOS pair of 8u x 0.5u on a tail copied 1:1 from the feed, and each side is loaded by an
+nMOS diode of 2.8u x 2u, an nMOS of 0.56u x 2u cross-coupled from the other side, and a kit
+MIM of 8.1u x 8.1u (99.7 fF). At balance the diode and its cross device carry half the
+tail, 5 uA on 3.36u x 2u, which is MN1's width over length for each microampere. Each
+output node carries about 156 fF in all.
+
+The ring was run once outside CI on 2026-12-25, with the same feeds, corners and
+temperatures as the ring bench, by ``python3 benches/ring.py --ring benches/ring_gm.sp``
+with SIGNOFF_NETLIST set to the netlist of ``signoff extract signoff/ribstrand.toml
+cgm_bias`` and a header written by hand in the form that signoff gives the bench. The
+row ring_spread and the ring bench are unchanged. The frequencies in MHz are the
+following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cgm_bias, -40 C
+     - cgm_bias, 27 C
+     - cgm_bias, 125 C
+     - Resistor, -40 C
+     - Resistor, 27 C
+     - Resistor, 125 C
+   * - tt
+     - 34.75
+     - 34.09
+     - 35.89
+     - 41.63
+     - 34.31
+     - 28.04
+   * - ss_wcs
+     - 34.21
+     - 32.80
+     - 32.69
+     - 39.60
+     - 32.43
+     - 25.51
+   * - ff_bcs
+     - 35.28
+     - 35.98
+     - 40.04
+     - 43.65
+     - 36.62
+     - 31.35
+   * - ss_bcs
+     - 39.78
+     - 38.33
+     - 38.13
+     - 43.25
+     - 35.44
+     - 27.93
+   * - ff_wcs
+     - 29.81
+     - 30.23
+     - 33.84
+     - 39.63
+     - 33.21
+     - 28.60
+   * - sf
+     - 35.89
+     - 34.86
+     - 35.82
+     - 41.99
+     - 34.48
+     - 27.58
+   * - fs
+     - 33.52
+     - 33.33
+     - 36.05
+     - 41.19
+     - 34.12
+     - 28.60
+
+On cgm_bias this ring spreads by 0.300, from 29.81 MHz at ff_wcs and -40 C to 40.04 MHz at
+ff_bcs and 125 C, and on the resistor by 0.529, so its gain would be 1.763. Its frequency
+on cgm_bias follows the resistor corner, fast at bcs and slow at wcs, as gm = gm_rs / Rs
+predicts, and barely moves with temperature. On the resistor feed the load's gm follows a
+current that hardly changes while the mobility falls, so the ring slows by a third from
+-40 to 125 C.
+
+At tt and 27 C on the cgm_bias feed, the operating point gives a load conductance of
+45.11 uS (the diode's 52.00 uS and the output conductances, less the cross device's
+9.66 uS) on 155.9 fF. Four poles turning 45 degrees each give f = g / (2 pi C) = 46.05 MHz,
+against 34.09 MHz in the run, 26 % below, which the large swing of the pairs probably
+explains and no run has measured. tests/test_ring_bench.py holds the run to this estimate
+within 35 %, which a factor of 2 in g or C would fail. Two other loads were tried at three
+points each. A cross device of half the diode's width switched the whole tail, and the
+delay then followed the current, and a diode alone left too little gain to oscillate.
+
+So the platform group's ring VCOs and timers would follow cgm_bias only if their delay is
+set by C / gm of devices at MN1's current density. A current-starved inverter, whose delay
+goes as C V / I, spreads about three times more on cgm_bias than on a plain resistor.
