@@ -1010,7 +1010,7 @@ following.
 On cgm_bias this ring spreads by 0.300, from 29.81 MHz at ff_wcs and -40 C to 40.04 MHz at
 ff_bcs and 125 C, and on the resistor by 0.529, so its gain would be 1.763. Its frequency
 on cgm_bias follows the resistor corner, fast at bcs and slow at wcs, as gm = gm_rs / Rs
-predicts, and barely moves with temperature. On the resistor feed the load's gm follows a
+predicts, and moves by at most 14 % with temperature at any corner. On the resistor feed the load's gm follows a
 current that hardly changes while the mobility falls, so the ring slows by a third from
 -40 to 125 C.
 
