@@ -14,9 +14,10 @@ BUILD         := build
 # ------------------------------------------------------------------------------
 
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
-PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2
+PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2 \
+            matplotlib==3.11.2
 
-.PHONY: all venv netlists layouts lef cells views checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
+.PHONY: all venv netlists layouts lef cells views plot-runs plots checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
 
 all: netlists layouts
 
@@ -61,6 +62,21 @@ views: layouts
 	$(PY) -m ribstrand.views.picture $(BUILD)/gds/cgm_bias.gds $(BUILD)/views/cgm_bias.png
 	$(PY) -m ribstrand.views.area $(BUILD)/gds/cgm_bias.gds > $(BUILD)/views/cgm_bias_area.part
 	mv $(BUILD)/views/cgm_bias_area.part $(BUILD)/views/cgm_bias_area.txt
+
+PLOTS ?= doc/plots
+
+# The datasheet's runs on the extracted cgm_bias, outside CI. The Monte Carlo run of 300
+# samples takes the longest.
+plot-runs: netlists layouts
+	signoff sim $(CONFIG) op supply compliance startup --corner tt -j 2 --out $(BUILD)/ds_tt
+	signoff sim $(CONFIG) op -j 2 --out $(BUILD)/ds_op
+	signoff sim $(CONFIG) startup --corner ff_wcs --at ramp_us=1 --at temp=125 -j 1 --out $(BUILD)/ds_start
+	signoff sim $(CONFIG) mc --samples 300 -j 2 --out $(BUILD)/ds_mc
+
+# The plots of doc/datasheet.rst, written from the runs of plot-runs into doc/plots.
+plots: layouts
+	$(PY) -m ribstrand.views.plots --tt $(BUILD)/ds_tt --op $(BUILD)/ds_op --startup $(BUILD)/ds_start \
+	    --mc $(BUILD)/ds_mc --gds $(BUILD)/gds/cgm_bias.gds --out $(PLOTS)
 
 # ------------------------------------------------------------------------------
 # Own checks and tests

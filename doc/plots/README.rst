@@ -1,0 +1,26 @@
+.. =============================================================================
+.. doc/plots/README.rst  Note on the generated plots of the datasheet
+.. =============================================================================
+
+The pictures in this folder are generated and are not edited by hand.
+``python -m ribstrand.views.plots`` wrote them, run by ``make plots`` from the runs that
+``make plot-runs`` makes on the extracted cgm_bias. The cgm_bias datasheet, section 3, names
+each run and its command. The pictures are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - supply.png
+     - each output against VDD at tt and -40, 27 and 125 C
+   * - compliance.png
+     - each output against its own voltage at tt and -40, 27 and 125 C
+   * - gm_rs.png
+     - gm Rs of MN1 over the seven corners and three temperatures
+   * - startup.png
+     - the outputs after a 1 us ramp of VDD at ff_wcs and 125 C
+   * - mc.png
+     - a histogram of each output over 300 mismatch samples at tt and 27 C
+   * - layout.png
+     - the built cgm_bias, drawn by KLayout

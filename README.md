@@ -41,6 +41,10 @@ items of signoff/pending. From the venv,
 corner, and `python -m ribstrand.opcheck` prints its replica figures beside the device probes.
 models/cgm_bias.va is a Verilog-A model of the cell's outputs at tt for OpenVAF and ngspice,
 described in doc/model.rst, and `python -m ribstrand.views.vafit` refits it to the extracted runs.
+doc/datasheet.rst is the datasheet of cgm_bias, with its ports, its rows on the extracted
+netlist, its known limits and the verdict of the release check. `make plot-runs` makes its
+runs on the extracted cell (the 300-sample mismatch run takes the longest), and `make plots`
+writes its plots into doc/plots from them with `python -m ribstrand.views.plots`.
 
 ## 2 Tools
 
@@ -50,7 +54,7 @@ The project needs the following tools on the machine. The venv holds its Python 
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS by Magic and netgen, extraction, the specification's rows and the faults |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, PCells (SG13_dev) and rule decks |
-| Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil and pytest |
+| Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil, pytest and matplotlib |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
 | OpenVAF | compiles the Verilog-A model of cgm_bias for the unit tests |
 | xschem | netlists the symbol's testbench in the unit tests |
@@ -99,13 +103,13 @@ The repository is laid out as follows.
 | ribstrand/schematic/ | Hdl21 generators |
 | ribstrand/layout/ | klayout.db generators |
 | ribstrand/checks/ | own checks on built GDS (placement, ring continuity, LU.b, wide-metal spacing) |
-| ribstrand/views/ | the picture of a built GDS, the area of cgm_bias by region, its LEF abstract, its xschem symbol and the fit of its Verilog-A model |
+| ribstrand/views/ | the picture of a built GDS, the area of cgm_bias by region, its LEF abstract, its xschem symbol, the fit of its Verilog-A model and the datasheet's plots |
 | models/ | the Verilog-A model of cgm_bias, its generated fitted values and points, and the knee deck |
 | cells/ | generated netlists and the xschem symbol of cgm_bias, committed |
 | lef/ | the generated LEF abstract of cgm_bias, committed |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
-| doc/ | design review table, hand sizing, the characterisation runs, the crossing runs and the model |
+| doc/ | datasheet and its plots, design review table, hand sizing, the characterisation runs, the crossing runs and the model |
 
 DEVELOPERS.md holds the traps seen on this machine.
