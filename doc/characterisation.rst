@@ -943,7 +943,7 @@ output node carries about 156 fF in all.
 The ring was run once outside CI on 2026-12-25, with the same feeds, corners and
 temperatures as the ring bench, by ``python3 benches/ring.py --ring benches/ring_gm.sp``
 with SIGNOFF_NETLIST set to the netlist of ``signoff extract signoff/ribstrand.toml
-cgm_bias`` and a header written by hand in the form that signoff gives the bench. The
+cgm_bias`` and a header file made for this run in the form that signoff gives the bench. The
 row ring_spread and the ring bench are unchanged. The frequencies in MHz are the
 following.
 

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2
 * ==============================================================================
 * tests/cases/cgm_bias_tb.sch  cgm_bias symbol on the op bench's nets
 * ==============================================================================
-* Written by hand. Each label sits on one pin of cells/cgm_bias.sym and carries
+* No script writes this file. Each label sits on one pin of cells/cgm_bias.sym and carries
 * the net that benches/op.sp gives that port, so that xschem's instance line can
 * stand in for the bench's own. A label off its pin leaves the pin on a net of
 * xschem's naming, which the test takes as a failure.

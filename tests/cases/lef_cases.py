@@ -7,14 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ribstrand import kit
-
-
-def _edit(built: Path, out: Path, change) -> Path:
-    layout = db.Layout()
-    layout.read(str(built))
-    change(layout, layout.top_cell())
-    layout.write(str(out))
-    return out
+from view_cases import _edit
 
 
 def _texts(layout, top, spec):

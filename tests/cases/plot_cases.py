@@ -11,12 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import settle_post  # noqa: E402
+from ribstrand.views.plots import CORNERS, OUTPUTS, TEMPS  # noqa: E402
 
-TEMPS    = (-40, 27, 125)
-CORNERS  = ("tt", "ss_wcs", "ff_bcs", "ss_bcs", "ff_wcs", "sf", "fs")
-SINKS    = [f"isnk{k}" for k in range(1, 5)]
-SOURCES  = [f"isrc{k}" for k in range(1, 5)]
-OUTPUTS  = SINKS + SOURCES
 RELEASE  = 1.0            # us
 WINDOW   = 60.0           # us
 SETTLE   = 2.5            # us of the rise's time constant
