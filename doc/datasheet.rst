@@ -543,10 +543,10 @@ and at every supply. It reads 17.7 to 17.9 mV at ff_wcs, 32.6 to 32.8 mV at ff_b
 12 Release check
 ================
 
-The release check was run once, with ``signoff run signoff/ribstrand.toml --release`` after
-``make netlists layouts lef``, on 2026-12-25. It ran in the working copy in which this datasheet
-was written, whose design, views and configuration are those of the commit before it. Its
-checks ended as follows.
+The release check was run with ``signoff run signoff/ribstrand.toml --release`` after
+``make netlists layouts lef``, in the project's own folder beside the locked specification,
+on 2026-12-25, on the commit that adds this datasheet. It took 10 min 58 s. Its checks ended
+as follows.
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +554,7 @@ checks ended as follows.
    * - Check
      - Result
    * - lock
-     - not applicable, as the run's folder has no ../shared/lock beside it
+     - 3 of 3 items passed
    * - rebuilt
      - 13 of 13 items passed
    * - lef
@@ -566,21 +566,25 @@ checks ended as follows.
    * - drc
      - 10 of 10 items passed
    * - spec
-     - 17 of 17 items passed, in 1,521 s
+     - 17 of 17 items passed, in 594 s
    * - goals
      - not applicable, as no goal has a bound
    * - faults
      - 5 of 5 items passed
 
-Its last line reads ``SIGNOFF PASS ribstrand: 7 passed; not applicable: lock, goals``. No row
-and no check is open. Every worst figure that it printed for the rows of section 4 equals the
-one given there from the extracted set, and its 40-sample mismatch figures are those of
-section 8.
+Its last line reads ``SIGNOFF PASS ribstrand: 8 passed; not applicable: goals``. No check of
+signoff is open, and every worst figure that it printed for the rows of section 4 equals the
+one given there from the extracted set.
 
-The stretch rows area and ring_spread and the project row core_margin were printed as missed,
-with the figures of section 4.2, and gate nothing. Section 11 gives their reasons. The pending
-list then held only the project's own rows, the three listed misses of own test cases and the
-row for this datasheet, which signoff does not judge.
+No release is claimed. The stretch rows area and ring_spread and the project row core_margin
+were printed as missed, with the figures of section 4.2, and section 11 gives their reasons.
+signoff/pending still holds three listed misses of the project's own test cases, the gateless
+ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank, and the
+project cuts no release while that list holds a row.
+
+An earlier release run, made in a working copy without the locked specification beside it,
+ended in ``SIGNOFF PASS ribstrand: 7 passed; not applicable: lock, goals`` with the same
+figures, its spec check taking 1,521 s on a machine shared with other runs.
 
 The run printed the following notes beside its verdict.
 
@@ -589,6 +593,3 @@ The run printed the following notes beside its verdict.
   transient's first point, with VDD at 0 V, converged only by ngspice's transient fallback
   after a singular matrix at a floating inner node. Each of these runs settled in at most
   3.21 us after the 1 us ramp and at once after the others.
-* The lock was not compared in this run. The locked limits file under /work/shared/lock is
-  equal to signoff/ribstrand.limits.toml, and the project's pending list holds a subset of the
-  locked one's rows, by a plain diff made on the same day.
