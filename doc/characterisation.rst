@@ -633,9 +633,8 @@ and MN2's unit count from DESIGN through benches/replicas.sp, which ``make cells
 so under mirror_2x its MN2 replica has two units, as the cell's MN2 has. On the patched
 copy's schematic at tt, 27 C and 1.2 V, the bench reads gm_rs of 0.61594 and the device
 probe reads 0.61594, and tests/test_replicas.py holds the two within 0.5 %. With the
-four hand-typed units of before, the bench read 0.308 at that point. The faults check of
-section 8.6 predates the written replicas, so its gm_rs figure for mirror_2x is that of
-four units.
+four hand-typed units of before, the bench read 0.308 at that point. Section 8.6 gives
+the faults check's figure with the written replicas.
 
 8.6 Faults on the layout
 ------------------------
@@ -654,13 +653,15 @@ results are the following.
      - Row failed in the faults check
    * - mirror_2x
      - 213 devices and 10 ports match
-     - gm_rs, 0.273 at ss_bcs, 125 C
+     - gm_rs, 0.546 at ss_bcs, 125 C
    * - startup_open
      - 215 devices and 10 ports match
      - startup_zero, 60 us at tt, -40 C
 
 The failed rows are from the faults check of ``signoff run signoff/ribstrand.toml -v``
-on 2026-12-25. ring_deleted draws cgm_bias's core pair without its p+ ring, and the ring
+on 2026-12-25. The gm_rs figure is from ``signoff run signoff/ribstrand.toml --only faults
+-v``, stopped once mirror_2x had run, with the written replicas, which read 0.546 to 0.783
+over every corner and temperature. The four hand-typed units of before read 0.273. ring_deleted draws cgm_bias's core pair without its p+ ring, and the ring
 check finds the pair's gates outside every closed ring. dummy_removed leaves one dummy out
 of every common-centroid pair, the core pair of cgm_bias among them, and the placement
 check finds it.

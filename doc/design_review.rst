@@ -215,7 +215,7 @@ following.
      - The faults check of ``signoff run`` in ``make test``. mirror_2x patches
        ribstrand/design.py, which both generators read, and startup_open the schematic and the
        layout's connection table alike. Each builds both views again on the copy and fails its
-       row on the copy's extracted netlist, spec:gm_rs at 0.273 (ss_bcs 125 C) and
+       row on the copy's extracted netlist, spec:gm_rs at 0.546 (ss_bcs 125 C) and
        spec:startup_zero at 60 us (tt -40 C). ring_deleted and dummy_removed act on cgm_bias's
        core pair and are caught by the ring and placement checks.
    * - R12, output bank order gives the outputs different centroids

@@ -181,6 +181,14 @@ def _legend(axis) -> None:
     axis.legend(fontsize=7, loc="best", frameon=False)
 
 
+def _label_panels(panels, xlabel: str) -> None:
+    for axis, title in panels:
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel(xlabel, fontsize=8)
+        axis.set_ylabel("Current (uA)", fontsize=8)
+        _legend(axis)
+
+
 def supply_figure(runs: Path):
     """Every output against VDD at tt and three temperatures."""
     figure, (sinks, sources) = _two_panels("Output current against VDD, tt, outputs at 0.6 V")
@@ -190,11 +198,7 @@ def supply_figure(runs: Path):
             for k, name in enumerate(names):
                 axis.plot(columns["v-sweep"], columns[name], color=COLOURS[temp], linewidth=1,
                           label=f"{temp} C" if k == 0 else None)
-    for axis, kind in ((sinks, "Sinks ISNK1 to ISNK4"), (sources, "Sources ISRC1 to ISRC4")):
-        axis.set_title(kind, fontsize=9)
-        axis.set_xlabel("VDD (V)", fontsize=8)
-        axis.set_ylabel("Current (uA)", fontsize=8)
-        _legend(axis)
+    _label_panels(((sinks, "Sinks ISNK1 to ISNK4"), (sources, "Sources ISRC1 to ISRC4")), "VDD (V)")
     return figure
 
 
@@ -208,11 +212,8 @@ def compliance_figure(runs: Path):
                 columns = table(folder / f"{stem}{k}.txt", ["v-sweep", column])
                 axis.plot(columns["v-sweep"], columns[column], color=COLOURS[temp], linewidth=1,
                           label=f"{temp} C" if k == 1 else None)
-    for axis, kind in ((sinks, "Sinks, each swept alone"), (sources, "Sources, each swept alone")):
-        axis.set_title(kind, fontsize=9)
-        axis.set_xlabel("Output voltage (V)", fontsize=8)
-        axis.set_ylabel("Current (uA)", fontsize=8)
-        _legend(axis)
+    _label_panels(((sinks, "Sinks, each swept alone"), (sources, "Sources, each swept alone")),
+                  "Output voltage (V)")
     return figure
 
 
