@@ -1,10 +1,11 @@
 * restart.sp  Release of cgm_bias from a forced zero-current state at full supply
 * ==============================================================================
-* Every bias net starts where the cell carries nothing: VBN, VBNC and VBNO at VSS,
-* VBP, VBPC, VBPO and SU at VDD. The .ic holds them only in the transient's first
-* point, without uic, so that the extracted netlist's pieces of a net follow too.
-* The reference is the working point of this deck's own .op, found from the
-* .nodeset below. The transient writes restart.txt for benches/settle_post.py.
+* Bench switches hold every bias net where the cell carries nothing until the
+* release: VBN, VBNC and VBNO at VSS, VBP, VBPC, VBPO and SU at VDD. They act
+* through sources and not through .ic, so that every extracted piece of a net
+* follows its labelled piece through the wiring resistance. The reference is the
+* working point of this deck's own .op, found from the .nodeset below, with the
+* switches open. The transient writes restart.txt for benches/settle_post.py.
 * ==============================================================================
 
 .param vout = 0.6
@@ -12,8 +13,10 @@
 * Gear integration, since the trapezoidal rule left the output currents ringing
 * step to step without decay after the release.
 .option method=gear
-.param window_us = 60
-.csparam window = {window_us}
+.param window_us  = 60
+.param release_ns = 1
+.csparam window     = {window_us}
+.csparam release_ns = {release_ns}
 
 * supply and loads
 Vdd     vdd    0      {vdd}
@@ -31,9 +34,18 @@ Vsrc4   src4   0      {vout}
 .nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.50 v(xdut.VBNO)=0.30 v(xdut.SU)=0.06
 .nodeset v(xdut.VBP)=0.74 v(xdut.VBPC)=0.60 v(xdut.VBPO)=0.76
 
-* zero-current state for the transient
-.ic v(xdut.VBN)=0 v(xdut.VBNC)=0 v(xdut.VBNO)=0
-.ic v(xdut.VBP)={vdd} v(xdut.VBPC)={vdd} v(xdut.VBPO)={vdd} v(xdut.SU)={vdd}
+* zero-current state until the release
+* The .op takes the control's DC value of 0, so the switches stay open there, and
+* the transient starts from its PWL value of 1 with every switch closed.
+Vhold   hold   0      DC 0 PWL(0 1 {release_ns * 1n} 1 {release_ns * 1n + 1n} 0)
+.model  force  sw     vt=0.5 vh=0.1 ron=10 roff=1e15
+Sbn     xdut.VBN   0      hold  0  force
+Sbnc    xdut.VBNC  0      hold  0  force
+Sbno    xdut.VBNO  0      hold  0  force
+Sbp     xdut.VBP   vdd    hold  0  force
+Sbpc    xdut.VBPC  vdd    hold  0  force
+Sbpo    xdut.VBPO  vdd    hold  0  force
+Ssu     xdut.SU    vdd    hold  0  force
 
 .control
 set wr_singlescale
@@ -56,9 +68,10 @@ let ref = 1e6 * i(Vsrc3)
 echo "ref_isrc3_ua = $&ref"
 let ref = 1e6 * i(Vsrc4)
 echo "ref_isrc4_ua = $&ref"
-echo "release_us = 0"
+let release = (release_ns + 1) * 1e-3
+echo "release_us = $&release"
 echo "window_us = $&window"
-let stop = window * 1e-6
+let stop = (release + window) * 1e-6
 let step = 0.2e-6
 tran $&step $&stop 0 $&step
 let isnk1 = -1e6 * i(Vsnk1)

@@ -9,42 +9,40 @@ that LVS compares two independent descriptions of each cell.
 
 ## 1 Set-up and use
 
-Two commands do all the set-up on a fresh machine, from the project's root.
+Every command runs from the project's root. The following table gives them in the order
+that a user needs them, from a fresh machine to a new release.
 
 | Command | What it does |
 |---|---|
 | `make` | makes the project's venv and builds the default cells' netlists (build/cells), the op bench's replicas (build/benches) and layouts (build/gds) from source |
 | `make test` | runs the unit tests, the own checks on the built layouts and `signoff run signoff/ribstrand.toml` |
+| `.ci/run` | installs what CI needs, calls `make test` and prints the open items of signoff/pending |
+| `make cells` | rewrites the committed netlists in cells/, the op bench's replicas in benches/replicas.sp and the xschem symbol cells/cgm_bias.sym from the generators |
+| `make netlists` | writes the same netlists, replicas and symbol to build/ |
+| `make layouts` | builds every layout into build/gds |
+| `make checks` | runs the project's own placement, ring, LU.b and wide-metal spacing checks on every built layout |
+| `make check-wide-space` | prints the least spacing beside a wide line of Metal1 to Metal5 and TopMetal2 for each rule |
+| `make lef` | writes the LEF abstract of the built cgm_bias to build/lef/cgm_bias.lef |
+| `make views` | draws the built cgm_bias into build/views/cgm_bias.png and writes its area by floorplan region to build/views/cgm_bias_area.txt |
+| `make plot-runs` | makes the datasheet's runs on the extracted cell, of which the 300-sample mismatch run takes the longest |
+| `make plots` | writes the datasheet's plots into doc/plots from those runs with `python -m ribstrand.views.plots` |
+| `signoff sim signoff/ribstrand.toml op --schematic` | runs the op bench of cgm_bias on its schematic at every corner |
+| `signoff sim signoff/ribstrand.toml ring` | runs the ring study of doc/characterisation.rst, section 10, which `signoff run` also makes |
+| `benches/crossings.sh` | runs the op, restart, compliance and startup benches on the extracted cell at the crossings of doc/crossings.rst, outside CI |
+| `python -m ribstrand.opcheck` | prints the op bench's replica figures beside the device probes, from the venv |
+| `python -m ribstrand.sizing` | prints the first sizes of the bias cell, from the venv |
+| `python -m ribstrand.fit --write` | refits the SG13G2 sizing record to the kit's models, from the venv |
+| `python -m ribstrand.views.vafit` | refits the Verilog-A model models/cgm_bias.va to the extracted runs, from the venv |
+| `signoff run signoff/ribstrand.toml --release` | the release check, in which nothing may be open |
 
-`make cells` rewrites the committed netlists in cells/ from the generators, and the op
-bench's replicas in benches/replicas.sp from the design's sizes. It also writes the xschem
-symbol cells/cgm_bias.sym from the cell's netlist with `python -m ribstrand.views.symbol`,
-its pins in the netlist's port order, and `make netlists` writes it to build/cells. `make views`
-draws the built cgm_bias with KLayout into build/views/cgm_bias.png and writes its area by
-floorplan region to build/views/cgm_bias_area.txt. The committed doc/cgm_bias.png is a copy
-of that picture. `make lef` writes the LEF abstract of the built cgm_bias to
-build/lef/cgm_bias.lef, and `make test` builds it before sign-off. Its pins are the
-whole Metal3 shapes under the port labels, the two rails and the eight output tracks
-that reach the right edge, and every other piece of metal is an obstruction on its own
-layer. The committed lef/cgm_bias.lef is a copy of the built file, which the sign-off
-holds equal to it and judges against the layout. `make checks` runs the project's own
-placement, ring, LU.b and wide-metal spacing checks on every built layout, cgm_bias among
-them. The wide-metal spacing check (`make check-wide-space`) prints the least spacing
-beside a wide line of Metal1 to Metal5 and TopMetal2 for each rule. `signoff sim signoff/ribstrand.toml ring` runs the ring study of doc/characterisation.rst,
-section 10, which `signoff run` also makes. `benches/crossings.sh` runs
-the op, restart, compliance and startup benches on the extracted cell at the crossings of
-doc/crossings.rst, outside CI. `.ci/run` calls `make test` and prints the open
-items of signoff/pending. From the venv,
-`python -m ribstrand.sizing` prints the first sizes of the bias cell, and
-`python -m ribstrand.fit --write` refits the SG13G2 sizing record to the kit's models.
-`signoff sim signoff/ribstrand.toml op --schematic` runs the op bench of cgm_bias at every
-corner, and `python -m ribstrand.opcheck` prints its replica figures beside the device probes.
+The symbol's pins follow the netlist's port order. The LEF abstract's pins are the whole
+Metal3 shapes under the port labels, the two rails and the eight output tracks that reach
+the right edge, and every other piece of metal is an obstruction on its own layer. The
+committed doc/cgm_bias.png and lef/cgm_bias.lef are copies of the built files, and the
+sign-off holds the LEF equal to the built one and judges it against the layout.
 models/cgm_bias.va is a Verilog-A model of the cell's outputs at tt for OpenVAF and ngspice,
-described in doc/model.rst, and `python -m ribstrand.views.vafit` refits it to the extracted runs.
-doc/datasheet.rst is the datasheet of cgm_bias, with its ports, its rows on the extracted
-netlist, its known limits and the verdict of the release check. `make plot-runs` makes its
-runs on the extracted cell (the 300-sample mismatch run takes the longest), and `make plots`
-writes its plots into doc/plots from them with `python -m ribstrand.views.plots`.
+described in doc/model.rst. doc/datasheet.rst is the datasheet of cgm_bias, with its ports,
+its rows on the extracted netlist, its known limits and the verdict of the release check.
 
 ## 2 Tools
 
