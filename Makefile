@@ -89,17 +89,19 @@ PLACEMENT := $(PY) -m ribstrand.checks.placement
 CGM_BIAS  := $(BUILD)/gds/cgm_bias.gds
 
 # Each pair and bank of cgm_bias is judged in its own instance. A and B of each pair share one gate
-# net, so the nets of their drains tell them apart.
+# net, so the nets of their drains tell them apart. Every call states its ratio as drawn, the units
+# of A and B of a pair, or the fingers of a bank's reference and of each output in turn.
 check-placement: layouts
-	$(PLACEMENT) $(BUILD)/gds/ccpair.gds $(BUILD)/gds/ccpair_two_rows.gds
-	$(PLACEMENT) --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
-	$(PLACEMENT) --bank --reference DR --outputs D1,D2 --kind pmos --bulk S $(BUILD)/gds/bank.gds
-	$(PLACEMENT) --cell part_core            --gates VBN  VBN  --drains ND1 ND2 --kind nmos --bulk VSS $(CGM_BIAS)
-	$(PLACEMENT) --cell part_core_cascodes   --gates VBNC VBNC --drains VBN VBP --kind nmos --bulk VSS $(CGM_BIAS)
-	$(PLACEMENT) --cell part_mirror          --gates VBP  VBP  --drains PD3 PD4 --kind pmos --bulk VDD $(CGM_BIAS)
-	$(PLACEMENT) --cell part_mirror_cascodes --gates VBPC VBPC --drains VBP VBN --kind pmos --bulk VDD $(CGM_BIAS)
-	$(PLACEMENT) --bank --cell part_sinks   --reference VBNO --outputs ISNK1,ISNK2,ISNK3,ISNK4 --gates VBNO VBNC --kind nmos --bulk VSS $(CGM_BIAS)
-	$(PLACEMENT) --bank --cell part_sources --reference VBPO --outputs ISRC1,ISRC2,ISRC3,ISRC4 --gates VBPO VBPC --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --ratio 1:4 $(BUILD)/gds/ccpair.gds
+	$(PLACEMENT) --ratio 2:2 $(BUILD)/gds/ccpair_two_rows.gds
+	$(PLACEMENT) --ratio 2:2 --kind pmos --bulk VDD $(BUILD)/gds/nring.gds
+	$(PLACEMENT) --bank --reference DR --outputs D1,D2 --ratio 2:4:4 --kind pmos --bulk S $(BUILD)/gds/bank.gds
+	$(PLACEMENT) --cell part_core            --gates VBN  VBN  --drains ND1 ND2 --ratio 1:4 --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --cell part_core_cascodes   --gates VBNC VBNC --drains VBN VBP --ratio 2:2 --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --cell part_mirror          --gates VBP  VBP  --drains PD3 PD4 --ratio 2:2 --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --cell part_mirror_cascodes --gates VBPC VBPC --drains VBP VBN --ratio 2:2 --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --bank --cell part_sinks   --reference VBNO --outputs ISNK1,ISNK2,ISNK3,ISNK4 --ratio 2:8:8:8:8 --gates VBNO VBNC --kind nmos --bulk VSS $(CGM_BIAS)
+	$(PLACEMENT) --bank --cell part_sources --reference VBPO --outputs ISRC1,ISRC2,ISRC3,ISRC4 --ratio 2:8:8:8:8 --gates VBPO VBPC --kind pmos --bulk VDD $(CGM_BIAS)
 
 check-rings: layouts
 	$(PY) -m ribstrand.checks.ring $(GDS)

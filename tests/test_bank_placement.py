@@ -20,8 +20,12 @@ def gds(tmp_path_factory):
     return cases.write_all(tmp_path_factory.mktemp("bank"))
 
 
-def run(path, **options):
-    return check_bank(path, cases.NETS, cases.REFERENCE, **options)
+def run(path, counts=cases.COUNTS, **options):
+    return check_bank(path, cases.NETS, cases.REFERENCE, counts, **options)
+
+
+def each(count):
+    return {"DR": 2, **{name: count for name in cases.OUTPUTS}}
 
 
 def failing(result):
@@ -32,13 +36,14 @@ def failing(result):
 # Good banks
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, fingers", [("good", 20), ("full", 36), ("split", 20)])
-def test_good_bank_passes(gds, name, fingers):
-    result = run(gds[name])
+@pytest.mark.parametrize("name, fingers, count", [("good", 20, 4), ("full", 36, 8), ("split", 20, 4)])
+def test_good_bank_passes(gds, name, fingers, count):
+    result = run(gds[name], each(count))
     assert result.passed, result.findings
     assert len(result.fingers) == fingers
     assert sorted(result.distances) == cases.OUTPUTS
     assert all(d == pytest.approx(0.0, abs=1e-6) for d in result.distances.values())
+    assert result.counts == each(count)
 
 
 def test_good_bank_line(gds):
@@ -49,13 +54,13 @@ def test_good_bank_line(gds):
 
 
 def test_pmos_bank_passes(gds):
-    result = check_bank(gds["pmos"], cases.PMOS_NETS, cases.REFERENCE, kind="pmos")
+    result = check_bank(gds["pmos"], cases.PMOS_NETS, cases.REFERENCE, cases.COUNTS, kind="pmos")
     assert result.passed, result.findings
 
 
 def test_pmos_bank_has_no_nmos_gate(gds):
     with pytest.raises(CheckError, match="no nmos gate"):
-        check_bank(gds["pmos"], cases.PMOS_NETS, cases.REFERENCE)
+        check_bank(gds["pmos"], cases.PMOS_NETS, cases.REFERENCE, cases.COUNTS)
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +121,7 @@ def test_centroids_by_hand(gds):
     reference = (6.4 + normal + 8.8 + mirrored) / 2
     assert (output, reference) == pytest.approx((11.6, 9.1))
 
-    result = run(gds["lone"])
+    result = run(gds["lone"], {"DR": 2, "ISNK1": 3})
     assert not result.passed
     assert result.centroids["ISNK1"] == pytest.approx((output, cases.HEIGHT / 2), abs=1e-6)
     assert result.centroids["DR"] == pytest.approx((reference, cases.HEIGHT / 2), abs=1e-6)
@@ -142,17 +147,67 @@ def test_reversed_finger_fails_on_its_source(gds):
 
 
 def test_listed_outputs_pass(gds):
-    assert run(gds["good"], outputs=cases.OUTPUTS).passed
+    assert run(gds["good"], cases.COUNTS).passed
 
 
 def test_listed_output_without_finger_fails(gds):
-    result = run(gds["good"], outputs=cases.OUTPUTS + ["ISNK5"])
+    result = run(gds["good"], {**cases.COUNTS, "ISNK5": 4})
     assert result.findings == ["output ISNK5 has no finger"]
 
 
 def test_unlisted_drain_fails(gds):
-    result = run(gds["good"], outputs=["ISNK1", "ISNK2", "ISNK4"])
+    counts = {name: count for name, count in cases.COUNTS.items() if name != "ISNK3"}
+    result = run(gds["good"], counts)
     assert result.findings == ["fingers drain to ISNK3, which is not an output"]
+
+
+# ------------------------------------------------------------------------------
+# Fingers against the counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts, says", [
+    ({"ISNK1": 6}, "ISNK1 has 4 fingers, not 6"),
+    ({"ISNK2": 2}, "ISNK2 has 4 fingers, not 2"),
+    ({"DR": 4},    "DR has 2 fingers, not 4"),
+    ({"DR": 1},    "DR has 2 fingers, not 1"),
+])
+def test_counts_off_the_drawn_fail(gds, counts, says):
+    result = run(gds["good"], {**cases.COUNTS, **counts})
+    assert not result.passed
+    assert result.findings == [says]
+
+
+@pytest.mark.parametrize("name, drawn", [("extra_pair", 6), ("short_pair", 2)])
+def test_output_drawn_with_more_or_fewer_fingers_fails(gds, name, drawn):
+    result = run(gds[name])
+    assert not result.passed
+    assert result.counts["ISNK1"] == drawn
+    assert f"ISNK1 has {drawn} fingers, not 4" in result.findings
+
+    # asked its drawn count, only the centroid fails
+    again = run(gds[name], {**cases.COUNTS, "ISNK1": drawn})
+    assert [finding.split()[0] for finding in again.findings] == ["ISNK1"]
+    assert " lies " in again.findings[0]
+
+
+@pytest.mark.parametrize("name, longer", [("longer_output", "ISNK1"), ("longer_reference", "DR")])
+def test_finger_of_another_size_fails(gds, name, longer):
+    # A bottom gate of 1.0 um against 0.8 um on 2.0 um of Activ: 2.0 against 1.6 um2.
+    result = run(gds[name])
+    assert not result.passed
+    others = " ".join(sorted(cases.COUNTS))
+    assert f"bottom gates differ in area: 1.6000 um2 on {others}, 2.0000 um2 on {longer}" in result.findings
+
+
+@pytest.mark.parametrize("counts, words", [
+    ({"ISNK1": 4},                   "no finger count given for the reference DR"),
+    ({"DR": 2},                      "no finger count given for an output besides the reference DR"),
+    ({**cases.COUNTS, "ISNK1": 0},   "ratio 2:0:4:4:4 is not 5 whole counts of fingers of at least 1"),
+    ({**cases.COUNTS, "ISNK1": 4.0}, "is not 5 whole counts of fingers"),
+])
+def test_malformed_counts_raise(gds, counts, words):
+    with pytest.raises(CheckError, match=words):
+        run(gds["good"], counts)
 
 
 # ------------------------------------------------------------------------------
@@ -208,11 +263,12 @@ def test_absent_cell_raises(gds):
 # Command line
 # ------------------------------------------------------------------------------
 
-BANK = ["--bank", "--reference", "DR", "--gates", "GB", "GC", "--bulk", "VSS", "--kind", "nmos"]
+BANK   = ["--bank", "--reference", "DR", "--gates", "GB", "GC", "--bulk", "VSS", "--kind", "nmos"]
+LISTED = ["--outputs", ",".join(cases.OUTPUTS), "--ratio", "2:4:4:4:4"]
 
 
 def test_cli_one_line_a_file(gds, capsys):
-    assert main(BANK + [str(gds["good"]), str(gds["no_left_dummy"]), str(gds["unknown_gate"])]) == 1
+    assert main(BANK + LISTED + [str(gds["good"]), str(gds["no_left_dummy"]), str(gds["unknown_gate"])]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["PASS", "FAIL", "FAIL"]
     assert lines[1].endswith("bank lacks its dummy at the left end")
@@ -221,7 +277,7 @@ def test_cli_one_line_a_file(gds, capsys):
 
 def test_cli_passes_a_good_bank(gds):
     done = subprocess.run([sys.executable, "-m", "ribstrand.checks.placement", *BANK,
-                           "--outputs", ",".join(cases.OUTPUTS), str(gds["full"])],
+                           "--outputs", ",".join(cases.OUTPUTS), "--ratio", "2:8:8:8:8", str(gds["full"])],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.startswith(f"PASS {gds['full']}: bank dummy ISNK1x4 ")
@@ -235,11 +291,38 @@ def test_cli_refuses_mixed_options(gds, words):
     assert stop.value.code == 2
 
 
+@pytest.mark.parametrize("words, says", [
+    (BANK + ["--ratio", "2:4:4:4:4"],                           "--bank needs --outputs"),
+    (BANK + ["--outputs", "ISNK1,ISNK2"],                       "--bank needs --ratio"),
+    (BANK + ["--outputs", "ISNK1,ISNK2", "--ratio", "2:4"],     "--ratio gives 2 counts for the reference and 2 outputs"),
+    (BANK + ["--outputs", "ISNK1,ISNK2", "--ratio", "2:4:4:4"], "--ratio gives 4 counts for the reference and 2 outputs"),
+    (BANK + ["--outputs", "ISNK1,DR", "--ratio", "2:4:4"],      "--reference and --outputs name a net twice"),
+])
+def test_cli_refuses_a_bank_without_its_counts(gds, capsys, words, says):
+    with pytest.raises(SystemExit) as stop:
+        main(words + [str(gds["good"])])
+    assert stop.value.code == 2
+    assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratio, code", [("2:4:4:4:4", 0), ("2:4:4:4:6", 1), ("4:4:4:4:4", 1)])
+def test_cli_counts_the_fingers(gds, capsys, ratio, code):
+    assert main(BANK + ["--outputs", ",".join(cases.OUTPUTS), "--ratio", ratio, str(gds["good"])]) == code
+    line = capsys.readouterr().out
+    assert line.startswith("PASS" if code == 0 else "FAIL")
+
+
+def test_cli_fails_on_an_absent_cell(gds, capsys):
+    assert main(BANK + LISTED + ["--cell", "nothere", str(gds["good"])]) == 1
+    assert capsys.readouterr().out == f"FAIL {gds['good']}: no cell nothere in the layout\n"
+
+
 # ------------------------------------------------------------------------------
 # Banks of the cascode generator
 # ------------------------------------------------------------------------------
 
-GENERATED = {"B": "GB", "C": "GC", "D": "S"}
+GENERATED    = {"B": "GB", "C": "GC", "D": "S"}
+SMALL_COUNTS = {"DR": 2, "D1": 4, "D2": 4}     # D1122RR2211D
 
 
 def generated(folder, roles):
@@ -260,15 +343,15 @@ def generated(folder, roles):
 
 
 def test_built_bank_cell_passes(built_gds):
-    result = check_bank(built_gds / "bank.gds", GENERATED, "DR", kind="pmos", outputs=["D1", "D2"])
+    result = check_bank(built_gds / "bank.gds", GENERATED, "DR", SMALL_COUNTS, kind="pmos")
     assert result.passed, result.findings
     assert result.distances == {"D1": pytest.approx(0.0, abs=1e-6), "D2": pytest.approx(0.0, abs=1e-6)}
 
 
 def test_generated_bank_with_one_output_to_one_side_fails(tmp_path):
     # Output 1 keeps both halves left of the reference, and output 2 both to the right.
-    result = check_bank(generated(tmp_path, "D1111RR2222D"), GENERATED, "DR", kind="pmos")
+    result = check_bank(generated(tmp_path, "D1111RR2222D"), GENERATED, "DR", SMALL_COUNTS, kind="pmos")
     assert not result.passed
     assert set(failing(result)) == {"D1", "D2"}
-    good = check_bank(generated(tmp_path, "D1122RR2211D"), GENERATED, "DR", kind="pmos")
+    good = check_bank(generated(tmp_path, "D1122RR2211D"), GENERATED, "DR", SMALL_COUNTS, kind="pmos")
     assert good.passed, good.findings

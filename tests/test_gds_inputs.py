@@ -7,14 +7,16 @@ import pytest
 from ribstrand.checks import lu_b, placement, ring, wide_space
 from ribstrand.checks.gds import CheckError
 
-BANK = ["--bank", "--reference", "DR"]
+PAIR = ["--ratio", "1:4"]
+BANK = ["--bank", "--reference", "DR", "--outputs", "ISNK1", "--ratio", "2:4"]
 
 CHECKS = [
     (lu_b.check_lu_b, lu_b.main),
     (ring.check_ring, ring.main),
     (wide_space.check_wide_space, wide_space.main),
-    (lambda path: placement.check_file(path, {"A": "GA", "B": "GB", "D": "VSS"}), placement.main),
-    (lambda path: placement.check_bank(path, {"B": "GB", "C": "GC", "D": "VSS"}, "DR"),
+    (lambda path: placement.check_file(path, {"A": "GA", "B": "GB", "D": "VSS"}, (1, 4)),
+     lambda argv: placement.main(PAIR + argv)),
+    (lambda path: placement.check_bank(path, {"B": "GB", "C": "GC", "D": "VSS"}, "DR", {"DR": 2, "ISNK1": 4}),
      lambda argv: placement.main(BANK + argv)),
 ]
 NAMES  = ["lu_b", "ring", "wide_space", "pair", "bank"]

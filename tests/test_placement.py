@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -14,6 +15,9 @@ from ribstrand.checks.placement import TOLERANCE_UM, check_bank, check_file, mai
 from ribstrand.design import DESIGN
 from ribstrand.layout.ccpair import BOTTOM_TRACKS, EDGE_MARGIN, FIRST_TRACK, SIDE_MARGIN, UNIT_GAP
 from ribstrand.layout.draw import TRACK_PITCH, TRACK_WIDTH
+from ribstrand.testcells import CORE_PAIR, MIRROR_PAIR, SMALL_BANK, TWO_ROW_PAIR
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -21,12 +25,17 @@ def gds(tmp_path_factory):
     return cases.write_all(tmp_path_factory.mktemp("placement"))
 
 
-def run(path):
-    return check_file(path, cases.NETS)
+def run(path, ratio=(1, 4)):
+    return check_file(path, cases.NETS, ratio)
 
 
-def shared(path, **options):
-    return check_file(path, cases.SHARED_NETS, drains=cases.DRAINS, **options)
+def shared(path, ratio=(1, 4), **options):
+    return check_file(path, cases.SHARED_NETS, ratio, drains=options.pop("drains", cases.DRAINS), **options)
+
+
+def cli(*words):
+    return subprocess.run([sys.executable, "-m", "ribstrand.checks.placement", *map(str, words)],
+                          capture_output=True, text=True)
 
 
 # ------------------------------------------------------------------------------
@@ -41,7 +50,7 @@ def test_good_row_passes(gds):
 
 
 def test_two_rows_pass(gds):
-    result = run(gds["two_rows"])
+    result = run(gds["two_rows"], (2, 2))
     assert result.passed, result.findings
     assert result.roles() == ["DBAD", "DABD"]
 
@@ -88,6 +97,56 @@ def test_missing_dummy_at_each_end(gds, name, end):
 
 
 # ------------------------------------------------------------------------------
+# Units against the ratio
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, ratio, says", [
+    ("two_three", (1, 4), "units A:B are 2:3, not 1:4"),
+    ("four_one",  (1, 4), "units A:B are 4:1, not 1:4"),
+    ("one_six",   (1, 4), "units A:B are 1:6, not 1:4"),
+    ("good",      (2, 4), "units A:B are 1:4, not 2:4"),
+    ("good",      (1, 5), "units A:B are 1:4, not 1:5"),
+    ("good",      (4, 1), "units A:B are 1:4, not 4:1"),
+    ("two_rows",  (1, 1), "units A:B are 2:2, not 1:1"),
+])
+def test_counts_off_the_ratio_fail(gds, name, ratio, says):
+    result = run(gds[name], ratio)
+    assert not result.passed
+    assert result.findings == [says]
+    assert result.distance == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["good", "two_three", "four_one", "one_six", "two_rows"])
+def test_each_layout_passes_its_drawn_ratio(gds, name):
+    result = run(gds[name], cases.RATIOS[name])
+    assert result.passed, result.findings
+    assert result.counts == cases.RATIOS[name]
+
+
+def test_correct_core_ratio_passes(gds):
+    result = run(gds["good"], (1, 4))
+    assert result.passed, result.findings
+    assert result.counts == (1, 4)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("a_longer", "units differ in gate area: A 1.4000, B 1.0000 um2"),
+    ("b_longer", "units differ in gate area: A 1.0000, B 1.0000 or 1.4000 um2"),
+])
+def test_unit_of_another_size_fails(gds, name, says):
+    # A gate of 0.7 um against 0.5 um on 2.0 um of Activ: 1.4 against 1.0 um2.
+    result = run(gds[name])
+    assert result.counts == (1, 4)
+    assert result.findings == [says]
+
+
+@pytest.mark.parametrize("ratio", [(1,), (1, 4, 4), (0, 4), (1, -4), (1.0, 4), (True, 4)])
+def test_malformed_ratio_raises(gds, ratio):
+    with pytest.raises(CheckError, match="whole counts of units of at least 1"):
+        run(gds["good"], ratio)
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
@@ -104,8 +163,7 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_cli_fails_on_missing_file(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "ribstrand.checks.placement", str(tmp_path / "x.gds")],
-                          capture_output=True, text=True)
+    done = cli("--ratio", "1:4", tmp_path / "x.gds")
     assert done.returncode == 1
     assert done.stdout.startswith("FAIL")
 
@@ -123,7 +181,7 @@ def test_shared_good_row_passes(gds):
 
 def test_shared_gate_without_drains_raises(gds):
     with pytest.raises(CheckError, match="share the gate net VG"):
-        check_file(gds["shared_good"], cases.SHARED_NETS)
+        check_file(gds["shared_good"], cases.SHARED_NETS, (1, 4))
 
 
 def test_shared_offset_just_inside_tolerance_passes(gds):
@@ -159,9 +217,61 @@ def test_unplaceable_shared_unit_raises(gds, name, words):
         shared(gds[name])
 
 
+def test_swapped_drains_fail_the_count(gds):
+    # DB given for A makes the four B units the side of one.
+    result = shared(gds["shared_good"], drains={"A": "DB", "B": "DA"})
+    assert result.findings == ["units A:B are 4:1, not 1:4"]
+    result = shared(gds["shared_four_one"])
+    assert result.findings == ["units A:B are 4:1, not 1:4"]
+    assert shared(gds["shared_four_one"], (4, 1)).passed
+
+
+@pytest.mark.parametrize("name, drains, net, role", [
+    ("shared_good",   ("S", "DB"),   "S",  "A"),
+    ("shared_good",   ("DA", "S"),   "S",  "B"),
+    ("apart_sources", ("SA", "DB"),  "SA", "A"),
+    ("apart_sources", ("DA", "SB"),  "SB", "B"),
+    ("apart_sources", ("SB", "DB"),  "SB", "A"),
+    ("apart_sources", ("DA", "SA"),  "SA", "B"),
+])
+def test_source_given_as_drain_raises(gds, name, drains, net, role):
+    words = rf"^drain net {net} given for {role} is the source of the unit at \(.+\) um and the drain of no unit$"
+    with pytest.raises(CheckError, match=words):
+        shared(gds[name], drains=dict(zip("AB", drains)))
+
+
+@pytest.mark.parametrize("drains, net, role, neither", [
+    (("NX", "DB"),  "NX",  "A", r"neither NX nor DB; its strips are on S, DA, S"),
+    (("DA", "NX"),  "NX",  "B", r"neither DA nor NX; its strips are on S, DB, S"),
+    (("VSS", "DB"), "VSS", "A", r"neither VSS nor DB; its strips are on S, DA, S"),
+    (("DA", "VG"),  "VG",  "B", r"neither DA nor VG; its strips are on S, DB, S"),
+])
+def test_drain_of_no_unit_raises(gds, drains, net, role, neither):
+    words = rf"^drain net {net} given for {role} is the drain of no unit; unit at \(.+\) um drains to {neither}$"
+    with pytest.raises(CheckError, match=words):
+        shared(gds["shared_good"], drains=dict(zip("AB", drains)))
+
+
+def test_apart_sources_pass(gds):
+    result = shared(gds["apart_sources"])
+    assert result.passed, result.findings
+
+
+def test_drain_on_the_end_strips_raises(gds):
+    words = r"^unit at \(4.0, 1.0\) um has its strips on DB, S, DB, not DB on every other strip from the second$"
+    with pytest.raises(CheckError, match=words):
+        shared(gds["drain_outside"])
+
+
+def test_unit_of_one_gate_raises(gds):
+    words = r"^unit at \(4.0, 1.0\) um has an odd count of gates, 1, so its drain cannot be told from its source$"
+    with pytest.raises(CheckError, match=words):
+        shared(gds["one_gate"])
+
+
 def test_one_drain_for_both_raises(gds):
     with pytest.raises(CheckError, match="share the drain net DA"):
-        check_file(gds["shared_good"], cases.SHARED_NETS, drains={"A": "DA", "B": "DA"})
+        check_file(gds["shared_good"], cases.SHARED_NETS, (1, 4), drains={"A": "DA", "B": "DA"})
 
 
 # ------------------------------------------------------------------------------
@@ -209,7 +319,7 @@ def test_active_across_the_cell_edge_raises(gds):
 # Command line
 # ------------------------------------------------------------------------------
 
-SHARED = ["--gates", "VG", "VG", "--drains", "DA", "DB", "--kind", "nmos", "--bulk", "VSS"]
+SHARED = ["--gates", "VG", "VG", "--drains", "DA", "DB", "--kind", "nmos", "--bulk", "VSS", "--ratio", "1:4"]
 
 
 def test_cli_judges_a_pair_by_its_cell(gds):
@@ -222,15 +332,58 @@ def test_cli_judges_a_pair_by_its_cell(gds):
     assert lines[1].startswith(f"FAIL {gds['placed_gate_off']}: cell pair: unit at ")
 
 
-@pytest.mark.parametrize("words", [
-    ["--gates", "VG", "VG", "--drains", "DA", "DA"],
-    ["--gates", "VG", "VG"],
-    ["--bank", "--reference", "DR", "--drains", "DA", "DB"],
+@pytest.mark.parametrize("drains", [("S", "DB"), ("DA", "S"), ("NX", "DB"), ("DA", "NX")])
+def test_cli_fails_on_a_drain_net_that_is_no_drain(gds, drains):
+    done = cli(*SHARED, "--drains", *drains, gds["shared_good"])
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert done.stdout.startswith(f"FAIL {gds['shared_good']}: drain net ")
+
+
+@pytest.mark.parametrize("ratio, code, line", [
+    ("1:4", 0, "PASS"),
+    ("2:3", 1, "FAIL"),
+    ("4:1", 1, "FAIL"),
 ])
-def test_cli_refuses_a_pair_without_two_drains(gds, words):
+def test_cli_counts_against_the_ratio(gds, ratio, code, line):
+    done = cli("--ratio", ratio, gds["good"])
+    assert done.returncode == code, done.stdout + done.stderr
+    assert done.stdout.startswith(f"{line} {gds['good']}: rows {cases.GOOD}")
+    if code:
+        assert done.stdout.rstrip().endswith(f"units A:B are 1:4, not {ratio}")
+
+
+@pytest.mark.parametrize("words, says", [
+    ([], "a pair needs --ratio NA:NB"),
+    (["--ratio", "1:4:4"], "--ratio gives 3 counts, a pair has two devices"),
+    (["--ratio", "1:x"], "is not whole counts joined by colons"),
+    (["--ratio", "0:4"], "is not two or more counts of at least 1"),
+    (["--ratio", "4"], "is not two or more counts of at least 1"),
+])
+def test_cli_refuses_a_pair_without_its_ratio(gds, capsys, words, says):
     with pytest.raises(SystemExit) as stop:
-        main(words + [str(gds["shared_good"])])
+        main(words + [str(gds["good"])])
     assert stop.value.code == 2
+    assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["nothere", "pair"])
+def test_cli_fails_on_an_absent_cell(gds, name):
+    # The units of shared_good lie in its top cell, which holds no cell pair.
+    done = cli(*SHARED, "--cell", name, gds["shared_good"])
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert done.stdout == f"FAIL {gds['shared_good']}: no cell {name} in the layout\n"
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--gates", "VG", "VG", "--drains", "DA", "DA"], "--drains names one net for A and B"),
+    (["--gates", "VG", "VG"], "--gates names one net for A and B"),
+    (["--bank", "--reference", "DR", "--outputs", "ISNK1", "--drains", "DA", "DB"], "--drains applies to a pair only"),
+])
+def test_cli_refuses_a_pair_without_two_drains(gds, capsys, words, says):
+    with pytest.raises(SystemExit) as stop:
+        main(words + ["--ratio", "1:4", str(gds["shared_good"])])
+    assert stop.value.code == 2
+    assert says in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -244,7 +397,7 @@ def test_core_pair_centroid_by_hand(built_gds):
     activ = 2 * (0.34 + 7.5 + 0.04) + 0.30
     hand_x = SIDE_MARGIN + 3 * (activ + UNIT_GAP) + activ / 2
     assert hand_x == pytest.approx(60.21)
-    result = check_file(built_gds / "ccpair.gds", {"A": "GA", "B": "GB", "D": "VSS"})
+    result = check_file(built_gds / "ccpair.gds", {"A": "GA", "B": "GB", "D": "VSS"}, (1, 4))
     assert result.passed, result.findings
     assert result.roles() == ["DBBABBD"]
     assert result.centroids["A"][0] == pytest.approx(60.21, abs=1e-6)
@@ -257,31 +410,53 @@ def test_core_pair_centroid_by_hand(built_gds):
 # ------------------------------------------------------------------------------
 
 PAIRS = {
-    "part_core":            ("nmos", "VSS", "VBN",  ("ND1", "ND2")),
-    "part_core_cascodes":   ("nmos", "VSS", "VBNC", ("VBN", "VBP")),
-    "part_mirror":          ("pmos", "VDD", "VBP",  ("PD3", "PD4")),
-    "part_mirror_cascodes": ("pmos", "VDD", "VBPC", ("VBP", "VBN")),
+    "part_core":            ("nmos", "VSS", "VBN",  ("ND1", "ND2"), DESIGN.core.ratio),
+    "part_core_cascodes":   ("nmos", "VSS", "VBNC", ("VBN", "VBP"), DESIGN.core_cascodes.ratio),
+    "part_mirror":          ("pmos", "VDD", "VBP",  ("PD3", "PD4"), DESIGN.mirror.ratio),
+    "part_mirror_cascodes": ("pmos", "VDD", "VBPC", ("VBP", "VBN"), DESIGN.mirror_cascodes.ratio),
 }
 BANKS = {
-    "part_sinks":           ("nmos", "VSS", ("VBNO", "VBNC"), "ISNK"),
-    "part_sources":         ("pmos", "VDD", ("VBPO", "VBPC"), "ISRC"),
+    "part_sinks":           ("nmos", "VSS", ("VBNO", "VBNC"), "ISNK", DESIGN.sinks.roles),
+    "part_sources":         ("pmos", "VDD", ("VBPO", "VBPC"), "ISRC", DESIGN.sources.roles),
 }
 
 
 def test_cgm_bias_pairs_and_banks_pass(built_gds):
     path = built_gds / "cgm_bias.gds"
     failed = []
-    for cell, (kind, bulk, gate, (drain_a, drain_b)) in PAIRS.items():
+    for cell, (kind, bulk, gate, (drain_a, drain_b), ratio) in PAIRS.items():
         nets = {"A": gate, "B": gate, "D": bulk}
-        result = check_file(path, nets, kind, drains={"A": drain_a, "B": drain_b}, cell=cell)
+        result = check_file(path, nets, ratio, kind, drains={"A": drain_a, "B": drain_b}, cell=cell)
         if not result.passed or result.distance > 1e-6:
             failed.append(result.line())
-    for cell, (kind, bulk, (bottom, cascode), output) in BANKS.items():
-        outputs = [f"{output}{k}" for k in range(1, 5)]
-        result = check_bank(path, {"B": bottom, "C": cascode, "D": bulk}, bottom, kind, outputs, cell)
+    for cell, (kind, bulk, (bottom, cascode), output, roles) in BANKS.items():
+        counts = {bottom: roles.count("R"), **{f"{output}{k}": roles.count(str(k)) for k in range(1, 5)}}
+        result = check_bank(path, {"B": bottom, "C": cascode, "D": bulk}, bottom, counts, kind, cell)
         if not result.passed or max(result.distances.values()) > 1e-6:
             failed.append(result.line())
     assert not failed, "\n".join(failed)
+
+
+def _ratio(record) -> str:
+    if hasattr(record, "ratio"):
+        return ":".join(map(str, record.ratio))
+    owners = ["R"] + [owner for owner in record.outputs if owner != "R"]
+    return ":".join(str(record.roles.count(owner)) for owner in owners)
+
+
+def test_makefile_states_the_ratios_in_use():
+    # Each call of make check-placement, by its cell or its file, against the sizes in use.
+    stated = {}
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        words = line.split()
+        if "$(PLACEMENT)" in words:
+            name = words[words.index("--cell") + 1] if "--cell" in words else Path(words[-1]).stem
+            stated[name] = words[words.index("--ratio") + 1]
+    records = {"ccpair": CORE_PAIR, "ccpair_two_rows": TWO_ROW_PAIR, "nring": MIRROR_PAIR, "bank": SMALL_BANK,
+               **{f"part_{name}": getattr(DESIGN, name) for name in
+                  ("core", "core_cascodes", "mirror", "mirror_cascodes", "sinks", "sources")}}
+    assert stated == {name: _ratio(record) for name, record in records.items()}
+    assert (stated["part_core"], stated["part_mirror"], stated["part_sinks"]) == ("1:4", "2:2", "2:8:8:8:8")
 
 
 def test_cgm_bias_core_centroid_by_hand(built_gds):
@@ -308,7 +483,7 @@ def test_cgm_bias_core_centroid_by_hand(built_gds):
     offset = placed[0].disp
 
     path = built_gds / "cgm_bias.gds"
-    result = check_file(path, {"A": "VBN", "B": "VBN", "D": "VSS"}, drains={"A": "ND1", "B": "ND2"},
+    result = check_file(path, {"A": "VBN", "B": "VBN", "D": "VSS"}, (1, 4), drains={"A": "ND1", "B": "ND2"},
                         cell="part_core")
     assert result.passed, result.findings
     assert result.roles() == ["DBBABBD"]

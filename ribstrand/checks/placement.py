@@ -1,5 +1,5 @@
 # ==============================================================================
-# ribstrand/checks/placement.py  Dummies and centroids of pairs and banks
+# ribstrand/checks/placement.py  Units, dummies and centroids of pairs and banks
 # ==============================================================================
 
 import argparse
@@ -38,6 +38,7 @@ class Placement:
     distance:  float
     findings:  List[str] = field(default_factory=list)
     path:      str = ""
+    counts:    Tuple[int, int] = (0, 0)     # units of A and B as drawn
 
     def roles(self) -> List[str]:
         return ["".join(u.role for u in row) for row in self.rows]
@@ -53,6 +54,14 @@ def centroid(units: Sequence[Unit]) -> Tuple[float, float]:
     area = sum(u.area for u in units)
     return (sum(u.area * u.centre[0] for u in units) / area,
             sum(u.area * u.centre[1] for u in units) / area)
+
+
+def counts_of(values: Sequence[int], size: int, what: str) -> Tuple[int, ...]:
+    """A ratio as whole counts of at least one; a wrong one raises CheckError."""
+    counts = tuple(values)
+    if len(counts) != size or not all(isinstance(n, int) and not isinstance(n, bool) and n >= 1 for n in counts):
+        raise CheckError(f"ratio {':'.join(map(str, counts))} is not {size} whole counts of {what} of at least 1")
+    return counts
 
 
 def _at(layout, polygon) -> Tuple[float, float]:
@@ -173,15 +182,59 @@ def _within(cell: Optional[str]):
 # Pair units
 # ------------------------------------------------------------------------------
 
-def _by_drain(connectivity: Nets, island, poly, at, gate: str, nets: Dict[str, str],
-              drains: Dict[str, str]) -> str:
-    """Role of a unit from the nets of its strips. A dummy has every strip on the bulk."""
+@dataclass
+class Island:
+    net:    str                    # gate net
+    at:     Tuple[float, float]    # gate centroid, um
+    area:   float                  # gate area, um2
+    strips: List[str]              # strip nets left to right, read only when drains tell A from B
+
+
+def _strips(connectivity: Nets, island, poly, at) -> List[str]:
     strips = sorted((db.Region(island) - poly).each(), key=lambda p: p.bbox().left)
     names = [connectivity.name(connectivity.strip, strip) for strip in strips]
-    shown = ", ".join(_label(n) for n in names)
     for name in names:
         if "," in name:
             raise CheckError(f"unit at {at} um has a strip on a net labelled {name}")
+    return names
+
+
+def _neither(island: Island, drains: Dict[str, str]) -> str:
+    shown = ", ".join(_label(n) for n in island.strips)
+    return (f"unit at {island.at} um drains to neither {drains['A']} nor {drains['B']};"
+            f" its strips are on {shown}")
+
+
+def _check_drains(islands: List[Island], nets: Dict[str, str], drains: Dict[str, str]) -> None:
+    """Each drain net given must be the drain of a unit, on a strip from the second, every other one."""
+    real = [island for island in islands if island.net != nets["D"]]
+
+    # An odd count of gates puts the drain on one end strip, and a unit turned round puts it on the
+    # other, so such a unit cannot tell its drain from its source and is refused.
+    for island in real:
+        if len(island.strips) % 2 == 0:
+            raise CheckError(f"unit at {island.at} um has an odd count of gates, {len(island.strips) - 1},"
+                             " so its drain cannot be told from its source")
+
+    drained = {name for island in real for name in island.strips[1::2]}
+    for role in ("A", "B"):
+        net = drains[role]
+        if net in drained:
+            continue
+        given = f"drain net {net} given for {role}"
+        source = next((island for island in real if net in island.strips[0::2]), None)
+        if source is not None:
+            raise CheckError(f"{given} is the source of the unit at {source.at} um and the drain of no unit")
+        stray = next((island for island in real if not {drains["A"], drains["B"]} & set(island.strips)), None)
+        if stray is not None:
+            raise CheckError(f"{given} is the drain of no unit; {_neither(stray, drains)}")
+        raise CheckError(f"{given} is the drain of no unit; the units drain to {', '.join(sorted(drained))}")
+
+
+def _by_drain(island: Island, nets: Dict[str, str], drains: Dict[str, str]) -> str:
+    """Role of a unit from the nets of its strips. A dummy has every strip on the bulk."""
+    names, at, gate = island.strips, island.at, island.net
+    shown = ", ".join(_label(n) for n in names)
 
     if gate == nets["D"]:
         if any(name != gate for name in names):
@@ -190,21 +243,19 @@ def _by_drain(connectivity: Nets, island, poly, at, gate: str, nets: Dict[str, s
 
     found = [role for role in ("A", "B") if drains[role] in names]
     if not found:
-        raise CheckError(f"unit at {at} um drains to neither {drains['A']} nor {drains['B']};"
-                         f" its strips are on {shown}")
+        raise CheckError(_neither(island, drains))
     if len(found) == 2:
         raise CheckError(f"unit at {at} um drains to both {drains['A']} and {drains['B']}")
     role = found[0]
+    drain = drains[role]
 
-    # drains on every other strip, the source on the rest
-    parity = names.index(drains[role]) % 2
-    sources = {name for k, name in enumerate(names) if k % 2 != parity}
-    if any(name != drains[role] for k, name in enumerate(names) if k % 2 == parity) or len(sources) > 1 \
-            or drains[role] in sources:
+    # drain on every other strip from the second, one source on the rest
+    inner, outer = names[1::2], names[0::2]
+    if any(name != drain for name in inner) or drain in outer or len(set(outer)) > 1:
         raise CheckError(f"unit at {at} um has its strips on {shown},"
-                         f" not {drains[role]} on every other strip")
+                         f" not {drain} on every other strip from the second")
     if gate != nets[role]:
-        raise CheckError(f"unit at {at} um drains to {drains[role]} of {role}"
+        raise CheckError(f"unit at {at} um drains to {drain} of {role}"
                          f" but has its gate on {_label(gate)}, not {nets[role]}")
     return role
 
@@ -218,7 +269,9 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos",
         raise CheckError(f"A and B share the drain net {drains['A']}, which cannot tell them apart")
     device, poly, connectivity = _flat(layout, top, kind, cell)
     dbu = layout.dbu
-    units = []
+
+    # gates and strips of each island
+    islands = []
     for island in device.each():
         gates = db.Region(island) & poly
         if gates.is_empty():
@@ -236,17 +289,24 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos",
         at = (round(sx / area * dbu, 4), round(sy / area * dbu, 4))
         if len(names) != 1:
             raise CheckError(f"unit at {at} um has gates on several nets: {sorted(names)}")
-        net = names.pop()
-        if drains is not None:
-            role = _by_drain(connectivity, island, poly, at, net, nets, drains)
-        else:
-            role = next((r for r, n in nets.items() if n == net), None)
-        if role is None:
-            raise CheckError(f"unit at {at} um has its gate on {net or 'an unlabelled net'},"
-                             f" none of {', '.join(nets.values())}")
-        units.append(Unit(role, net, at, area * dbu * dbu))
-    if not units:
+        strips = _strips(connectivity, island, poly, at) if drains is not None else []
+        islands.append(Island(names.pop(), at, area * dbu * dbu, strips))
+    if not islands:
         raise CheckError(f"no {kind} unit found")
+
+    # roles
+    if drains is not None:
+        _check_drains(islands, nets, drains)
+    units = []
+    for island in islands:
+        if drains is not None:
+            role = _by_drain(island, nets, drains)
+        else:
+            role = next((r for r, n in nets.items() if n == island.net), None)
+        if role is None:
+            raise CheckError(f"unit at {island.at} um has its gate on {_label(island.net)},"
+                             f" none of {', '.join(nets.values())}")
+        units.append(Unit(role, island.net, island.at, island.area))
     return units
 
 
@@ -254,7 +314,14 @@ def find_units(layout, top, nets: Dict[str, str], kind: str = "nmos",
 # Pair judgement
 # ------------------------------------------------------------------------------
 
-def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) -> Placement:
+def _areas(groups: Dict[str, List[float]]) -> Dict[str, List[float]]:
+    """Distinct gate areas in each group, um2, so that one unit size shows as one value."""
+    return {name: sorted({round(area, 6) for area in areas}) for name, areas in groups.items()}
+
+
+def judge(units: List[Unit], ratio: Sequence[int], dummies: int = 1,
+          tolerance: float = TOLERANCE_UM) -> Placement:
+    ratio = counts_of(ratio, 2, "units")
     rows: List[List[Unit]] = []
     for unit in sorted(units, key=lambda u: (u.centre[1], u.centre[0])):
         if rows and abs(rows[-1][0].centre[1] - unit.centre[1]) < ROW_SNAP_UM:
@@ -272,27 +339,38 @@ def judge(units: List[Unit], dummies: int = 1, tolerance: float = TOLERANCE_UM) 
             if len(row) < 2 * dummies or any(u.role != "D" for u in picked):
                 findings.append(f"row {r} lacks its dummy at the {end} end")
 
-    # centroids of the two devices
-    centroids = {}
+    # units against the ratio
+    mine = {role: [u for u in units if u.role == role] for role in ("A", "B")}
     for role in ("A", "B"):
-        mine = [u for u in units if u.role == role]
-        if not mine:
+        if not mine[role]:
             raise CheckError(f"no unit of device {role}")
-        centroids[role] = centroid(mine)
+    counts = (len(mine["A"]), len(mine["B"]))
+    if counts != ratio:
+        findings.append(f"units A:B are {counts[0]}:{counts[1]}, not {ratio[0]}:{ratio[1]}")
+
+    # A unit of another size would hold its share of the ratio by count but not by width.
+    areas = _areas({role: [u.area for u in mine[role]] for role in ("A", "B")})
+    if len(set(areas["A"]) | set(areas["B"])) > 1:
+        shown = ", ".join(f"{role} {' or '.join(f'{a:.4f}' for a in areas[role])}" for role in ("A", "B"))
+        findings.append(f"units differ in gate area: {shown} um2")
+
+    # centroids of the two devices
+    centroids = {role: centroid(mine[role]) for role in ("A", "B")}
     (ax, ay), (bx, by) = centroids["A"], centroids["B"]
     distance = math.hypot(ax - bx, ay - by)
     if distance > tolerance:
         findings.append(f"centroids of A and B lie {distance:.4f} um apart, more than {tolerance} um")
 
-    return Placement(not findings, rows, centroids, distance, findings)
+    return Placement(not findings, rows, centroids, distance, findings, counts=counts)
 
 
-def check_file(path, nets: Dict[str, str], kind: str = "nmos", dummies: int = 1,
+def check_file(path, nets: Dict[str, str], ratio: Sequence[int], kind: str = "nmos", dummies: int = 1,
                tolerance: float = TOLERANCE_UM, drains: Optional[Dict[str, str]] = None,
                cell: Optional[str] = None) -> Placement:
+    counts_of(ratio, 2, "units")
     layout, top = read_top(path)
     with _within(cell):
-        result = judge(find_units(layout, top, nets, kind, drains, cell), dummies, tolerance)
+        result = judge(find_units(layout, top, nets, kind, drains, cell), ratio, dummies, tolerance)
     result.path = _where(path, cell)
     return result
 
@@ -397,6 +475,7 @@ class Bank:
     distances: Dict[str, float]                  # each output's centroid from the reference's, um
     findings:  List[str] = field(default_factory=list)
     path:      str = ""
+    counts:    Dict[str, int] = field(default_factory=dict)    # fingers of each drain net as drawn
 
     @property
     def worst(self) -> str:
@@ -419,8 +498,20 @@ class Bank:
         return f"FAIL {self.path}: bank {self.order()}; " + "; ".join(self.findings)
 
 
-def judge_bank(fingers: List[Finger], reference: str, outputs: Optional[Sequence[str]] = None,
+def _outputs(reference: str, counts: Dict[str, int]) -> List[str]:
+    if reference not in counts:
+        raise CheckError(f"no finger count given for the reference {reference}")
+    outputs = [name for name in counts if name != reference]
+    if not outputs:
+        raise CheckError(f"no finger count given for an output besides the reference {reference}")
+    counts_of([counts[reference]] + [counts[name] for name in outputs], 1 + len(outputs), "fingers")
+    return outputs
+
+
+def judge_bank(fingers: List[Finger], reference: str, counts: Dict[str, int],
                tolerance: float = TOLERANCE_UM) -> Bank:
+    """counts gives the fingers of the reference and of each output; the outputs are its other nets."""
+    outputs = _outputs(reference, counts)
     fingers = sorted(fingers, key=lambda f: f.centre[0])
     findings = []
 
@@ -435,20 +526,35 @@ def judge_bank(fingers: List[Finger], reference: str, outputs: Optional[Sequence
         findings.append("sources on several nets: " + ", ".join(_label(s) for s in sources))
 
     # outputs against the reference
+    real = [finger for finger in fingers if not finger.dummy]
     groups: Dict[str, List[Gate]] = {}
-    for finger in fingers:
-        if not finger.dummy:
-            groups.setdefault(finger.output, []).extend(finger.gates)
+    for finger in real:
+        groups.setdefault(finger.output, []).extend(finger.gates)
     if reference not in groups:
         raise CheckError(f"no finger drains to the reference {reference}")
     if len(groups) < 2:
         raise CheckError(f"no output besides the reference {reference}")
-    if outputs is not None:
-        for name in outputs:
-            if name not in groups:
-                findings.append(f"output {name} has no finger")
-        for name in sorted(set(groups) - set(outputs) - {reference}):
-            findings.append(f"fingers drain to {name}, which is not an output")
+    for name in outputs:
+        if name not in groups:
+            findings.append(f"output {name} has no finger")
+    for name in sorted(set(groups) - set(counts)):
+        findings.append(f"fingers drain to {name}, which is not an output")
+
+    # fingers against the counts
+    drawn = {name: sum(finger.output == name for finger in real) for name in groups}
+    for name in [reference] + outputs:
+        if name in drawn and drawn[name] != counts[name]:
+            findings.append(f"{name} has {drawn[name]} fingers, not {counts[name]}")
+
+    # one finger size
+    for level, title in (("B", "bottom"), ("C", "cascode")):
+        owners: Dict[float, set] = {}
+        for finger in real:
+            area = round(sum(g.area for g in finger.gates if g.role == level), 6)
+            owners.setdefault(area, set()).add(finger.output)
+        if len(owners) > 1:
+            shown = ", ".join(f"{area:.4f} um2 on {' '.join(sorted(owners[area]))}" for area in sorted(owners))
+            findings.append(f"{title} gates differ in area: {shown}")
 
     centroids = {name: centroid(gates) for name, gates in groups.items()}
     rx, ry = centroids[reference]
@@ -457,15 +563,15 @@ def judge_bank(fingers: List[Finger], reference: str, outputs: Optional[Sequence
         if distances[name] > tolerance:
             findings.append(f"{name} lies {distances[name]:.4f} um from {reference}, more than {tolerance} um")
 
-    return Bank(not findings, fingers, reference, centroids, distances, findings)
+    return Bank(not findings, fingers, reference, centroids, distances, findings, counts=drawn)
 
 
-def check_bank(path, nets: Dict[str, str], reference: str, kind: str = "nmos",
-               outputs: Optional[Sequence[str]] = None, cell: Optional[str] = None,
-               tolerance: float = TOLERANCE_UM) -> Bank:
+def check_bank(path, nets: Dict[str, str], reference: str, counts: Dict[str, int], kind: str = "nmos",
+               cell: Optional[str] = None, tolerance: float = TOLERANCE_UM) -> Bank:
+    _outputs(reference, counts)
     layout, top = read_top(path)
     with _within(cell):
-        result = judge_bank(group_fingers(find_gates(layout, top, nets, kind, cell)), reference, outputs, tolerance)
+        result = judge_bank(group_fingers(find_gates(layout, top, nets, kind, cell)), reference, counts, tolerance)
     result.path = _where(path, cell)
     return result
 
@@ -474,9 +580,19 @@ def check_bank(path, nets: Dict[str, str], reference: str, kind: str = "nmos",
 # Command line
 # ------------------------------------------------------------------------------
 
+def _ratio(text: str) -> Tuple[int, ...]:
+    try:
+        counts = tuple(int(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not whole counts joined by colons") from None
+    if len(counts) < 2 or min(counts) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two or more counts of at least 1")
+    return counts
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ribstrand.checks.placement",
-                                     description="Dummies and centroids of a pair or an output bank")
+                                     description="Units, dummies and centroids of a pair or an output bank")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--bank", action="store_true", help="judge an output bank instead of a pair")
     parser.add_argument("--gates", nargs=2, metavar=("FIRST", "SECOND"),
@@ -486,9 +602,12 @@ def main(argv=None) -> int:
     parser.add_argument("--dummies", type=int, help="dummies at each row end of a pair (1)")
     parser.add_argument("--reference", help="drain net of the bank's reference")
     parser.add_argument("--outputs", type=lambda text: [n for n in text.split(",") if n], metavar="NET,NET",
-                        help="drain nets that the bank must hold besides the reference")
+                        help="drain nets that the bank holds besides the reference")
     parser.add_argument("--drains", nargs=2, metavar=("DA", "DB"),
                         help="drain nets that tell A from B in a pair whose devices share a gate net")
+    parser.add_argument("--ratio", type=_ratio, metavar="N:N",
+                        help="units of A and B of a pair as drawn (2:2, not 1:1), or fingers of a bank's"
+                             " reference and of each output in the order of --outputs")
     parser.add_argument("--cell", help="judge the pair or bank inside the one placement of this cell")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_UM)
     args = parser.parse_args(argv)
@@ -505,19 +624,35 @@ def main(argv=None) -> int:
                 parser.error("--drains names one net for A and B")
         elif first == second:
             parser.error("--gates names one net for A and B; tell them apart with --drains")
+
+        # A pair judged without its ratio would pass on any count, so the ratio is asked for.
+        if args.ratio is None:
+            parser.error("a pair needs --ratio NA:NB, the units of A and B as drawn")
+        if len(args.ratio) != 2:
+            parser.error(f"--ratio gives {len(args.ratio)} counts, a pair has two devices")
         nets = {"A": first, "B": second, "D": args.bulk}
         dummies = 1 if args.dummies is None else args.dummies
-        return report(args.gds, lambda path: check_file(path, nets, args.kind, dummies, args.tolerance,
-                                                        drains, args.cell))
+        return report(args.gds, lambda path: check_file(path, nets, args.ratio, args.kind, dummies,
+                                                        args.tolerance, drains, args.cell))
 
     if args.reference is None:
         parser.error("--bank needs --reference")
     for name in ("dummies", "drains"):
         if getattr(args, name) is not None:
             parser.error(f"--{name} applies to a pair only")
+    if not args.outputs:
+        parser.error("--bank needs --outputs")
+    names = [args.reference] + args.outputs
+    if len(set(names)) != len(names):
+        parser.error("--reference and --outputs name a net twice")
+    if args.ratio is None:
+        parser.error("--bank needs --ratio, the fingers of the reference and of each output")
+    if len(args.ratio) != len(names):
+        parser.error(f"--ratio gives {len(args.ratio)} counts for the reference and {len(args.outputs)} outputs")
+    counts = dict(zip(names, args.ratio))
     bottom, cascode = args.gates or ("GB", "GC")
     nets = {"B": bottom, "C": cascode, "D": args.bulk}
-    return report(args.gds, lambda path: check_bank(path, nets, args.reference, args.kind, args.outputs,
+    return report(args.gds, lambda path: check_bank(path, nets, args.reference, counts, args.kind,
                                                     args.cell, args.tolerance))
 
 

@@ -27,6 +27,7 @@ PMOS_NETS = {"B": "GB", "C": "GC", "D": "VDD"}
 DRAINS    = {"1": "ISNK1", "2": "ISNK2", "3": "ISNK3", "4": "ISNK4", "R": "DR"}
 REFERENCE = "DR"
 OUTPUTS   = ["ISNK1", "ISNK2", "ISNK3", "ISNK4"]
+COUNTS    = {"DR": 2, "ISNK1": 4, "ISNK2": 4, "ISNK3": 4, "ISNK4": 4}    # fingers of GOOD and SPLIT
 
 GOOD      = "D11223344RR44332211D"
 FULL      = "D1111222233334444RR4444333322221111D"
@@ -79,14 +80,17 @@ def _island(island, first):
     return strips, fingers
 
 
-def draw_bank(cell, row=GOOD, nets=NETS, shift=None, gates=None, drains=None, extra=None, kind="nmos"):
+def draw_bank(cell, row=GOOD, nets=NETS, shift=None, gates=None, drains=None, extra=None, kind="nmos",
+              longer=None):
     """Islands split by "|", a character a finger: D dummy, R reference, 1 to 4 outputs.
 
     shift moves the islands of one output by dx um, gates puts the bottom ("B") or cascode ("C")
     gate of a finger (counted along the row) on another net, drains relabels or (None) unlabels
-    an output's drains, and extra adds a second label to the drain strip of a finger.
+    an output's drains, extra adds a second label to the drain strip of a finger, and longer
+    lengthens the bottom gate of a finger by dl um.
     """
     shift, gates, drains, extra = shift or {}, gates or {}, {**DRAINS, **(drains or {})}, extra or {}
+    longer = longer or {}
     x = 0.0
     first = 0
     for island in row.split("|"):
@@ -113,6 +117,8 @@ def draw_bank(cell, row=GOOD, nets=NETS, shift=None, gates=None, drains=None, ex
                 break
             number, levels = fingers[k // 2]
             role, length = levels[k % 2]
+            if role == "B":
+                length += longer.get(number, 0.0)
             _gate(cell, cursor, length, gates.get(number, {}).get(role, nets[role]))
             cursor += length
 
@@ -171,6 +177,10 @@ CASES = {
     "placed_twice":     dict(placed=[(0.0, 0.0), (0.0, 10.0)], stray=True),
     "two_rows":         dict(placed=[(0.0, 0.0), (0.0, 10.0)]),
     "stub":             dict(stub=True),
+    "extra_pair":       dict(row="D1111223344RR44332211D"),
+    "short_pair":       dict(row="D223344RR44332211D"),
+    "longer_output":    dict(longer={1: 0.2}),
+    "longer_reference": dict(longer={9: 0.2}),
 }
 
 
