@@ -530,11 +530,6 @@ The cell misses the following rows and cases, each listed with its reason.
      - a test case of the project's ring check
      - A ring round no gate, cut through its diffusion and its Metal1 at one place, reads as a
        bent tap and passes the ring check. The case stays in as a strict expected failure.
-   * - miss:test_op_bench_on_a_swapped_symbol_differs
-     - a test case of the symbol
-     - Two outputs of one bank exchanged in the symbol give equal currents in the op bench, so
-       the bench cannot see the swap. The symbol's pin-order tests catch it. The case stays
-       in as a strict expected failure.
 
 MN1 falls short of 50 mV at 9 of the 63 points of the datasheet corners run, all at 125 C
 and at every supply. It reads 17.7 to 17.9 mV at ff_wcs, 32.6 to 32.8 mV at ff_bcs and 37.7 to
@@ -578,9 +573,10 @@ one given there from the extracted set.
 
 No release is claimed. The stretch rows area and ring_spread and the project row core_margin
 were printed as missed, with the figures of section 4.2, and section 11 gives their reasons.
-signoff/pending still holds three listed misses of the project's own test cases, the gateless
-ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank, and the
-project cuts no release while that list holds a row.
+signoff/pending then held three listed misses of the project's own test cases, the gateless
+ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank. The op
+bench now sees that swap on a mismatch sample and its row is gone, but the two others remain,
+and the project cuts no release while that list holds a row.
 
 An earlier release run, made in a working copy without the locked specification beside it,
 ended in ``SIGNOFF PASS ribstrand: 7 passed; not applicable: lock, goals`` with the same

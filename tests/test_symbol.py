@@ -2,6 +2,7 @@
 # tests/test_symbol.py  xschem symbol of cgm_bias and its testbench
 # ==============================================================================
 
+import itertools
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ import pytest
 
 import symbol_cases as cases
 from ribstrand import opcheck
+from ribstrand.spice import run_deck
 from ribstrand.views import symbol
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -187,12 +189,33 @@ def test_pin_names_exchanged_in_place_break_the_netlist_order(one, other):
 # Op bench on xschem's line
 # ------------------------------------------------------------------------------
 
-def op_outputs(deck: Path, folder: Path) -> dict:
-    log, _ = opcheck.run_bench(deck, "tt", 27, folder)
-    return op_post.read_outputs(log)
+# The outputs of one bank are alike on the schematic, so two of them exchanged give the
+# nominal bench the same currents at any output voltages. The swaps run on one mismatch sample
+# of the kit's MOS models at a fixed seed instead, where each output has draws of its own and
+# a swap exchanges two currents.
+SEED      = 1
+TOLERANCE = {"rel": 1e-6, "abs": 1e-6}      # uA, under the last digit that ngspice prints
+SPREAD_UA = 1e-3                            # least gap of two outputs of one bank in the sample
+BANKS     = {"sinks": op_post.OUTPUTS[:4], "sources": op_post.OUTPUTS[4:]}
 
 
-def op_on_symbol(library: Path, folder: Path) -> dict:
+def op_outputs(deck: Path, folder: Path, sample: bool = False) -> dict:
+    if not sample:
+        log, _ = opcheck.run_bench(deck, "tt", 27, folder)
+        return op_post.read_outputs(log)
+
+    # tt with mismatch, seed below the title
+    text, count = re.subn(r"(?m)^(\.lib \S+/cornerMOSlv\.lib) mos_tt$", r"\1 mos_tt_mismatch",
+                          opcheck.deck_text(deck, "tt", 27))
+    assert count == 1
+    title, rest = text.split("\n", 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    sampled = folder / deck.name
+    sampled.write_text(f"{title}\n.option seed={SEED}\n{rest}")
+    return op_post.read_outputs(run_deck(sampled, folder / "run"))
+
+
+def op_on_symbol(library: Path, folder: Path, sample: bool = False) -> dict:
     """The op bench at tt 27 C with its Xdut line replaced by xschem's."""
     line = instance_line(library, folder / "xschem")
     text, count = re.subn(r"(?m)^Xdut\s.*$", lambda _: line, BENCH.read_text())
@@ -201,12 +224,18 @@ def op_on_symbol(library: Path, folder: Path) -> dict:
     bench.mkdir()
     (bench / BENCH.name).write_text(text)
     shutil.copy(BENCH.parent / "replicas.sp", bench / "replicas.sp")
-    return op_outputs(bench / BENCH.name, folder / "run")
+    return op_outputs(bench / BENCH.name, folder / "run", sample)
 
 
 def differences(got: dict, plain: dict) -> dict:
     return {name: (got[name], plain[name]) for name in op_post.OUTPUTS
-            if got[name] != pytest.approx(plain[name], rel=1e-6, abs=1e-6)}
+            if got[name] != pytest.approx(plain[name], **TOLERANCE)}
+
+
+def closest(outputs: dict, names: list) -> tuple:
+    """Gap in uA of the two outputs among names that lie closest, and their names."""
+    return min((abs(outputs[one] - outputs[other]), one, other)
+               for one, other in itertools.combinations(names, 2))
 
 
 @pytest.fixture(scope="module")
@@ -216,20 +245,48 @@ def plain(tmp_path_factory):
     return outputs
 
 
+@pytest.fixture(scope="module")
+def plain_sample(tmp_path_factory):
+    outputs = op_outputs(BENCH, tmp_path_factory.mktemp("plain_sample"), sample=True)
+    assert sorted(outputs) == sorted(op_post.OUTPUTS)
+    return outputs
+
+
 def test_op_bench_on_the_symbol_gives_the_plain_outputs(tmp_path, plain):
     assert differences(op_on_symbol(COMMITTED.parent, tmp_path), plain) == {}
 
 
-# Every sink, and every source, is the same device on the schematic at the same 0.6 V, so two
-# outputs of one bank exchanged give equal currents; the order checks above catch those.
-@pytest.mark.parametrize("one, other", [
-    ("ISNK1", "ISRC1"),
-    ("ISRC2", "ISNK3"),
-    pytest.param("ISNK1", "ISNK2", marks=pytest.mark.xfail(
-        strict=True, reason="outputs of one bank are alike on the schematic, so the op bench cannot tell them")),
-])
-def test_op_bench_on_a_swapped_symbol_differs(tmp_path, plain, one, other):
+def test_op_bench_on_the_symbol_gives_the_plain_sample(tmp_path, plain_sample):
+    assert differences(op_on_symbol(COMMITTED.parent, tmp_path, sample=True), plain_sample) == {}
+
+
+@pytest.mark.parametrize("bank", BANKS)
+def test_nominal_bench_gives_the_outputs_of_a_bank_alike(plain, bank):
+    currents = [plain[name] for name in BANKS[bank]]
+    assert currents == pytest.approx([currents[0]] * len(currents), **TOLERANCE)
+
+
+# In this file's sample run at tt and 27 C the closest two outputs of one bank are ISRC3 and
+# ISRC4, 0.0066 uA apart, and ISNK1 and ISNK4 among the sinks, 0.0084 uA apart. The tolerance
+# is about 1e-5 uA at 10 uA, so the smallest gap stands some 660 times above it.
+@pytest.mark.parametrize("bank", BANKS)
+def test_sample_parts_the_outputs_of_a_bank(plain_sample, bank):
+    gap, one, other = closest(plain_sample, BANKS[bank])
+    tolerance = max(TOLERANCE["rel"] * plain_sample[one], TOLERANCE["abs"])
+    assert gap >= SPREAD_UA, (f"{one} and {other} lie {gap:.5f} uA apart in the sample, under {SPREAD_UA} uA, "
+                              f"so a swap of the two comes near the tolerance of {tolerance:.1e} uA")
+
+
+@pytest.mark.parametrize("one, other", [("ISNK1", "ISRC1"), ("ISRC2", "ISNK3"),
+                                        ("ISNK1", "ISNK2"), ("ISRC1", "ISRC2")])
+def test_op_bench_on_a_swapped_symbol_differs(tmp_path, plain_sample, one, other):
     library = tmp_path / "library"
     library.mkdir()
     (library / "cgm_bias.sym").write_text(cases.reordered(COMMITTED.read_text(), one, other))
-    assert set(differences(op_on_symbol(library, tmp_path), plain)) >= {one.lower() + "_ua", other.lower() + "_ua"}
+    got = op_on_symbol(library, tmp_path, sample=True)
+    first, second = one.lower() + "_ua", other.lower() + "_ua"
+    assert set(differences(got, plain_sample)) >= {first, second}
+
+    # within one bank the two currents change places
+    if first[:4] == second[:4]:
+        assert [got[first], got[second]] == pytest.approx([plain_sample[second], plain_sample[first]], **TOLERANCE)
