@@ -515,7 +515,7 @@ stretch row, which is missed.
 ``make checks`` was run on the built cell on 2026-12-25. The placement check found the
 four pairs and both banks by their instances and passed each. The pairs are told apart by
 their drain nets, since the two devices of each share one gate net, and every centroid of
-a pair or bank output lay on its reference's to 0.0000 um. The ring check found 162 nMOS
+a pair or bank output lay on its reference's to 0.0000 um. The ring check found 166 nMOS
 gates inside 11 closed p+ rings and 158 pMOS gates inside 4 closed n+ rings, with every
 drawn ring closed and carrying its implant all round. The LU.b script read 20 N+ areas and
 11 substrate ties, the worst point 9.49 um from a tie.

@@ -237,5 +237,7 @@ following.
        implant all round.
      - tests/test_ring.py holds the rarray-like ring without pSD on one side, a copy of the
        built rarray cell with its left pSD side removed, n+ rings under pSD, and two rings with
-       the bad one on either side. A gateless ring cut through both its diffusion and its Metal1
-       still passes, listed as miss:ring_resistor_cut_through.
+       the bad one on either side. Gateless rings cut through both their diffusion and their
+       Metal1, by one grid step or by up to 1 um, and a ring round a resistor with a whole side
+       left out, fail as open. One cut by 2 um at two opposite corners still passes, listed as
+       miss:ring_resistor_corners_cut.

@@ -51,6 +51,7 @@ METAL4_TXT = (50, 25)
 METAL5     = (67, 0)       # Metal5 and the top metals as the kit's KLayout layer map gives them
 TOPMETAL1  = (126, 0)
 TOPMETAL2  = (134, 0)
+POLYRES    = (128, 0)      # rppd body
 
 TEXT_OF = {METAL1: METAL1_TXT, METAL2: METAL2_TXT, METAL3: METAL3_TXT, METAL4: METAL4_TXT}
 PIN_OF  = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN}

@@ -15,6 +15,7 @@ from ribstrand.build import CELLS
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
+NOTHING = "missing: no MOS gate and no tap ring, so the layout holds nothing to judge"
 
 
 @pytest.fixture(scope="module")
@@ -152,13 +153,21 @@ def test_rings_without_gates_pass(written):
     assert "0 drawn p+ rings and 1 drawn n+ ring closed with their implant all round" in result.notes
 
 
+# The resistor sits MARGIN inside the ring's inner edge on every side, so its centre is that of
+# the inner edge, 0..3.900 by 0..6.220 um.
 @pytest.mark.parametrize("name, words", [
-    ("resistor_activ_gap",  "has its tap diffusion open, Metal1 alone closes it at "
-                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
-    ("resistor_activ_side", "has its tap diffusion open, Metal1 alone closes it at "
-                                 "(-0.620, 0.000) to (0.000, 6.220) um"),
-    ("resistor_metal_gap",  "has no closed Metal1 strap over its tap diffusion, bare diffusion at "
-                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_activ_gap",    "has its tap diffusion open, Metal1 alone closes it at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_activ_side",   "has its tap diffusion open, Metal1 alone closes it at "
+                                   "(-0.620, 0.000) to (0.000, 6.220) um"),
+    ("resistor_metal_gap",    "has no closed Metal1 strap over its tap diffusion, bare diffusion at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_cut_through",  "is cut through its tap diffusion and Metal1 at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_cut_wide",     "leaves the left side of the device at (1.950, 3.110) um open"),
+    ("resistor_three_sides",  "leaves the left side of the device at (1.950, 3.110) um open"),
+    ("resistor_corner_touch", "meets itself only at corner points, (0.000, 6.220) um and (3.900, 0.000) um"),
+    ("resistor_corner_cut",   "runs round all four sides of the device at (1.950, 3.110) um without closing"),
 ])
 def test_open_ring_without_gate(written, name, words):
     result = check_ring(written[name].path)
@@ -173,7 +182,49 @@ def test_metal_loop_lined_by_half(written):
     assert [f.split(" has ")[1] for f in result.findings] == \
         ["its tap diffusion open, Metal1 alone closes it at (-0.620, 0.000) to (6.620, 4.620) um"]
     result = check_ring(written["metal_loop_lined_short"].path)
+    assert result.findings == [NOTHING]
     assert "no drawn ring" in result.notes
+
+
+# the hollow ring cut across its left side from 1.000 um up, or at 1.500 um by one grid step
+@pytest.mark.parametrize("name, cut", [
+    ("ring_cut_one_step", "(-0.620, 1.500) to (0.000, 1.505) um"),
+    ("ring_cut_at_close", "(-0.620, 1.000) to (0.000, 2.000) um"),
+])
+def test_cut_within_close(written, name, cut):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} is cut through its tap diffusion and Metal1 at {cut}"]
+
+
+def test_cut_past_close_is_no_ring(written):
+    result = check_ring(written["ring_cut_past_close"].path)
+    assert result.findings == [NOTHING]
+    assert "no drawn ring" in result.notes
+
+
+def test_tap_on_two_sides_is_no_ring(written):
+    result = check_ring(written["resistor_two_sides"].path)
+    assert result.findings == [NOTHING]
+    assert "no drawn ring" in result.notes
+    result = check_ring(written["tap_bent_beside_ring"].path)
+    assert result.passed, result.line()
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+
+
+def test_bent_ring_passes(written):
+    result = check_ring(written["ring_bent"].path)
+    assert result.passed, result.line()
+    assert "1 nMOS gate inside 1 closed p+ ring" in result.notes
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+
+
+@pytest.mark.parametrize("name, words", [
+    ("resistor_no_ring", [NOTHING]),
+    ("nmos_no_ring",     ["missing: 1 nMOS gate and no p+ tap"]),
+    ("pmos_no_ring",     ["missing: 1 pMOS gate and no n+ tap"]),
+])
+def test_layout_without_ring_fails(written, name, words):
+    assert check_ring(written[name].path).findings == words
 
 
 # ------------------------------------------------------------------------------
@@ -206,6 +257,15 @@ def test_cli_lines_and_exit(written, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["PASS", "FAIL", "FAIL"]
     assert lines[1].startswith(f"FAIL {bad}: open: ")
+
+
+@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "ring_cut_past_close", "empty_top"])
+def test_cli_without_ring_fails(written, name):
+    path = str(written[name].path)
+    run = run_python("-m", "ribstrand.checks.ring", path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout.startswith(f"FAIL {path}: ")
+    assert ("no shapes in top cell" if name == "empty_top" else "missing: ") in run.stdout
 
 
 def test_cli_module_exit(written, tmp_path):

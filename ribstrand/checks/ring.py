@@ -110,6 +110,13 @@ def judge(layout, kind: RingKind, gates: db.Region, taps: db.Region, result: Rin
 
 REACH_UM = 0.10    # Metal1 this near tap diffusion counts as lying on it
 LINED    = 0.5     # share of a Metal1 loop's inner edge that tap diffusion must line
+CLOSE_UM = 1.00    # tap diffusion ends this near each other face across a cut
+SIDES    = 3       # sides of a device that an open tap lies on to be its ring
+RAYS     = ("left", "bottom", "right", "top")
+
+# By the kit's least widths and spaces, a ring opened for a poly wire keeps its ends 0.27 um apart
+# and one opened for a Metal1 wire 0.52 um. A wider cut is found only round a device, by SIDES,
+# since a tap bent round a corner lies on two sides of what it passes.
 
 
 @dataclass
@@ -117,6 +124,8 @@ class DrawnRing:
     diffusion: db.Region                                   # tap diffusion outside gates
     inside:    db.Region                                   # what the ring encloses
     gaps:      List[db.Box] = field(default_factory=list)  # outer edge closed by Metal1 alone
+    cuts:      List[db.Box] = field(default_factory=list)  # cut through diffusion and Metal1 alike
+    unclosed:  str = ""                                    # how a tap round a device stays open
 
 
 def _holes(polygon: db.Polygon) -> db.Region:
@@ -126,25 +135,58 @@ def _holes(polygon: db.Polygon) -> db.Region:
     return holes
 
 
-def _closed_by_metal(layout, free: db.Region, metal: db.Region) -> List[DrawnRing]:
-    """Loops of tap diffusion that only Metal1 bridges close."""
+def _coherent(region: db.Region) -> db.Region:
+    region = region.dup()
+    region.min_coherence = True
+    region.merge()
+    return region
+
+
+def _boxes(region: db.Region) -> List[db.Box]:
+    return sorted((piece.bbox() for piece in region.each()), key=lambda b: (b.center().x, b.center().y))
+
+
+def _encloses(region: db.Region, inside: db.Region) -> bool:
+    around = db.Region()
+    for polygon in _coherent(region).each():
+        around += _holes(polygon)
+    return (inside - around).is_empty()
+
+
+def _point(layout, point: db.Point) -> str:
+    return f"({um(layout, point.x):.3f}, {um(layout, point.y):.3f}) um"
+
+
+def _kissing(region: db.Region) -> List[db.Point]:
+    """Corner points where the pieces of region meet without an edge in common."""
+    pieces = [db.Region(piece).sized(1) for piece in _coherent(region).each()]
+    points = []
+    for k, first in enumerate(pieces):
+        for second in pieces[k + 1:]:
+            points += [common.bbox().center() for common in (first & second).each()]
+    return sorted(points, key=lambda p: (p.x, p.y))
+
+
+def _open_loops(layout, free: db.Region, metal: db.Region):
+    """Tap loops left open under a Metal1 bridge or at a short cut, and the taps in no loop."""
     if free.is_empty():
-        return []
+        return [], []
 
     # A bridge is Metal1 off the diffusion that lands on it in two places or more.
-    off = metal.overlapping(free) - free
-    off.min_coherence = True
-    off.merge()
+    off = _coherent(metal.overlapping(free) - free)
     landing = free.sized(1)
     bridges = db.Region([piece for piece in off.each() if (db.Region(piece) & landing).merged().count() >= 2])
-    loop = free + bridges
-    loop.min_coherence = True
-    loop.merge()
+    loop = _coherent(free + bridges)
+
+    # Closing by half of CLOSE_UM from each side joins ends up to CLOSE_UM apart. The plain merge
+    # joins shapes that meet at a corner point, so a ring that only kisses itself is found as cut.
+    reach = round(CLOSE_UM / 2 / layout.dbu)
+    closed = loop.sized(reach).sized(-reach).merged(False, 0)
 
     # A hole counts when the diffusion lines more than LINED of its edge.
     lined = free.sized(round(REACH_UM / layout.dbu))
-    rings = []
-    for part in loop.each():
+    rings, rest = [], []
+    for part in closed.each():
         inside = db.Region()
         for hole in _holes(part).each():
             hole = db.Region(hole)
@@ -152,24 +194,71 @@ def _closed_by_metal(layout, free: db.Region, metal: db.Region) -> List[DrawnRin
             if (edge & lined).area() > LINED * edge.area():
                 inside += hole
         if inside.is_empty():
+            rest.append(part)
             continue
+
+        # openings on the outer edge, or anywhere when none reaches it
         area = db.Region(part)
         hull = db.Region(db.Polygon(list(part.each_point_hull())))
         rim = (hull - hull.sized(-1)) - free
-        gaps = (area - free).interacting(rim)
-        rings.append(DrawnRing(free & area, inside, sorted((gap.bbox() for gap in gaps.each()),
-                                                           key=lambda b: (b.center().x, b.center().y))))
+        walls = loop & area
+        bridged = walls - free
+        gaps = bridged.interacting(rim)
+        cuts = db.Region()
+        unclosed = ""
+        if not _encloses(walls, inside):
+            fills = _coherent(area - loop)
+            cuts = fills.interacting(rim).interacting(inside.sized(1))
+            cuts = fills if cuts.is_empty() else cuts
+            if cuts.is_empty():
+                unclosed = "meets itself only at corner points, " + " and ".join(
+                    _point(layout, point) for point in _kissing(walls))
+        elif gaps.is_empty():
+            gaps = bridged
+        rings.append(DrawnRing(free & area, inside, _boxes(gaps), _boxes(cuts), unclosed))
+    return rings, rest
+
+
+def _ray(box: db.Box, centre: db.Point, side: str) -> db.Region:
+    """A line one unit wide from centre to the edge of box, towards side."""
+    x, y = centre.x, centre.y
+    ends = {"left":   db.Box(box.left, y, x, y + 1),
+            "bottom": db.Box(x, box.bottom, x + 1, y),
+            "right":  db.Box(x, y, box.right, y + 1),
+            "top":    db.Box(x, y, x + 1, box.top)}
+    return db.Region(ends[side])
+
+
+def _wrapping(layout, taps, free: db.Region, bodies: db.Region) -> List[DrawnRing]:
+    """Open taps that lie on SIDES sides or more of a device, each judged as a ring left open."""
+    rings = []
+    for tap in taps:
+        area = db.Region(tap)
+        box = tap.bbox()
+        near = (bodies & db.Region(box)) - area
+        near.merge()
+        for piece in sorted(near.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
+            centre = piece.bbox().center()
+            if not area.interacting(db.Region(db.Box(centre, centre + db.Vector(1, 1)))).is_empty():
+                continue
+            open_sides = [side for side in RAYS if area.interacting(_ray(box, centre, side)).is_empty()]
+            if len(open_sides) > len(RAYS) - SIDES:
+                continue
+            where = f"the device at {_point(layout, centre)}"
+            if open_sides:
+                words = f"leaves the {_series(open_sides)} side of {where} open"
+            else:
+                words = f"runs round all four sides of {where} without closing"
+            rings.append(DrawnRing(free & area, db.Region(piece), unclosed=words))
+            break
     return rings
 
 
-def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region) -> List[DrawnRing]:
+def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region,
+               devices: db.Region) -> List[DrawnRing]:
     """Every ring of tap diffusion, of either implant, with or without a gate inside."""
-    diffusion = activ - gate
-    diffusion.min_coherence = True
-    diffusion.merge()
-    metal = metal1.dup()
-    metal.min_coherence = True
-    metal.merge()
+    diffusion = _coherent(activ - gate)
+    metal = _coherent(metal1)
 
     # Diffusion that touches a gate is a source or drain, unless it closes a loop by itself.
     rings = []
@@ -179,7 +268,8 @@ def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region) -> 
             rings.append(DrawnRing(db.Region(polygon), _holes(polygon)))
         elif db.Region(polygon).interacting(gate).is_empty():
             free.insert(polygon)
-    rings += _closed_by_metal(layout, free, metal)
+    loops, rest = _open_loops(layout, free, metal)
+    rings += loops + _wrapping(layout, rest, free, devices)
     return sorted(rings, key=lambda r: (r.diffusion.bbox().center().x, r.diffusion.bbox().center().y))
 
 
@@ -252,7 +342,7 @@ def judge_rings(layout, rings: List[DrawnRing], metal1: db.Region, psd: db.Regio
     for ring in rings:
         diffusion = ring.diffusion
         outer = diffusion.bbox()
-        for gap in ring.gaps:
+        for gap in ring.gaps + ring.cuts:
             outer += gap
         inside = ring.inside.bbox()
 
@@ -262,10 +352,15 @@ def judge_rings(layout, rings: List[DrawnRing], metal1: db.Region, psd: db.Regio
         name = f"{kind} ring {_extent(layout, outer)}"
 
         # closure of diffusion and strap
+        if ring.unclosed:
+            result.findings.append(f"open: {name} {ring.unclosed}")
+        if ring.cuts:
+            where = " and ".join(_extent(layout, cut) for cut in ring.cuts)
+            result.findings.append(f"open: {name} is cut through its tap diffusion and Metal1 at {where}")
         if ring.gaps:
             where = " and ".join(_extent(layout, gap) for gap in ring.gaps)
             result.findings.append(f"open: {name} has its tap diffusion open, Metal1 alone closes it at {where}")
-        elif not _strap_closed(ring, metal1):
+        if not (ring.unclosed or ring.cuts or ring.gaps) and not _strap_closed(ring, metal1):
             words = f"open: {name} has no closed Metal1 strap over its tap diffusion"
             bare = diffusion - metal1
             if not bare.is_empty():
@@ -314,12 +409,16 @@ def check_ring(path) -> RingResult:
     gate    = gatpoly & activ
 
     metal1  = region(layout, top, kit.METAL1)
+    devices = activ + gatpoly + region(layout, top, kit.POLYRES)
 
     # A ring is its tap under its Metal1 strap, so a cut in either opens it.
     result = RingResult(str(path), True)
     judge(layout, NMOS, (gate - nwell) - psd, ((activ & psd) - nwell) & metal1, result)
     judge(layout, PMOS, (gate & nwell) & psd, ((activ & nwell) - psd) & metal1, result)
-    judge_rings(layout, find_rings(layout, activ, gate, metal1), metal1, psd, nwell, result)
+    rings = find_rings(layout, activ, gate, metal1, devices)
+    judge_rings(layout, rings, metal1, psd, nwell, result)
+    if gate.is_empty() and not rings:
+        result.findings.append("missing: no MOS gate and no tap ring, so the layout holds nothing to judge")
 
     # A gate of neither kind leaves the ring it needs undecided, which fails.
     for where, stray in (("in pSD outside NWell", (gate - nwell) & psd),

@@ -18,7 +18,7 @@ import klayout.db as db  # noqa: E402
 import ribstrand.layout  # noqa: E402,F401  registers SG13_dev
 from ribstrand import kit  # noqa: E402
 from ribstrand.layout import draw  # noqa: E402
-from ribstrand.checks.ring import REACH_UM  # noqa: E402
+from ribstrand.checks.ring import CLOSE_UM, REACH_UM  # noqa: E402
 from ribstrand.layout.mos import draw_device, pcell_string  # noqa: E402
 from ribstrand.layout.ring import IMPLANT_ENC, RING_WIDTH, draw_pring  # noqa: E402
 
@@ -36,6 +36,8 @@ RESISTOR     = (0.5, 2.0)     # rppd width, length in a ring without gates
 HOLLOW       = (3.0, 3.0)     # inside of an empty ring
 LOOP         = (6.0, 4.0)     # inside of a Metal1 loop lined partly by diffusion
 LINED_STEP   = 0.05           # diffusion beyond or short of lining half the loop
+WIDE_CUT     = 2.0            # a cut well past CLOSE_UM
+BENT_ARM     = 10.0           # width of the lower arm of an L-shaped ring
 
 
 @dataclass
@@ -95,6 +97,14 @@ def _cut(cell, inner: db.DBox, layers) -> None:
         raise RuntimeError(f"no contact-free place for a cut on the ring of {cell.name}")
     for spec in layers:
         _replace(cell, spec, _layer_region(cell, spec) - db.Region(slit))
+
+
+def _slit(cell, inner: db.DBox, width: float) -> None:
+    """Clear width of Activ, Metal1 and contacts across the ring's left side, from below its middle."""
+    bottom = inner.center().y - CLOSE_UM / 2
+    slit = db.DBox(inner.left - RING_WIDTH - 0.1, bottom, inner.left + 0.1, bottom + width)
+    for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
+        _clear(cell, spec, slit)
 
 
 def _draw_nring(cell, inner: db.DBox, net: str = "VDD") -> db.DBox:
@@ -196,9 +206,8 @@ def nmos_two_rings_one_cut(top):
     return [centre]
 
 
-def nmos_ring_corner_touch(top):
-    """Two L-shaped halves of Activ and Metal1 that meet only at two corner points."""
-    inner, _ = _group(top, "nmos", 0, 0)
+def _corner_touch(top, inner: db.DBox) -> None:
+    """Two L-shaped halves of Activ and Metal1 round inner that meet only at two corner points."""
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     lower_left = [(outer.left, outer.bottom), (inner.right, outer.bottom), (inner.right, inner.bottom),
                   (inner.left, inner.bottom), (inner.left, inner.top), (outer.left, inner.top)]
@@ -212,6 +221,11 @@ def nmos_ring_corner_touch(top):
     frame = db.Region(implant.to_itype(top.layout().dbu)) - \
         db.Region(inner.enlarged(-IMPLANT_ENC, -IMPLANT_ENC).to_itype(top.layout().dbu))
     top.shapes(draw.layer(top, kit.PSD)).insert(frame)
+
+
+def nmos_ring_corner_touch(top):
+    inner, _ = _group(top, "nmos", 0, 0)
+    _corner_touch(top, inner)
     return []
 
 
@@ -310,6 +324,91 @@ def resistor_cut_through(top):
     inner = _resistor(top, 0, 0)
     draw_pring(top, inner)
     _cut(top, inner, [kit.ACTIV, kit.METAL1])
+    return []
+
+
+def _resistor_sides_removed(sides):
+    """The ring round a resistor with whole sides of its Activ, Metal1 and contacts cleared."""
+    def build(top):
+        inner = _resistor(top, 0, 0)
+        outer = draw_pring(top, inner)
+        bands = {"left": _left_band(inner, kit.ACTIV),
+                 "top":  db.DBox(outer.left, inner.top, outer.right, outer.top)}
+        for side in sides:
+            for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
+                _clear(top, spec, bands[side])
+        return []
+    return build
+
+
+def resistor_cut_wide(top):
+    inner = _resistor(top, 0, 0)
+    draw_pring(top, inner)
+    _slit(top, inner, WIDE_CUT)
+    return []
+
+
+def resistor_corner_touch(top):
+    _corner_touch(top, _resistor(top, 0, 0))
+    return []
+
+
+def tap_bent_beside_ring(top):
+    """The two-sided tap round a resistor beside a closed empty ring, so that the layout passes."""
+    _resistor_sides_removed(["left", "top"])(top)
+    draw_pring(top, _hollow(GROUP_PITCH))
+    return []
+
+
+def _corners_cut(corners):
+    """Squares of WIDE_CUT cleared at corners of the ring round a resistor, beside a closed empty ring."""
+    def build(top):
+        inner = _resistor(top, 0, 0)
+        outer = draw_pring(top, inner)
+        squares = {"upper left":  db.DBox(outer.left, outer.top - WIDE_CUT, outer.left + WIDE_CUT, outer.top),
+                   "lower right": db.DBox(outer.right - WIDE_CUT, outer.bottom,
+                                          outer.right, outer.bottom + WIDE_CUT)}
+        for corner in corners:
+            for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
+                _clear(top, spec, squares[corner])
+        draw_pring(top, _hollow(GROUP_PITCH))
+        return []
+    return build
+
+
+def resistor_no_ring(top):
+    _resistor(top, 0, 0)
+    return []
+
+
+def _hollow_slit(width: float):
+    def build(top):
+        draw_pring(top, _hollow())
+        _slit(top, _hollow(), width)
+        return []
+    return build
+
+
+def ring_cut_one_step(top):
+    draw_pring(top, _hollow())
+    _cut(top, _hollow(), [kit.ACTIV, kit.METAL1])
+    return []
+
+
+def ring_bent(top):
+    """A closed L-shaped ring, an nMOS in its lower arm and a resistor in its upper arm."""
+    lower, _ = _group(top, "nmos", 0, 0)
+    upper = _resistor(top, 0, lower.top)
+    dbu = top.layout().dbu
+    inside = db.Region(db.DBox(0, 0, BENT_ARM, lower.top).to_itype(dbu)) + \
+        db.Region(db.DBox(0, lower.top, upper.right, upper.top).to_itype(dbu))
+    inside.merge()
+
+    # Contacts are left out, as the check does not read them.
+    ring = inside.sized(round(RING_WIDTH / dbu)) - inside
+    implant = inside.sized(round((RING_WIDTH + IMPLANT_ENC) / dbu)) - inside.sized(-round(IMPLANT_ENC / dbu))
+    for spec, shapes in ((kit.ACTIV, ring), (kit.METAL1, ring), (kit.PSD, implant)):
+        top.shapes(draw.layer(top, spec)).insert(shapes)
     return []
 
 
@@ -430,8 +529,20 @@ CASES = [
     Case("resistor_activ_side",     "open",     resistor_activ_side),
     Case("resistor_activ_gap",      "open",     resistor_activ_gap),
     Case("resistor_metal_gap",      "open",     resistor_metal_gap),
-    Case("resistor_cut_through",    "open",     resistor_cut_through,
-         miss="a ring without gates cut through its diffusion and Metal1 alike reads as a bent tap, not a ring"),
+    Case("resistor_cut_through",    "open",     resistor_cut_through),
+    Case("resistor_cut_wide",       "open",     resistor_cut_wide),
+    Case("resistor_three_sides",    "open",     _resistor_sides_removed(["left"])),
+    Case("resistor_two_sides",      "missing",  _resistor_sides_removed(["left", "top"])),
+    Case("tap_bent_beside_ring",    "pass",     tap_bent_beside_ring),
+    Case("resistor_corner_touch",   "open",     resistor_corner_touch),
+    Case("resistor_corner_cut",     "open",     _corners_cut(["upper left"])),
+    Case("resistor_corners_cut",    "open",     _corners_cut(["upper left", "lower right"]),
+         miss="each half of the ring lies on two sides of the resistor only, and the cuts are past CLOSE_UM"),
+    Case("resistor_no_ring",        "missing",  resistor_no_ring),
+    Case("ring_cut_one_step",       "open",     ring_cut_one_step),
+    Case("ring_cut_at_close",       "open",     _hollow_slit(CLOSE_UM)),
+    Case("ring_cut_past_close",     "missing",  _hollow_slit(CLOSE_UM + GAP)),
+    Case("ring_bent",               "pass",     ring_bent),
     Case("ring_psd_flush",          "pass",     ring_psd_flush),
     Case("ring_psd_short",          "implant",  ring_psd_short),
     Case("nring_hollow",            "pass",     nring_hollow),
@@ -442,7 +553,7 @@ CASES = [
     Case("two_rings_bad_left",      "implant",  two_rings_bad_left),
     Case("two_rings_bad_right",     "implant",  two_rings_bad_right),
     Case("metal_loop_lined_past",   "open",     _metal_loop(+LINED_STEP)),
-    Case("metal_loop_lined_short",  "pass",     _metal_loop(-LINED_STEP)),
+    Case("metal_loop_lined_short",  "missing",  _metal_loop(-LINED_STEP)),
     Case("empty_top",               "error",    empty_top),
 ]
 
