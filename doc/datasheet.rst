@@ -526,11 +526,6 @@ The cell misses the following rows and cases, each listed with its reason.
      - A current-starved ring's frequency follows its feed current. A constant-gm current goes
        as 1 / (mu Rs^2) and doubles from -40 to 125 C, so the ring spreads by 1.218 on cgm_bias
        and by 0.433 on a plain resistor bias. For such a load the cell makes the drift worse.
-   * - miss:ring_resistor_corners_cut
-     - a test case of the project's ring check
-     - A ring round no gate, cut through its diffusion and its Metal1 by 2 um at two opposite
-       corners, falls into two taps that each lie on two sides of the resistor. The ring check
-       reads them as bent taps and passes. The case stays in as a strict expected failure.
    * - miss:test_op_bench_on_a_swapped_symbol_differs
      - a test case of the symbol
      - Two outputs of one bank exchanged in the symbol give equal currents in the op bench, so

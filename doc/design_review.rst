@@ -239,5 +239,7 @@ following.
        built rarray cell with its left pSD side removed, n+ rings under pSD, and two rings with
        the bad one on either side. Gateless rings cut through both their diffusion and their
        Metal1, by one grid step or by up to 1 um, and a ring round a resistor with a whole side
-       left out, fail as open. One cut by 2 um at two opposite corners still passes, listed as
-       miss:ring_resistor_corners_cut.
+       left out, fail as open. Open taps up to 2 um apart are judged together, so a ring cut by
+       2 um at two opposite corners fails as well. tests/test_ring.py holds such rings with the
+       ends of their taps 2 um apart along x or along y, which fail as open, and one grid step
+       farther, where the taps are judged apart.

@@ -168,6 +168,8 @@ def test_rings_without_gates_pass(written):
     ("resistor_three_sides",  "leaves the left side of the device at (1.950, 3.110) um open"),
     ("resistor_corner_touch", "meets itself only at corner points, (0.000, 6.220) um and (3.900, 0.000) um"),
     ("resistor_corner_cut",   "runs round all four sides of the device at (1.950, 3.110) um without closing"),
+    ("resistor_corners_cut",  "falls into 2 taps that together run round all four sides of the device "
+                                   "at (1.950, 3.110) um without closing"),
 ])
 def test_open_ring_without_gate(written, name, words):
     result = check_ring(written[name].path)
@@ -196,10 +198,57 @@ def test_cut_within_close(written, name, cut):
     assert result.findings == [f"open: p+ ring {HOLLOW_RING} is cut through its tap diffusion and Metal1 at {cut}"]
 
 
-def test_cut_past_close_is_no_ring(written):
-    result = check_ring(written["ring_cut_past_close"].path)
+# The slit and the inside together span -0.620..3 by 0..3 um, and the slit crosses the left ray.
+@pytest.mark.parametrize("name", ["ring_cut_past_close", "ring_cut_wide_beside_ring"])
+def test_cut_past_close_found_by_sides(written, name):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} leaves the left side of the space "
+                               "at (1.190, 1.500) um open"]
+
+
+def _together(what: str) -> str:
+    return f"falls into 2 taps that together run round all four sides of the {what} um without closing"
+
+
+def test_empty_ring_cut_at_two_corners(written):
+    result = check_ring(written["ring_corners_cut_beside_ring"].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} {_together('space at (1.500, 1.500)')}"]
+
+
+# Upright, the taps' ends face each other 1.38 um apart along x and JOIN_UM apart along y, or one
+# grid step more. Turned by 90 degrees, the two distances change places.
+@pytest.mark.parametrize("name, ring, device", [
+    ("resistor_corners_at_join", "(-0.620, -0.620) to (4.520, 6.840)", "(1.950, 3.110)"),
+    ("resistor_turned_at_join",  "(-6.840, -0.620) to (0.620, 4.520)", "(-3.110, 1.950)"),
+])
+def test_taps_within_join(written, name, ring, device):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {ring} um {_together('device at ' + device)}"]
+
+
+@pytest.mark.parametrize("name", ["resistor_corners_past_join", "resistor_turned_past_join"])
+def test_taps_past_join_judged_apart(written, name):
+    result = check_ring(written[name].path)
     assert result.findings == [NOTHING]
     assert "no drawn ring" in result.notes
+
+
+# A U of tap round an empty space, open at the top, with the space's centre on the grid step below.
+@pytest.mark.parametrize("name, words", [
+    ("tap_narrow_past_close",  "(-0.620, -0.620) to (1.625, 3.000) um leaves the top side of the space "
+                               "at (0.502, 1.500) um open"),
+    ("tap_shallow_past_close", "(-0.620, -0.620) to (3.620, 1.005) um leaves the top side of the space "
+                               "at (1.500, 0.502) um open"),
+])
+def test_space_past_close(written, name, words):
+    assert check_ring(written[name].path).findings == [f"open: p+ ring {words}"]
+
+
+@pytest.mark.parametrize("name", ["tap_narrow_at_close", "tap_shallow_at_close"])
+def test_notch_at_close_is_no_ring(written, name):
+    result = check_ring(written[name].path)
+    assert result.passed, result.line()
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
 
 
 def test_tap_on_two_sides_is_no_ring(written):
@@ -259,7 +308,8 @@ def test_cli_lines_and_exit(written, tmp_path, capsys):
     assert lines[1].startswith(f"FAIL {bad}: open: ")
 
 
-@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "ring_cut_past_close", "empty_top"])
+@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "resistor_corners_past_join",
+                                  "empty_top"])
 def test_cli_without_ring_fails(written, name):
     path = str(written[name].path)
     run = run_python("-m", "ribstrand.checks.ring", path)

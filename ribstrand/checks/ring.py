@@ -111,12 +111,15 @@ def judge(layout, kind: RingKind, gates: db.Region, taps: db.Region, result: Rin
 REACH_UM = 0.10    # Metal1 this near tap diffusion counts as lying on it
 LINED    = 0.5     # share of a Metal1 loop's inner edge that tap diffusion must line
 CLOSE_UM = 1.00    # tap diffusion ends this near each other face across a cut
-SIDES    = 3       # sides of a device that an open tap lies on to be its ring
+JOIN_UM  = 2.00    # open taps this near each other, along x and along y, are judged as one
+SIDES    = 3       # sides of a device or space that open taps lie on to be its ring
 RAYS     = ("left", "bottom", "right", "top")
 
 # By the kit's least widths and spaces, a ring opened for a poly wire keeps its ends 0.27 um apart
-# and one opened for a Metal1 wire 0.52 um. A wider cut is found only round a device, by SIDES,
-# since a tap bent round a corner lies on two sides of what it passes.
+# and one opened for a Metal1 wire 0.52 um. A wider cut is found by SIDES alone, since a tap bent
+# round a corner lies on two sides of what it passes. A ring cut at two corners falls into two
+# such taps, so the open taps up to JOIN_UM apart are taken together. A larger reach joins more
+# unrelated taps, such as the strip ties of neighbouring blocks.
 
 
 @dataclass
@@ -229,27 +232,53 @@ def _ray(box: db.Box, centre: db.Point, side: str) -> db.Region:
     return db.Region(ends[side])
 
 
-def _wrapping(layout, taps, free: db.Region, bodies: db.Region) -> List[DrawnRing]:
-    """Open taps that lie on SIDES sides or more of a device, each judged as a ring left open."""
+def _joined(layout, taps) -> List[List[db.Polygon]]:
+    """Open taps in groups, each tap within JOIN_UM of another of its group."""
+    reach = round(JOIN_UM / 2 / layout.dbu)
+    zones = db.Region(taps).sized(reach).merged(False, 0)
+    groups = []
+    for zone in zones.each():
+        zone = db.Region(zone)
+        groups.append([tap for tap in taps if not db.Region(tap).interacting(zone).is_empty()])
+    return groups
+
+
+def _by_centre(region: db.Region) -> List[db.Polygon]:
+    return sorted(region.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
+
+
+def _wrapping(layout, taps, bodies: db.Region) -> List[DrawnRing]:
+    """Open taps, alone or joined, that lie on SIDES sides or more of a device or of a space they enclose."""
     rings = []
-    for tap in taps:
-        area = db.Region(tap)
-        box = tap.bbox()
+    least = round(CLOSE_UM / layout.dbu)
+    for group in _joined(layout, taps):
+        area = db.Region(group).merged(False, 0)
+        box = area.bbox()
         near = (bodies & db.Region(box)) - area
         near.merge()
-        for piece in sorted(near.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
+
+        # A space no wider or taller than CLOSE_UM is a notch in the tap, not the inside of a ring.
+        spaces = [piece for piece in _by_centre(db.Region(box) - area)
+                  if piece.bbox().width() > least and piece.bbox().height() > least]
+        targets = [("device", piece) for piece in _by_centre(near)] + [("space", piece) for piece in spaces]
+
+        for name, piece in targets:
             centre = piece.bbox().center()
             if not area.interacting(db.Region(db.Box(centre, centre + db.Vector(1, 1)))).is_empty():
                 continue
             open_sides = [side for side in RAYS if area.interacting(_ray(box, centre, side)).is_empty()]
             if len(open_sides) > len(RAYS) - SIDES:
                 continue
-            where = f"the device at {_point(layout, centre)}"
+            where = f"the {name} at {_point(layout, centre)}"
+            alone = len(group) == 1
+            subject = "" if alone else f"falls into {len(group)} taps that together "
             if open_sides:
-                words = f"leaves the {_series(open_sides)} side of {where} open"
+                verb = "leaves" if alone else "leave"
+                words = f"{subject}{verb} the {_series(open_sides)} side of {where} open"
             else:
-                words = f"runs round all four sides of {where} without closing"
-            rings.append(DrawnRing(free & area, db.Region(piece), unclosed=words))
+                verb = "runs" if alone else "run"
+                words = f"{subject}{verb} round all four sides of {where} without closing"
+            rings.append(DrawnRing(area, db.Region(piece), unclosed=words))
             break
     return rings
 
@@ -269,7 +298,10 @@ def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region,
         elif db.Region(polygon).interacting(gate).is_empty():
             free.insert(polygon)
     loops, rest = _open_loops(layout, free, metal)
-    rings += loops + _wrapping(layout, rest, free, devices)
+
+    # Metal1 that bridged taps in the loop search is dropped here, since a Metal1 wire is no tap.
+    taps = list((free & db.Region(rest)).merged(False, 0).each())
+    rings += loops + _wrapping(layout, taps, devices)
     return sorted(rings, key=lambda r: (r.diffusion.bbox().center().x, r.diffusion.bbox().center().y))
 
 

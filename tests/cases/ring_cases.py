@@ -18,7 +18,7 @@ import klayout.db as db  # noqa: E402
 import ribstrand.layout  # noqa: E402,F401  registers SG13_dev
 from ribstrand import kit  # noqa: E402
 from ribstrand.layout import draw  # noqa: E402
-from ribstrand.checks.ring import CLOSE_UM, REACH_UM  # noqa: E402
+from ribstrand.checks.ring import CLOSE_UM, JOIN_UM, REACH_UM  # noqa: E402
 from ribstrand.layout.mos import draw_device, pcell_string  # noqa: E402
 from ribstrand.layout.ring import IMPLANT_ENC, RING_WIDTH, draw_pring  # noqa: E402
 
@@ -38,6 +38,9 @@ LOOP         = (6.0, 4.0)     # inside of a Metal1 loop lined partly by diffusio
 LINED_STEP   = 0.05           # diffusion beyond or short of lining half the loop
 WIDE_CUT     = 2.0            # a cut well past CLOSE_UM
 BENT_ARM     = 10.0           # width of the lower arm of an L-shaped ring
+SPACE_SIDE   = 3.0            # the space's other side in a U-shaped tap
+CORNERS      = ["upper left", "lower right"]
+JOIN_CUT     = JOIN_UM + RING_WIDTH    # corner cut that leaves the taps' ends JOIN_UM apart
 
 
 @dataclass
@@ -360,18 +363,26 @@ def tap_bent_beside_ring(top):
     return []
 
 
-def _corners_cut(corners):
-    """Squares of WIDE_CUT cleared at corners of the ring round a resistor, beside a closed empty ring."""
+def _clear_corners(top, outer: db.DBox, corners, height: float) -> None:
+    """Activ, Metal1 and contacts cleared at corners of a ring, WIDE_CUT wide and height tall."""
+    boxes = {"upper left":  db.DBox(outer.left, outer.top - height, outer.left + WIDE_CUT, outer.top),
+             "lower right": db.DBox(outer.right - WIDE_CUT, outer.bottom, outer.right, outer.bottom + height)}
+    for corner in corners:
+        for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
+            _clear(top, spec, boxes[corner])
+
+
+def _corners_cut(corners, height: float = WIDE_CUT, beside: bool = True, turned: bool = False):
+    """The ring round a resistor cut at corners, beside a closed empty ring or alone, upright or turned."""
     def build(top):
-        inner = _resistor(top, 0, 0)
-        outer = draw_pring(top, inner)
-        squares = {"upper left":  db.DBox(outer.left, outer.top - WIDE_CUT, outer.left + WIDE_CUT, outer.top),
-                   "lower right": db.DBox(outer.right - WIDE_CUT, outer.bottom,
-                                          outer.right, outer.bottom + WIDE_CUT)}
-        for corner in corners:
-            for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
-                _clear(top, spec, squares[corner])
-        draw_pring(top, _hollow(GROUP_PITCH))
+        outer = draw_pring(top, _resistor(top, 0, 0))
+        _clear_corners(top, outer, corners, height)
+        if beside:
+            draw_pring(top, _hollow(GROUP_PITCH))
+
+        # Turned by 90 degrees, the cut's height runs along x.
+        if turned:
+            top.transform(db.DTrans(db.DTrans.R90))
         return []
     return build
 
@@ -385,6 +396,33 @@ def _hollow_slit(width: float):
     def build(top):
         draw_pring(top, _hollow())
         _slit(top, _hollow(), width)
+        return []
+    return build
+
+
+def ring_cut_wide_beside_ring(top):
+    _hollow_slit(WIDE_CUT)(top)
+    draw_pring(top, _hollow(GROUP_PITCH))
+    return []
+
+
+def ring_corners_cut_beside_ring(top):
+    outer = draw_pring(top, _hollow())
+    _clear_corners(top, outer, CORNERS, WIDE_CUT)
+    draw_pring(top, _hollow(GROUP_PITCH))
+    return []
+
+
+def _u_tap(width: float, depth: float):
+    """A p+ tap round three sides of an empty space width by depth, open at the top, beside a closed ring."""
+    def build(top):
+        dbu = top.layout().dbu
+        space = db.Region(db.DBox(0, 0, width, depth).to_itype(dbu))
+        tap = db.Region(db.DBox(-RING_WIDTH, -RING_WIDTH, width + RING_WIDTH, depth).to_itype(dbu)) - space
+        implant = tap.sized(round(IMPLANT_ENC / dbu))
+        for spec, shapes in ((kit.ACTIV, tap), (kit.METAL1, tap), (kit.PSD, implant)):
+            top.shapes(draw.layer(top, spec)).insert(shapes)
+        draw_pring(top, _hollow(GROUP_PITCH))
         return []
     return build
 
@@ -507,54 +545,63 @@ def empty_top(top):
 # ------------------------------------------------------------------------------
 
 CASES = [
-    Case("nmos_ring",               "pass",     nmos_ring),
-    Case("nmos_ring_activ_gap",     "open",     _ring_with_cut([kit.ACTIV])),
-    Case("nmos_ring_activ_psd_gap", "open",     _ring_with_cut([kit.ACTIV, kit.PSD])),
-    Case("nmos_ring_psd_gap",       "open",     _ring_with_cut([kit.PSD]), also=("implant",)),
-    Case("nmos_ring_metal_gap",     "open",     _ring_with_cut([kit.METAL1])),
-    Case("nmos_two_rings_one_cut",  "outside",  nmos_two_rings_one_cut, also=("open",)),
-    Case("nmos_ring_corner_touch",  "open",     nmos_ring_corner_touch),
-    Case("nmos_no_ring",            "missing",  nmos_no_ring),
-    Case("nmos_ring_beside",        "outside",  nmos_ring_beside),
-    Case("nmos_ringed_left",        "outside",  nmos_ringed_left),
-    Case("nmos_ringed_right",       "outside",  nmos_ringed_right),
-    Case("pmos_nring",              "pass",     pmos_nring),
-    Case("pmos_no_ring",            "missing",  pmos_no_ring),
-    Case("pmos_pring",              "missing",  pmos_pring),
-    Case("cmos_rings",              "pass",     cmos_rings),
-    Case("nmos_under_psd",          "unjudged", nmos_under_psd),
-    Case("pmos_without_psd",        "unjudged", pmos_without_psd),
-    Case("resistor_ring",           "pass",     resistor_ring),
-    Case("resistor_psd_side",       "implant",  resistor_psd_side),
-    Case("resistor_activ_side",     "open",     resistor_activ_side),
-    Case("resistor_activ_gap",      "open",     resistor_activ_gap),
-    Case("resistor_metal_gap",      "open",     resistor_metal_gap),
-    Case("resistor_cut_through",    "open",     resistor_cut_through),
-    Case("resistor_cut_wide",       "open",     resistor_cut_wide),
-    Case("resistor_three_sides",    "open",     _resistor_sides_removed(["left"])),
-    Case("resistor_two_sides",      "missing",  _resistor_sides_removed(["left", "top"])),
-    Case("tap_bent_beside_ring",    "pass",     tap_bent_beside_ring),
-    Case("resistor_corner_touch",   "open",     resistor_corner_touch),
-    Case("resistor_corner_cut",     "open",     _corners_cut(["upper left"])),
-    Case("resistor_corners_cut",    "open",     _corners_cut(["upper left", "lower right"]),
-         miss="each half of the ring lies on two sides of the resistor only, and the cuts are past CLOSE_UM"),
-    Case("resistor_no_ring",        "missing",  resistor_no_ring),
-    Case("ring_cut_one_step",       "open",     ring_cut_one_step),
-    Case("ring_cut_at_close",       "open",     _hollow_slit(CLOSE_UM)),
-    Case("ring_cut_past_close",     "missing",  _hollow_slit(CLOSE_UM + GAP)),
-    Case("ring_bent",               "pass",     ring_bent),
-    Case("ring_psd_flush",          "pass",     ring_psd_flush),
-    Case("ring_psd_short",          "implant",  ring_psd_short),
-    Case("nring_hollow",            "pass",     nring_hollow),
-    Case("nring_psd_side",          "implant",  nring_psd_side),
-    Case("ring_without_psd",        "implant",  ring_without_psd),
-    Case("ring_nwell_side",         "implant",  ring_nwell_side),
-    Case("nring_well_short",        "implant",  nring_well_short),
-    Case("two_rings_bad_left",      "implant",  two_rings_bad_left),
-    Case("two_rings_bad_right",     "implant",  two_rings_bad_right),
-    Case("metal_loop_lined_past",   "open",     _metal_loop(+LINED_STEP)),
-    Case("metal_loop_lined_short",  "missing",  _metal_loop(-LINED_STEP)),
-    Case("empty_top",               "error",    empty_top),
+    Case("nmos_ring",                    "pass",     nmos_ring),
+    Case("nmos_ring_activ_gap",          "open",     _ring_with_cut([kit.ACTIV])),
+    Case("nmos_ring_activ_psd_gap",      "open",     _ring_with_cut([kit.ACTIV, kit.PSD])),
+    Case("nmos_ring_psd_gap",            "open",     _ring_with_cut([kit.PSD]), also=("implant",)),
+    Case("nmos_ring_metal_gap",          "open",     _ring_with_cut([kit.METAL1])),
+    Case("nmos_two_rings_one_cut",       "outside",  nmos_two_rings_one_cut, also=("open",)),
+    Case("nmos_ring_corner_touch",       "open",     nmos_ring_corner_touch),
+    Case("nmos_no_ring",                 "missing",  nmos_no_ring),
+    Case("nmos_ring_beside",             "outside",  nmos_ring_beside),
+    Case("nmos_ringed_left",             "outside",  nmos_ringed_left),
+    Case("nmos_ringed_right",            "outside",  nmos_ringed_right),
+    Case("pmos_nring",                   "pass",     pmos_nring),
+    Case("pmos_no_ring",                 "missing",  pmos_no_ring),
+    Case("pmos_pring",                   "missing",  pmos_pring),
+    Case("cmos_rings",                   "pass",     cmos_rings),
+    Case("nmos_under_psd",               "unjudged", nmos_under_psd),
+    Case("pmos_without_psd",             "unjudged", pmos_without_psd),
+    Case("resistor_ring",                "pass",     resistor_ring),
+    Case("resistor_psd_side",            "implant",  resistor_psd_side),
+    Case("resistor_activ_side",          "open",     resistor_activ_side),
+    Case("resistor_activ_gap",           "open",     resistor_activ_gap),
+    Case("resistor_metal_gap",           "open",     resistor_metal_gap),
+    Case("resistor_cut_through",         "open",     resistor_cut_through),
+    Case("resistor_cut_wide",            "open",     resistor_cut_wide),
+    Case("resistor_three_sides",         "open",     _resistor_sides_removed(["left"])),
+    Case("resistor_two_sides",           "missing",  _resistor_sides_removed(["left", "top"])),
+    Case("tap_bent_beside_ring",         "pass",     tap_bent_beside_ring),
+    Case("resistor_corner_touch",        "open",     resistor_corner_touch),
+    Case("resistor_corner_cut",          "open",     _corners_cut(["upper left"])),
+    Case("resistor_corners_cut",         "open",     _corners_cut(CORNERS)),
+    Case("resistor_corners_at_join",     "open",     _corners_cut(CORNERS, JOIN_CUT, False)),
+    Case("resistor_corners_past_join",   "missing",  _corners_cut(CORNERS, JOIN_CUT + GAP, False)),
+    Case("resistor_turned_at_join",      "open",     _corners_cut(CORNERS, JOIN_CUT, False, True)),
+    Case("resistor_turned_past_join",    "missing",  _corners_cut(CORNERS, JOIN_CUT + GAP, False, True)),
+    Case("resistor_no_ring",             "missing",  resistor_no_ring),
+    Case("ring_cut_one_step",            "open",     ring_cut_one_step),
+    Case("ring_cut_at_close",            "open",     _hollow_slit(CLOSE_UM)),
+    Case("ring_cut_past_close",          "open",     _hollow_slit(CLOSE_UM + GAP)),
+    Case("ring_cut_wide_beside_ring",    "open",     ring_cut_wide_beside_ring),
+    Case("ring_corners_cut_beside_ring", "open",     ring_corners_cut_beside_ring),
+    Case("tap_narrow_at_close",          "pass",     _u_tap(CLOSE_UM, SPACE_SIDE)),
+    Case("tap_narrow_past_close",        "open",     _u_tap(CLOSE_UM + GAP, SPACE_SIDE)),
+    Case("tap_shallow_at_close",         "pass",     _u_tap(SPACE_SIDE, CLOSE_UM)),
+    Case("tap_shallow_past_close",       "open",     _u_tap(SPACE_SIDE, CLOSE_UM + GAP)),
+    Case("ring_bent",                    "pass",     ring_bent),
+    Case("ring_psd_flush",               "pass",     ring_psd_flush),
+    Case("ring_psd_short",               "implant",  ring_psd_short),
+    Case("nring_hollow",                 "pass",     nring_hollow),
+    Case("nring_psd_side",               "implant",  nring_psd_side),
+    Case("ring_without_psd",             "implant",  ring_without_psd),
+    Case("ring_nwell_side",              "implant",  ring_nwell_side),
+    Case("nring_well_short",             "implant",  nring_well_short),
+    Case("two_rings_bad_left",           "implant",  two_rings_bad_left),
+    Case("two_rings_bad_right",          "implant",  two_rings_bad_right),
+    Case("metal_loop_lined_past",        "open",     _metal_loop(+LINED_STEP)),
+    Case("metal_loop_lined_short",       "missing",  _metal_loop(-LINED_STEP)),
+    Case("empty_top",                    "error",    empty_top),
 ]
 
 BY_NAME = {case.name: case for case in CASES}
