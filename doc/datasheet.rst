@@ -526,10 +526,6 @@ The cell misses the following rows and cases, each listed with its reason.
      - A current-starved ring's frequency follows its feed current. A constant-gm current goes
        as 1 / (mu Rs^2) and doubles from -40 to 125 C, so the ring spreads by 1.218 on cgm_bias
        and by 0.433 on a plain resistor bias. For such a load the cell makes the drift worse.
-   * - miss:ring_resistor_cut_through
-     - a test case of the project's ring check
-     - A ring round no gate, cut through its diffusion and its Metal1 at one place, reads as a
-       bent tap and passes the ring check. The case stays in as a strict expected failure.
 
 MN1 falls short of 50 mV at 9 of the 63 points of the datasheet corners run, all at 125 C
 and at every supply. It reads 17.7 to 17.9 mV at ff_wcs, 32.6 to 32.8 mV at ff_bcs and 37.7 to
@@ -574,9 +570,9 @@ one given there from the extracted set.
 No release is claimed. The stretch rows area and ring_spread and the project row core_margin
 were printed as missed, with the figures of section 4.2, and section 11 gives their reasons.
 signoff/pending then held three listed misses of the project's own test cases, the gateless
-ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank. The op
-bench now sees that swap on a mismatch sample and its row is gone, but the two others remain,
-and the project cuts no release while that list holds a row.
+ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank. The ring
+check and the symbol's op bench have since been mended and their rows are gone. MN1's core
+margin remains, and the project cuts no release while that list holds a row.
 
 An earlier release run, made in a working copy without the locked specification beside it,
 ended in ``SIGNOFF PASS ribstrand: 7 passed; not applicable: lock, goals`` with the same

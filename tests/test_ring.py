@@ -15,6 +15,7 @@ from ribstrand.build import CELLS
 from ribstrand.checks.gds import CheckError
 from ribstrand.checks.ring import check_ring, main
 
+NOTHING = "missing: no MOS gate and no tap ring, so the layout holds nothing to judge"
 
 
 @pytest.fixture(scope="module")
@@ -152,13 +153,23 @@ def test_rings_without_gates_pass(written):
     assert "0 drawn p+ rings and 1 drawn n+ ring closed with their implant all round" in result.notes
 
 
+# The resistor sits MARGIN inside the ring's inner edge on every side, so its centre is that of
+# the inner edge, 0..3.900 by 0..6.220 um.
 @pytest.mark.parametrize("name, words", [
-    ("resistor_activ_gap",  "has its tap diffusion open, Metal1 alone closes it at "
-                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
-    ("resistor_activ_side", "has its tap diffusion open, Metal1 alone closes it at "
-                                 "(-0.620, 0.000) to (0.000, 6.220) um"),
-    ("resistor_metal_gap",  "has no closed Metal1 strap over its tap diffusion, bare diffusion at "
-                                 "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_activ_gap",    "has its tap diffusion open, Metal1 alone closes it at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_activ_side",   "has its tap diffusion open, Metal1 alone closes it at "
+                                   "(-0.620, 0.000) to (0.000, 6.220) um"),
+    ("resistor_metal_gap",    "has no closed Metal1 strap over its tap diffusion, bare diffusion at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_cut_through",  "is cut through its tap diffusion and Metal1 at "
+                                   "(-0.620, 3.190) to (0.000, 3.195) um"),
+    ("resistor_cut_wide",     "leaves the left side of the device at (1.950, 3.110) um open"),
+    ("resistor_three_sides",  "leaves the left side of the device at (1.950, 3.110) um open"),
+    ("resistor_corner_touch", "meets itself only at corner points, (0.000, 6.220) um and (3.900, 0.000) um"),
+    ("resistor_corner_cut",   "runs round all four sides of the device at (1.950, 3.110) um without closing"),
+    ("resistor_corners_cut",  "falls into 2 taps that together run round all four sides of the device "
+                                   "at (1.950, 3.110) um without closing"),
 ])
 def test_open_ring_without_gate(written, name, words):
     result = check_ring(written[name].path)
@@ -173,7 +184,96 @@ def test_metal_loop_lined_by_half(written):
     assert [f.split(" has ")[1] for f in result.findings] == \
         ["its tap diffusion open, Metal1 alone closes it at (-0.620, 0.000) to (6.620, 4.620) um"]
     result = check_ring(written["metal_loop_lined_short"].path)
+    assert result.findings == [NOTHING]
     assert "no drawn ring" in result.notes
+
+
+# the hollow ring cut across its left side from 1.000 um up, or at 1.500 um by one grid step
+@pytest.mark.parametrize("name, cut", [
+    ("ring_cut_one_step", "(-0.620, 1.500) to (0.000, 1.505) um"),
+    ("ring_cut_at_close", "(-0.620, 1.000) to (0.000, 2.000) um"),
+])
+def test_cut_within_close(written, name, cut):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} is cut through its tap diffusion and Metal1 at {cut}"]
+
+
+# The slit and the inside together span -0.620..3 by 0..3 um, and the slit crosses the left ray.
+@pytest.mark.parametrize("name", ["ring_cut_past_close", "ring_cut_wide_beside_ring"])
+def test_cut_past_close_found_by_sides(written, name):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} leaves the left side of the space "
+                               "at (1.190, 1.500) um open"]
+
+
+def _together(what: str) -> str:
+    return f"falls into 2 taps that together run round all four sides of the {what} um without closing"
+
+
+def test_empty_ring_cut_at_two_corners(written):
+    result = check_ring(written["ring_corners_cut_beside_ring"].path)
+    assert result.findings == [f"open: p+ ring {HOLLOW_RING} {_together('space at (1.500, 1.500)')}"]
+
+
+# Upright, the taps' ends face each other 1.38 um apart along x and JOIN_UM apart along y, or one
+# grid step more. Turned by 90 degrees, the two distances change places.
+@pytest.mark.parametrize("name, ring, device", [
+    ("resistor_corners_at_join", "(-0.620, -0.620) to (4.520, 6.840)", "(1.950, 3.110)"),
+    ("resistor_turned_at_join",  "(-6.840, -0.620) to (0.620, 4.520)", "(-3.110, 1.950)"),
+])
+def test_taps_within_join(written, name, ring, device):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {ring} um {_together('device at ' + device)}"]
+
+
+@pytest.mark.parametrize("name", ["resistor_corners_past_join", "resistor_turned_past_join"])
+def test_taps_past_join_judged_apart(written, name):
+    result = check_ring(written[name].path)
+    assert result.findings == [NOTHING]
+    assert "no drawn ring" in result.notes
+
+
+# A U of tap round an empty space, open at the top, with the space's centre on the grid step below.
+@pytest.mark.parametrize("name, words", [
+    ("tap_narrow_past_close",  "(-0.620, -0.620) to (1.625, 3.000) um leaves the top side of the space "
+                               "at (0.502, 1.500) um open"),
+    ("tap_shallow_past_close", "(-0.620, -0.620) to (3.620, 1.005) um leaves the top side of the space "
+                               "at (1.500, 0.502) um open"),
+])
+def test_space_past_close(written, name, words):
+    assert check_ring(written[name].path).findings == [f"open: p+ ring {words}"]
+
+
+@pytest.mark.parametrize("name", ["tap_narrow_at_close", "tap_shallow_at_close"])
+def test_notch_at_close_is_no_ring(written, name):
+    result = check_ring(written[name].path)
+    assert result.passed, result.line()
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+
+
+def test_tap_on_two_sides_is_no_ring(written):
+    result = check_ring(written["resistor_two_sides"].path)
+    assert result.findings == [NOTHING]
+    assert "no drawn ring" in result.notes
+    result = check_ring(written["tap_bent_beside_ring"].path)
+    assert result.passed, result.line()
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+
+
+def test_bent_ring_passes(written):
+    result = check_ring(written["ring_bent"].path)
+    assert result.passed, result.line()
+    assert "1 nMOS gate inside 1 closed p+ ring" in result.notes
+    assert "1 drawn p+ ring and 0 drawn n+ rings closed with their implant all round" in result.notes
+
+
+@pytest.mark.parametrize("name, words", [
+    ("resistor_no_ring", [NOTHING]),
+    ("nmos_no_ring",     ["missing: 1 nMOS gate and no p+ tap"]),
+    ("pmos_no_ring",     ["missing: 1 pMOS gate and no n+ tap"]),
+])
+def test_layout_without_ring_fails(written, name, words):
+    assert check_ring(written[name].path).findings == words
 
 
 # ------------------------------------------------------------------------------
@@ -206,6 +306,16 @@ def test_cli_lines_and_exit(written, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["PASS", "FAIL", "FAIL"]
     assert lines[1].startswith(f"FAIL {bad}: open: ")
+
+
+@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "resistor_corners_past_join",
+                                  "empty_top"])
+def test_cli_without_ring_fails(written, name):
+    path = str(written[name].path)
+    run = run_python("-m", "ribstrand.checks.ring", path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout.startswith(f"FAIL {path}: ")
+    assert ("no shapes in top cell" if name == "empty_top" else "missing: ") in run.stdout
 
 
 def test_cli_module_exit(written, tmp_path):
