@@ -11,8 +11,10 @@
 .param vout = 0.6
 
 * Gear integration, since the trapezoidal rule left the output currents ringing
-* step to step without decay after the release.
-.option method=gear
+* step to step without decay after the release. reltol is tightened because the
+* rc-extracted cell under startup_open stopped on a time step too small at 50 us
+* (tt, 27 C) at the default, with the KLU solver.
+.option method=gear reltol=1e-4
 .param window_us  = 60
 .param release_ns = 1
 .csparam window     = {window_us}

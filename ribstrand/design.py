@@ -42,7 +42,7 @@ DESIGN = BiasDesign(
     core_cascodes    = PairParams("nmos", width=96.0,  length=2.0,  fingers=8,  ratio=(2, 2)),
     mirror           = PairParams("pmos", width=36.0,  length=5.0,  fingers=2,  ratio=(2, 2)),
     mirror_cascodes  = PairParams("pmos", width=144.0, length=0.5,  fingers=12, ratio=(2, 2)),
-    rs               = ArrayParams(segments=8,  width=2.5, length=8.9),
+    rs               = ArrayParams(segments=8,  width=2.5, length=8.65),
     r_star           = ArrayParams(segments=10, width=1.0, length=69.3),
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
     r_source_leg     = ArrayParams(segments=4,  width=1.0, length=68.0),
