@@ -10,13 +10,17 @@ Ribstrand design review table
 =======
 
 Design review of the Ribstrand plan raised seven findings, R1 to R7, and its layout round five
-more, R8 to R12, and one survivor of a random layout-fault draw. This table gives the failing
-case, severity and fix of each, and the test or run of this project meant to cover it. The primitives,
-their own checks, the sizing code, the schematic and layout of cgm_bias and all of its benches are
-built, every bench has run in full on the extracted netlist, and the specification's rows are
-judged there by ``signoff run``. The crossing runs are recorded in cgm_bias crossing runs. The
-ring study is not built, so some findings are covered only in part, and the table says which. Figures are those of the sizes in use, from
-the runs of cgm_bias characterisation, section 9, made on 2026-12-25.
+more, R8 to R12, and one survivor of a random layout-fault draw. Its next-release round, on
+the power-down of cgm_bias and the two oscillators, raised four more, R13 to R16, and a study of
+the power-down hold made after that round added R17. This table gives the failing case,
+severity and fix of each, and the test or run of this project meant to cover it. The primitives,
+their own checks, the sizing code, the schematic and layout of cgm_bias, all of its benches and
+the ring study are built, every bench has run in full on the extracted netlist, and the
+specification's rows are judged there by ``signoff run``. The crossing runs are recorded in
+cgm_bias crossing runs. The power-down, ring_osc and relax_osc are not built yet, so the findings
+of the next-release round are not yet covered, and section 6 says by what they will be. Figures
+of sections 2 to 5 are those of the sizes in use, from the runs of cgm_bias characterisation,
+section 9, made on 2026-12-25.
 
 2 Findings
 ==========
@@ -243,3 +247,69 @@ following.
        2 um at two opposite corners fails as well. tests/test_ring.py holds such rings with the
        ends of their taps 2 um apart along x or along y, which fail as open, and one grid step
        farther, where the taps are judged apart.
+
+6 Next-release round
+====================
+
+The next-release round read the plan's power-down, ring oscillator, relaxation oscillator,
+their primitives, extraction and budgets. Its findings, and the rows and runs that are to cover
+them once their parts are built, are the following. None of them is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 32 25 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13, VBNC and VBPC not held in power-down
+     - high
+     - With only the diode connections of MN1, MP3 and the bank references opened, the
+       self-biased wide-swing legs discharged VBNC from 0.42 to 0.57 V to 0.05 to 0.26 V within
+       10 us, and a sink came back within 2 % only 3.1 to 6.4 us after release.
+     - Every path that discharges one of the six bias nets is opened, the legs included, and the
+       wake bench prints each net's droop.
+     - pd_resettle at 10 us and 1 ms of power-down, and the droops that the wake bench prints.
+       Not yet covered, since cgm_bias has no power-down yet.
+   * - R14, a single-stage comparator breaks relax_temp
+     - high
+     - A pMOS pair with a mirror load and an inverter, tail and ramp on a constant-gm current,
+       moved its delay from 7.46 to 5.41 ns over -40 to 125 C, 4.1 % of the 50 ns half-period,
+       against about 1 % that relax_temp leaves.
+     - A comparator with far more gain-bandwidth, or a loop that cancels delay and offset, shown
+       on the schematic to move its delay by at most 1 % of the half-period over temperature at
+       every corner before layout.
+     - relax_temp and a printed delay figure of the relax bench. Not yet covered, since relax_osc
+       is not built yet.
+   * - R15, both capacitor options of the plan fail a row
+     - medium
+     - VREF = I RREF grows 1.87 times from -40 to 125 C. An nMOS capacitor charged from 0.6 V
+       drifted 3.8 to 4.7 % over temperature, against 2 %, and a pMOS capacitor with its well at
+       VDD moved the half-period 1.23 to 1.77 % over supply at 125 C, against 1 %.
+     - relax_supply, relax_temp and relax_mismatch are checked together on every capacitor
+       candidate.
+     - Those three rows, with every candidate recorded in the relax_osc characterisation. Not
+       yet covered, since relax_osc is not built yet.
+   * - R16, the ring benches nearly fill the sign-off budget
+     - high
+     - A starved ring beside a stand-in for the extracted cgm_bias cost 25 to 32 CPU seconds per
+       simulated microsecond at a 100 ps step, and a 1 ns step read the frequency 2.6 % low and
+       the duty 45.2 %.
+     - ring_start at tt only, the first joint extracted run timed before the benches are
+       written, windows just past their limits, fewer extracted devices, the longest benches
+       first, and a measured CI total in every closing note.
+     - The CI wall time of each landing and the timed first joint run. Not yet covered, since
+       ring_osc is not built yet.
+   * - R17, a hold of the six nets does not reach 2 % in 2 us
+     - high, study after the review
+     - With ideal switches holding the six nets, the pMOS sources and the outputs cut, the cell
+       settled in 2.2 to 5.2 us at nine of ten points, because the cut coupled 50 to 570 mV into
+       the held gates, the copy-leg loop has a time constant near 1 us, and leakage moved the
+       held nets by 80 to 150 mV over 1 ms at 125 C.
+     - The rows pd_wake, 10 % within 1.0 us, and pd_resettle, 2 % within 3.0 us, after both
+       sleeps, with the pMOS sources kept on VDD and the currents cut at the drain or cascode
+       side.
+     - pd_wake and pd_resettle at 10 us and 1 ms, and the printed droops. Not yet covered, since
+       cgm_bias has no power-down yet.
