@@ -4,6 +4,8 @@
 
 import json
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -16,6 +18,7 @@ BENCHES = ("op", "supply", "compliance")
 KEYS    = [f"{t:g}" for t in vafit.TEMPS]
 OP      = opcheck.ROOT / "benches" / "op.sp"
 SUPPLY  = opcheck.ROOT / "benches" / "supply.sp"
+CONFIG  = opcheck.ROOT / "signoff" / "ribstrand.toml"
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +61,8 @@ def op_of(osdi, folder, temp, **wrapper_options):
 @pytest.mark.parametrize("key", KEYS)
 @pytest.mark.parametrize("bench", BENCHES)
 def test_model_holds_the_cell(model_errors, bench, key):
-    vafit.held(model_errors[(bench, key)])
+    error, where = vafit.held(model_errors[(bench, key)])
+    print(f"\nworst model error {error:.3g} % at {where}")
 
 
 def test_worst_error_over_every_point(model_errors):
@@ -73,55 +77,86 @@ def test_worst_error_over_every_point(model_errors):
 def test_settle_time_holds_the_cell(osdi, cell, points, tmp_path, key, ramp):
     model = vafit.run_model("startup", float(key), tmp_path, cell, osdi, ramp=ramp)
     theirs = points["startup"][key][f"{ramp:g}"]["settle_us"]
+    print(f"\nsettle time {model['settle_us']:.3g} against {theirs:.3g} us at {key} C, {ramp:g} us ramp")
     assert abs(model["settle_us"] - theirs) <= vafit.SETTLE_SLIP
 
 
 # ------------------------------------------------------------------------------
-# Model against the schematic, run here
+# Model against the cell extracted here
 # ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted(built_gds, tmp_path_factory):
+    """cgm_bias extracted with wiring resistance and capacitance from this session's layout."""
+    folder = tmp_path_factory.mktemp("extracted")
+    tool = shutil.which("signoff")
+    assert tool, "signoff is not on PATH"
+    assert (built_gds / "cgm_bias.gds").is_file(), f"no cgm_bias.gds in {built_gds}"
+
+    # gds points the configuration's layouts at this session's build, and --out keeps
+    # signoff from emptying build/signoff/ribstrand.
+    done = subprocess.run([tool, "extract", str(CONFIG), "cgm_bias", "-D", f"gds={built_gds}", "-j", "1",
+                           "--out", str(folder / "log"), "--to", str(folder)],
+                          cwd=opcheck.ROOT, capture_output=True, text=True, timeout=600)
+    netlist = folder / "cgm_bias.spice"
+    assert done.returncode == 0 and netlist.is_file(), (done.stdout + done.stderr)[-2000:]
+    assert "\nR" in netlist.read_text(), f"{netlist} holds no wiring resistance"
+    return netlist
+
 
 # 85 C lies between the fitted temperatures, so it tries the second-order forms too.
 @pytest.mark.parametrize("temp", [27.0, 85.0])
-def test_model_holds_the_schematic_op(osdi, cell, tmp_path, temp):
-    log, _ = opcheck.run_bench(OP, "tt", temp, tmp_path / "cell")
+def test_model_holds_a_fresh_extraction_op(osdi, cell, extracted, tmp_path, temp):
+    log, _ = opcheck.run_bench(OP, "tt", temp, tmp_path / "cell", cell=extracted)
     figures = opcheck.figures_of(log)
     theirs = {name: figures[f"{name}_ua"] for name in vafit.OUTPUTS}
     model = vafit.run_model("op", temp, tmp_path / "model", cell, osdi)
-    vafit.held(vafit.errors("op", f"{temp:g}", model, theirs))
+    error, where = vafit.held(vafit.errors("op", f"{temp:g}", model, theirs))
+    print(f"\nworst model error {error:.3g} % at {where}")
 
 
-def test_model_holds_the_schematic_supply(osdi, cell, tmp_path):
-    _, folder = opcheck.run_bench(SUPPLY, "tt", 27.0, tmp_path / "cell")
+def test_model_holds_a_fresh_extraction_supply(osdi, cell, extracted, tmp_path):
+    _, folder = opcheck.run_bench(SUPPLY, "tt", 27.0, tmp_path / "cell", cell=extracted)
     table = vafit.sweep_post.read_table(folder / "supply.txt")
     theirs = {"vdd": table["v-sweep"], **{name: table[name] for name in vafit.OUTPUTS}}
     model = vafit.run_model("supply", 27.0, tmp_path / "model", cell, osdi)
-    vafit.held(vafit.errors("supply", "27", model, theirs))
+    error, where = vafit.held(vafit.errors("supply", "27", model, theirs))
+    print(f"\nworst model error {error:.3g} % at {where}")
 
 
 # ------------------------------------------------------------------------------
 # Wrong models fail
 # ------------------------------------------------------------------------------
 
+# A swapped model drives each pin the other way, about 200 % off.
 def test_swapped_sinks_and_sources_fail(osdi, points, tmp_path):
     model = op_of(osdi, tmp_path, 27.0, swapped=True)
-    with pytest.raises(vafit.FitError):
-        vafit.held(vafit.errors("op", "27", model, points["op"]["27"]))
+    found = vafit.errors("op", "27", model, points["op"]["27"])
+    with pytest.raises(vafit.FitError, match="past 1.0 %"):
+        vafit.held(found)
+    assert min(error for error, _ in found) > 190.0
 
 
 @pytest.mark.parametrize("parameter", ["snk_i0", "src_i0"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
-    nominal = {"snk_i0": 9.884e-6, "src_i0": 9.998e-6}[parameter]
+    nominal = {"snk_i0": 9.896e-6, "src_i0": 10.202e-6}[parameter]
     model = op_of(osdi, tmp_path, 27.0, overrides={parameter: factor * nominal})
-    with pytest.raises(vafit.FitError):
-        vafit.held(vafit.errors("op", "27", model, points["op"]["27"]))
+    found = vafit.errors("op", "27", model, points["op"]["27"])
+    pin = "isnk" if parameter == "snk_i0" else "isrc"
+    with pytest.raises(vafit.FitError, match=f"at op {pin}"):
+        vafit.held(found)
+    error, _ = vafit.worst(found)
+    assert error == pytest.approx(100 * abs(factor - 1), abs=1.0)
 
 
-# The two kinds differ by only 1.2 % at 27 C, just past the tolerance.
+# The two kinds differ by only 3.1 % at 27 C, so each is 2.7 to 3.4 % off.
 def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
-    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": 9.998e-6, "src_i0": 9.884e-6})
-    with pytest.raises(vafit.FitError):
-        vafit.held(vafit.errors("op", "27", model, points["op"]["27"]))
+    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": 10.202e-6, "src_i0": 9.896e-6})
+    found = vafit.errors("op", "27", model, points["op"]["27"])
+    with pytest.raises(vafit.FitError, match="past 1.0 %"):
+        vafit.held(found)
+    assert min(error for error, _ in found) > 2.0
 
 
 def test_missing_openvaf_fails(monkeypatch, tmp_path):
