@@ -492,11 +492,11 @@ bottom edge, and each output pin is its whole Metal3 track up to the right edge.
 connects to the outputs at that edge.
 
 The Verilog-A model stands in for the cell in system simulations that need no transistors. It
-is fitted to the extracted cell at tt and -40, 27 and 125 C, and models no other corner, no
-mismatch and no noise. Each output's current lies within 0.234 % of the cell's in the supply
-sweep and within 0.185 % in the compliance sweep, and its settle time after the 1 us ramp lies
-within 0.61 us, from the model fit. cgm_bias Verilog-A model, section 5, gives its use in
-ngspice.
+is fitted at tt and -40, 27 and 125 C to the cell extracted with wiring resistance and
+capacitance, and models no other corner, no mismatch and no noise. Each output's current lies
+within 0.445 % of the cell's in the supply sweep and within 0.452 % in the compliance sweep,
+and its settle time after the 1 us ramp lies within 0.64 us, from the model fit. cgm_bias
+Verilog-A model, section 5, gives its use in ngspice.
 
 11 Known limits
 ===============

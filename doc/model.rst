@@ -11,8 +11,9 @@ cgm_bias Verilog-A model
 
 models/cgm_bias.va is a behavioural model of the eight outputs of ``cgm_bias`` and of its
 quiescent current, for system simulations that do not need the transistors. It has the
-cell's ports in the cell's order and is fitted to the extracted cell at tt. It models no
-corner other than tt, no mismatch between outputs and no noise.
+cell's ports in the cell's order and is fitted at tt to the cell extracted with wiring
+resistance and capacitance, the netlist that the sign-off simulates. It models no corner
+other than tt, no mismatch between outputs and no noise.
 
 2 Ports
 =======
@@ -65,13 +66,14 @@ models/cgm_bias_fit.va, which the model includes, and the transistor-level point
 models/cgm_bias_points.json, which the tests read. Both files are generated and committed.
 It reads the runs of
 ``signoff sim signoff/ribstrand.toml op supply compliance startup --corner tt -j 2 --out build/sim_va``
-on the extracted netlist, and it runs models/knee.sp on the same netlist to sweep sink 1
-and source 1 over the whole supply, since the compliance bench stops at its edges. The
-runs were made on 2026-12-25 on the cell of the commit that adds this page. The values are
-found as follows at each of -40, 27 and 125 C.
+on the netlist extracted with wiring resistance and capacitance, and it runs models/knee.sp
+on the same netlist to sweep sink 1 and source 1 over the whole supply, since the compliance
+bench stops at its edges. The runs were made on 2026-12-25 on the cell with Rs in segments
+of 8.65 um, the cell of the commit that fitted these values. The values are found as
+follows at each of -40, 27 and 125 C.
 
 * i0 is the mean of the four outputs of each kind in the op bench, divided by the knee
-  term at 0.6 V.
+  term at 0.6 V. The model thus carries the mean of the four outputs of each kind.
 * knee is the least-squares fit of tanh(v / knee) to the swept output's current,
   relative to its value at 0.6 V, at headrooms from 0 to 0.35 V.
 * kout is the least-squares slope of the compliance sweeps, the four outputs averaged,
@@ -98,58 +100,58 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
    * - snk_i0
      - uA
      - 7.177
-     - 9.884
-     - 15.54
+     - 9.896
+     - 15.57
    * - snk_kvdd
      - 1/V
-     - 0.009582
-     - 0.01069
-     - 0.01519
+     - 0.009117
+     - 0.01026
+     - 0.01513
    * - snk_kout
      - 1/V
-     - 0.008338
-     - 0.007505
-     - 0.006699
+     - 0.008331
+     - 0.007382
+     - 0.005465
    * - snk_knee
      - mV
-     - 61.7
-     - 84.8
-     - 131.4
+     - 64.8
+     - 89.1
+     - 138.2
    * - src_i0
      - uA
-     - 7.738
-     - 9.998
-     - 14.86
+     - 7.884
+     - 10.2
+     - 15.18
    * - src_kvdd
      - 1/V
-     - 0.01715
-     - 0.01926
-     - 0.04577
+     - 0.01656
+     - 0.01884
+     - 0.05101
    * - src_kout
      - 1/V
-     - 0.0006927
-     - 0.0004994
-     - 0.001015
+     - 0.0006795
+     - 0.0004771
+     - 0.0008772
    * - src_knee
      - mV
-     - 51.1
-     - 64.6
-     - 87.1
+     - 54.3
+     - 68.8
+     - 93.4
    * - iq
      - uA
-     - 24.42
-     - 31.16
-     - 44.62
+     - 24.53
+     - 31.34
+     - 44.93
    * - settle_on
      - V
-     - 0.65
+     - 0.675
      - 0.425
      - 0.375
    * - settle_width
      - V
-     - 0.275
+     - 0.25
      - 0.45
-     - 0.325
+     - 0.35
    * - settle_tau
      - us
      - 1.8
@@ -185,10 +187,17 @@ tests/test_va_model.py compiles the model, runs it in the op and supply decks of
 ribstrand/views/vafit.py, which hold the outputs and sweep VDD as benches/op.sp and
 benches/supply.sp do, and in benches/compliance.sp and benches/startup.sp themselves. It
 compares every output at every point with the extracted cell's points at -40, 27 and
-125 C, and it runs the op bench on the schematic at 27 and 85 C and the supply bench on the
-schematic at 27 C to compare with as well. Each output's current must lie within 1 % of the
-cell's at every point, and the settle time of the start-up bench within 1 us of the cell's.
-The worst errors found are the following.
+125 C. It also builds the layout in its own folder, extracts ``cgm_bias`` from it with
+wiring resistance and capacitance by ``signoff extract`` with the sign-off configuration,
+and runs the op bench on that netlist at 27 and 85 C and the supply bench at 27 C to
+compare with as well, so that a model left behind by a change of the cell fails there.
+Each output's current must lie within 1 % of the cell's at every point, and the settle
+time of the start-up bench within 1 us of the cell's.
+
+The model carries the mean of each kind's four outputs, so most of its error is the
+spread of the cell's outputs, which differ by up to 0.73 % between ISNK1 and ISNK4. The
+worst errors are the following, as ``python -m pytest -s tests/test_va_model.py`` printed
+them on 2026-12-25 with the fitted values of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -197,35 +206,35 @@ The worst errors found are the following.
      - Worst error
      - Where
    * - op, extracted, 3 temperatures
-     - 0.000 %
-     - every output, since i0 is fitted there
+     - 0.424 %
+     - ISNK4 at -40 C, 7.177 against 7.207 uA
    * - supply, extracted, 3 temperatures
-     - 0.234 %
+     - 0.445 %
      - ISRC1 at 125 C and 1.08 V
    * - compliance, extracted, 3 temperatures
-     - 0.185 %
-     - ISNK4 at 125 C and 0.36 V
-   * - op, schematic, 27 C
-     - 0.004 %
-     - ISRC1
-   * - op, schematic, 85 C
-     - 0.118 %
-     - ISNK1, 12.985 against 13.001 uA
-   * - supply, schematic, 27 C
-     - 0.012 %
-     - ISRC1 at 1.08 V
+     - 0.452 %
+     - ISNK4 at 125 C and 0.51 V
+   * - op, extracted in the test, 27 C
+     - 0.421 %
+     - ISNK4, 9.896 against 9.938 uA
+   * - op, extracted in the test, 85 C
+     - 0.533 %
+     - ISNK4, 13.012 against 13.082 uA
+   * - supply, extracted in the test, 27 C
+     - 0.421 %
+     - ISNK4 at 1.2 V
    * - settle time, 1 us ramp
-     - 0.61 us
-     - 4.75 against 4.14 us at 125 C
+     - 0.64 us
+     - 4.76 against 4.12 us at 125 C
    * - settle time, 10 us ramp
-     - 0.78 us
-     - 0.78 against 0 us at -40 C
+     - 0.87 us
+     - 0.87 against 0 us at -40 C
 
-The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 201 %
-off at the op bench, and one with a current doubled or halved, which is 100 % or 50 % off,
-and the test holds both. The sinks' and the sources' currents differ by only 1.2 % at
-27 C, against 8 % at -40 C and 4 % at 125 C, so a model with the two kinds' currents
-exchanged fails at 27 C with little to spare, as the test holds too.
+The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 197 to
+203 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
+off, and the test holds both. The sinks' and the sources' currents differ by 3.1 % at
+27 C, against 9.9 % at -40 C and 2.6 % at 125 C, so a model with the two kinds' currents
+exchanged is 2.7 to 3.4 % off at 27 C, as the test holds too.
 
 7 Limits
 ========
@@ -233,12 +242,14 @@ exchanged fails at 27 C with little to spare, as the test holds too.
 The model departs from the cell in the following ways.
 
 * At a negative headroom the tanh term reverses each output's current at the same knee,
-  where the cell's devices behave otherwise. The cell's sources carry up to 43 uA back
-  into VDD while it is near 0 V with the pins held at 0.6 V, which the model does not.
+  where the cell's devices behave otherwise. Each of the cell's sources carries up to
+  42 uA at 27 C and 136 uA at 125 C back into VDD while it is near 0 V with the pins held
+  at 0.6 V, which the model does not.
 * The settle state lags a function of VDD only. The cell's own start-up depends on the
-  charge of its internal nodes, and the model's settle time at tt is up to 0.8 us longer
+  charge of its internal nodes, and the model's settle time at tt is up to 0.87 us longer
   than the cell's and nowhere shorter.
-* Every output of a kind carries the same current, as in the extracted netlist, which has
-  no wiring resistance.
+* Every output of a kind carries the same current, the mean of the four. The wiring
+  resistance of the cell sets its outputs of a kind apart by up to 0.73 %, ISNK1 lowest
+  and ISNK4 highest, which the model does not.
 * Between the fitted temperatures the second-order forms were checked at 85 C only, on
-  the schematic's op bench.
+  the op bench of the cell that the test extracts.
