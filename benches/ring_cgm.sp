@@ -3,7 +3,7 @@
 
 .param vout = 0.6
 
-Xdut    vdd    0      feed snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
+Xdut    vdd    0      0      feed snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
 Vsnk2   snk2   0      {vout}
 Vsnk3   snk3   0      {vout}
 Vsnk4   snk4   0      {vout}

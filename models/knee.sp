@@ -9,7 +9,7 @@
 
 * supply and loads
 Vdd     vdd    0      {vdd}
-Xdut    vdd    0      snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
+Xdut    vdd    0      0      snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
 Vsnk1   snk1   0      {vout}
 Vsnk2   snk2   0      {vout}
 Vsnk3   snk3   0      {vout}

@@ -28,9 +28,31 @@ class BiasDesign:
     sinks:            BankParams       # four sinks and their reference on VBNO and VBNC
     sources:          BankParams
 
+    # power-down stacks, each two devices in series with both gates on one control net
+    inverter_n:          CascodeParams    # PDB, the complement of PD
+    inverter_p:          CascodeParams
+    core_switch:         CascodeParams    # ND1 and ND2 to the core cascodes' sources, one each
+    mirror_switch:       CascodeParams    # PD3 and PD4 to the mirror cascodes' sources, one each
+    rs_switch:           CascodeParams    # Rs to VSS
+    r_star_switch:       CascodeParams    # VDD to R*
+    startup_clamp:       CascodeParams    # SU to VSS while PD is asserted, which holds S3 off
+    leg_gate_n:          CascodeParams    # nMOS halves of the legs' transmission gates
+    leg_gate_p:          CascodeParams
+    n_copy_switch:       CascodeParams    # n_copy's source to VSS
+    sink_switch:         CascodeParams    # the sink bank's sources to VSS
+    reference_switch:    CascodeParams    # the source bank's reference drain to VBPO
+    source_gate_n:       CascodeParams    # halves of each source output's transmission gate
+    source_gate_p:       CascodeParams
+
     @property
     def outputs(self) -> int:
         return len(self.sinks.outputs) - 1
+
+
+def _switch(kind: str, width: float, fingers: int, length: float = 0.13) -> CascodeParams:
+    """Two equal devices in series in one diffusion, the power-down switch form."""
+    level = Level(width, length, fingers)
+    return CascodeParams(kind, level, level, tied=True)
 
 
 # ------------------------------------------------------------------------------
@@ -53,4 +75,19 @@ DESIGN = BiasDesign(
     n_copy           = CascodeParams("nmos", Level(18.26, 28.0, 4), Level(18.26, 2.0, 4)),
     sinks            = BankParams("nmos", finger=4.565,  bottom_length=12.0, cascode_length=2.0, roles=OUTPUT_ROLES),
     sources          = BankParams("pmos", finger=11.375, bottom_length=3.5,  cascode_length=1.0, roles=OUTPUT_ROLES),
+
+    inverter_n       = _switch("nmos", 1.4,   1),
+    inverter_p       = _switch("pmos", 1.4,   1),
+    core_switch      = _switch("nmos", 64.0,  16),
+    mirror_switch    = _switch("pmos", 128.0, 32),
+    rs_switch        = _switch("nmos", 160.0, 40),
+    r_star_switch    = _switch("pmos", 1.4,   1, length=0.5),
+    startup_clamp    = _switch("nmos", 1.4,   1),
+    leg_gate_n       = _switch("nmos", 16.0,  4),
+    leg_gate_p       = _switch("pmos", 32.0,  8),
+    n_copy_switch    = _switch("nmos", 20.0,  5),
+    sink_switch      = _switch("nmos", 60.0,  15),
+    reference_switch = _switch("pmos", 8.0,   2),
+    source_gate_n    = _switch("nmos", 8.0,   2),
+    source_gate_p    = _switch("pmos", 16.0,  4),
 )

@@ -161,6 +161,7 @@ class CascodeParams:
     bottom:  Level = Level(36.5, 12.0, 2)
     cascode: Level = Level(36.5, 1.0, 2)
     middle:  bool  = False      # the middle node out as port X
+    tied:    bool  = False      # both gates one net, joined in the layout, as a power-down switch
 
     @property
     def bulk(self) -> str:

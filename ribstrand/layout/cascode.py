@@ -29,6 +29,8 @@ PAD_HEIGHT     = 0.29
 SIDE_MARGIN    = 1.00
 END_MARGIN     = 0.60
 DEVICE_GAP     = 1.20          # between the two devices of an unshared stack, room for the middle jog
+TIE_CLEAR      = 0.55          # tie of two gate straps, left of the first strip's centre
+TIE_HALF       = 0.15
 
 
 def _shape(layout, pcell):
@@ -71,7 +73,7 @@ def _bar(cell, spans, edge, sign):
 # ------------------------------------------------------------------------------
 
 def _draw_row(cell, kind: str, finger: float, lengths: Dict[str, float], fingers: List[Finger],
-              tracks: List[str]) -> Drawn:
+              tracks: List[str], tied: bool = False) -> Drawn:
     layout = cell.layout()
     devices = {role: layout.create_cell(kind, "SG13_dev", {"w": pcell_string(finger),
                                                            "l": pcell_string(lengths[role]), "ng": "1"})
@@ -107,10 +109,21 @@ def _draw_row(cell, kind: str, finger: float, lengths: Dict[str, float], fingers
         ports[net] = (kit.METAL2, xs[0], track_y[net])
 
     # bottom gates strapped above, cascode gates below
+    straps = {}
     for role, sign, net in (("B", 1, "GB"), ("C", -1, "GC")):
         spans = [x for x, (r, dummy) in zip(gate_x, gates) if r == role and not dummy]
         x, y = _bar(cell, spans, y0 + h if sign > 0 else y0, sign)
         ports[net] = (kit.METAL1, x, y)
+        straps[net] = (spans[0][0], y)
+
+    # tied gates: both straps joined by Metal1 down the left side, clear of the first strip
+    if tied:
+        side = strip_x[0] - TIE_CLEAR
+        (top_x, top_y), (low_x, low_y) = straps["GB"], straps["GC"]
+        for x_strap, y in ((top_x, top_y), (low_x, low_y)):
+            draw.box(cell, kit.METAL1, side - TIE_HALF, y - TIE_HALF, x_strap + 0.2, y + TIE_HALF)
+        draw.box(cell, kit.METAL1, side - TIE_HALF, low_y - TIE_HALF, side + TIE_HALF, top_y + TIE_HALF)
+        del ports["GC"]
 
     # dummies: both gates strapped above and taken down to the S track
     for k, f in enumerate(fingers):
@@ -180,7 +193,7 @@ def draw_cascode(cell, p: CascodeParams, prefix: str = "cascode") -> Drawn:
         return _draw_apart(cell, p, prefix)
     tracks = ["S"] + (["X"] if p.middle else []) + ["D"]
     return _draw_row(cell, p.kind, p.bottom.finger, {"B": p.bottom.length, "C": p.cascode.length}, fingers,
-                     tracks)
+                     tracks, p.tied)
 
 
 def draw_bank(cell, p: BankParams, prefix: str = "bank") -> Drawn:

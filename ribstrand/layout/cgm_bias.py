@@ -35,39 +35,71 @@ METAL3_CLEAR  = 0.30
 # nMOS rows bottom first; the resistor column stands at the right of them.
 NMOS_ROWS     = (("sinks",),
                  ("core_cascodes", "startup_pull", "startup_lift", "startup_cascodes", "n_copy"),
-                 ("core", "rs"))
+                 ("core", "rs", "switches_n"))
 RESISTORS     = ("r_source_leg", "r_sink_leg", "r_star")
-PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy")
+PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy", "switches_p")
+MEMBER_GAP    = 2.0          # between two stacks of one group, beyond their own margins
 
 # ------------------------------------------------------------------------------
 # Connections, written apart from the schematic so that LVS compares two views
 # ------------------------------------------------------------------------------
 
 SINKS   = {f"D{k}": f"ISNK{k}" for k in range(1, 5)}
-SOURCES = {f"D{k}": f"ISRC{k}" for k in range(1, 5)}
+SOURCES = {f"D{k}": f"SQ{k}" for k in range(1, 5)}
 
 NETS = {
     "core":             dict(GA="VBN", GB="VBN", DA="ND1", DB="ND2", SA="VSS", SB="NS"),
-    "core_cascodes":    dict(GA="VBNC", GB="VBNC", SA="ND1", DA="VBN", SB="ND2", DB="VBP"),
+    "core_cascodes":    dict(GA="VBNC", GB="VBNC", SA="C1S", DA="VBN", SB="C2S", DB="VBP"),
     "mirror":           dict(GA="VBP", GB="VBP", SA="VDD", SB="VDD", DA="PD3", DB="PD4"),
-    "mirror_cascodes":  dict(GA="VBPC", GB="VBPC", SA="PD3", DA="VBP", SB="PD4", DB="VBN"),
-    "rs":               dict(A="NS", B="VSS"),
-    "r_star":           dict(A="VDD", B="SU"),
-    "r_sink_leg":       dict(A="VBNC", B="VBNO"),
-    "r_source_leg":     dict(A="VBPO", B="VBPC"),
+    "mirror_cascodes":  dict(GA="VBPC", GB="VBPC", SA="M3S", DA="VBP", SB="M4S", DB="VBN"),
+    "rs":               dict(A="NS", B="RSB"),
+    "r_star":           dict(A="RST", B="SU"),
+    "r_sink_leg":       dict(A="RLA", B="VBNO"),
+    "r_source_leg":     dict(A="VBPO", B="RLB"),
     "startup_pull":     dict(S="VSS", GB="VBN", GC="VBNC", X="S1X", D="SU"),
     "startup_lift":     dict(S="VBNC", GB="SU", GC="SU", X="VBN", D="VDD"),
     "startup_cascodes": dict(S="VSS", GB="VBN", GC="SU", X="S5X", D="VBPC"),
-    "p_copy":           dict(S="VDD", GB="VBP", GC="VBPC", D="VBNC"),
-    "n_copy":           dict(S="VSS", GB="VBNO", GC="VBNC", D="VBPC"),
-    "sinks":            dict(S="VSS", GB="VBNO", GC="VBNC", DR="VBNO", **SINKS),
-    "sources":          dict(S="VDD", GB="VBPO", GC="VBPC", DR="VBPO", **SOURCES),
+    "p_copy":           dict(S="VDD", GB="VBP", GC="VBPC", D="PCD"),
+    "n_copy":           dict(S="NCS", GB="VBNO", GC="VBNC", D="VBPC"),
+    "sinks":            dict(S="SKS", GB="VBNO", GC="VBNC", DR="VBNO", **SINKS),
+    "sources":          dict(S="VDD", GB="VBPO", GC="VBPC", DR="SQR", **SOURCES),
 }
 
-# channel tracks, bottom first; outputs reach the right edge
+# Power-down stacks, grouped by kind in one ring each: member, its sizes in the design, the
+# control net at which it conducts, and its source and drain.
+SWITCHES = {
+    "switches_n": (("inverter_n",        "inverter_n",    "PD",  "VSS", "PDB"),
+                   ("core_switch_1",     "core_switch",   "PDB", "ND1", "C1S"),
+                   ("core_switch_2",     "core_switch",   "PDB", "ND2", "C2S"),
+                   ("rs_switch",         "rs_switch",     "PDB", "VSS", "RSB"),
+                   ("startup_clamp",     "startup_clamp", "PD",  "VSS", "SU"),
+                   ("p_copy_gate_n",     "leg_gate_n",    "PDB", "PCD", "VBNC"),
+                   ("sink_leg_gate_n",   "leg_gate_n",    "PDB", "VBNC", "RLA"),
+                   ("source_leg_gate_n", "leg_gate_n",    "PDB", "RLB", "VBPC"),
+                   ("n_copy_switch",     "n_copy_switch", "PDB", "VSS", "NCS"),
+                   ("sink_switch",       "sink_switch",   "PDB", "VSS", "SKS"))
+                  + tuple((f"source_gate_n{k}", "source_gate_n", "PDB", f"SQ{k}", f"ISRC{k}") for k in range(1, 5)),
+    "switches_p": (("inverter_p",        "inverter_p",    "PD",  "VDD", "PDB"),
+                   ("mirror_switch_3",   "mirror_switch", "PD",  "PD3", "M3S"),
+                   ("mirror_switch_4",   "mirror_switch", "PD",  "PD4", "M4S"),
+                   ("r_star_switch",     "r_star_switch", "PD",  "VDD", "RST"),
+                   ("p_copy_gate_p",     "leg_gate_p",    "PD",  "PCD", "VBNC"),
+                   ("sink_leg_gate_p",   "leg_gate_p",    "PD",  "VBNC", "RLA"),
+                   ("source_leg_gate_p", "leg_gate_p",    "PD",  "RLB", "VBPC"),
+                   ("reference_switch",  "reference_switch", "PD", "SQR", "VBPO"))
+                  + tuple((f"source_gate_p{k}", "source_gate_p", "PD", f"SQ{k}", f"ISRC{k}") for k in range(1, 5)),
+}
+for group, members in SWITCHES.items():
+    NETS[group] = {f"{member}.{port}": net for member, _, on, source, drain in members
+                   for port, net in (("S", source), ("GB", on), ("GC", on), ("D", drain))}
+
+# channel tracks, bottom first; PD and the outputs reach the right edge
+OUTPUTS = tuple(f"ISNK{k}" for k in range(1, 5)) + tuple(f"ISRC{k}" for k in range(1, 5))
 CHANNEL = ("VBNO", "VBNC", "NS", "ND1", "ND2", "VBN", "SU", "S1X", "S5X",
-           "VBP", "PD3", "PD4", "VBPC", "VBPO") + tuple(SINKS.values()) + tuple(SOURCES.values())
-OUTPUTS = tuple(SINKS.values()) + tuple(SOURCES.values())
+           "VBP", "PD3", "PD4", "VBPC", "VBPO",
+           "RSB", "C1S", "C2S", "NCS", "SKS", "RLA", "RLB", "PCD", "RST", "M3S", "M4S", "SQR",
+           "SQ1", "SQ2", "SQ3", "SQ4", "PDB", "PD") + OUTPUTS
+TO_EDGE = ("PD",) + OUTPUTS
 
 
 @dataclass
@@ -100,7 +132,30 @@ class Part:
 # Parts, each a primitive in its ring
 # ------------------------------------------------------------------------------
 
+def _draw_group(layout, d: BiasDesign, name: str) -> Part:
+    """The group's stacks side by side in one cell, inside one ring; ports named MEMBER.PORT."""
+    members = SWITCHES[name]
+    kind = getattr(d, members[0][1]).kind
+    cell = layout.create_cell(f"part_{name}")
+    ports = {}
+    x = 0.0
+    top = 0.0
+    for member, sizes, *_ in members:
+        sub = layout.create_cell(f"part_{name}_{member}")
+        drawn = draw_cascode(sub, getattr(d, sizes), prefix=f"part_{name}_{member}")
+        cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(x - drawn.outline.left, -drawn.outline.bottom)))
+        for port, (metal, px, py) in drawn.ports.items():
+            ports[f"{member}.{port}"] = (metal, x - drawn.outline.left + px, py - drawn.outline.bottom)
+        x += drawn.outline.width() + MEMBER_GAP
+        top = max(top, drawn.outline.height())
+    outline = db.DBox(0, 0, x - MEMBER_GAP, top)
+    ring = draw_pring(cell, outline, "VSS") if kind == "nmos" else draw_nring(cell, outline, "VDD")
+    return Part(name, cell, ports, ring)
+
+
 def _draw_part(layout, d: BiasDesign, name: str) -> Part:
+    if name in SWITCHES:
+        return _draw_group(layout, d, name)
     p = getattr(d, name)
     cell = layout.create_cell(f"part_{name}")
     prefix = f"part_{name}"
@@ -186,27 +241,36 @@ def _place_drops(pins: List[Pin], track_y: Dict[str, float]) -> None:
         low, high = sorted((pin.y, track_y[pin.net]))
         low, high = low - DROP_CLEAR, high + DROP_CLEAR
         lo, hi = pin.x1 + PIN_MARGIN, pin.x2 - PIN_MARGIN
-        short = hi - lo < 2 * DROP_PITCH
+        short = hi - lo < 3 * DROP_PITCH
         middle = draw.on_grid((pin.x1 + pin.x2) / 2)
+
+        # A short pin takes its via at its middle or at either end, and reaches its drop along Metal3,
+        # so that two short pins of one small stack, 0.6 um apart, need not meet on Metal3.
+        vias = [middle]
         if short:
-            lo, hi = middle - REACH, middle + REACH
-        steps = int((hi - lo) / 2 / 0.05) + 1
-        for k in range(2 * steps + 1):
-            x = draw.on_grid(middle + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1))
-            if x < lo - 1e-9 or x > hi + 1e-9:
-                continue
-            if any(abs(x - px) < DROP_PITCH and high > pl and low < ph for px, pl, ph in drops):
-                continue
-            via = middle if short else x
-            x1, x2 = min(x, via) - PAD / 2, max(x, via) + PAD / 2
-            if any(abs(pin.y - y) < PAD + METAL3_CLEAR and x2 + METAL3_CLEAR > a and x1 - METAL3_CLEAR < b
-                   for y, a, b in metal3):
-                continue
-            pin.x, pin.via = x, via
-            drops.append((x, low, high))
-            metal3.append((pin.y, x1, x2))
-            break
-        else:
+            vias += [draw.on_grid(lo), draw.on_grid(hi)]
+        for via in vias:
+            if short:
+                lo, hi = via - REACH, via + REACH
+            steps = int((hi - lo) / 2 / 0.05) + 1
+            for k in range(2 * steps + 1):
+                x = draw.on_grid(via + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1))
+                if x < lo - 1e-9 or x > hi + 1e-9:
+                    continue
+                if any(abs(x - px) < DROP_PITCH and high > pl and low < ph for px, pl, ph in drops):
+                    continue
+                at = via if short else x
+                x1, x2 = min(x, at) - PAD / 2, max(x, at) + PAD / 2
+                if any(abs(pin.y - y) < PAD + METAL3_CLEAR and x2 + METAL3_CLEAR > a and x1 - METAL3_CLEAR < b
+                       for y, a, b in metal3):
+                    continue
+                pin.x, pin.via = x, at
+                drops.append((x, low, high))
+                metal3.append((pin.y, x1, x2))
+                break
+            if pin.x is not None:
+                break
+        if pin.x is None:
             raise kit.KitError(f"no room for the drop of {pin.net} from {pin.part}")
 
 
@@ -273,8 +337,8 @@ def draw_cgm_bias(top, d: BiasDesign = DESIGN) -> db.DBox:
     for net in CHANNEL:
         xs = [p.x for p in pins if p.net == net]
         x1 = min(xs) - PAD
-        x2 = width if net in OUTPUTS else max(xs) + PAD
+        x2 = width if net in TO_EDGE else max(xs) + PAD
         ty = track_y[net]
         draw.box(top, kit.METAL3, x1, ty - TRACK / 2, x2, ty + TRACK / 2)
-        draw.label(top, kit.METAL3, net, x2 - 0.3 if net in OUTPUTS else x1 + 0.3, ty)
+        draw.label(top, kit.METAL3, net, x2 - 0.3 if net in TO_EDGE else x1 + 0.3, ty)
     return db.DBox(0, 0, width, height)
