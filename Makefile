@@ -82,7 +82,7 @@ plots: layouts
 # Own checks and tests
 # ------------------------------------------------------------------------------
 
-CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow cascode_apart bank cgm_bias
+CELLS := ccpair pring cascode rarray nring ccpair_two_rows cascode_narrow cascode_apart bank switch cgm_bias
 GDS   := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
 
 PLACEMENT := $(PY) -m ribstrand.checks.placement

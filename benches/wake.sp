@@ -29,6 +29,7 @@
 .param stop        = {release + window_us * 1u}
 .param largest     = {step_ns * 1n}
 
+.csparam hold_us     = {pd_us}
 .csparam pd_start_us = {pd_start_us}
 .csparam pd_end_us   = {pd_start_us + edge_ns * 1e-3 + pd_us}
 .csparam release_us  = {pd_start_us + 2 * edge_ns * 1e-3 + pd_us}

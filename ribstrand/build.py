@@ -8,7 +8,7 @@ from pathlib import Path
 
 GENERATOR = "ribstrand.build"
 CELLS = ("ccpair", "pring", "cascode", "rarray", "nring", "ccpair_two_rows", "cascode_narrow", "cascode_apart",
-         "bank", "cgm_bias")
+         "bank", "switch", "cgm_bias")
 
 
 def schematic(name: str):

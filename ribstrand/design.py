@@ -38,8 +38,7 @@ class BiasDesign:
     startup_clamp:       CascodeParams    # SU to VSS while PD is asserted, which holds S3 off
     leg_gate_n:          CascodeParams    # nMOS halves of the legs' transmission gates
     leg_gate_p:          CascodeParams
-    n_copy_switch:       CascodeParams    # n_copy's source to VSS
-    sink_switch:         CascodeParams    # the sink bank's sources to VSS
+    sink_switch:         CascodeParams    # the sources of the sink bank and n_copy to VSS
     reference_switch:    CascodeParams    # the source bank's reference drain to VBPO
     source_gate_n:       CascodeParams    # halves of each source output's transmission gate
     source_gate_p:       CascodeParams
@@ -85,7 +84,6 @@ DESIGN = BiasDesign(
     startup_clamp    = _switch("nmos", 1.4,   1),
     leg_gate_n       = _switch("nmos", 16.0,  4),
     leg_gate_p       = _switch("pmos", 32.0,  8),
-    n_copy_switch    = _switch("nmos", 20.0,  5),
     sink_switch      = _switch("nmos", 60.0,  15),
     reference_switch = _switch("pmos", 8.0,   2),
     source_gate_n    = _switch("nmos", 8.0,   2),

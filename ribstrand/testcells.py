@@ -26,5 +26,9 @@ NARROW_STACK = CascodeParams("nmos", bottom=Level(1.4, 0.13, 1), cascode=Level(1
 # unequal levels side by side, the middle node out, as the start-up stacks
 APART_STACK = CascodeParams("nmos", bottom=Level(6.0, 2.0, 2), cascode=Level(2.0, 0.5, 1), middle=True)
 
+# a power-down switch, two devices in series with their gates tied, at the sizes of the
+# source outputs' nMOS gates
+SWITCH_STACK = CascodeParams("nmos", bottom=Level(8.0, 0.13, 2), cascode=Level(8.0, 0.13, 2), tied=True)
+
 # a pMOS bank of two outputs split about their reference, as the source bank
 SMALL_BANK = BankParams("pmos", finger=3.0, bottom_length=1.0, cascode_length=0.5, roles=tuple("D1122RR2211D"))

@@ -123,6 +123,7 @@ def _draw_row(cell, kind: str, finger: float, lengths: Dict[str, float], fingers
         for x_strap, y in ((top_x, top_y), (low_x, low_y)):
             draw.box(cell, kit.METAL1, side - TIE_HALF, y - TIE_HALF, x_strap + 0.2, y + TIE_HALF)
         draw.box(cell, kit.METAL1, side - TIE_HALF, low_y - TIE_HALF, side + TIE_HALF, top_y + TIE_HALF)
+        ports["G"] = ports.pop("GB")
         del ports["GC"]
 
     # dummies: both gates strapped above and taken down to the S track

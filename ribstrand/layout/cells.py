@@ -13,7 +13,7 @@ from ribstrand.layout.mos import draw_device
 from ribstrand.layout.rarray import draw_rarray
 from ribstrand.layout.ring import draw_nring, draw_pring
 from ribstrand.testcells import (APART_STACK, CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RING_DEVICE, RS_ARRAY,
-                                 SINK_STACK, SMALL_BANK, TWO_ROW_PAIR)
+                                 SINK_STACK, SMALL_BANK, SWITCH_STACK, TWO_ROW_PAIR)
 
 
 def _labelled(top, drawn, ring, net):
@@ -62,6 +62,11 @@ def bank_cell(layout, name: str = "bank"):
     return _labelled(top, draw_bank(top, SMALL_BANK, prefix=name), draw_nring, SMALL_BANK.bulk)
 
 
+def switch_cell(layout, name: str = "switch"):
+    top = layout.create_cell(name)
+    return _labelled(top, draw_cascode(top, SWITCH_STACK, prefix=name), draw_pring, SWITCH_STACK.bulk)
+
+
 def rarray_cell(layout, name: str = "rarray"):
     top = layout.create_cell(name)
     return _labelled(top, draw_rarray(top, RS_ARRAY, prefix=name), draw_pring, "VSS")
@@ -107,6 +112,7 @@ BUILDERS = {
     "cascode_narrow":  cascode_narrow_cell,
     "cascode_apart":   cascode_apart_cell,
     "bank":            bank_cell,
+    "switch":          switch_cell,
     "cgm_bias":        cgm_bias_cell,
 }
 

@@ -33,9 +33,9 @@ REACH         = 8.0          # a short pin, such as a resistor head, reaches its
 METAL3_CLEAR  = 0.30
 
 # nMOS rows bottom first; the resistor column stands at the right of them.
-NMOS_ROWS     = (("sinks",),
+NMOS_ROWS     = (("sink_switch", "sinks"),
                  ("core_cascodes", "startup_pull", "startup_lift", "startup_cascodes", "n_copy"),
-                 ("core", "rs", "switches_n"))
+                 ("core", "rs", "rs_switch", "switches_n"))
 RESISTORS     = ("r_source_leg", "r_sink_leg", "r_star")
 PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy", "switches_p")
 MEMBER_GAP    = 2.0          # between two stacks of one group, beyond their own margins
@@ -60,9 +60,11 @@ NETS = {
     "startup_lift":     dict(S="VBNC", GB="SU", GC="SU", X="VBN", D="VDD"),
     "startup_cascodes": dict(S="VSS", GB="VBN", GC="SU", X="S5X", D="VBPC"),
     "p_copy":           dict(S="VDD", GB="VBP", GC="VBPC", D="PCD"),
-    "n_copy":           dict(S="NCS", GB="VBNO", GC="VBNC", D="VBPC"),
+    "n_copy":           dict(S="SKS", GB="VBNO", GC="VBNC", D="VBPC"),
     "sinks":            dict(S="SKS", GB="VBNO", GC="VBNC", DR="VBNO", **SINKS),
     "sources":          dict(S="VDD", GB="VBPO", GC="VBPC", DR="SQR", **SOURCES),
+    "rs_switch":        dict(S="VSS", G="PDB", D="RSB"),
+    "sink_switch":      dict(S="VSS", G="PDB", D="SKS"),
 }
 
 # Power-down stacks, grouped by kind in one ring each: member, its sizes in the design, the
@@ -71,13 +73,10 @@ SWITCHES = {
     "switches_n": (("inverter_n",        "inverter_n",    "PD",  "VSS", "PDB"),
                    ("core_switch_1",     "core_switch",   "PDB", "ND1", "C1S"),
                    ("core_switch_2",     "core_switch",   "PDB", "ND2", "C2S"),
-                   ("rs_switch",         "rs_switch",     "PDB", "VSS", "RSB"),
                    ("startup_clamp",     "startup_clamp", "PD",  "VSS", "SU"),
                    ("p_copy_gate_n",     "leg_gate_n",    "PDB", "PCD", "VBNC"),
                    ("sink_leg_gate_n",   "leg_gate_n",    "PDB", "VBNC", "RLA"),
-                   ("source_leg_gate_n", "leg_gate_n",    "PDB", "RLB", "VBPC"),
-                   ("n_copy_switch",     "n_copy_switch", "PDB", "VSS", "NCS"),
-                   ("sink_switch",       "sink_switch",   "PDB", "VSS", "SKS"))
+                   ("source_leg_gate_n", "leg_gate_n",    "PDB", "RLB", "VBPC"))
                   + tuple((f"source_gate_n{k}", "source_gate_n", "PDB", f"SQ{k}", f"ISRC{k}") for k in range(1, 5)),
     "switches_p": (("inverter_p",        "inverter_p",    "PD",  "VDD", "PDB"),
                    ("mirror_switch_3",   "mirror_switch", "PD",  "PD3", "M3S"),
@@ -91,13 +90,13 @@ SWITCHES = {
 }
 for group, members in SWITCHES.items():
     NETS[group] = {f"{member}.{port}": net for member, _, on, source, drain in members
-                   for port, net in (("S", source), ("GB", on), ("GC", on), ("D", drain))}
+                   for port, net in (("S", source), ("G", on), ("D", drain))}
 
 # channel tracks, bottom first; PD and the outputs reach the right edge
 OUTPUTS = tuple(f"ISNK{k}" for k in range(1, 5)) + tuple(f"ISRC{k}" for k in range(1, 5))
 CHANNEL = ("VBNO", "VBNC", "NS", "ND1", "ND2", "VBN", "SU", "S1X", "S5X",
            "VBP", "PD3", "PD4", "VBPC", "VBPO",
-           "RSB", "C1S", "C2S", "NCS", "SKS", "RLA", "RLB", "PCD", "RST", "M3S", "M4S", "SQR",
+           "RSB", "C1S", "C2S", "SKS", "RLA", "RLB", "PCD", "RST", "M3S", "M4S", "SQR",
            "SQ1", "SQ2", "SQ3", "SQ4", "PDB", "PD") + OUTPUTS
 TO_EDGE = ("PD",) + OUTPUTS
 

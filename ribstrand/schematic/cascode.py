@@ -11,7 +11,8 @@ from ribstrand.schematic.devices import mos
 def ports(p) -> tuple:
     if isinstance(p, BankParams):
         return ("S", "GB", "GC") + tuple("D" + o for o in p.outputs) + (p.bulk,)
-    return ("S", "GB", "GC", "D") + (("X",) if p.middle else ()) + (p.bulk,)
+    gates = ("G",) if p.tied else ("GB", "GC")
+    return ("S",) + gates + ("D",) + (("X",) if p.middle else ()) + (p.bulk,)
 
 
 def _module(p, name):
@@ -25,14 +26,15 @@ def _fingers(m, kind, fingers, width, lengths, bulk):
     """One instance a level a finger; each finger's middle strip is a net of its own, as drawn."""
     bottom = mos(kind, width, lengths[0], 1)
     top = mos(kind, width, lengths[1], 1)
+    gate_b, gate_c = (m.G, m.G) if hasattr(m, "G") else (m.GB, m.GC)
     for k, finger in enumerate(fingers):
         if finger.owner is None:
             m.add(bottom(d=m.S, g=m.S, s=m.S, b=bulk), name=f"mdb{k}")
             m.add(top(d=m.S, g=m.S, s=m.S, b=bulk), name=f"mdc{k}")
             continue
         middle = m.X if "X" in finger.strips else m.add(h.Signal(name=f"x{k}"))
-        m.add(bottom(d=middle, g=m.GB, s=m.S, b=bulk), name=f"mb{k}")
-        m.add(top(d=getattr(m, finger.owner), g=m.GC, s=middle, b=bulk), name=f"mc{k}")
+        m.add(bottom(d=middle, g=gate_b, s=m.S, b=bulk), name=f"mb{k}")
+        m.add(top(d=getattr(m, finger.owner), g=gate_c, s=middle, b=bulk), name=f"mc{k}")
 
 
 def cascode(p: CascodeParams, name: str = "cascode") -> h.Module:

@@ -10,7 +10,7 @@ from ribstrand.schematic.cgm_bias import cgm_bias
 from ribstrand.schematic.rarray import rarray
 from ribstrand.schematic.ring import nring, pring, pring_cell
 from ribstrand.testcells import (APART_STACK, CORE_PAIR, MIRROR_PAIR, NARROW_STACK, RS_ARRAY, SINK_STACK, SMALL_BANK,
-                                 TWO_ROW_PAIR)
+                                 SWITCH_STACK, TWO_ROW_PAIR)
 
 
 def _in_ring(inner: h.Module, ring: h.Module, bulk: str, name: str) -> h.Module:
@@ -34,5 +34,6 @@ BUILDERS = {
     "cascode_narrow":  lambda: _in_ring(cascode(NARROW_STACK, "cascode_min"), pring(), "VSS", "cascode_narrow"),
     "cascode_apart":   lambda: _in_ring(cascode(APART_STACK, "cascode_unequal"), pring(), "VSS", "cascode_apart"),
     "bank":            lambda: _in_ring(bank(SMALL_BANK, "bank_rows"), nring(), "VDD", "bank"),
+    "switch":          lambda: _in_ring(cascode(SWITCH_STACK, "switch_stack"), pring(), "VSS", "switch"),
     "cgm_bias":        cgm_bias,
 }

@@ -13,7 +13,7 @@ from ribstrand.schematic.rarray import rarray
 INNER = ("VBN", "NS", "ND1", "ND2", "SU", "VBP", "VBNO", "VBNC", "VBPO", "VBPC", "PD3", "PD4", "S1X", "S5X")
 
 # power-down nets: the complement of PD, and the nodes that its switches open
-SWITCHED = ("PDB", "C1S", "C2S", "M3S", "M4S", "RSB", "RST", "PCD", "RLA", "RLB", "NCS", "SKS", "SQR")
+SWITCHED = ("PDB", "C1S", "C2S", "M3S", "M4S", "RSB", "RST", "PCD", "RLA", "RLB", "SKS", "SQR")
 
 
 def ports(outputs: int = 4):
@@ -38,7 +38,7 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
         """A power-down stack; on is the control net at which it conducts."""
         if module not in stacks:
             stacks[module] = cascode(params, f"{name}_{module}")
-        m.add(pair(stacks[module], GB=on, GC=on, **conns), name=instance)
+        m.add(pair(stacks[module], G=on, **conns), name=instance)
 
     # complement of PD
     switch(d.inverter_n, "inverter_n", "inverter_n", "PD", S="VSS", D="PDB", VSS="VSS")
@@ -90,9 +90,9 @@ def cgm_bias(d: BiasDesign = DESIGN, name: str = "cgm_bias") -> h.Module:
     m.add(pair(rarray(d.r_sink_leg, f"{name}_r_sink_leg"), A="RLA", B="VBNO", VSS="VSS"), name="r_sink_leg")
 
     # source bias, the dual leg fed by an nMOS copy
-    m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="NCS", GB="VBNO", GC="VBNC", D="VBPC", VSS="VSS"),
+    # n_copy shares the sink bank's switched source, so that it sees the sink reference's VGS.
+    m.add(pair(cascode(d.n_copy, f"{name}_n_copy"), S="SKS", GB="VBNO", GC="VBNC", D="VBPC", VSS="VSS"),
           name="n_copy")
-    switch(d.n_copy_switch, "n_copy_switch", "n_copy_switch", "PDB", S="VSS", D="NCS", VSS="VSS")
     m.add(pair(rarray(d.r_source_leg, f"{name}_r_source_leg"), A="VBPO", B="RLB", VSS="VSS"),
           name="r_source_leg")
     gate("source_leg_gate", "RLB", "VBPC")

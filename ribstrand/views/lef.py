@@ -42,7 +42,7 @@ class Port:
 
 
 PORTS = {
-    "cgm_bias": (Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND"))
+    "cgm_bias": (Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND"), Port("PD", "INPUT", "SIGNAL"))
                 + tuple(Port(net, "OUTPUT", "SIGNAL") for net in OUTPUTS),
 }
 
