@@ -15,7 +15,11 @@ Section 8 is the layout of the cell and the rows judged on its extracted netlist
 figures are those of the sizes in ribstrand/design.py on the commit that last changes
 this page, unless a section names earlier sizes. Sections 3 to 8 were run before the
 nMOS copy that feeds the source leg grew from 2 fingers of 4.565u x 12u to 4 fingers of
-4.565u x 28u, and section 9 gives every row again on the sizes in use.
+4.565u x 28u, and section 9 gives every row again on the sizes in use. Rs was later
+shortened from segments of 8.9u to 8.65u for the wiring resistance of the extraction
+(section 9.4). Every run of sections 3 to 8, and the schematic and C-only runs of section
+9, had Rs at 8.9u, and the runs on the netlist extracted with wiring resistance and
+capacitance have it at 8.65u.
 
 2 Sizes in use
 ==============
@@ -60,7 +64,7 @@ The sizes are the following.
      - units of 144u x 0.5u in 12 fingers
    * - Rs
      - rarray
-     - 8 segments of 2.5u x 8.9u
+     - 8 segments of 2.5u x 8.65u
    * - R*
      - rarray
      - 10 segments of 1u x 69.3u
@@ -502,7 +506,9 @@ rings, and the room right of the pMOS row.
      - 22,579 um2
      - 32.3 %
 
-The parts' rings hold 28,786 um2, 41.2 % of the cell. The largest are the core pair at
+The parts' rings hold 28,776 um2, 41.1 % of the cell. Shortening Rs from 8.9u to 8.65u
+a segment took about 10 um2 from its ring and left the area of every region as it was, by
+the same command run again on 2026-12-25 with Rs at 8.65u. The largest are the core pair at
 8,267 um2, the sink bank at 4,496 um2 and the source bank at 2,935 um2. The sink bank's
 36 fingers of 4.565u in one row make it 535 um long, and that length sets the width of
 the cell, so the pMOS row above it leaves about 6,800 um2 empty at its right. Folding the
@@ -524,10 +530,12 @@ drawn ring closed and carrying its implant all round. The LU.b script read 20 N+
 ---------------------------------
 
 ``signoff run signoff/ribstrand.toml`` checks the cell in the kit's DRC and in LVS by
-Magic and netgen, extracts it with Magic (wiring capacitance only, 3,389 fF in all, no
-wiring resistance), and judges every row on the extracted netlist. This section holds the
-runs made before the nMOS copy was widened, and section 9 gives every row on the sizes in
-use. In the run of ``make test`` on 2026-12-25 the cell had no DRC error, its 215 devices and 10 ports matched in
+Magic and netgen, extracts it with Magic, and judges every row on the extracted netlist.
+This section holds the runs made before the nMOS copy was widened, and section 9 gives
+every row on the sizes in use. The runs of this section were C-only. signoff then
+extracted the cell with wiring capacitance only, 3,389 fF in all, and no wiring
+resistance, and every extracted figure of sections 8.4 to 8.6 comes from such a netlist.
+The project now extracts every test cell with wiring resistance as well (section 9.1). In the run of ``make test`` on 2026-12-25 the cell had no DRC error, its 215 devices and 10 ports matched in
 LVS, the spec check took 360 s, and the run ended in SIGNOFF PASS. The worst figure of
 each row is given in the following table beside the schematic's, from ``signoff run
 signoff/ribstrand.toml --only spec -v`` and ``signoff sim signoff/ribstrand.toml BENCH
@@ -593,8 +601,8 @@ Every binding row is met on the extracted netlist. The start-up rows move most, 
 0.15 us, as the wiring capacitance of the channel and drops is charged. The mismatch
 figures are 40 samples with fixed seeds, and the extracted netlist holds each finger as a
 device of its own with its own draw, so the two columns are different samples of one
-spread rather than a shift. The 300-sample extracted run is not made, and stays open as
-unbuilt:bench:extracted.
+spread rather than a shift. The 300-sample extracted run was not made at these sizes, and
+section 9 gives it on the sizes in use.
 
 The first full run lost one startup run of 84 on the extracted netlist, at ss_wcs, -40 C
 and the 10 us ramp, to a time step too small at ND2 about 6.8 us into the ramp. On a copy
@@ -610,7 +618,10 @@ signoff renumbers the extracted devices. To show that the replicas read the extr
 cell, a deck in a scratch folder outside the repository took the op run of tt, 27 C and
 1.2 V from ``signoff run signoff/ribstrand.toml --only spec`` of 2026-12-25 and probed the
 extracted devices directly, the 4 fingers of MN1 found by their nets ND1, VBN and VSS,
-and the 16 fingers of MN2 by ND2, VBN and NS. The following table compares the two.
+and the 16 fingers of MN2 by ND2, VBN and NS. That run was C-only, and the comparison has
+not been made again on the netlist with wiring resistance, where the wiring inside NS
+lies between the fingers of MN2 and Rs (section 9.4). The following table compares the
+two.
 
 .. list-table::
    :header-rows: 1
@@ -659,12 +670,17 @@ results are the following.
      - startup_zero, 60 us at tt, -40 C
 
 The failed rows are from the faults check of ``signoff run signoff/ribstrand.toml -v``
-on 2026-12-25. The gm_rs figure is from ``signoff run signoff/ribstrand.toml --only faults
+on 2026-12-25, a C-only run. The gm_rs figure is from ``signoff run signoff/ribstrand.toml --only faults
 -v``, stopped once mirror_2x had run, with the written replicas, which read 0.546 to 0.783
 over every corner and temperature. The four hand-typed units of before read 0.273. ring_deleted draws cgm_bias's core pair without its p+ ring, and the ring
 check finds the pair's gates outside every closed ring. dummy_removed leaves one dummy out
 of every common-centroid pair, the core pair of cgm_bias among them, and the placement
 check finds it.
+
+On the netlist with wiring resistance and capacitance, with Rs at 8.65u, the faults check
+of ``signoff run signoff/ribstrand.toml -v`` on 2026-12-25 passed 5 of 5. mirror_2x failed
+gm_rs at 0.550 at ss_bcs and 125 C, and startup_open failed startup_zero at 60 us at tt and
+-40 C. The same check with Rs at 8.9u passed 4 of 5, as section 9.4 gives.
 
 9 Extracted characterisation
 ============================
@@ -672,115 +688,184 @@ check finds it.
 9.1 Runs
 --------
 
-Every bench of cgm_bias was run on the sizes in use, on the schematic and on the extracted
-netlist, on 2026-12-25. The extracted netlist is the one that Magic writes through signoff,
-with wiring capacitance only (3,435 fF in all, 858 capacitors) and no wiring resistance.
-It is the netlist of ``signoff extract signoff/ribstrand.toml cgm_bias``, which held the
-same 358 devices and 858 capacitors with the same total. The runs are the following.
+Every bench of cgm_bias was run on the sizes in use on 2026-12-25, on the schematic and on
+two extracted netlists, both written by Magic through signoff. The first was C-only, with
+wiring capacitance (3,435 fF in all, 858 capacitors) and no wiring resistance. It is the
+netlist that ``signoff extract signoff/ribstrand.toml cgm_bias`` then wrote, which held the
+same 358 devices and 858 capacitors with the same total. The second holds wiring
+resistance and capacitance, which the sign-off configuration now asks for with
+parasitics = "rc", and every simulation solves it with ngspice's KLU solver. The netlist
+of the extracted set with R and C holds the same 358 devices, 2,176 capacitors of 3,434 fF
+in all and 1,804 wiring resistors, counted in the netlist that the run wrote.
+
+The schematic and C-only runs had Rs at 8 segments of 2.5u x 8.9u and the earlier restart
+bench, which set the zero-current state by .ic. The runs with R and C have Rs at 8.65u a
+segment (section 9.4) and the restart bench in use, which forces that state through bench
+switches until the release and runs at a relative tolerance of 1e-4. The runs are the
+following. The wall times of the schematic and C-only runs are not on record. Each ngspice
+run is one thread, on a machine shared with other work.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
+   * - Run
      - Command
+     - Date
+     - Wall time
    * - Schematic
      - ``signoff sim signoff/ribstrand.toml op supply compliance startup restart mc --schematic -j 4``
+     - 2026-12-25
+     - not recorded
    * - Schematic, 300 samples
      - ``signoff sim signoff/ribstrand.toml mc --schematic --samples 300 -j 4``
-   * - Extracted
+     - 2026-12-25
+     - not recorded
+   * - Extracted, C only
      - ``signoff sim signoff/ribstrand.toml op supply compliance startup restart mc -j 4``
-   * - Extracted, 300 samples
+     - 2026-12-25
+     - not recorded
+   * - Extracted 300, C only
      - ``signoff sim signoff/ribstrand.toml mc --samples 300 -j 7``
+     - 2026-12-25
+     - not recorded
+   * - Extracted, R and C
+     - ``signoff sim signoff/ribstrand.toml op supply compliance startup restart mc -j 7 --out build/char_rc``
+     - 2026-12-25
+     - 8 min 49 s
+   * - Extracted 300, R and C
+     - ``signoff sim signoff/ribstrand.toml mc --samples 300 -j 7 --out build/char_rc300``
+     - 2026-12-25
+     - 1 min 33 s
 
 Each bench ran at the 7 corners and at -40, 27 and 125 C, startup with the 1, 10, 100 and
 1000 us ramps, and op also at 1.08 and 1.32 V. mc ran at tt with signoff's fixed seeds.
 
+The spec check of ``signoff run signoff/ribstrand.toml`` runs the same benches and the ring
+study. With R and C and Rs at 8.65u it took 1,072 s in ``signoff run
+signoff/ribstrand.toml -v`` on 2026-12-25, whose whole run took 19 min 47 s, against 687 s
+for the spec check of the last C-only run of ``signoff run signoff/ribstrand.toml``, with Rs
+at 8.9u. With R and C and Rs at 8.9u it took 819 s (section 9.4). Each time is that of one
+run on the shared machine, so the three compare only roughly.
+
 9.2 Rows
 --------
 
-The worst figure of each row and where it lies are given in the following table, schematic
-beside extracted.
+The worst figure of each row and where it lies are given in the following table, for the
+schematic and the C-only netlist with Rs at 8.9u, and for the netlist with R and C with Rs
+at 8.65u. The last column is the extracted set and the extracted 300 with R and C. The
+spec check of the run with R and C above printed the same worst figure for every row, to
+the digits given here.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Schematic
-     - Extracted
+     - Schematic, Rs 8.9u
+     - Extracted, C only, Rs 8.9u
+     - Extracted, R and C, Rs 8.65u
      - Limit
    * - gm_rs
      - 0.9561 at ss_bcs, 125 C
      - 0.9561 at ss_bcs, 125 C
+     - 0.9664 at ss_bcs, 125 C
      - 0.85 to 1.15
    * - nominal_low
      - 9.884 uA at tt, 27 C
      - 9.884 uA at tt, 27 C
+     - 9.867 uA at tt, 27 C
      - at least 9.5 uA
    * - nominal_high
      - 9.998 uA at tt, 27 C
      - 9.998 uA at tt, 27 C
+     - 10.223 uA at tt, 27 C
      - at most 10.5 uA
    * - supply
      - 2.324 % at ss_bcs, 125 C
      - 2.323 % at ss_bcs, 125 C
+     - 2.634 % at ss_bcs, 125 C
      - at most 3 %
    * - startup_ramp
      - 4.17 us at ff_wcs, 125 C, 1 us ramp
      - 4.33 us at ff_wcs, 125 C, 1 us ramp
+     - 4.31 us at ff_wcs, 125 C, 1 us ramp
      - at most 10 us
    * - startup_zero
      - 5.32 us at ff_wcs, 125 C
      - 5.50 us at ff_wcs, 125 C
+     - 5.49 us at ff_wcs, 125 C
      - at most 10 us
    * - startup_leg
      - 0.0063 % at ff_wcs, 125 C
      - 0.0063 % at ff_wcs, 125 C
+     - 0.0059 % at ff_wcs, 125 C
      - at most 1 %
    * - compliance
      - 1.753 % at ff_bcs, 125 C
      - 1.753 % at ff_bcs, 125 C
+     - 1.891 % at ff_bcs, 125 C
      - at most 2 %
    * - mismatch, worst sink, 40 samples
      - 1.004 % at ISNK1
      - 0.952 % at ISNK2
+     - 0.946 % at ISNK4
      - at most 1.333 %
    * - mismatch, worst source, 40 samples
      - 1.033 % at ISRC2
+     - 1.029 % at ISRC4
      - 1.029 % at ISRC4
      - at most 1.333 %
    * - mismatch, sinks, 300 samples
      - 0.856 to 0.891 %
      - 0.838 to 0.891 %
+     - 0.829 to 0.882 %
      - budget 1.0 %
    * - mismatch, sources, 300 samples
      - 0.875 to 0.921 %
      - 0.928 to 0.945 %
+     - 0.929 to 0.944 %
      - budget 1.0 %
    * - supply_current, stretch
      - 52.38 uA at ss_bcs, 125 C
      - 52.38 uA at ss_bcs, 125 C
+     - 52.55 uA at ss_bcs, 125 C
      - at most 60 uA
    * - source_compliance, project
      - 0.217 % at fs, 125 C
      - 0.204 % at ss_bcs, 125 C
+     - 0.248 % at ss_bcs, 125 C
      - at most 2 %
    * - core_margin, project
      - 17.7 mV at ff_wcs, 125 C, 1.08 V
      - 17.7 mV at ff_wcs, 125 C, 1.08 V
+     - 17.5 mV at ff_wcs, 125 C, 1.08 V
      - at least 50 mV
 
-Every binding row holds on the extracted netlist, and every output holds the 1.0 % budget
-of Ribstrand architecture, section 2.1, in the 300-sample extracted run. The DC rows move
-by at most 0.013 points, in source_compliance, well under a tenth of any margin, since the
-extraction adds no wiring resistance and only the devices' source and drain areas differ
-from the schematic's. The start-up rows slow by 0.16 us and 0.18 us, under a tenth of their margin of about 5 us,
-as the wiring capacitance is charged with the bias nets.
+Every binding row holds on both extracted netlists, and every output holds the 1.0 % budget
+of Ribstrand architecture, section 2.1, in both 300-sample extracted runs. On the C-only
+netlist the DC rows move from the schematic's by at most 0.013 points, in
+source_compliance, well under a tenth of any margin, since that extraction adds no wiring
+resistance and only the devices' source and drain areas differ from the schematic's. Its
+start-up rows slow by 0.16 us and 0.18 us, under a tenth of their margin of about 5 us, as
+the wiring capacitance is charged with the bias nets.
 
-Only the 40-sample mismatch figures move by more than a tenth of their margin, the worst
-sink by 0.05 % and ISNK1 alone by 0.12 %. No parasitic moves them. The extracted netlist
-holds each finger as a device of its own, 358 in all, where the schematic holds one device
-for each instance, so the fixed seeds draw other samples. The 300-sample figures of the two
-netlists agree to 0.05 %, within the spread that 300 samples leave.
+Only the 40-sample mismatch figures move by more than a tenth of their margin on the C-only
+netlist, the worst sink by 0.05 % and ISNK1 alone by 0.12 %. No parasitic moves them. The
+extracted netlist holds each finger as a device of its own, 358 in all, where the
+schematic holds one device for each instance, so the fixed seeds draw other samples. The
+300-sample figures of the two netlists agree to 0.05 %, within the spread that 300 samples
+leave. The netlist with R and C holds the same 358 devices, and each output's sigma over
+mean lies within about 0.01 % of the C-only figure in both the 40-sample and the 300-sample
+run.
+
+With R and C, the outputs of a kind no longer carry one current. At tt and 27 C in the
+extracted set, ISNK1 to ISNK4 read 9.867, 9.878, 9.902 and 9.938 uA, and ISRC1 to ISRC4
+10.187, 10.192, 10.204 and 10.223 uA, against 9.884 uA for every sink and 9.998 uA for
+every source on the C-only netlist. Within each bank the current rises toward the
+reference, which points to the wiring of the bank's shared source rail, though no run has
+separated that term. nominal_high is 0.277 uA from its limit, where it was 0.502 uA.
+compliance rose by 0.138 points to 1.891 %, 0.109 % from its limit. supply rose by 0.311
+points and gm_rs by 0.010, and the start-up rows and core_margin moved by about 0.02 us and
+0.2 mV.
 
 9.3 Mismatch margin
 -------------------
@@ -793,7 +878,8 @@ the op bench at tt and 27 C, where 24u gave sources of 11.37 uA, 28u gave 10.00 
 9.43 uA, against sinks of 9.86 to 9.92 uA. The longer copy no longer fitted beside the
 sink bank without widening the cell by 93 um, so it moved to the second nMOS row, and the
 cell shrank from 73,892 um2 to 69,939 um2. The 300-sample runs before and after, all on
-2026-12-25, are the following.
+2026-12-25, are the following. Every extracted run but the last is C-only, and every run but
+the last has Rs at 8.9u.
 
 .. list-table::
    :header-rows: 1
@@ -813,11 +899,75 @@ cell shrank from 73,892 um2 to 69,939 um2. The 300-sample runs before and after,
    * - Extracted, 4 fingers of 28u
      - 0.838 to 0.891 %
      - 0.928 to 0.945 %
+   * - Extracted with R and C, 4 fingers of 28u, Rs 8.65u
+     - 0.829 to 0.882 %
+     - 0.929 to 0.944 %
 
-The wider copy is kept, since every output is under 1.0 % in the extracted run and every
-other row is still met. The start-up rows were its cost. The larger gate of the copy
-loads VBNO and VBNC, and the slowest start moved from ss_wcs to ff_wcs, 125 C, from 3.71
-to 4.33 us with the 1 us ramp and from 4.76 to 5.50 us from zero, on the extracted netlist.
+The wider copy is kept, since every output is under 1.0 % in both extracted runs of its
+size and every other row is still met. The start-up rows were its cost. The larger gate of
+the copy loads VBNO and VBNC, and the slowest start moved from ss_wcs to ff_wcs, 125 C,
+from 3.71 to 4.33 us with the 1 us ramp and from 4.76 to 5.50 us from zero, on the C-only
+netlist.
+
+9.4 Rs for the wiring resistance
+--------------------------------
+
+With wiring resistance in the extraction and Rs at 8 segments of 2.5u x 8.9u, the cell
+failed nominal_low. ``signoff run signoff/ribstrand.toml -v`` on 2026-12-25 read 9.464 uA
+in ISNK1 at tt and 27 C, against at least 9.5 uA, and its spec check took 819 s. A nodal
+reduction of the extracted resistors of NS in that run puts about 170 ohm of wiring in
+series with Rs, about 109 ohm of it from the NS track of the channel to the head of Rs and
+about 43 ohm within the sources of the core pair. The current in Rs at tt and 27 C was
+9.606 uA in that run, against 9.947 uA in the datasheet tt run on the C-only netlist. The
+wiring in series acts as a longer Rs, and a constant-gm current goes as 1 / Rs^2.
+
+Rs was shortened to 8 segments of 2.5u x 8.65u. ``signoff run signoff/ribstrand.toml -v``
+on 2026-12-25 then ended in SIGNOFF OPEN with every binding row of the first release met,
+its spec check taking 1,072 s and the whole run 19 min 47 s. Its faults check passed 5 of
+5. The rows before and after are the following, from those two runs, at tt and 27 C for
+the nominal rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Rs 8.9u
+     - Rs 8.65u
+     - Limit
+   * - nominal_low
+     - 9.464 uA, failed
+     - 9.867 uA
+     - at least 9.5 uA
+   * - nominal_high
+     - 9.829 uA
+     - 10.223 uA
+     - at most 10.5 uA
+   * - gm_rs
+     - 0.9666 at ss_bcs, 125 C
+     - 0.9664 at ss_bcs, 125 C
+     - 0.85 to 1.15
+   * - supply
+     - 2.595 % at ff_wcs, -40 C
+     - 2.634 % at ss_bcs, 125 C
+     - at most 3 %
+   * - compliance
+     - 1.728 % at ff_bcs, 125 C
+     - 1.891 % at ff_bcs, 125 C
+     - at most 2 %
+   * - core_margin, project
+     - 15.3 mV at ff_wcs, 125 C, 1.08 V
+     - 17.5 mV at ff_wcs, 125 C, 1.08 V
+     - at least 50 mV
+
+The current in Rs at tt and 27 C is 10.011 uA with Rs at 8.65u, in the extracted set with
+R and C. The shorter Rs raised the outputs by about 4 %, and nominal_low and nominal_high
+now stand 0.367 uA and 0.277 uA inside their limits.
+
+In the run with Rs at 8.9u the faults check also passed only 4 of 5. Under startup_open,
+the restart bench at tt and 27 C stopped on a time step too small 50 us into its transient,
+so startup_zero had no value there and the fault was not shown to fail it. The restart
+bench now runs at a relative tolerance of 1e-4, and in the run with Rs at 8.65u
+startup_open failed startup_zero at 60 us at tt and -40 C.
 
 10 Ring study
 =============
@@ -832,7 +982,8 @@ starve every stage. The ring is fed once from ISNK1 of the extracted cgm_bias, a
 from one rppd of 1u x 328u into an nMOS diode, copied 1:1, which gives 10.0 uA at tt and
 27 C. The figures below come from ``signoff sim signoff/ribstrand.toml ring -j 7``, run on
 2026-12-25, which made the 42 runs at the 7 corners and -40, 27 and 125 C at 1.2 V for each
-corner's command.
+corner's command. That run fed the ring from the C-only netlist with Rs at 8.9u, and section
+10.2 gives the figures of the netlist with R and C beside its own.
 
 10.2 Results
 ------------
@@ -907,6 +1058,11 @@ from 98.78 MHz at ss_wcs and -40 C to 155.00 MHz at ff_bcs and 27 C. ring.spread
 more on cgm_bias than on a plain resistor, so for this ring cgm_bias makes the drift
 worse, and the row is missed.
 
+The spec check of ``signoff run signoff/ribstrand.toml -v`` on 2026-12-25, with R and C and
+Rs at 8.65u, made the same 42 runs. On cgm_bias the ring spread by 1.211, from 77.52 MHz at
+ss_wcs and -40 C to 232.89 MHz at ff_bcs and 125 C, and on the resistor by 0.433 as before,
+so ring.spread_gain read 0.357. Its frequencies at the other points are not tabled here.
+
 10.3 Why it spreads
 -------------------
 
@@ -944,7 +1100,7 @@ output node carries about 156 fF in all.
 The ring was run once outside CI on 2026-12-25, with the same feeds, corners and
 temperatures as the ring bench, by ``python3 benches/ring.py --ring benches/ring_gm.sp``
 with SIGNOFF_NETLIST set to the netlist of ``signoff extract signoff/ribstrand.toml
-cgm_bias`` and a header file made for this run in the form that signoff gives the bench. The
+cgm_bias``, then C-only with Rs at 8.9u, and a header file made for this run in the form that signoff gives the bench. The
 row ring_spread and the ring bench are unchanged. The frequencies in MHz are the
 following.
 
