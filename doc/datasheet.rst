@@ -16,7 +16,8 @@ loop sets gm of the unit device MN1 to 1/Rs, so that gm Rs stays near 1 over pro
 and temperature while the current follows mobility and Rs. A start-up leg lifts the core and both
 cascode gates out of the zero-current state and is off at rest. The cell is built only from
 sg13_lv_nmos, sg13_lv_pmos and rppd, laid out whole from the primitives of the Ribstrand
-library, and its figures below are those of its extracted netlist.
+library, and its figures below are those of its netlist extracted with wiring resistance and
+capacitance.
 
 2 Ports
 =======
@@ -55,10 +56,12 @@ labelled in the top cell as well, so that benches can probe them on the extracte
 ======
 
 Every figure of this datasheet names the run that made it, by the short name of the following
-table. All runs were made on 2026-12-25 on the sizes in use. The simulations use the extracted
-netlist, which holds wiring capacitance and no wiring resistance, except the ring study's own
-ring, which is at schematic level and fed from the extracted cell. The area run reads the built
-GDS.
+table. All runs were made on 2026-12-25 on the sizes in use, with Rs at 8 segments of 2.5u x
+8.65u. The simulations use the netlist extracted with wiring resistance and capacitance, which
+ngspice solves with its KLU solver, except two. The ring study, which the release check runs,
+feeds a ring at schematic level from the extracted cell. The crossings were run on the earlier
+netlist, which held wiring capacitance only, with Rs at 8.9u, and have not been run again with
+wiring resistance. The area run reads the built GDS.
 
 .. list-table::
    :header-rows: 1
@@ -67,42 +70,44 @@ GDS.
      - Command
      - Recorded in
    * - extracted set
-     - ``signoff sim signoff/ribstrand.toml op supply compliance startup restart mc -j 4``
+     - ``signoff sim signoff/ribstrand.toml op supply compliance startup restart mc -j 7 --out build/char_rc``
      - cgm_bias characterisation, section 9
    * - extracted 300
-     - ``signoff sim signoff/ribstrand.toml mc --samples 300 -j 7``
+     - ``signoff sim signoff/ribstrand.toml mc --samples 300 -j 7 --out build/char_rc300``
      - cgm_bias characterisation, section 9
-   * - ring study
-     - ``signoff sim signoff/ribstrand.toml ring -j 7``
-     - cgm_bias characterisation, section 10
    * - area run
      - ``make views``, which runs ``python -m ribstrand.views.area``
      - cgm_bias characterisation, section 8.2
    * - crossings
-     - ``benches/crossings.sh``, at 13 crossings of corner, temperature and supply
+     - ``benches/crossings.sh``, at 13 crossings of corner, temperature and supply, on the
+       netlist with wiring capacitance only and Rs at 8.9u
      - cgm_bias crossing runs, section 2
    * - model fit
      - ``python -m ribstrand.views.vafit`` and tests/test_va_model.py
      - cgm_bias Verilog-A model, sections 4 and 6
    * - datasheet tt
-     - ``signoff sim signoff/ribstrand.toml op supply compliance startup --corner tt -j 2 --out build/ds_tt``
+     - ``signoff sim signoff/ribstrand.toml op supply compliance startup --corner tt -j 7 --out build/ds_tt``
      - this datasheet, section 5
    * - datasheet corners
-     - ``signoff sim signoff/ribstrand.toml op -j 2 --out build/ds_op``
-     - this datasheet, sections 6 and 11
+     - ``signoff sim signoff/ribstrand.toml op -j 7 --out build/ds_op``
+     - this datasheet, sections 6, 7 and 11
    * - datasheet start-up
      - ``signoff sim signoff/ribstrand.toml startup --corner ff_wcs --at ramp_us=1 --at temp=125 -j 1 --out build/ds_start``
      - this datasheet, section 7
    * - datasheet 300
-     - ``signoff sim signoff/ribstrand.toml mc --samples 300 -j 2 --out build/ds_mc``
+     - a copy of the extracted 300 run in build/ds_mc
      - this datasheet, section 8
    * - release check
      - ``signoff run signoff/ribstrand.toml --release``
-     - this datasheet, sections 7, 8 and 12
+     - this datasheet, sections 4.2, 8, 11 and 12
 
-The plots in doc/plots are written from the four datasheet runs by ``make plots``
-(``python -m ribstrand.views.plots``), which fails when a run folder is missing or garbled and
-when a plotted settle time or sigma differs from the one that signoff recorded.
+The datasheet tt and corners runs are the commands of ``make plot-runs`` with 7 workers in
+place of 2, and the datasheet start-up run is its command as it stands. The datasheet 300 run is
+the extracted 300 run, whose command and seeds are those of ``make plot-runs`` with 7 workers
+in place of 2. The plots in
+doc/plots were written from the four datasheet runs by ``python -m ribstrand.views.plots``,
+the command of ``make plots``, which fails when a run folder is missing or garbled and when a
+plotted settle time or sigma differs from the one that signoff recorded.
 
 4 Specification
 ===============
@@ -125,49 +130,49 @@ from the worst figure to the nearer limit, in the row's unit.
      - Margin
    * - gm_rs
      - 0.85 to 1.15
-     - 0.9561
+     - 0.9664
      - ss_bcs, 125 C
-     - 0.106
+     - 0.116
    * - nominal_low
      - at least 9.5 uA
-     - 9.884 uA
+     - 9.867 uA, ISNK1
      - tt, 27 C
-     - 0.384 uA
+     - 0.367 uA
    * - nominal_high
      - at most 10.5 uA
-     - 9.998 uA
+     - 10.223 uA, ISRC4
      - tt, 27 C
-     - 0.502 uA
+     - 0.277 uA
    * - supply
      - at most 3 %
-     - 2.323 %
+     - 2.634 %
      - ss_bcs, 125 C
-     - 0.677 %
+     - 0.366 %
    * - startup_ramp
      - at most 10 us
-     - 4.33 us
+     - 4.31 us
      - ff_wcs, 125 C, 1 us ramp
-     - 5.67 us
+     - 5.69 us
    * - startup_zero
      - at most 10 us
-     - 5.50 us
+     - 5.49 us
      - ff_wcs, 125 C
-     - 4.50 us
+     - 4.51 us
    * - startup_leg
      - at most 1 %
-     - 0.0063 %
+     - 0.0059 %
      - ff_wcs, 125 C
      - 0.994 %
    * - compliance
      - at most 2 %
-     - 1.753 %
+     - 1.891 %
      - ff_bcs, 125 C
-     - 0.247 %
+     - 0.109 %
    * - mismatch_snk1 to mismatch_snk4
      - sigma/mean at most 1.333 %
-     - 0.952 % at ISNK2
+     - 0.946 % at ISNK4
      - tt, 27 C, 40 samples
-     - 0.381 %
+     - 0.387 %
    * - mismatch_src1 to mismatch_src4
      - sigma/mean at most 1.333 %
      - 1.029 % at ISRC4
@@ -201,27 +206,27 @@ nothing. Their worst figures are the following.
      - area run
    * - supply_current, stretch
      - at most 60 uA
-     - 52.38 uA
+     - 52.55 uA
      - ss_bcs, 125 C
-     - 7.62 uA
+     - 7.45 uA
      - extracted set
    * - ring_spread, stretch
      - at least 1.0
-     - 0.355
+     - 0.357
      - one gain over 7 corners and -40, 27 and 125 C
-     - missed by 0.645
-     - ring study
+     - missed by 0.643
+     - release check
    * - source_compliance, project
      - at most 2 %
-     - 0.204 %
+     - 0.248 %
      - ss_bcs, 125 C
-     - 1.796 %
+     - 1.752 %
      - extracted set
    * - core_margin, project
      - at least 50 mV
-     - 17.7 mV
+     - 17.5 mV
      - ff_wcs, 125 C, 1.08 V
-     - missed by 32.3 mV
+     - missed by 32.5 mV
      - extracted set
 
 Three rows are missed, and section 11 says why.
@@ -230,8 +235,9 @@ Three rows are missed, and section 11 says why.
 =====================
 
 The typical figures at tt and 1.2 V, outputs at 0.6 V, are the following, from the datasheet
-tt run. Every output of a kind carries the same current on the extracted netlist, which has
-no wiring resistance.
+tt run. The wiring resistance gives the outputs of a kind slightly different currents, rising
+from output 1 to output 4, which stands nearest the reference in its bank, so the table gives
+the range of each kind.
 
 .. list-table::
    :header-rows: 1
@@ -240,56 +246,59 @@ no wiring resistance.
      - -40 C
      - 27 C
      - 125 C
-   * - Sink current, each of ISNK1 to ISNK4
-     - 7.177 uA
-     - 9.884 uA
-     - 15.532 uA
-   * - Source current, each of ISRC1 to ISRC4
-     - 7.738 uA
-     - 9.998 uA
-     - 14.864 uA
+   * - Sink currents, ISNK1 to ISNK4
+     - 7.155 to 7.207 uA
+     - 9.867 to 9.938 uA
+     - 15.523 to 15.634 uA
+   * - Source currents, ISRC1 to ISRC4
+     - 7.873 to 7.900 uA
+     - 10.187 to 10.223 uA
+     - 15.156 to 15.214 uA
    * - Current in Rs (I_BIAS)
-     - 7.233 uA
-     - 9.947 uA
-     - 15.411 uA
+     - 7.271 uA
+     - 10.011 uA
+     - 15.524 uA
    * - gm Rs of MN1
-     - 0.9896
-     - 0.9791
-     - 0.9685
+     - 0.9998
+     - 0.9892
+     - 0.9782
    * - Supply current, less the sources' currents
-     - 24.42 uA
-     - 31.16 uA
-     - 44.62 uA
+     - 24.54 uA
+     - 31.35 uA
+     - 44.93 uA
    * - Worst output's shift over VDD 1.08 to 1.32 V
-     - 0.440 %
-     - 0.476 %
-     - 1.213 %
+     - 0.423 %
+     - 0.466 %
+     - 1.345 %
    * - Worst sink's spread over 0.35 to 0.95 V
      - 0.519 %
-     - 0.485 %
-     - 1.487 %
+     - 0.489 %
+     - 1.614 %
    * - Worst source's spread over 0.25 to 0.85 V
-     - 0.047 %
+     - 0.046 %
      - 0.037 %
-     - 0.146 %
+     - 0.175 %
    * - Settle time after a 1 us ramp
-     - 3.21 us
-     - 3.34 us
-     - 4.14 us
+     - 3.24 us
+     - 3.31 us
+     - 4.12 us
    * - Start-up leg current at rest, relative to I_BIAS
-     - 4.7e-08 %
-     - 6.0e-06 %
-     - 0.00055 %
+     - 4.3e-08 %
+     - 5.8e-06 %
+     - 0.00053 %
    * - Least core margin, VDS - vdsat, over 1.08 to 1.32 V
-     - 69.4 mV
-     - 91.8 mV
-     - 50.9 mV
+     - 73.7 mV
+     - 97.5 mV
+     - 50.4 mV
 
-The worst output in the supply sweep is ISRC1 at every temperature. The settle time is 0 us
-after the 10, 100 and 1000 us ramps at all three temperatures.
+The sinks of one temperature lie within 0.73 % of each other and the sources within 0.38 %.
+The worst output in the supply sweep is ISRC4 at every temperature, ahead of the other sources
+by at most 0.002 points. The settle time is 0 us after the 10, 100 and 1000 us ramps at
+all three temperatures.
 
 The following plots show each output against VDD and against its own voltage at the three
-temperatures, from the datasheet tt run. The outputs of a kind lie on one line.
+temperatures, from the datasheet tt run. The outputs of a kind lie so close together that
+they nearly draw one line.
 
 .. image:: plots/supply.png
    :width: 100%
@@ -301,51 +310,56 @@ temperatures, from the datasheet tt run. The outputs of a kind lie on one line.
 =========================
 
 gm Rs of MN1 over the seven corners and three temperatures is plotted below, from the datasheet
-corners run. It lies between 0.9561 at ss_bcs and 125 C and 1.0015 at ff_wcs and -40 C, and
+corners run. It lies between 0.9664 at ss_bcs and 125 C and 1.0111 at ff_wcs and -40 C, and
 falls with temperature at every corner.
 
 .. image:: plots/gm_rs.png
    :width: 100%
 
-The output current itself follows mobility and Rs. At the 13 crossings of a corner, a
-temperature end and a supply end, the outputs run from 6.20 uA at ff_wcs, -40 C and 1.32 V to
-18.05 uA at ff_bcs, 125 C and 1.08 V, from the crossings. At every crossing every binding row
-holds, and gm Rs lies between 0.9649 at sf, 125 C and 1.08 V and 1.0021 at ff_wcs, -40 C and
-1.32 V.
+The output current itself follows mobility and Rs. Over the 63 points of the datasheet
+corners run, each corner at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, the outputs run from
+6.193 uA at ff_wcs, -40 C and 1.08 V to 18.36 uA at ss_bcs, 125 C and 1.32 V, and gm Rs lies
+between 0.9635 at ss_bcs, 125 C and 1.08 V and 1.0117 at ff_wcs, -40 C and 1.32 V. These
+points hold the 13 crossings of a corner, a temperature end and a supply end. The crossings
+themselves ran the op, restart, compliance and startup benches on the netlist with wiring
+capacitance only and Rs at 8.9u, found every binding row met at every crossing, and have not
+been run again with wiring resistance.
 
 7 Start-up
 ==========
 
-At rest the start-up device S3 is off, and its current is at most 0.0063 % of I_BIAS, at
-ff_wcs and 125 C in the extracted set. From the zero-current state, SU stands at VDD, S3 lifts
-VBN, S4 passes VBN on to the cascode gate VBNC, and S5 and S6 pull the cascode gate VBPC down,
-until the core carries its current and S1 pulls SU low again.
+At rest the start-up device S3 is off, and its current is at most 0.0059 % of I_BIAS at 1.2 V,
+at ff_wcs and 125 C in the extracted set, and at most 0.0073 % over 1.08 to 1.32 V, at ff_wcs,
+125 C and 1.32 V in the datasheet corners run. From the zero-current state, SU stands at VDD,
+S3 lifts VBN, S4 passes VBN on to the cascode gate VBNC, and S5 and S6 pull the cascode gate
+VBPC down, until the core carries its current and S1 pulls SU low again.
 
-The cell settles within 4.33 us of the end of a 1 us ramp of VDD and within 5.50 us of a
+The cell settles within 4.31 us of the end of a 1 us ramp of VDD and within 5.49 us of a
 release from the forced zero-current state, both at ff_wcs and 125 C in the extracted set. It
 is already settled at the end of the 10, 100 and 1000 us ramps at every corner and
-temperature, from the release check. At the crossings the slowest start is 5.52 us from zero
-and 4.39 us after the 1 us ramp, both at fs, 125 C and 1.08 V.
+temperature, in the extracted set. The crossings, on the netlist with wiring capacitance only
+and Rs at 8.9u, gave their slowest start as 5.52 us from zero and 4.39 us after the 1 us ramp,
+both at fs, 125 C and 1.08 V. No start-up run at 1.08 or 1.32 V has been made with wiring
+resistance.
 
 The slowest start after the 1 us ramp is plotted below, from the datasheet start-up run, which
-reads 4.33 us at ff_wcs and 125 C as the extracted set does. The settle time is counted from
+reads 4.31 us at ff_wcs and 125 C as the extracted set does. The settle time is counted from
 the end of the ramp until every output stays above 90 % of its working-point current.
 
 .. image:: plots/startup.png
    :width: 100%
 
 While VDD is near 0 V and the outputs are held at 0.6 V, the sources conduct back into the
-cell. In the datasheet start-up run each source carries 207.8 uA back into the cell at the
-start of the ramp, at ff_wcs and 125 C, which the plot leaves off its scale. A load that holds
-a source pin up while VDD is off must allow for this current.
+cell. In the datasheet start-up run the sources carry 160.1 to 161.6 uA each back into the
+cell at the start of the ramp, at ff_wcs and 125 C, which the plot leaves off its scale. A load
+that holds a source pin up while VDD is off must allow for this current.
 
 8 Mismatch
 ==========
 
 Each output's sigma over mean at tt and 27 C is given in the following table. The 40-sample
-figures are the binding rows' own, with signoff's fixed seeds, from the release check. The
-300-sample figures are from the datasheet 300 run, whose ranges equal those of the extracted 300
-run.
+figures are the binding rows' own, with signoff's fixed seeds, from the release check, and the
+extracted set read the same. The 300-sample figures are from the datasheet 300 run.
 
 .. list-table::
    :header-rows: 1
@@ -354,29 +368,29 @@ run.
      - 40 samples
      - 300 samples
    * - ISNK1
-     - 0.881 %
-     - 0.838 %
+     - 0.871 %
+     - 0.829 %
    * - ISNK2
-     - 0.952 %
-     - 0.891 %
+     - 0.943 %
+     - 0.882 %
    * - ISNK3
-     - 0.878 %
-     - 0.849 %
+     - 0.871 %
+     - 0.841 %
    * - ISNK4
-     - 0.952 %
-     - 0.866 %
+     - 0.946 %
+     - 0.861 %
    * - ISRC1
-     - 1.002 %
-     - 0.938 %
+     - 1.001 %
+     - 0.936 %
    * - ISRC2
-     - 1.017 %
-     - 0.945 %
+     - 1.015 %
+     - 0.944 %
    * - ISRC3
      - 0.998 %
-     - 0.938 %
+     - 0.937 %
    * - ISRC4
      - 1.029 %
-     - 0.928 %
+     - 0.929 %
 
 Every output meets the rows' 1.333 % in both runs, and every output holds the budget of 1.0 %
 of Ribstrand architecture, section 2.1, in 300 samples. The sources carry the longest chain of
@@ -513,31 +527,33 @@ The cell misses the following rows and cases, each listed with its reason.
      - 69,939 um2 against 20,000 um2, from the area run
      - Ribstrand architecture, section 2.5, puts the devices' own area at about 9,000 um2
        of gate and 1,500 um2 of resistor body, set by mismatch. The sink bank's 36 fingers in
-       one row are 535 um long and set the cell's width, and the parts' rings hold 41.2 % of
+       one row are 535 um long and set the cell's width, and the parts' rings hold 41.1 % of
        the cell. Folding the banks into two rows each is the first step toward the row.
    * - core_margin, project row
-     - MN1 holds 17.7 mV at ff_wcs, 125 C and 1.08 V, against 50 mV, from the extracted set
+     - MN1 holds 17.5 mV at ff_wcs, 125 C and 1.08 V, against 50 mV, from the extracted set
      - MN1 is diode-connected through its cascode, so its VDS stays below its own VGS, and its
        margin is bounded by VGS - vdsat when hot. Three recorded attempts, in cgm_bias
        characterisation, section 6, did not close it with every binding row met. The case
        test_core_margin_at_every_point stays in as a listed miss.
    * - ring_spread, stretch row
-     - gain 0.355 against at least 1.0, from the ring study
+     - gain 0.357 against at least 1.0, from the release check
      - A current-starved ring's frequency follows its feed current. A constant-gm current goes
-       as 1 / (mu Rs^2) and doubles from -40 to 125 C, so the ring spreads by 1.218 on cgm_bias
+       as 1 / (mu Rs^2) and doubles from -40 to 125 C, so the ring spreads by 1.211 on cgm_bias
        and by 0.433 on a plain resistor bias. For such a load the cell makes the drift worse.
 
 MN1 falls short of 50 mV at 9 of the 63 points of the datasheet corners run, all at 125 C
-and at every supply. It reads 17.7 to 17.9 mV at ff_wcs, 32.6 to 32.8 mV at ff_bcs and 37.7 to
-37.9 mV at fs. The crossings add no other point. Every binding row holds at those points.
+and at every supply. It reads 17.5 to 17.7 mV at ff_wcs, 31.8 to 31.9 mV at ff_bcs and 37.2 to
+37.4 mV at fs. The 63 points hold every crossing of a corner, a temperature end and a supply
+end, and gm Rs is within its limits at all of them.
 
 12 Release check
 ================
 
-The release check was run with ``signoff run signoff/ribstrand.toml --release`` after
-``make netlists layouts lef``, in the project's own folder beside the locked specification,
-on 2026-12-25, on the commit that adds this datasheet. It took 10 min 58 s. Its checks ended
-as follows.
+The release check was run with ``signoff run signoff/ribstrand.toml --release`` after ``make
+netlists layouts lef``, in a working copy of the project on 2026-12-25, on the netlist extracted
+with wiring resistance and capacitance and with Rs at 8.65u. No shared lock stands beside that
+working copy, so the lock check had nothing to compare. The run took 20 min 9 s, and its checks
+ended as follows.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +561,7 @@ as follows.
    * - Check
      - Result
    * - lock
-     - 3 of 3 items passed
+     - not applicable, as no shared lock stands beside the working copy
    * - rebuilt
      - 13 of 13 items passed
    * - lef
@@ -557,31 +573,34 @@ as follows.
    * - drc
      - 10 of 10 items passed
    * - spec
-     - 17 of 17 items passed, in 594 s
+     - 17 of 40 items passed, in 1,092 s
    * - goals
      - not applicable, as no goal has a bound
    * - faults
      - 5 of 5 items passed
 
-Its last line reads ``SIGNOFF PASS ribstrand: 8 passed; not applicable: goals``. No check of
-signoff is open, and every worst figure that it printed for the rows of section 4 equals the
-one given there from the extracted set.
+Its last line reads ``SIGNOFF FAIL ribstrand (not signed off): 6 passed; failed: spec; not
+applicable: lock, goals``. The 17 items that passed are every binding row of the first release
+and the check of the corners. The 23 that failed are the binding rows of the next release, 4 of
+the power-down of cgm_bias, 9 of ring_osc and 10 of relax_osc, which have no bench yet and stand
+in signoff/pending as open. A release check admits no open item, so these rows fail it. Every
+worst figure that it printed for the rows of section 4 equals the one given there, and its
+40-sample figures those of section 8.
 
-No release is claimed. The stretch rows area and ring_spread and the project row core_margin
-were printed as missed, with the figures of section 4.2, and section 11 gives their reasons.
-signoff/pending then held three listed misses of the project's own test cases, the gateless
-ring cut through, MN1's core margin at 125 C and the symbol's swap within one bank. The ring
-check and the symbol's op bench have since been mended and their rows are gone. MN1's core
-margin remains, and the project cuts no release while that list holds a row.
+No release is cut. Besides those 23 rows, signoff/pending holds the parts of the next release
+that are not built yet and one listed miss of the project's own test cases, MN1's core margin
+at 125 C, and the project cuts no release while that list holds a row. The stretch rows area
+and ring_spread and the project row core_margin were printed as missed, with the figures of
+section 4.2, and section 11 gives their reasons.
 
-An earlier release run, made in a working copy without the locked specification beside it,
-ended in ``SIGNOFF PASS ribstrand: 7 passed; not applicable: lock, goals`` with the same
-figures, its spec check taking 1,521 s on a machine shared with other runs.
+The release check recorded before, on the netlist with wiring capacitance only and Rs at 8.9u
+and before the rows of the next release were listed, ended in ``SIGNOFF PASS ribstrand: 8
+passed; not applicable: goals``, its spec check taking 594 s.
 
 The run printed the following notes beside its verdict.
 
 * The antenna rules are not run, and the density rules run only on cells that ask for them.
-* In 12 runs of the startup bench, at tt, ss_wcs and ss_bcs at -40 C with every ramp, the
-  transient's first point, with VDD at 0 V, converged only by ngspice's transient fallback
-  after a singular matrix at a floating inner node. Each of these runs settled in at most
-  3.21 us after the 1 us ramp and at once after the others.
+* An operating point of the startup bench converged only by ngspice's transient fallback. The
+  run's logs show 8 such runs, at fs and ss_bcs at -40 C with every ramp, where the transient's
+  first point, with VDD at 0 V, converged only after gmin and source stepping had failed. Each
+  of these runs settled in at most 3.27 us after the 1 us ramp and at once after the others.

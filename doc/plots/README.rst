@@ -3,9 +3,10 @@
 .. =============================================================================
 
 The pictures in this folder are generated and are not edited by hand.
-``python -m ribstrand.views.plots`` wrote them, run by ``make plots`` from the runs that
-``make plot-runs`` makes on the extracted cgm_bias. The cgm_bias datasheet, section 3, names
-each run and its command. The pictures are the following.
+``python -m ribstrand.views.plots``, the command of ``make plots``, wrote them from the runs
+of ``make plot-runs`` on cgm_bias extracted with wiring resistance and capacitance. The
+cgm_bias datasheet, section 3, names each run and its command as it was run. The pictures are
+the following.
 
 .. list-table::
    :header-rows: 1
