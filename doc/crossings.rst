@@ -18,6 +18,15 @@ crossings below, on the sizes in use. ``benches/crossings.sh`` made the runs on
 --at temp=T --at vdd=V`` and ``signoff sim signoff/ribstrand.toml startup --at ramp_us=1
 --corner C --at temp=T --at vdd=V`` for each crossing. CI does not run them.
 
+These runs were C-only. The extracted netlist of that time held wiring capacitance and no
+wiring resistance, and Rs was 8 segments of 2.5u x 8.9u. The project now extracts the cell
+with wiring resistance and capacitance, and Rs is 8.65u a segment (cgm_bias
+characterisation, section 9.4). The crossings have not been run again with wiring
+resistance, so every figure of this page is of the C-only netlist with Rs at 8.9u. The op
+bench's figures at every crossing are among the 63 points of the datasheet corners run
+with wiring resistance (cgm_bias datasheet, sections 6 and 11), and no restart, compliance
+or startup run at a supply end has been made with wiring resistance.
+
 2 Results
 =========
 
@@ -157,7 +166,8 @@ rows that the runs printed.
 3 Findings
 ==========
 
-Every binding row that the specification sets at every corner holds at every crossing.
+On the C-only netlist, every binding row that the specification sets at every corner holds
+at every crossing.
 The least gm_rs is 0.9649 at sf, 125 C and 1.08 V, and the greatest 1.0021 at ff_wcs,
 -40 C and 1.32 V. The slowest start is 5.52 us from zero and 4.39 us with the 1 us ramp,
 both at fs, 125 C and 1.08 V. The worst compliance is 1.746 % at ff_bcs, 125 C and 1.08 V,

@@ -10,17 +10,19 @@ Ribstrand design review table
 =======
 
 Design review of the Ribstrand plan raised seven findings, R1 to R7, and its layout round five
-more, R8 to R12, and one survivor of a random layout-fault draw. Its next-release round, on
-the power-down of cgm_bias and the two oscillators, raised four more, R13 to R16, and a study of
-the power-down hold made after that round added R17. This table gives the failing case,
-severity and fix of each, and the test or run of this project meant to cover it. The primitives,
-their own checks, the sizing code, the schematic and layout of cgm_bias, all of its benches and
-the ring study are built, every bench has run in full on the extracted netlist, and the
-specification's rows are judged there by ``signoff run``. The crossing runs are recorded in
-cgm_bias crossing runs. The power-down, ring_osc and relax_osc are not built yet, so the findings
-of the next-release round are not yet covered, and section 6 says by what they will be. Figures
-of sections 2 to 5 are those of the sizes in use, from the runs of cgm_bias characterisation,
-section 9, made on 2026-12-25.
+more, R8 to R12, and one survivor of a random layout-fault draw. Its next-release round, on the
+power-down of cgm_bias and the two oscillators, raised four more, R13 to R16, and a study of the
+power-down hold made after that round added R17. This table gives the failing case, severity and
+fix of each, and the test or run of this project meant to cover it. The primitives, their own
+checks, the sizing code, the schematic and layout of cgm_bias, all of its benches and the ring
+study are built, every bench has run in full on the netlist extracted with wiring resistance and
+capacitance, and the specification's rows are judged there by ``signoff run``. The crossing runs
+are recorded in cgm_bias crossing runs. The power-down, ring_osc and relax_osc are not built yet,
+so the findings of the next-release round are not yet covered, and section 6 says by what they will
+be. Figures of sections 2 to 5 are those of the sizes in use, with Rs at 8.65u, from the extracted
+set and the extracted 300 with wiring resistance and capacitance of cgm_bias characterisation,
+section 9, made on 2026-12-25, unless a figure is named as one of the schematic or of the netlist
+with wiring capacitance only, both of which had Rs at 8.9u.
 
 2 Findings
 ==========
@@ -43,8 +45,8 @@ The findings and the tests or runs meant to cover them are the following.
      - Cascode MN1:MN2, MP3:MP4 and every copy feeding VBNO and VBPO, leaving a stack of about
        0.83 V at 1.08 V, ss_wcs and -40 C.
      - The supply row, met on the extracted netlist at 7 corners and 3 temperatures, worst
-       2.32 % at ss_bcs 125 C, as on the schematic. The core-only figures are recorded in
-       cgm_bias characterisation, section 3.
+       2.63 % at ss_bcs 125 C, against 2.32 % on the schematic. The core-only figures are
+       recorded in cgm_bias characterisation, section 3.
    * - R2, R* bounded at the wrong corner
      - high
      - R* I_S1 follows Rs I_BIAS, which is lowest cold. R* sized at ff_bcs, 125 C and 1.32 V let
@@ -52,11 +54,14 @@ The findings and the tests or runs meant to cover them are the following.
      - R* takes its largest value over all corners, temperatures and supplies, about 115 to
        130 kOhm at ff_wcs, -40 C and 1.32 V. Leakage and S1 in triode are checked at ff, 125 C.
      - The startup_leg row, met on the extracted netlist at 7 corners and 3 temperatures at
-       1.2 V, worst 0.0063 % at ff_wcs 125 C, as on the schematic. R* keeps its largest value over the corners, and S3 is 4u x 1u. The test case
+       1.2 V, worst 0.0059 % at ff_wcs 125 C, against 0.0063 % on the schematic. R* keeps its
+       largest value over the corners, and S3 is 4u x 1u. The test case
        test_restart_without_s3_never_settles and the startup_open fault show that the restart
        bench fails a cell whose S3 does nothing, and the mirror_2x fault that the gm_rs row fails
-       a core at K = 2. The crossing runs at 1.32 V and -40 C read 1.6e-08 % at ss_wcs and
-       1.8e-05 % at ff_wcs (cgm_bias crossing runs, section 3).
+       a core at K = 2. At 1.32 V and -40 C the extracted cell reads 1.2e-08 % at ss_wcs and
+       1.3e-05 % at ff_wcs, in the datasheet corners run of cgm_bias datasheet, section 3. The
+       crossing runs, with wiring capacitance only, read 1.6e-08 % and 1.8e-05 % there
+       (cgm_bias crossing runs, section 3).
    * - R3, gm Rs replica reads low
      - high
      - At ff_wcs -40 C, with S3 leaking into VBN, the short form (gm/Id) x V(NS) of an MN1
@@ -65,8 +70,10 @@ The findings and the tests or runs meant to cover them are the following.
        VBN, NS and ND2, with ND2 labelled.
      - tests/test_op_bench.py compares the replica figures of the op bench with the schematic's
        device probes at tt 27 C, ff_wcs -40 C and ss_bcs 125 C within 0.5 %. The row is met on
-       the extracted netlist, worst 0.956 at ss_bcs 125 C, and at tt 27 C the replicas read the
-       extracted MN1 and MN2 fingers to 6 ppm (cgm_bias characterisation, section 8.5).
+       the extracted netlist, worst 0.966 at ss_bcs 125 C. At tt 27 C the replicas read the
+       extracted MN1 and MN2 fingers to 6 ppm on the netlist with wiring capacitance only
+       (cgm_bias characterisation, section 8.5), and that comparison has not been made with
+       wiring resistance.
    * - R4, mismatch budget does not close
      - high
      - 300 samples of the core alone gave a sigma/mean of 1.37 % against 1.333 %, with 1.38 % from
@@ -75,7 +82,7 @@ The findings and the tests or runs meant to cover them are the following.
        gate stays, and a 300-sample run is made outside CI.
      - The eight mismatch rows, met with 40 samples on the schematic, worst 1.033 % at ISRC2,
        and on the extracted netlist, worst 1.029 % at ISRC4. The 300-sample runs, worst 0.921 %
-       on the schematic and 0.945 % on the extracted netlist, both at ISRC2, hold the budget
+       on the schematic and 0.944 % on the extracted netlist, both at ISRC2, hold the budget
        total (cgm_bias characterisation, section 9).
    * - R5, start-up rows cannot fail a cell that never starts
      - high
@@ -98,7 +105,7 @@ The findings and the tests or runs meant to cover them are the following.
        reference device under its own cascode, which gave 0.4 to 1.4 % over five corners.
      - tests/test_op_bench.py prints the VDS - vdsat margin of every output's bottom device at
        tt 27 C, ff_wcs -40 C and ss_bcs 125 C and fails on a negative one. The nominal and
-       compliance rows are met on the extracted netlist, compliance worst 1.75 % at ff_bcs
+       compliance rows are met on the extracted netlist, compliance worst 1.89 % at ff_bcs
        125 C.
    * - R7, supply-current stretch does not close hot
      - medium, stretch
@@ -107,7 +114,7 @@ The findings and the tests or runs meant to cover them are the following.
      - Feed the bias legs at a quarter of I_BIAS through ratioed mirrors, with their mismatch in
        the R4 budget, or print the row unmet with its best figure.
      - The supply_current stretch row, met on the extracted netlist at every corner and
-       temperature, worst 52.4 uA at ss_bcs 125 C. It gates nothing.
+       temperature, worst 52.6 uA at ss_bcs 125 C. It gates nothing.
 
 3 Checked and sound
 ===================
@@ -184,20 +191,20 @@ following.
      - The budget is checked on each output's whole chain by simulation (Ribstrand architecture,
        section 2.1). The nMOS copy that feeds the source leg is four times its first gate area.
      - The eight mismatch rows with 40 samples, and the 300-sample runs of ``signoff sim
-       signoff/ribstrand.toml mc --samples 300`` on the extracted netlist, every sink 0.838 to
-       0.891 % and every source 0.928 to 0.945 %, and on the schematic (cgm_bias
-       characterisation, section 9.3). The sources read 1.007 to 1.029 % extracted with the
-       earlier copy.
+       signoff/ribstrand.toml mc --samples 300`` on the extracted netlist, every sink 0.829 to
+       0.882 % and every source 0.929 to 0.944 %, and on the schematic (cgm_bias
+       characterisation, section 9.3). The sources read 1.007 to 1.029 % with the earlier copy,
+       extracted with wiring capacitance only.
    * - R9, quarter-current legs too slow to charge the bank gates
      - medium, did not hold
      - About 14 pF on VBNO lifted 0.5 V by a 1.5 uA leg was claimed to take 4.7 to 10 us at
        ff_wcs, -40 C.
      - No change, since S4 passes VBN to VBNC and S5 and S6 pull VBPC during start-up.
      - The startup_ramp and startup_zero rows, judged by ``signoff run`` and by ``signoff sim
-       signoff/ribstrand.toml startup restart`` on the extracted netlist with its 3,435 fF of
-       wiring capacitance at every corner, temperature and ramp, worst 4.33 us at ff_wcs 125 C
-       with the 1 us ramp and 5.50 us at ff_wcs 125 C from zero (cgm_bias characterisation,
-       section 9.2).
+       signoff/ribstrand.toml startup restart`` on the extracted netlist with its 3,434 fF of
+       wiring capacitance and 1,804 wiring resistors at every corner, temperature and ramp,
+       worst 4.31 us at ff_wcs 125 C with the 1 us ramp and 5.49 us at ff_wcs 125 C from zero
+       (cgm_bias characterisation, section 9.2).
    * - R10, core devices at the edge of saturation
      - medium, held in part
      - MN2 sat 6.8 mV inside vdsat at ss_wcs, -40 C and 1.08 V, MN1 9.5 mV at ff_wcs, 125 C, and
@@ -207,7 +214,7 @@ following.
      - The op bench prints core_margin_mv, the project's core_margin row reads it at every corner,
        temperature and 1.08, 1.2 and 1.32 V, and tests/test_op_bench.py compares each replica
        margin with the device probe and holds MN2, MP3 and MP4 at 50 mV or more at 42 points.
-       MN1 reads 17.8 mV at ff_wcs, 125 C and 1.08 V, held in part only, listed as
+       MN1 reads 17.5 mV at ff_wcs, 125 C and 1.08 V, held in part only, listed as
        miss:test_core_margin_at_every_point with three attempts in cgm_bias characterisation,
        section 6.
    * - R11, layout landing breaks the design faults
@@ -219,9 +226,10 @@ following.
      - The faults check of ``signoff run`` in ``make test``. mirror_2x patches
        ribstrand/design.py, which both generators read, and startup_open the schematic and the
        layout's connection table alike. Each builds both views again on the copy and fails its
-       row on the copy's extracted netlist, spec:gm_rs at 0.546 (ss_bcs 125 C) and
-       spec:startup_zero at 60 us (tt -40 C). ring_deleted and dummy_removed act on cgm_bias's
-       core pair and are caught by the ring and placement checks.
+       row on the copy's extracted netlist, spec:gm_rs at 0.550 (ss_bcs 125 C) and
+       spec:startup_zero at 60 us (tt -40 C), in ``signoff run signoff/ribstrand.toml -v`` with
+       wiring resistance and capacitance on 2026-12-25. ring_deleted and dummy_removed act on
+       cgm_bias's core pair and are caught by the ring and placement checks.
    * - R12, output bank order gives the outputs different centroids
      - low, holds
      - In ISNK1 ISNK2 ref ISNK3 ISNK4 a linear gradient moves ISNK1 and ISNK4 by two pitches
