@@ -102,12 +102,12 @@ wiring resistance. The area run reads the built GDS.
      - this datasheet, sections 4.2, 8, 11 and 12
 
 The datasheet tt and corners runs are the commands of ``make plot-runs`` with 7 workers in
-place of 2, and the datasheet start-up run is its command as it stands. The datasheet 300 run is
-the extracted 300 run, whose command and seeds are those of ``make plot-runs`` with 7 workers
-in place of 2. The plots in
-doc/plots were written from the four datasheet runs by ``python -m ribstrand.views.plots``,
-the command of ``make plots``, which fails when a run folder is missing or garbled and when a
-plotted settle time or sigma differs from the one that signoff recorded.
+place of 2, and the datasheet start-up run is its command as it stands. The datasheet 300 run
+is the extracted 300 run, whose command and seeds are those of ``make plot-runs`` with 7
+workers in place of 2. The plots in doc/plots were written from the four datasheet runs by
+``python -m ribstrand.views.plots``, the command of ``make plots``, which fails when a run
+folder is missing or garbled and when a plotted settle time or sigma differs from the one that
+signoff recorded.
 
 4 Specification
 ===============
