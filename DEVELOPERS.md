@@ -35,6 +35,8 @@ project does about it.
 | A subcircuit symbol without a schematic | xschem looks for cgm_bias.sch, writes an empty .subckt cgm_bias that hides the cell's netlist, and a spice_sym_def that includes the netlist makes it reorder the pins by the .subckt's names, so that a wrong pin order passes unseen | cells/cgm_bias.sym sets spice_primitive=true, and the user includes cells/cgm_bias.spice |
 | xschem in batch | it creates ~/.xschem at start and writes no netlist where HOME cannot hold it, and without --rcfile a user's ~/.xschem/xschemrc sets the library path | tests/test_symbol.py runs xschem with its own rcfile and a fresh HOME in the test's folder |
 | Points given with --at | `signoff sim ... --at ramp_us=1 --at temp=125` names its run folder ff_wcs_ramp_us_1.0_temp_125.0 and its values.csv row ff_wcs ramp_us=1.0 temp=125.0, where a run of the whole row writes 1 and 125 | ribstrand/views/plots.py compares the numbers in a folder's name and a row's point, not the text |
+| Wiring in Rs's loop | with wiring resistance extracted, about 170 ohm of NS wiring sat in series with Rs, and the current in Rs fell 3.4 % at tt and 27 C, so nominal_low failed at 9.464 uA | Rs is 8.65u a segment, and a change of the layout is judged on the rc-extracted op bench before it lands |
+| KLU on a stalled cell | with KLU, the restart bench under startup_open stopped on a time step too small at 50 us (tt, 27 C), where nothing moves | benches/restart.sp runs at reltol 1e-4, as the startup bench does |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules
