@@ -29,8 +29,9 @@ PIN       = re.compile(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)
 sys.path.insert(0, str(ROOT / "benches"))
 import op_post  # noqa: E402
 
-# Ribstrand architecture, section 2.4
+# Ribstrand architecture, sections 2.4 and 12
 SUPPLIES = ["VDD", "VSS"]
+INPUTS   = ["PD"]
 OUTPUTS  = [f"ISNK{k}" for k in range(1, 5)] + [f"ISRC{k}" for k in range(1, 5)]
 
 
@@ -77,10 +78,16 @@ def test_symbol_has_every_port_of_the_architecture_in_netlist_order():
     found = pins(COMMITTED.read_text())
     ports = symbol.ports_of(NETLIST.read_text())
     assert [name for name, _, _ in found] == ports
-    assert sorted(ports) == sorted(SUPPLIES + OUTPUTS)
+    assert ports == SUPPLIES + INPUTS + OUTPUTS
     assert [number for _, _, number in found] == [str(k) for k in range(1, len(ports) + 1)]
     for name, direction, _ in found:
-        assert direction == ("inout" if name in SUPPLIES else "out"), name
+        assert direction == ("inout" if name in SUPPLIES else "in" if name in INPUTS else "out"), name
+
+
+def test_pd_on_the_left_and_outputs_on_the_right():
+    boxes = {found[4]: (float(found[0]), float(found[2])) for found in PIN.findall(COMMITTED.read_text())}
+    assert boxes["PD"][1] < -symbol.HALF_WIDTH
+    assert all(boxes[name][0] > symbol.HALF_WIDTH for name in OUTPUTS)
 
 
 def test_symbol_says_it_is_generated():
@@ -166,9 +173,10 @@ def test_testbench_places_each_pin_on_its_bench_net(tmp_path):
     nets = bench_nets()
     assert dict(zip(symbol.ports_of(NETLIST.read_text()), words[1:-1])) == nets
     assert len(words) == len(nets) + 2
+    assert nets["PD"] == nets["VSS"] == "0"
 
 
-@pytest.mark.parametrize("one, other", [("ISNK1", "ISRC1"), ("VDD", "ISNK4"), ("ISNK1", "ISNK2")])
+@pytest.mark.parametrize("one, other", [("ISNK1", "ISRC1"), ("VDD", "ISNK4"), ("ISNK1", "ISNK2"), ("PD", "ISNK1")])
 def test_testbench_sees_a_wrong_pin_order(tmp_path, one, other):
     library = tmp_path / "library"
     library.mkdir()
@@ -177,7 +185,8 @@ def test_testbench_sees_a_wrong_pin_order(tmp_path, one, other):
     assert dict(zip(symbol.ports_of(NETLIST.read_text()), words[1:-1])) != bench_nets()
 
 
-@pytest.mark.parametrize("one, other", [("ISNK1", "ISRC1"), ("ISNK1", "ISNK2")])
+# PD and VSS share the net 0 in the op bench, so the testbench cannot tell them apart either.
+@pytest.mark.parametrize("one, other", [("ISNK1", "ISRC1"), ("ISNK1", "ISNK2"), ("PD", "VSS")])
 def test_pin_names_exchanged_in_place_break_the_netlist_order(one, other):
     # Names exchanged on pins that keep their places give xschem the same line, so only the
     # symbol's own order against the netlist's sees them.

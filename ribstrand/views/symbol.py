@@ -18,6 +18,9 @@ NAME      = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 # supply, side of the body
 SUPPLIES = {"VDD": -1, "VSS": 1}
 
+# inputs down the left side, every other port an output down the right
+INPUTS = ("PD",)
+
 # Geometry in xschem units
 PITCH      = 20         # between outputs
 HALF_WIDTH = 80         # of the body
@@ -116,19 +119,26 @@ def _text(text: str, x: float, y: float, flip: int = 0, props: str = "") -> str:
     return f"T {{{text}}} {_number(x)} {_number(y)} 0 {flip} {TEXT} {TEXT} {{{props}}}"
 
 
+def direction(port: str) -> str:
+    """xschem's dir of a port: inout for a supply, in for an input, out for the rest."""
+    return "inout" if port in SUPPLIES else "in" if port in INPUTS else "out"
+
+
 def symbol(ports: List[str]) -> str:
     """Text of cgm_bias.sym, its pins in the order of ports."""
     missing = [supply for supply in SUPPLIES if supply not in ports]
     if missing:
         raise SymbolError(f"no supply port {' '.join(missing)} among {' '.join(ports)}")
-    outputs = [port for port in ports if port not in SUPPLIES]
+    inputs = [port for port in ports if port in INPUTS]
+    outputs = [port for port in ports if port not in SUPPLIES and port not in INPUTS]
     if not outputs:
         raise SymbolError(f"no output port among {' '.join(ports)}")
 
-    # outputs down the right side, supplies at top and bottom
+    # outputs down the right side from the top, inputs down the left, supplies at top and bottom
     half_height = PITCH * (len(outputs) - 1) / 2 + 1.5 * PITCH
-    place = {port: (HALF_WIDTH + STUB, PITCH * k - PITCH * (len(outputs) - 1) / 2)
-             for k, port in enumerate(outputs)}
+    first = -PITCH * (len(outputs) - 1) / 2
+    place = {port: (HALF_WIDTH + STUB, first + PITCH * k) for k, port in enumerate(outputs)}
+    place.update({port: (-HALF_WIDTH - STUB, first + PITCH * k) for k, port in enumerate(inputs)})
     for supply, side in SUPPLIES.items():
         place[supply] = (0, side * (half_height + STUB))
 
@@ -164,9 +174,11 @@ def symbol(ports: List[str]) -> str:
         x, y = place[port]
         if port in SUPPLIES:
             lines.append(_line(x, y, x, SUPPLIES[port] * half_height))
+        elif port in INPUTS:
+            lines.append(_line(x, y, left, y))
         else:
             lines.append(_line(right, y, x, y))
-        lines.append(_pin(port, x, y, "inout" if port in SUPPLIES else "out", number))
+        lines.append(_pin(port, x, y, direction(port), number))
 
     # names
     for port in ports:
@@ -174,6 +186,8 @@ def symbol(ports: List[str]) -> str:
         if port in SUPPLIES:
             inside = top + 4 if SUPPLIES[port] < 0 else bottom - 4 - TEXT_HIGH
             lines.append(_text(port, 0, inside, props="hcenter=true"))
+        elif port in INPUTS:
+            lines.append(_text(port, left + 5, y - TEXT_HIGH / 2))
         else:
             lines.append(_text(port, right - 5, y - TEXT_HIGH / 2, flip=1))
     lines.append(_text("@symname", left + 5, -TEXT_HIGH / 2))

@@ -28,6 +28,13 @@ def _swapped(ports, one="ISNK1", other="ISRC1"):
     return ports
 
 
+def _replaced(ports, old, new):
+    """The port old given the name new in its place."""
+    ports = list(ports)
+    ports[ports.index(old)] = new
+    return ports
+
+
 def _cell_block(text: str) -> str:
     start = text.index(".SUBCKT cgm_bias\n")
     return text[start:text.index(".ENDS", start) + len(".ENDS\n")]
@@ -54,10 +61,12 @@ NETLIST_CASES = (
     NetlistCase("cell_twice",    lambda text: text + "\n" + _cell_block(text),               "holds 2 .SUBCKT"),
     NetlistCase("no_ports",      lambda text: _header(text, lambda ports: []).replace("cgm_bias\n+  \n", "cgm_bias\n"),
                 "has no ports"),
-    NetlistCase("garbled_port",  lambda text: _header(text, lambda ports: ports[:3] + ["ISNK2,"] + ports[4:]),
+    NetlistCase("garbled_port",  lambda text: _header(text, lambda ports: _replaced(ports, "ISNK2", "ISNK2,")),
                 "garbled ports ISNK2,"),
-    NetlistCase("port_twice",    lambda text: _header(text, lambda ports: ports[:3] + ["ISNK1"] + ports[4:]),
+    NetlistCase("port_twice",    lambda text: _header(text, lambda ports: _replaced(ports, "ISNK2", "ISNK1")),
                 "names ISNK1 more than once"),
+    NetlistCase("pd_dropped",    lambda text: _header(text, lambda ports: [p for p in ports if p != "PD"]),
+                "schematic generator"),
     NetlistCase("port_dropped",  lambda text: _header(text, lambda ports: ports[:-1]),    "schematic generator"),
     NetlistCase("stale_order",   lambda text: _header(text, _swapped),                     "schematic generator"),
     NetlistCase("no_ends",       _without_last_ends,                                         "has no .ENDS"),
