@@ -12,7 +12,7 @@ import lef_cases
 import view_cases
 from ribstrand import kit
 from ribstrand.checks.gds import CheckError
-from ribstrand.layout.cgm_bias import CHANNEL, OUTPUTS, RAIL, TRACK, TRACK_PITCH, draw_cgm_bias
+from ribstrand.layout.cgm_bias import CHANNEL, OUTPUTS, RAIL, TO_EDGE, TRACK, TRACK_PITCH, draw_cgm_bias
 from ribstrand.views import lef
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -127,7 +127,7 @@ def test_written_twice_alike(gds, written, tmp_path):
 def test_command_line(gds, tmp_path, capsys):
     path = tmp_path / "out.lef"
     assert lef.main([str(gds), str(path)]) == 0
-    assert "10 pins" in capsys.readouterr().out
+    assert "11 pins" in capsys.readouterr().out
     assert path.read_text() == COMMITTED.read_text()
 
 
@@ -144,8 +144,8 @@ def test_size_is_the_bounding_box(read, drawn, written):
 
 
 def test_size_by_hand(read):
-    # bounding box of the built cell as klayout printed it, (0,0;620360,112740) in nm
-    assert read["size"] == ("620.360", "112.740")
+    # bounding box of the built cell as klayout printed it, (0,0;688640,126340) in nm
+    assert read["size"] == ("688.640", "126.340")
 
 
 def test_ports_are_pins_in_schematic_order(read):
@@ -156,6 +156,7 @@ def test_ports_are_pins_in_schematic_order(read):
         assert pin["shapes"], name
     assert (read["pins"]["VDD"]["direction"], read["pins"]["VDD"]["use"]) == ("INOUT", "POWER")
     assert (read["pins"]["VSS"]["direction"], read["pins"]["VSS"]["use"]) == ("INOUT", "GROUND")
+    assert (read["pins"]["PD"]["direction"], read["pins"]["PD"]["use"]) == ("INPUT", "SIGNAL")
     for name in OUTPUTS:
         assert (read["pins"][name]["direction"], read["pins"][name]["use"]) == ("OUTPUT", "SIGNAL")
 
@@ -176,17 +177,18 @@ def test_rails_from_the_generator(read, generated):
     assert read["pins"]["VDD"]["shapes"] == [("Metal3", db.Box(0, height - rail, width, height))]
 
 
-def test_outputs_reach_the_right_edge(read, generated):
+def test_pd_and_outputs_reach_the_right_edge(read, generated):
+    assert TO_EDGE == ("PD",) + OUTPUTS
     width = round(generated.width() * 1000)
     centres = []
-    for name in OUTPUTS:
+    for name in TO_EDGE:
         (layer, box), = read["pins"][name]["shapes"]
         assert box.right == width, name
         assert box.height() == round(TRACK * 1000), name
         centres.append(box.center().y)
     steps = {b - a for a, b in zip(centres, centres[1:])}
     assert steps == {round(TRACK_PITCH * 1000)}
-    assert [CHANNEL.index(name) for name in OUTPUTS] == sorted(CHANNEL.index(name) for name in OUTPUTS)
+    assert [CHANNEL.index(name) for name in TO_EDGE] == sorted(CHANNEL.index(name) for name in TO_EDGE)
 
 
 def test_every_metal_under_a_pin_or_obstruction(read, drawn):
@@ -250,7 +252,7 @@ def test_label_just_off_the_rail_fails(gds, tmp_path):
 
 def test_no_labels_fails(gds, tmp_path):
     bare = lef_cases.without_labels(gds, tmp_path / "bare.gds")
-    with pytest.raises(CheckError, match="names the ports VDD, VSS, ISNK1, .*, ISRC4$"):
+    with pytest.raises(CheckError, match="names the ports VDD, VSS, PD, ISNK1, .*, ISRC4$"):
         lef.build(bare)
 
 

@@ -14,6 +14,7 @@ from ribstrand.checks.gds import CheckError
 from ribstrand.checks.placement import TOLERANCE_UM, check_bank, check_file, main
 from ribstrand.design import DESIGN
 from ribstrand.layout.ccpair import BOTTOM_TRACKS, EDGE_MARGIN, FIRST_TRACK, SIDE_MARGIN, UNIT_GAP
+from ribstrand.layout.cgm_bias import NETS
 from ribstrand.layout.draw import TRACK_PITCH, TRACK_WIDTH
 from ribstrand.testcells import CORE_PAIR, MIRROR_PAIR, SMALL_BANK, TWO_ROW_PAIR
 
@@ -415,9 +416,11 @@ PAIRS = {
     "part_mirror":          ("pmos", "VDD", "VBP",  ("PD3", "PD4"), DESIGN.mirror.ratio),
     "part_mirror_cascodes": ("pmos", "VDD", "VBPC", ("VBP", "VBN"), DESIGN.mirror_cascodes.ratio),
 }
+# The sinks' sources sit on SKS, the net of their power-down switch, and the sources' drains
+# on SQR and SQ1 to SQ4 ahead of their transmission gates.
 BANKS = {
-    "part_sinks":           ("nmos", "VSS", ("VBNO", "VBNC"), "ISNK", DESIGN.sinks.roles),
-    "part_sources":         ("pmos", "VDD", ("VBPO", "VBPC"), "ISRC", DESIGN.sources.roles),
+    "part_sinks":           ("nmos", "SKS", ("VBNO", "VBNC"), "VBNO", "ISNK", DESIGN.sinks.roles),
+    "part_sources":         ("pmos", "VDD", ("VBPO", "VBPC"), "SQR",  "SQ",   DESIGN.sources.roles),
 }
 
 
@@ -429,9 +432,9 @@ def test_cgm_bias_pairs_and_banks_pass(built_gds):
         result = check_file(path, nets, ratio, kind, drains={"A": drain_a, "B": drain_b}, cell=cell)
         if not result.passed or result.distance > 1e-6:
             failed.append(result.line())
-    for cell, (kind, bulk, (bottom, cascode), output, roles) in BANKS.items():
-        counts = {bottom: roles.count("R"), **{f"{output}{k}": roles.count(str(k)) for k in range(1, 5)}}
-        result = check_bank(path, {"B": bottom, "C": cascode, "D": bulk}, bottom, counts, kind, cell)
+    for cell, (kind, bulk, (bottom, cascode), reference, output, roles) in BANKS.items():
+        counts = {reference: roles.count("R"), **{f"{output}{k}": roles.count(str(k)) for k in range(1, 5)}}
+        result = check_bank(path, {"B": bottom, "C": cascode, "D": bulk}, reference, counts, kind, cell)
         if not result.passed or max(result.distances.values()) > 1e-6:
             failed.append(result.line())
     assert not failed, "\n".join(failed)
@@ -457,6 +460,32 @@ def test_makefile_states_the_ratios_in_use():
                   ("core", "core_cascodes", "mirror", "mirror_cascodes", "sinks", "sources")}}
     assert stated == {name: _ratio(record) for name, record in records.items()}
     assert (stated["part_core"], stated["part_mirror"], stated["part_sinks"]) == ("1:4", "2:2", "2:8:8:8:8")
+
+
+def _option(words, name, count=1):
+    at = words.index(name)
+    return words[at + 1] if count == 1 else tuple(words[at + 1:at + 1 + count])
+
+
+def test_makefile_names_the_nets_of_the_layout():
+    # Each call on cgm_bias against the connections that the layout draws, so that a net
+    # renamed in the cell, such as the sinks' switched source SKS, reaches the Makefile.
+    calls = {}
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        words = line.split()
+        if "$(PLACEMENT)" in words and "--cell" in words:
+            calls[_option(words, "--cell")[len("part_"):]] = words
+    assert sorted(calls) == sorted(["core", "core_cascodes", "mirror", "mirror_cascodes", "sinks", "sources"])
+    for part, words in calls.items():
+        nets = NETS[part]
+        if "--bank" in words:
+            assert _option(words, "--gates", 2) == (nets["GB"], nets["GC"]), part
+            assert _option(words, "--reference") == nets["DR"], part
+            assert _option(words, "--outputs").split(",") == [nets[f"D{k}"] for k in range(1, 5)], part
+            assert _option(words, "--bulk") == nets["S"], part
+        else:
+            assert _option(words, "--gates", 2) == (nets["GA"], nets["GB"]), part
+            assert _option(words, "--drains", 2) == (nets["DA"], nets["DB"]), part
 
 
 def test_cgm_bias_core_centroid_by_hand(built_gds):

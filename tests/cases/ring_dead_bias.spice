@@ -4,5 +4,5 @@
 * zero-current state, under which the ring study must fail.
 * ==============================================================================
 
-.subckt cgm_bias VDD VSS ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
+.subckt cgm_bias VDD VSS PD ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
 .ends

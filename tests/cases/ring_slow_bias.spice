@@ -5,6 +5,6 @@
 * the run must fail as a ring that does not oscillate.
 * ==============================================================================
 
-.subckt cgm_bias VDD VSS ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
+.subckt cgm_bias VDD VSS PD ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
 Isink   ISNK1  VSS    50n
 .ends
