@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import lef_cases
 import view_cases
 from ribstrand import kit
 from ribstrand.checks.gds import CheckError
@@ -55,6 +56,19 @@ def test_regions_sum_to_cell(cgm_bias, measured):
     assert measured.region(area.REST).area > 0
     names = [n for row in NMOS_ROWS for n in row] + list(RESISTORS) + list(PMOS_ROW)
     assert sorted(measured.parts) == sorted(names)
+
+
+# Power-down parts beside their partners, Ribstrand architecture, section 12
+SWITCH_PARTS = {"sink_switch": "nMOS row 1", "rs_switch": "nMOS row 3", "switches_n": "nMOS row 3",
+                "switches_p": "pMOS row"}
+
+
+def test_switch_parts_in_their_regions(measured):
+    assert {name: measured.parts[name].region for name in SWITCH_PARTS} == SWITCH_PARTS
+    for name, region in SWITCH_PARTS.items():
+        box = measured.region(region).box
+        assert box.contains(measured.parts[name].box.p1) and box.contains(measured.parts[name].box.p2), name
+    assert len(measured.parts) == 19
 
 
 def test_rings_inside_regions(measured):
@@ -145,6 +159,10 @@ def unusable(tmp_path_factory, built_gds, cgm_bias):
     paths["ring_cleared"] = view_cases.ring_cleared(cgm_bias, folder / "ring_cleared.gds",
                                                     "part_startup_lift")
     paths["stray_part"] = view_cases.extra_part(cgm_bias, folder / "stray_part.gds", "part_stray")
+    paths["switches_removed"] = view_cases.without_part(
+        view_cases.without_part(cgm_bias, folder / "one_switch_group.gds", "part_switches_n"),
+        folder / "switches_removed.gds", "part_switches_p")
+    paths["no_vss_label"] = lef_cases.without_label(cgm_bias, folder / "no_vss_label.gds", "VSS")
     return paths
 
 
@@ -153,10 +171,12 @@ MESSAGES = {
     "zero_bytes":   "empty file",
     "garbled":      "unreadable GDS",
     "no_shapes":    "holds no shapes",
-    "no_parts":     "15 of 15 parts missing",
-    "rs_removed":   r"1 of 15 parts missing \(part_rs\)",
+    "no_parts":     "19 of 19 parts missing",
+    "rs_removed":   r"1 of 19 parts missing \(part_rs\)",
     "ring_cleared": "part_startup_lift: .*does not close a ring",
     "stray_part":   "part_stray is in no region",
+    "switches_removed": r"2 of 19 parts missing \(part_switches_n, part_switches_p\)",
+    "no_vss_label": "0 Metal3 labels VSS, expected one",
 }
 
 
@@ -223,3 +243,35 @@ def test_rings_overlapping_fail(cgm_bias, measured, tmp_path):
                                  dx=-_gap_to_pull(measured) - view_cases.GRID)
     with pytest.raises(CheckError, match="rings of part_startup_pull and part_startup_lift overlap"):
         area.measure(path)
+
+
+# ------------------------------------------------------------------------------
+# Regions past the rails
+# ------------------------------------------------------------------------------
+
+def _past_right_edge(measured, name) -> float:
+    """How far a part must move right for its ring to end on the rails' right end."""
+    return (measured.region("VSS rail").box.right - measured.parts[name].box.right) * measured.dbu
+
+
+def test_part_on_the_rails_end_passes(cgm_bias, measured, tmp_path):
+    path = view_cases.part_moved(cgm_bias, tmp_path / "end.gds", "part_switches_p",
+                                 dx=_past_right_edge(measured, "switches_p"))
+    moved = area.measure(path)
+    assert moved.region("pMOS row").box.right == moved.region("VDD rail").box.right
+    assert moved.summed == moved.total
+
+
+@pytest.mark.parametrize("name, region, dx", [("switches_p", "pMOS row", None),
+                                              ("sink_switch", "nMOS row 1", -1.0)])
+def test_region_outside_the_cell_fails(cgm_bias, measured, tmp_path, name, region, dx):
+    # One grid step past the rails' right end, or a step past their left end at x = 0, where
+    # the bounding box grows with the part and no region overlaps another.
+    if dx is None:
+        dx = _past_right_edge(measured, name) + view_cases.GRID
+    else:
+        dx = -(measured.parts[name].box.left * measured.dbu) - view_cases.GRID
+    path = view_cases.part_moved(cgm_bias, tmp_path / "outside.gds", f"part_{name}", dx=dx)
+    with pytest.raises(CheckError, match=f"{region} reaches outside the cell, past the rails' span"):
+        area.measure(path)
+    assert area.main([str(path)]) == 1

@@ -182,12 +182,19 @@ def measure(path) -> Areas:
             inside = 0
         areas.regions.append(Piece(plan.name, box, box.area(), plan.bound, inside))
 
+    # The rails bound the cell. A part moved past their span grows the bounding box with it,
+    # so each region is held within that span rather than within the bounding box.
+    frame = areas.region("VSS rail").box + areas.region("VDD rail").box
+    span = (f"({frame.left * layout.dbu:.3f}, {frame.bottom * layout.dbu:.3f}) to "
+            f"({frame.right * layout.dbu:.3f}, {frame.top * layout.dbu:.3f}) um")
+    for one in areas.regions:
+        if not frame.contains(one.box.p1) or not frame.contains(one.box.p2):
+            raise CheckError(f"{path}: {one.name} reaches outside the cell, past the rails' span of {span}")
+
     # The regions must tile part of the cell without overlap, or the rest would not be the remainder.
     cell = db.Region(areas.box)
     boxes = list(areas.regions)
     for k, one in enumerate(boxes):
-        if not areas.box.contains(one.box.p1) or not areas.box.contains(one.box.p2):
-            raise CheckError(f"{path}: {one.name} reaches outside the cell")
         for other in boxes[k + 1:]:
             if one.box.overlaps(other.box):
                 raise CheckError(f"{path}: {one.name} and {other.name} overlap")
