@@ -11,9 +11,9 @@ cgm_bias Verilog-A model
 
 models/cgm_bias.va is a behavioural model of the eight outputs of ``cgm_bias`` and of its
 quiescent current, for system simulations that do not need the transistors. It has the
-cell's ports in the cell's order and is fitted at tt to the cell extracted with wiring
-resistance and capacitance, the netlist that the sign-off simulates. It models no corner
-other than tt, no mismatch between outputs and no noise.
+cell's ports in the cell's order, power-down included, and is fitted at tt to the cell
+extracted with wiring resistance and capacitance, the netlist that the sign-off simulates.
+It models no corner other than tt, no mismatch between outputs and no noise.
 
 2 Ports
 =======
@@ -32,6 +32,9 @@ The model's ports are those of the cell's ``.SUBCKT`` line, in the same order.
    * - VSS
      - ground
      - return of the sinks and of the quiescent current
+   * - PD
+     - input
+     - none; PD above VDD / 2 powers the model down, and PD at VSS lets it run
    * - ISNK1 to ISNK4
      - sink
      - I(ISNK, VSS), drawn into the pin
@@ -44,19 +47,33 @@ The model's ports are those of the cell's ``.SUBCKT`` line, in the same order.
 
 Each sink draws I(ISNK, VSS) and each source pushes I(VDD, ISRC) of
 
-   I = i0(T) (1 + kvdd(T) (VDD - 1.2 V)) (1 + kout(T) (v - 0.6 V)) tanh(v / knee(T)) s(t)
+   I = i0(T) (1 + kvdd(T) (VDD - 1.2 V)) (1 + kout(T) (v - 0.6 V)) tanh(v / knee(T)) s(t) w(t)
 
 where v is the output's headroom, V(ISNK, VSS) for a sink and V(VDD, ISRC) for a source, and
 each of i0, kvdd, kout and knee has values of its own for the sinks and for the sources. Each
 value is a second-order polynomial in the temperature less 27 C. The tanh term is the
 compliance knee. At the compliance edges, 0.35 V of headroom for either kind, it is at least
 0.99 at every fitted temperature, and it falls to 0 at no headroom. The quiescent current
-iq(T) s(t) flows from VDD to VSS.
+iq(T) s(t) (1 - d) flows from VDD to VSS.
 
 The settle state s(t) is the voltage of an internal node, a first-order lag with time
 constant tau(T) behind a target that rises smoothly from 0 at VDD = on(T) to 1 at
 VDD = on(T) + width(T). OpenVAF compiles the lag with ``ddt`` on the internal node, and in a
 DC analysis s equals its target, which is 1 over the whole supply range of 1.08 to 1.32 V.
+
+The power-down factor is
+
+   w(t) = (1 - d) (1 + m1(t) + m2(t) + m3(t) + m4(t))
+
+where d runs smoothly from 0 at V(PD, VSS) = VDD / 2 - pd_width to 1 at VDD / 2, with
+pd_width = 0.05 V, and is held at 0 while PD sits at VSS, however low VDD is. Each output and
+the quiescent current are thus exactly zero while PD is above VDD / 2. Each mode m is the
+voltage of an internal node, a first-order lag with its own time constant tau behind the
+target d a. While PD is asserted each mode charges to its amplitude a, and after the release
+it decays from it, so that each kind's relative error after the release is the sum of
+a exp(-t / tau) over its four modes. The sinks and the sources have modes of their own. In a
+DC analysis with PD at VSS every mode is 0 and w is 1, so the static equations above hold
+unchanged.
 
 4 Fitted values
 ===============
@@ -64,13 +81,15 @@ DC analysis s equals its target, which is 1 over the whole supply range of 1.08 
 ``python -m ribstrand.views.vafit`` fits the values and writes them into
 models/cgm_bias_fit.va, which the model includes, and the transistor-level points into
 models/cgm_bias_points.json, which the tests read. Both files are generated and committed.
-It reads the runs of
-``signoff sim signoff/ribstrand.toml op supply compliance startup --corner tt -j 2 --out build/sim_va``
-on the netlist extracted with wiring resistance and capacitance, and it runs models/knee.sp
-on the same netlist to sweep sink 1 and source 1 over the whole supply, since the compliance
-bench stops at its edges. The runs were made on 2026-12-25 on the cell with Rs in segments
-of 8.65 um, the cell of the commit that fitted these values. The values are found as
-follows at each of -40, 27 and 125 C.
+It reads two sets of runs on the netlist extracted with wiring resistance and capacitance.
+The static and start-up values come from
+``signoff sim signoff/ribstrand.toml op supply compliance startup --corner tt -j 2 --out build/sim_va``,
+and the fit runs models/knee.sp on the same netlist to sweep sink 1 and source 1 over the
+whole supply, since the compliance bench stops at its edges. The re-settling modes come from
+``signoff sim signoff/ribstrand.toml wake --corner tt --at temp=27 --at pd_us=10 -j 1 --out build/va_wake``,
+one release after 10 us of power-down. Both sets were run on 2026-12-26 after
+``make netlists layouts lef``, on the cell with PD of the commit that fitted these values.
+The static and start-up values are found as follows at each of -40, 27 and 125 C.
 
 * i0 is the mean of the four outputs of each kind in the op bench, divided by the knee
   term at 0.6 V. The model thus carries the mean of the four outputs of each kind.
@@ -82,8 +101,11 @@ follows at each of -40, 27 and 125 C.
   sources' headroom moves with VDD in that sweep, so their own kout and knee terms are
   taken out first.
 * on, width and tau are the grid point that best fits, in least squares, the mean start-up
-  wave of each kind after the 1 and 10 us ramps of the start-up bench. The sources'
-  reverse current at a supply near 0 V is clipped to 0 for the fit.
+  wave of each kind after the 1 and 10 us ramps of the start-up bench, among the grid
+  points whose settle times after both ramps lie within 0.5 us of the cell's. The sources'
+  reverse current at a supply near 0 V is clipped to 0 for the fit. Without the bound on
+  the settle times, the best fit settled 1.08 to 1.44 us after the end of the 10 us ramp,
+  where the cell is settled when the ramp ends.
 
 The three values of each quantity fix its second-order polynomial, so the model meets
 the fitted values exactly at -40, 27 and 125 C. The values at the three temperatures are
@@ -99,64 +121,108 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
      - 125 C
    * - snk_i0
      - uA
-     - 7.177
-     - 9.896
-     - 15.57
+     - 7.064
+     - 9.754
+     - 15.39
    * - snk_kvdd
      - 1/V
-     - 0.009117
-     - 0.01026
-     - 0.01513
+     - 0.009904
+     - 0.01028
+     - 0.02565
    * - snk_kout
      - 1/V
-     - 0.008331
-     - 0.007382
-     - 0.005465
+     - 0.008417
+     - 0.006972
+     - -0.0007214
    * - snk_knee
      - mV
-     - 64.8
-     - 89.1
-     - 138.2
+     - 72.1
+     - 99.3
+     - 154.9
    * - src_i0
      - uA
-     - 7.884
-     - 10.2
-     - 15.18
+     - 7.855
+     - 10.17
+     - 15.13
    * - src_kvdd
      - 1/V
-     - 0.01656
-     - 0.01884
-     - 0.05101
+     - 0.01747
+     - 0.01923
+     - 0.06428
    * - src_kout
      - 1/V
-     - 0.0006795
-     - 0.0004771
-     - 0.0008772
+     - 0.0007228
+     - 0.0005107
+     - 0.001227
    * - src_knee
      - mV
-     - 54.3
-     - 68.8
-     - 93.4
+     - 56.3
+     - 71.6
+     - 97.9
    * - iq
      - uA
-     - 24.53
-     - 31.34
-     - 44.93
+     - 24.02
+     - 30.71
+     - 44.09
    * - settle_on
      - V
-     - 0.675
-     - 0.425
-     - 0.375
+     - 0.725
+     - 0.6
+     - 0.45
    * - settle_width
      - V
-     - 0.25
-     - 0.45
-     - 0.35
+     - 0.175
+     - 0.3
+     - 0.325
    * - settle_tau
      - us
+     - 1.6
      - 1.8
-     - 1.7
      - 2.3
+
+The re-settling modes are fitted to the wake run at 27 C alone and serve at every
+temperature. For each kind, the mean error of its four outputs against their working
+points is taken from 25 ns to 5 us after the release. The first 25 ns are left out, since
+the switches' charge injection drives the outputs up to 380 % off there for a few
+nanoseconds. The fit tries every set of four time constants from 31 values spaced evenly
+on a log scale from 0.05 to 4 us, any two of them at least three steps apart, and solves the
+amplitudes of each set by linear least squares. The modes are the following, as the same
+command prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Sinks, a
+     - Sinks, tau
+     - Sources, a
+     - Sources, tau
+   * - 1
+     - 6.253 %
+     - 0.05 us
+     - -36.666 %
+     - 0.1201 us
+   * - 2
+     - -5.339 %
+     - 0.0775 us
+     - 85.553 %
+     - 0.2154 us
+   * - 3
+     - -21.188 %
+     - 0.2885 us
+     - -69.392 %
+     - 0.3339 us
+   * - 4
+     - 13.900 %
+     - 0.5989 us
+     - 20.441 %
+     - 0.6931 us
+
+The sum of the source modes starts at -0.06 % at the release, rises to 4.3 % after 0.14 us
+and stays between 2.1 and 2.3 % from 0.5 to 1.0 us before it decays, as the cell's sources
+do. The sinks start at -6.4 %, cross their working point after 0.25 us and peak at 2.5 %
+after 0.64 us. Since the sources stay just above 2 % for half a microsecond, their settle
+time hangs on a small part of their error, and the fit must follow that stretch closely.
 
 5 Use in ngspice
 ================
@@ -171,14 +237,15 @@ subcircuit, as ``vafit.wrapper`` writes them.
    openvaf models/cgm_bias.va -o build/va/cgm_bias.osdi
 
    .model cgm_bias_va cgm_bias
-   .subckt cgm_bias VDD VSS ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
-   N1 VDD VSS ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4 cgm_bias_va
+   .subckt cgm_bias VDD VSS PD ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4
+   N1 VDD VSS PD ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2 ISRC3 ISRC4 cgm_bias_va
    .ends
    .control
    pre_osdi build/va/cgm_bias.osdi
    .endc
 
-Any fitted value can be overridden on the ``.model`` line, as for ``snk_i0=9.9e-6``.
+Any fitted value can be overridden on the ``.model`` line, as for ``snk_i0=9.9e-6``. PD draws
+no current and must be driven, to VSS for a cell that always runs.
 
 6 Accuracy
 ==========
@@ -194,10 +261,18 @@ compare with as well, so that a model left behind by a change of the cell fails 
 Each output's current must lie within 1 % of the cell's at every point, and the settle
 time of the start-up bench within 1 us of the cell's.
 
+For power-down, the test runs benches/pd.sp on the model, with PD at VDD and at 0.601 V, just
+above VDD / 2, and holds every output to 0.005 uA at most. It runs benches/wake.sp on the
+model at 27 C, with the deck's six bias-net columns written as zeros since the model has no
+such nets, and reads wake_us and settle_us with benches/wake_post.py as the sign-off does.
+The model's wake_us must lie within 0.05 us of the cell's and its settle_us within 0.1 us.
+The model's two times are also read off the sum of the fitted modes without ngspice, and the
+simulated times must match them within 0.01 us.
+
 The model carries the mean of each kind's four outputs, so most of its error is the
-spread of the cell's outputs, which differ by up to 0.73 % between ISNK1 and ISNK4. The
+spread of the cell's outputs, which differ by up to 0.72 % between ISNK1 and ISNK4. The
 worst errors are the following, as ``python -m pytest -s tests/test_va_model.py`` printed
-them on 2026-12-25 with the fitted values of section 4.
+them on 2026-12-26 with the fitted values of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -206,35 +281,46 @@ them on 2026-12-25 with the fitted values of section 4.
      - Worst error
      - Where
    * - op, extracted, 3 temperatures
-     - 0.424 %
-     - ISNK4 at -40 C, 7.177 against 7.207 uA
+     - 0.419 %
+     - ISNK4 at -40 C, 7.064 against 7.094 uA
    * - supply, extracted, 3 temperatures
-     - 0.445 %
+     - 0.493 %
      - ISRC1 at 125 C and 1.08 V
    * - compliance, extracted, 3 temperatures
-     - 0.452 %
-     - ISNK4 at 125 C and 0.51 V
+     - 0.887 %
+     - ISNK4 at 125 C and 0.35 V
    * - op, extracted in the test, 27 C
-     - 0.421 %
-     - ISNK4, 9.896 against 9.938 uA
+     - 0.417 %
+     - ISNK4, 9.754 against 9.794 uA
    * - op, extracted in the test, 85 C
-     - 0.533 %
-     - ISNK4, 13.012 against 13.082 uA
+     - 0.371 %
+     - ISNK4
    * - supply, extracted in the test, 27 C
-     - 0.421 %
-     - ISNK4 at 1.2 V
+     - 0.418 %
+     - ISNK4 at 1.08 V
    * - settle time, 1 us ramp
-     - 0.64 us
-     - 4.76 against 4.12 us at 125 C
+     - 0.31 us
+     - 4.81 against 4.50 us at 125 C
    * - settle time, 10 us ramp
-     - 0.87 us
-     - 0.87 against 0 us at -40 C
+     - 0.49 us
+     - 0.49 against 0 us at -40 C
+   * - output in power-down, PD at VDD and at 0.601 V
+     - 0 uA
+     - every output
+   * - wake_us, 10 us of power-down, 27 C
+     - 0.019 us
+     - 0 against 0.019 us
+   * - settle_us, 10 us of power-down, 27 C
+     - 0.006 us
+     - 1.233 against 1.239 us
 
-The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 197 to
-203 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
-off, and the test holds both. The sinks' and the sources' currents differ by 3.1 % at
-27 C, against 9.9 % at -40 C and 2.6 % at 125 C, so a model with the two kinds' currents
-exchanged is 2.7 to 3.4 % off at 27 C, as the test holds too.
+The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 196 to
+205 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
+off, and the test holds both. The sinks' and the sources' currents differ by 4.3 % at
+27 C, against 11.2 % at -40 C and 1.7 % at 125 C, so a model with the two kinds' currents
+exchanged is 3.9 to 4.6 % off at 27 C, as the test holds too. A model whose outputs stay on
+in power-down, the fault tests/faults/va_pd_ignored.patch, fails the power-down check, and so
+does a model with every mode's time constant doubled, whose re-settling is twice as slow.
 
 7 Limits
 ========
@@ -242,14 +328,22 @@ exchanged is 2.7 to 3.4 % off at 27 C, as the test holds too.
 The model departs from the cell in the following ways.
 
 * At a negative headroom the tanh term reverses each output's current at the same knee,
-  where the cell's devices behave otherwise. Each of the cell's sources carries up to
-  42 uA at 27 C and 136 uA at 125 C back into VDD while it is near 0 V with the pins held
-  at 0.6 V, which the model does not.
+  where the cell's devices behave otherwise. The cell's sources carry up to 15 uA at 27 C
+  and 85 uA at 125 C each, the mean of the four, back into VDD while it is near 0 V with the
+  pins held at 0.6 V, which the model does not.
 * The settle state lags a function of VDD only. The cell's own start-up depends on the
-  charge of its internal nodes, and the model's settle time at tt is up to 0.87 us longer
-  than the cell's and nowhere shorter.
+  charge of its internal nodes. At tt the model's settle time lies between 0.29 us shorter
+  and 0.49 us longer than the cell's.
 * Every output of a kind carries the same current, the mean of the four. The wiring
-  resistance of the cell sets its outputs of a kind apart by up to 0.73 %, ISNK1 lowest
+  resistance of the cell sets its outputs of a kind apart by up to 0.72 %, ISNK1 lowest
   and ISNK4 highest, which the model does not.
 * Between the fitted temperatures the second-order forms were checked at 85 C only, on
   the op bench of the cell that the test extracts.
+* Power-down is instant in the model. The cell's sinks still carry 16 % of their current
+  50 ns after PD rises, and its outputs leak up to 1.7 nA at the end of the 10 us hold of the
+  wake run. The model draws no supply current in power-down, where the cell draws the
+  current that the pd bench reads.
+* The re-settling is fitted at tt and 27 C after 10 us of power-down and serves at every
+  temperature and after any hold. Each mode reaches its amplitude within 4 us of power-down,
+  so a hold shorter than that releases the model with a smaller error. The cell's droop over
+  a long hold, and the spikes of its first 25 ns after the release, are not modelled.

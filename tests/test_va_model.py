@@ -6,6 +6,7 @@ import json
 import math
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -16,9 +17,13 @@ from ribstrand.views import vafit
 
 BENCHES = ("op", "supply", "compliance")
 KEYS    = [f"{t:g}" for t in vafit.TEMPS]
+WAKE    = f"{vafit.WAKE_TEMP:g}"
 OP      = opcheck.ROOT / "benches" / "op.sp"
 SUPPLY  = opcheck.ROOT / "benches" / "supply.sp"
 CONFIG  = opcheck.ROOT / "signoff" / "ribstrand.toml"
+FAULTS  = opcheck.ROOT / "tests" / "faults"
+FITTED  = vafit.read_fit()
+WAKE_PARAMETERS = [f"{kind}_wake_tau{k}" for kind in ("snk", "src") for k in range(1, vafit.MODES + 1)]
 
 
 @pytest.fixture(scope="module")
@@ -140,8 +145,7 @@ def test_swapped_sinks_and_sources_fail(osdi, points, tmp_path):
 @pytest.mark.parametrize("parameter", ["snk_i0", "src_i0"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
-    nominal = {"snk_i0": 9.896e-6, "src_i0": 10.202e-6}[parameter]
-    model = op_of(osdi, tmp_path, 27.0, overrides={parameter: factor * nominal})
+    model = op_of(osdi, tmp_path, 27.0, overrides={parameter: factor * FITTED[parameter]})
     found = vafit.errors("op", "27", model, points["op"]["27"])
     pin = "isnk" if parameter == "snk_i0" else "isrc"
     with pytest.raises(vafit.FitError, match=f"at op {pin}"):
@@ -150,13 +154,87 @@ def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
     assert error == pytest.approx(100 * abs(factor - 1), abs=1.0)
 
 
-# The two kinds differ by only 3.1 % at 27 C, so each is 2.7 to 3.4 % off.
+# The two kinds differ by only 4.3 % at 27 C, so each is 3.9 to 4.6 % off.
 def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
-    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": 10.202e-6, "src_i0": 9.896e-6})
+    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": FITTED["src_i0"], "src_i0": FITTED["snk_i0"]})
     found = vafit.errors("op", "27", model, points["op"]["27"])
     with pytest.raises(vafit.FitError, match="past 1.0 %"):
         vafit.held(found)
     assert min(error for error, _ in found) > 2.0
+
+
+# ------------------------------------------------------------------------------
+# Power-down and re-settling against the wake bench
+# ------------------------------------------------------------------------------
+
+# PD at VDD in the pd bench, just above VDD / 2, and just below VDD / 2 less pd_width at 1.2 V
+@pytest.mark.parametrize("pd_v, off", [(None, True), (0.601, True), (0.549, False)])
+def test_outputs_off_while_pd_is_asserted(osdi, cell, tmp_path, pd_v, off):
+    figures = vafit.run_model("pd", vafit.WAKE_TEMP, tmp_path, cell, osdi, pd_v=pd_v)
+    largest = max(abs(figures[name]) for name in vafit.OUTPUTS)
+    assert figures["iout_max"] == pytest.approx(largest, abs=1e-6)
+    if off:
+        print(f"\ngreatest output in power-down {largest:.3g} uA, iq {figures['iq']:.3g} uA")
+        vafit.off_held(figures)
+        assert abs(figures["iq"]) <= vafit.PD_LEAK
+    else:
+        assert min(abs(figures[name]) for name in vafit.OUTPUTS) > 5.0
+        with pytest.raises(vafit.FitError, match="in power-down"):
+            vafit.off_held(figures)
+
+
+def test_model_with_outputs_on_in_power_down_fails(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(vafit.MODELS, copy / "models")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "va_pd_ignored.patch")], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    osdi = vafit.compile_model(tmp_path / "osdi", copy / "models" / "cgm_bias.va")
+    figures = vafit.run_model("pd", vafit.WAKE_TEMP, tmp_path / "pd", vafit.wrapper(tmp_path, osdi), osdi)
+    with pytest.raises(vafit.FitError, match="in power-down, past"):
+        vafit.off_held(figures)
+    assert figures["iout_max"] > 5.0
+
+
+@pytest.fixture(scope="module")
+def model_wake(osdi, cell, tmp_path_factory):
+    return vafit.run_model("wake", vafit.WAKE_TEMP, tmp_path_factory.mktemp("wake"), cell, osdi)
+
+
+def test_wake_holds_the_cell(model_wake, points):
+    cell = points["wake"][WAKE]
+    gaps = vafit.wake_held(model_wake, cell)
+    print(f"\nwake_us {model_wake['wake_us']:.4g} against {cell['wake_us']:.4g} us, "
+          f"settle_us {model_wake['settle_us']:.4g} against {cell['settle_us']:.4g} us")
+    assert set(gaps) == {"wake_us", "settle_us"}
+
+
+# The sum of each kind's modes, read off the fit file and sampled as the stored wave is, gives
+# the model's times without ngspice.
+def test_wake_of_the_model_by_its_modes(model_wake, points):
+    times = points["wake"][WAKE]["t_us"]
+    by_hand = {}
+    for figure, band in (("wake_us", vafit.wake_post.WAKE_BAND), ("settle_us", vafit.wake_post.SETTLE_BAND)):
+        found = []
+        for kind in ("snk", "src"):
+            modes = {"a": [FITTED[f"{kind}_wake_a{k}"] for k in range(1, vafit.MODES + 1)],
+                     "tau_us": [1e6 * FITTED[f"{kind}_wake_tau{k}"] for k in range(1, vafit.MODES + 1)]}
+            wave = 100 + vafit.model_wake(modes, times)
+            found.append(vafit.wake_post.time_within(times, list(wave), 100.0, 0.0, band))
+        by_hand[figure] = max(found)
+    print(f"\nby the modes {by_hand}, simulated wake_us = {model_wake['wake_us']:.4g}, "
+          f"settle_us = {model_wake['settle_us']:.4g}")
+    assert model_wake["wake_us"] == pytest.approx(by_hand["wake_us"], abs=0.01)
+    assert model_wake["settle_us"] == pytest.approx(by_hand["settle_us"], abs=0.01)
+
+
+def test_twice_slower_resettling_fails(osdi, points, tmp_path):
+    slow = {name: 2 * FITTED[name] for name in WAKE_PARAMETERS}
+    cell = vafit.wrapper(tmp_path, osdi, overrides=slow)
+    model = vafit.run_model("wake", vafit.WAKE_TEMP, tmp_path / "wake", cell, osdi)
+    with pytest.raises(vafit.FitError, match="settle_us"):
+        vafit.wake_held(model, points["wake"][WAKE])
+    assert model["settle_us"] > 1.5 * points["wake"][WAKE]["settle_us"]
 
 
 def test_missing_openvaf_fails(monkeypatch, tmp_path):
@@ -245,9 +323,119 @@ def test_points_lacking_a_temperature_fail(tmp_path, points):
         vafit.load_points(tmp_path / "points.json")
 
 
+@pytest.mark.parametrize("share, holds", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_power_down_either_side_of_the_leak(share, holds, sign):
+    figures = op_points(0.0, isnk3=sign * share * vafit.PD_LEAK)
+    if holds:
+        assert vafit.off_held(figures) == (pytest.approx(share * vafit.PD_LEAK), "isnk3")
+    else:
+        with pytest.raises(vafit.FitError, match="isnk3"):
+            vafit.off_held(figures)
+
+
+@pytest.mark.parametrize("first, second", [(("isnk1", -0.004), ("isrc2", 0.003)),
+                                           (("isrc2", 0.003), ("isnk1", -0.004))])
+def test_power_down_greatest_in_both_orders(first, second):
+    assert vafit.off_held(op_points(0.0, **dict([first, second]))) == (pytest.approx(0.004), "isnk1")
+
+
+def test_power_down_without_an_output_fails():
+    figures = op_points(0.0)
+    del figures["isrc4"]
+    with pytest.raises(vafit.FitError, match="isrc4"):
+        vafit.off_held(figures)
+
+
+@pytest.mark.parametrize("figure, slip", [("wake_us", vafit.WAKE_SLIP), ("settle_us", vafit.RESETTLE_SLIP)])
+@pytest.mark.parametrize("share, holds", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_either_side_of_the_slip(figure, slip, share, holds, sign):
+    cell = {"wake_us": 0.3, "settle_us": 1.2}
+    model = dict(cell, **{figure: cell[figure] + sign * share * slip})
+    if holds:
+        assert vafit.wake_held(model, cell)[figure] == pytest.approx(sign * share * slip)
+    else:
+        with pytest.raises(vafit.FitError, match=figure):
+            vafit.wake_held(model, cell)
+
+
+@pytest.mark.parametrize("whose", ["model", "cell"])
+def test_wake_without_a_figure_fails(whose):
+    figures = {"model": {"wake_us": 0.0, "settle_us": 1.2}, "cell": {"wake_us": 0.0, "settle_us": 1.2}}
+    del figures[whose]["settle_us"]
+    with pytest.raises(vafit.FitError, match=f"no settle_us of the {whose}"):
+        vafit.wake_held(figures["model"], figures["cell"])
+
+
+def test_points_lacking_the_wake_run_fail(tmp_path, points):
+    cut = json.loads(json.dumps(points))
+    del cut["wake"][WAKE]["settle_us"]
+    (tmp_path / "points.json").write_text(json.dumps(cut))
+    with pytest.raises(vafit.FitError, match="wake run's settle_us"):
+        vafit.load_points(tmp_path / "points.json")
+
+
+@pytest.mark.parametrize("names, found", [((), 0), (("tt_pd_us_10.0_temp_27.0",), 1), (("tt_pd_us_10_temp_27",), 1),
+                                          (("tt_pd_us_10_temp_27", "tt_pd_us_10.0_temp_27.0"), 2),
+                                          (("tt_pd_us_1000.0_temp_27.0", "ff_bcs_pd_us_10.0_temp_27.0"), 0)])
+def test_wake_folder_is_the_one_run(tmp_path, names, found):
+    (tmp_path / "wake").mkdir()
+    for name in names:
+        (tmp_path / "wake" / name).mkdir()
+    if found == 1:
+        assert vafit._wake_folder(tmp_path) == tmp_path / "wake" / names[0]
+    else:
+        with pytest.raises(vafit.FitError, match=f"holds {found} runs"):
+            vafit._wake_folder(tmp_path)
+
+
+def test_wake_run_without_its_log_fails(tmp_path):
+    folder = tmp_path / "wake" / "tt_pd_us_10.0_temp_27.0"
+    folder.mkdir(parents=True)
+    with pytest.raises(vafit.sweep_post.PostError, match="run.log is missing"):
+        vafit._wake(vafit._wake_folder(tmp_path))
+
+
 # ------------------------------------------------------------------------------
 # Fit steps
 # ------------------------------------------------------------------------------
+
+# settle_post reads one wave against its printed reference; settle_times reads many at once.
+def test_settle_times_as_settle_post_reads_them():
+    times = list(np.arange(0.0, 62.0, 0.1))
+    release = 1.0
+    waves = [[10.0 * (1 - math.exp(-max(t - release, 0.0) / tau)) + (0.3 if t < 0.5 else 0.0) for t in times]
+             for tau in (0.4, 1.0, 2.5)]
+    waves.append([10.0] * len(times))
+    waves.append([9.5 if abs(t - 30.0) < 0.05 else 10.0 for t in times])
+    found = vafit.settle_times(times, np.array(waves).T, release)
+    by_post = [vafit.settle_post.settle_time(times, wave, wave[-1], release) for wave in waves]
+    assert list(found) == pytest.approx(by_post, abs=1e-9)
+    assert found[1] == pytest.approx(math.log(10.0), abs=0.01)
+
+
+def test_settle_fit_without_a_close_state_fails(points):
+    far = json.loads(json.dumps(points))
+    far["startup"]["27"]["10"]["settle_us"] = 15.0
+    statics = vafit.statics(far, "27")
+    with pytest.raises(vafit.FitError, match="no settle state"):
+        vafit.settle_fit(far, "27", statics)
+
+
+def test_modes_found_from_their_sum():
+    chosen = (2, 6, 12, 20)
+    modes = {"a": [0.04, -0.12, 0.09, 0.02], "tau_us": [float(vafit.MODE_TAUS[k]) for k in chosen]}
+    times = np.arange(0.0, vafit.WAKE_SPAN + 1e-9, vafit.WAKE_STEP)
+    found = vafit._modes(times, vafit.model_wake(modes, times))
+    assert found["tau_us"] == pytest.approx(modes["tau_us"], rel=1e-9)
+    assert found["a"] == pytest.approx(modes["a"], abs=1e-9)
+
+
+def test_modes_from_too_few_points_fail():
+    with pytest.raises(vafit.FitError, match="too few"):
+        vafit._modes([0.0, 0.01, 0.02, 0.03, 0.04], [1.0, 0.9, 0.8, 0.7, 0.6])
+
 
 def test_knee_found_from_a_tanh():
     headroom = np.arange(0.0, 1.2, 0.01)

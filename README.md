@@ -35,12 +35,13 @@ that a user needs them, from a fresh machine to a new release.
 | `python -m ribstrand.views.vafit` | refits the Verilog-A model models/cgm_bias.va to the extracted runs, from the venv |
 | `signoff run signoff/ribstrand.toml --release` | the release check, in which nothing may be open |
 
-The symbol's pins follow the netlist's port order. The LEF abstract's pins are the whole
-Metal3 shapes under the port labels, the two rails and the eight output tracks that reach
-the right edge, and every other piece of metal is an obstruction on its own layer. The
-committed doc/cgm_bias.png and lef/cgm_bias.lef are copies of the built files, and the
-sign-off holds the LEF equal to the built one and judges it against the layout.
-models/cgm_bias.va is a Verilog-A model of the cell's outputs at tt for OpenVAF and ngspice,
+The symbol's pins follow the netlist's port order, with PD on the left side and the outputs
+on the right. The LEF abstract's pins are the whole Metal3 shapes under the port labels, the
+two rails and the tracks of PD and the eight outputs that reach the right edge, and every
+other piece of metal is an obstruction on its own layer. The committed doc/cgm_bias.png and
+lef/cgm_bias.lef are copies of the built files, and the sign-off holds the LEF equal to the
+built one and judges it against the layout. models/cgm_bias.va is a Verilog-A model of the
+cell's outputs at tt, power-down and re-settling included, for OpenVAF and ngspice,
 described in doc/model.rst. doc/datasheet.rst is the datasheet of cgm_bias, with its ports,
 its rows on the extracted netlist, its known limits and the verdict of the release check.
 
