@@ -34,7 +34,7 @@ The model's ports are those of the cell's ``.SUBCKT`` line, in the same order.
      - return of the sinks and of the quiescent current
    * - PD
      - input
-     - none; PD above VDD / 2 powers the model down, and PD at VSS lets it run
+     - no current. PD above VDD / 2 powers the model down, and PD at VSS lets it run
    * - ISNK1 to ISNK4
      - sink
      - I(ISNK, VSS), drawn into the pin
