@@ -9,6 +9,11 @@
 .param vsink   = 0.95
 .param vsource = 0.25
 
+* The held nets float in power-down, and at -40 C only femtoamps reach them, so the
+* operating point did not converge without a path for each node: rshunt ties every node
+* to VSS through 1e12 ohm, which adds picoamps to currents of nanoamps and more.
+.option rshunt=1e12
+
 * supply, PD and loads
 Vdd     vdd    0      {vdd}
 Vpd     pd     0      {vdd}

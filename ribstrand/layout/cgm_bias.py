@@ -2,7 +2,7 @@
 # ribstrand/layout/cgm_bias.py  Constant-gm bias cell placed from primitives
 # ==============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Dict, List, Optional, Tuple
 
 import klayout.db as db
@@ -31,6 +31,12 @@ PAD           = 0.40         # Metal2 and Metal3 under a stacked via, above Meta
 PIN_MARGIN    = 0.35         # a drop keeps this far inside the end of its pin
 REACH         = 8.0          # a short pin, such as a resistor head, reaches its drop along Metal3
 METAL3_CLEAR  = 0.30
+
+# The sink bank's sources reach VSS through their power-down switch, and every millivolt on
+# that path leaves the sinks less room at 0.35 V, so SKS runs on a wide track with a drop
+# every few um along its pins.
+WIDE          = {"SKS": 2.0}          # track width, um
+MANY_DROPS    = {"SKS": 6.0}          # least distance between two drops of one pin, um
 
 # nMOS rows bottom first; the resistor column stands at the right of them.
 NMOS_ROWS     = (("sink_switch", "sinks"),
@@ -111,6 +117,7 @@ class Pin:
     y:     float
     x:     Optional[float] = None     # the drop
     via:   Optional[float] = None     # the via stack, apart from the drop on a short pin
+    more:  List[float] = field(default_factory=list)    # further drops along a long pin
 
 
 @dataclass
@@ -272,6 +279,26 @@ def _place_drops(pins: List[Pin], track_y: Dict[str, float]) -> None:
         if pin.x is None:
             raise kit.KitError(f"no room for the drop of {pin.net} from {pin.part}")
 
+    # further drops along the long pins of the nets that carry a large current
+    for pin in pins:
+        spacing = MANY_DROPS.get(pin.net)
+        if spacing is None or pin.x2 - pin.x1 < 2 * spacing:
+            continue
+        low, high = sorted((pin.y, track_y[pin.net]))
+        low, high = low - DROP_CLEAR, high + DROP_CLEAR
+        x = draw.on_grid(pin.x1 + PIN_MARGIN)
+        while x <= pin.x2 - PIN_MARGIN:
+            clear_drop = all(abs(x - px) >= DROP_PITCH or high <= pl or low >= ph for px, pl, ph in drops)
+            clear_metal = all(abs(pin.y - y) >= PAD + METAL3_CLEAR or x + PAD / 2 + METAL3_CLEAR <= a
+                              or x - PAD / 2 - METAL3_CLEAR >= b for y, a, b in metal3)
+            if clear_drop and clear_metal and all(abs(x - other) >= spacing for other in pin.more + [pin.x]):
+                pin.more.append(x)
+                drops.append((x, low, high))
+                metal3.append((pin.y, x - PAD / 2, x + PAD / 2))
+                x = draw.on_grid(x + spacing)
+            else:
+                x = draw.on_grid(x + 0.05)
+
 
 def _stack(top, pin: Pin) -> None:
     """Vias from the pin's metal up to Metal3, along Metal3 to the drop, and up to Metal4."""
@@ -310,8 +337,13 @@ def draw_cgm_bias(top, d: BiasDesign = DESIGN) -> db.DBox:
 
     # channel, then the pMOS row
     channel_y = band_top + CHANNEL_GAP
-    track_y = {net: channel_y + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
-    pmos_y = channel_y + (len(CHANNEL) - 1) * TRACK_PITCH + CHANNEL_GAP
+    track_y = {}
+    y = channel_y
+    for k, net in enumerate(CHANNEL):
+        if k:
+            y += TRACK_PITCH + (WIDE.get(net, TRACK) - TRACK) / 2 + (WIDE.get(CHANNEL[k - 1], TRACK) - TRACK) / 2
+        track_y[net] = y
+    pmos_y = y + CHANNEL_GAP
     pmos_height = _row(top, [parts[n] for n in PMOS_ROW], x0, pmos_y)
     height = pmos_y + pmos_height + EDGE + RAIL
     width = max(width, x0 + sum(parts[n].size()[0] for n in PMOS_ROW) + PART_GAP * (len(PMOS_ROW) - 1) + EDGE)
@@ -325,8 +357,11 @@ def draw_cgm_bias(top, d: BiasDesign = DESIGN) -> db.DBox:
         _stack(top, pin)
         ty = track_y[pin.net]
         y1, y2 = sorted((pin.y, ty))
-        draw.box(top, kit.METAL4, pin.x - TRACK / 2, y1 - PAD / 2, pin.x + TRACK / 2, y2 + PAD / 2)
-        draw.via3(top, pin.x, ty)
+        for x in [pin.x] + pin.more:
+            if x != pin.x:
+                _stack(top, Pin(pin.net, pin.part, pin.metal, pin.x1, pin.x2, pin.y, x, x))
+            draw.box(top, kit.METAL4, x - TRACK / 2, y1 - PAD / 2, x + TRACK / 2, y2 + PAD / 2)
+            draw.via3(top, x, ty)
 
     # rails and channel tracks, each labelled
     draw.box(top, kit.METAL3, 0, 0, width, RAIL)
@@ -334,10 +369,11 @@ def draw_cgm_bias(top, d: BiasDesign = DESIGN) -> db.DBox:
     draw.label(top, kit.METAL3, "VSS", 1.0, RAIL / 2)
     draw.label(top, kit.METAL3, "VDD", 1.0, height - RAIL / 2)
     for net in CHANNEL:
-        xs = [p.x for p in pins if p.net == net]
+        xs = [x for p in pins if p.net == net for x in [p.x] + p.more]
         x1 = min(xs) - PAD
         x2 = width if net in TO_EDGE else max(xs) + PAD
         ty = track_y[net]
-        draw.box(top, kit.METAL3, x1, ty - TRACK / 2, x2, ty + TRACK / 2)
+        half = WIDE.get(net, TRACK) / 2
+        draw.box(top, kit.METAL3, x1, ty - half, x2, ty + half)
         draw.label(top, kit.METAL3, net, x2 - 0.3 if net in TO_EDGE else x1 + 0.3, ty)
     return db.DBox(0, 0, width, height)
