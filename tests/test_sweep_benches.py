@@ -161,14 +161,6 @@ def source_spreads(tmp_path_factory):
         return dict(zip(POINTS, pool.map(one, POINTS)))
 
 
-# With PD in the cell, the first point of the sweeps of source 1 and source 3 at ss_bcs and
-# -40 C reads 16.42 and 3.60 uA at 0.25 V, where an .op at the same voltages and the next point
-# read 9.96 uA. The extracted cell under KLU misses there too, at source 4. Listed as
-# miss:test_sources_hold_their_range.
-FIRST_POINT = pytest.mark.xfail(strict=True, reason="first dc point off at ss_bcs -40 C on the cell with PD")
-
-
-@pytest.mark.parametrize("corner, temp", [pytest.param(*point, marks=FIRST_POINT) if point == ("ss_bcs", -40.0)
-                                          else point for point in POINTS])
+@pytest.mark.parametrize("corner, temp", POINTS)
 def test_sources_hold_their_range(source_spreads, corner, temp):
     assert source_spreads[(corner, temp)] <= SOURCE_LIMIT_PCT
