@@ -9,14 +9,17 @@
 .param vsink   = 0.95
 .param vsource = 0.25
 
-* The held nets float in power-down, and at -40 C only femtoamps reach them, so the
-* operating point did not converge without a path for each node: rshunt ties every node
-* to VSS through 1e12 ohm, which adds picoamps to currents of nanoamps and more.
-.option rshunt=1e12
+* The cell enters power-down from its working point, and the currents are read 50 us
+* later. A plain operating point with PD at VDD did not converge at the cold ss corners,
+* with rshunt or a small gmin, since the held nets float and only femtoamps reach them:
+* ngspice's fallbacks ended at states that drew microamps into PD's gates.
+.option method=gear reltol=1e-4
+.param hold_us = 50
+.csparam hold  = {hold_us}
 
 * supply, PD and loads
 Vdd     vdd    0      {vdd}
-Vpd     pd     0      {vdd}
+Vpd     pd     0      DC 0 PWL(0 0 1u 0 1.001u {vdd})
 Xdut    vdd    0      pd     snk1 snk2 snk3 snk4 src1 src2 src3 src4 cgm_bias
 Vsnk1   snk1   0      {vsink}
 Vsnk2   snk2   0      {vsink}
@@ -27,19 +30,28 @@ Vsrc2   src2   0      {vsource}
 Vsrc3   src3   0      {vsource}
 Vsrc4   src4   0      {vsource}
 
+* working point of tt 27 C for the operating point before the entry
+.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.52 v(xdut.VBNO)=0.32 v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)=0.73 v(xdut.VBPC)=0.63 v(xdut.VBPO)=0.78
+.nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.22} v(xdut.M4S)={vdd - 0.22}
+.nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.63
+.nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
+
 .control
 option numdgt=8
-op
-let iq    = -1e6 * i(Vdd)
-let ipd   = -1e6 * i(Vpd)
-let isnk1 = -1e6 * i(Vsnk1)
-let isnk2 = -1e6 * i(Vsnk2)
-let isnk3 = -1e6 * i(Vsnk3)
-let isnk4 = -1e6 * i(Vsnk4)
-let isrc1 = 1e6 * i(Vsrc1)
-let isrc2 = 1e6 * i(Vsrc2)
-let isrc3 = 1e6 * i(Vsrc3)
-let isrc4 = 1e6 * i(Vsrc4)
+let stop = (1 + hold) * 1e-6
+tran 10n $&stop 0 200n
+let last  = length(time) - 1
+let iq    = -1e6 * i(Vdd)[last]
+let ipd   = -1e6 * i(Vpd)[last]
+let isnk1 = -1e6 * i(Vsnk1)[last]
+let isnk2 = -1e6 * i(Vsnk2)[last]
+let isnk3 = -1e6 * i(Vsnk3)[last]
+let isnk4 = -1e6 * i(Vsnk4)[last]
+let isrc1 = 1e6 * i(Vsrc1)[last]
+let isrc2 = 1e6 * i(Vsrc2)[last]
+let isrc3 = 1e6 * i(Vsrc3)[last]
+let isrc4 = 1e6 * i(Vsrc4)[last]
 
 * greatest magnitude
 let outputs    = vector(8)

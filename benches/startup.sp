@@ -9,21 +9,14 @@
 
 * Gear integration, since the trapezoidal rule left the output currents ringing
 * step to step without decay after the release. reltol is tightened because the
-* 10 us ramp at fs and -40 C stopped on a timestep too small at the default.
+* 10 us ramp at fs and -40 C stopped on a timestep too small at the default, and
+* the step is held to 50 ns because the extracted cell at ss_wcs and -40 C still
+* stopped there on MN2's drain during the 10 us ramp with 200 ns, and with power-down
+* at sf and -40 C during the 100 us ramp with 500 ns.
 .option method=gear reltol=1e-4
 .param window_us = 60
 .csparam ramp = {ramp_us}
 .csparam window = {window_us}
-
-* time grid
-* The step is held to 50 ns from 10 us before the end of the ramp to the end of the
-* window, because the extracted cell at ss_wcs and -40 C stopped on a time step too
-* small on MN2's drain during the 10 us ramp with 200 ns. Before that it may grow to
-* 500 ns, which spares most of the long ramps. ngspice lands on every corner of a PWL,
-* so this idle source's repeated corners bound the step in the grid.
-.param grid_start = {max(0, ramp_us - 10) * 1u}
-Vgrid   grid   0      PWL(0 0 50n 0) r=0 td={grid_start}
-Rgrid   grid   0      1meg
 
 * supply ramp; the .op takes the DC value
 Vdd     vdd    0      DC {vdd} PWL(0 0 {ramp_us * 1u} {vdd})
@@ -69,8 +62,7 @@ echo "release_us = $&ramp"
 echo "window_us = $&window"
 let stop = (ramp + window) * 1e-6
 let step = 0.05e-6
-let largest = 0.5e-6
-tran $&step $&stop 0 $&largest
+tran $&step $&stop 0 $&step
 let isnk1 = -1e6 * i(Vsnk1)
 let isnk2 = -1e6 * i(Vsnk2)
 let isnk3 = -1e6 * i(Vsnk3)

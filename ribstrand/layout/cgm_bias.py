@@ -44,7 +44,7 @@ NMOS_ROWS     = (("sink_switch", "sinks"),
                  ("core", "rs", "rs_switch", "switches_n"))
 RESISTORS     = ("r_source_leg", "r_sink_leg", "r_star")
 PMOS_ROW      = ("sources", "mirror", "mirror_cascodes", "p_copy", "switches_p")
-MEMBER_GAP    = 2.0          # between two stacks of one group, beyond their own margins
+MEMBER_GAP    = 3.0          # between two stacks of one group, beyond their own margins
 
 # ------------------------------------------------------------------------------
 # Connections, written apart from the schematic so that LVS compares two views

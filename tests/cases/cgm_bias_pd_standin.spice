@@ -34,6 +34,20 @@ Vbno    VBNO   VSS    0.30
 Vbpc    VBPC   VSS    0.60
 Vbpo    VBPO   VSS    0.76
 
+* the switched nets that the benches' nodesets name, each tied to VSS
+Rpdb    PDB    VSS    1meg
+Rc1s    C1S    VSS    1meg
+Rc2s    C2S    VSS    1meg
+Rm3s    M3S    VSS    1meg
+Rm4s    M4S    VSS    1meg
+Rrsb    RSB    VSS    1meg
+Rrst    RST    VSS    1meg
+Rpcd    PCD    VSS    1meg
+Rrla    RLA    VSS    1meg
+Rrlb    RLB    VSS    1meg
+Rsks    SKS    VSS    1meg
+Rsqr    SQR    VSS    1meg
+
 * outputs
 Bsnk1   ISNK1  VSS    I = 10u * V(VBN,VSS) / 0.28 * (1 - V(PD,VSS) / V(VDD,VSS))
 Bsnk2   ISNK2  VSS    I = 10u * V(VBN,VSS) / 0.28 * (1 - V(PD,VSS) / V(VDD,VSS))
