@@ -19,7 +19,8 @@ nMOS copy that feeds the source leg grew from 2 fingers of 4.565u x 12u to 4 fin
 shortened from segments of 8.9u to 8.65u for the wiring resistance of the extraction
 (section 9.4). Every run of sections 3 to 8, and the schematic and C-only runs of section
 9, had Rs at 8.9u, and the runs on the netlist extracted with wiring resistance and
-capacitance have it at 8.65u.
+capacitance have it at 8.65u. Section 11 is a run on the schematic netlist of the cell with
+PD, with Rs at 8.65u.
 
 2 Sizes in use
 ==============
@@ -1183,3 +1184,109 @@ delay then followed the current, and a diode alone left too little gain to oscil
 So the platform group's ring VCOs and timers would follow cgm_bias only if their delay is
 set by C / gm of devices at MN1's current density. A current-starved inverter, whose delay
 goes as C V / I, spreads about three times more on cgm_bias than on a plain resistor.
+
+11 Hand checks of the power-down
+================================
+
+11.1 Run
+--------
+
+The drift of a held net over the long hold and the re-settling after the short one are
+each compared with a hand figure. ``.venv/bin/python benches/pd_hand.py`` ran them on
+2026-12-26 at tt and 27 C on the schematic netlist cells/cgm_bias.spice, with two ngspice
+runs at a time of one thread each. It made five runs in 21 s: the wake bench with pd_us at
+10 and at 1000, benches/pd_hand.sp at the levels that end each hold, and
+benches/pd_hand_loop.sp at the working point. tests/test_pd_hand.py makes the same run and
+fails when a hand figure and its measured figure differ by more than a factor of 1.4
+either way, so that a factor of 2 in a leakage, a capacitance or a conductance fails. All
+figures of this section are on the schematic, none on an extracted netlist.
+
+11.2 Drift over the long hold
+-----------------------------
+
+The droop of every held net grows from the 10 us hold to the 1000 us hold. The growth is
+-45.63 mV on VBN, 82.99 mV on VBP, -41.78 mV on VBNC, -29.00 mV on VBNO, 14.72 mV on VBPC
+and 55.44 mV on VBPO. VBP grows most, so it is the net of the check. Its droop is the
+step at the entry and the leakage over the hold together, so the difference of the two
+droops keeps the leakage alone, over 990 us.
+
+benches/pd_hand.sp holds the cell in power-down, with PD at VDD and the outputs at 0.6 V as
+in the wake bench, and forces all six held nets with their own sources at the levels that
+the wake bench's waves give at the end of a hold. VBP then carries the leakage of its
+surroundings into its source, and an AC analysis of that source alone at 1 kHz gives its
+capacitance, while the other five sources hold their nets. The other nets are forced too,
+since VBP leaks partly to and from devices whose other terminals sit on them. The
+figures at the two ends of the drift are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - End of the 10 us hold
+     - End of the 1000 us hold
+   * - VBP
+     - 0.780414 V
+     - 0.863404 V
+   * - Leakage into VBP
+     - 0.869308 nA
+     - 0.270111 nA
+   * - Capacitance of VBP
+     - 7.95686 pF
+     - 5.47206 pF
+
+The leakage falls to a third and the capacitance by 31 % over the drift, so the hand
+figure takes the mean of each at the two ends. The mean current of 0.5697 nA over 990 us on
+the mean capacitance of 6.7145 pF gives 84.00 mV, against the measured drift of 82.99 mV
+(129.843 mV after 1000 us less 46.853 mV after 10 us), a ratio of 1.012. The figures of the
+start alone would give 108.2 mV, and the mean current on the start's capacitance 70.9 mV,
+so the choice of mean moves the hand figure by up to 30 %, within the check's factor of
+1.4.
+
+11.3 Re-settling after the short hold
+-------------------------------------
+
+After the 10 us hold, settle_us is 0.858 us, and ISNK1 is the slowest output. All four
+sinks move alike on the schematic, and ISNK1 is the first of them. Its error stays above
+the 2 % band from 0.5 us until 0.858 us after the release, with its largest value of
+2.26 % at 0.631 us, so the error is still turning over from that peak and is not an
+exponential there. The fit therefore runs over the decade of the tail that follows the
+entry into the 2 % band, from 0.858 us to 2.545 us, where the error stays within 0.2 %.
+A least-squares fit of the error's logarithm gives a time constant of 0.7154 us.
+
+A sink's current is set by VBNO and VBNC alone, so the net that dominates the tail is the
+one of the two whose deviation from its working point, times a best constant, explains
+the sink's error over the fitted tail. VBNO leaves 0.44 % of the error unexplained and
+VBNC 11.5 %, so the tail is VBNO's. benches/pd_hand_loop.sp drives an AC current into VBNO
+at the working point, with PD at VSS and every other node free, and reads its admittance
+at 1 kHz, whose real part is the conductance that restores the net. The figures are the
+following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Capacitance of VBNO
+     - 21.0296 pF
+   * - Conductance of VBNO, from the admittance
+     - 28.8002 uS
+   * - gm of the sink reference's two bottom devices, by device probe
+     - 31.2702 uS
+   * - C / g, from the admittance
+     - 0.7302 us
+   * - C / gm, from the probe
+     - 0.6725 us
+   * - Time constant fitted to the tail of ISNK1
+     - 0.7154 us
+
+The hand time constant C / g is 1.021 times the fitted one, and C / gm 0.940 times. The
+tail is the slowest mode of the legs' loop, in which VBNO is coupled to the other bias
+nets, so its time constant need not equal VBNO's own C / g, and the 2 % between them is
+not split further by any run here. The admittance's conductance lies 8 % below the gm of
+the diode devices, as the rest of the cell also answers a change of VBNO. No run here
+splits those 8 % either.
+
+After the 1000 us hold the same run read wake_us 1.454 us and settle_us 3.114 us, with
+ISRC1 the slowest output. Both lie past pd_wake's 1.0 us and pd_resettle's 3.0 us on the
+schematic at tt and 27 C. This section checks the drift and the time constant and does
+not judge those rows.
