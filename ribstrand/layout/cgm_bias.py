@@ -34,9 +34,10 @@ METAL3_CLEAR  = 0.30
 
 # The sink bank's sources reach VSS through their power-down switch, and every millivolt on
 # that path leaves the sinks less room at 0.35 V, so SKS runs on a wide track with a drop
-# every few um along its pins.
-WIDE          = {"SKS": 2.0}          # track width, um
-MANY_DROPS    = {"SKS": 6.0}          # least distance between two drops of one pin, um
+# every few um along its pins. The core's drains reach their cascodes through the core
+# switches, and wiring there takes VDS from MN1, so those four nets are wide as well.
+WIDE          = {"SKS": 2.0, "ND1": 1.0, "ND2": 1.0, "C1S": 1.0, "C2S": 1.0}     # track width, um
+MANY_DROPS    = {"SKS": 6.0, "ND1": 6.0, "ND2": 6.0, "C1S": 6.0, "C2S": 6.0}     # least distance between drops of one pin, um
 
 # nMOS rows bottom first; the resistor column stands at the right of them.
 NMOS_ROWS     = (("sink_switch", "sinks"),
