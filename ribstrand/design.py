@@ -66,7 +66,7 @@ DESIGN = BiasDesign(
     rs               = ArrayParams(segments=8,  width=2.5, length=8.65),
     r_star           = ArrayParams(segments=10, width=1.0, length=69.3),
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
-    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=55.0),
+    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=63.0),
     startup_pull     = CascodeParams("nmos", Level(47.0, 14.0, 4), Level(10.0, 2.0, 1), middle=True),
     startup_lift     = CascodeParams("nmos", Level(4.0,  1.0,  1), Level(4.0,  1.0, 1), middle=True),
     startup_cascodes = CascodeParams("nmos", Level(20.0, 1.0,  2), Level(2.0,  8.0, 1), middle=True),

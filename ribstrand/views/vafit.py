@@ -37,6 +37,8 @@ SINK_EDGE     = 0.35         # lowest headroom of the compliance bench, either k
 TOLERANCE     = 1.0          # % of the transistor-level current, any output at any point
 SETTLE_SLIP   = 1.0          # us between the model's settle time and the cell's
 SETTLE_MARGIN = 0.5          # us of the same that the fit may use, the rest left to the simulation
+INNER         = ("VBN", "VBNC", "VBNO", "SU", "VBP", "VBPC", "VBPO", "PDB", "C1S", "C2S", "M3S", "M4S",
+                 "RSB", "RST", "PCD", "RLA", "RLB", "SKS", "SQR")       # nets that the benches name
 SINKS         = [f"isnk{k}" for k in range(1, 5)]
 SOURCES       = [f"isrc{k}" for k in range(1, 5)]
 OUTPUTS       = SINKS + SOURCES
@@ -431,11 +433,14 @@ def wrapper(folder: Path, osdi: Path, swapped: bool = False, overrides: dict = N
     values = " ".join(f"{name}={value:.8e}" for name, value in (overrides or {}).items())
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cgm_bias_va.spice"
+    # The benches set nodesets and probes on the cell's inner nets, which ngspice refuses for a
+    # net that does not exist, so the wrapper carries each as a node tied to VSS.
+    inner = "".join(f"R{net.lower()} {net} VSS 1meg\n" for net in INNER)
     path.write_text(f"* cgm_bias on the Verilog-A model {osdi.name}\n"
                     f".model cgm_bias_va cgm_bias {values}\n"
                     f".subckt cgm_bias VDD VSS PD {sinks} {sources}\n"
                     f"N1 VDD VSS PD {pins} cgm_bias_va\n"
-                    ".ends\n")
+                    + inner + ".ends\n")
     return path
 
 
@@ -503,7 +508,8 @@ def run_model(bench: str, temp: float, folder: Path, cell: Path, osdi: Path, ram
         text = OP_DECK.replace("ANALYSIS\n", SWEEP).replace("COMMANDS\n", SUPPLY)
         deck = _deck(folder, "supply.sp", "* supply\n" + text)
     elif bench == "pd" and pd_v is not None:
-        deck = _deck(folder, "pd.sp", _bench_text("pd", [(r"^(Vpd\s+pd\s+0\s+)\{vdd\}$", r"\g<1>{pd_v}")]))
+        deck = _deck(folder, "pd.sp", _bench_text("pd", [(r"^(Vpd\s+pd\s+0\s+DC 0 PWL\(0 0 1u 0 1\.001u )\{vdd\}\)$",
+                                                          r"\g<1>{pd_v})")]))
         params["pd_v"] = pd_v
     elif bench == "wake":
         deck = _deck(folder, "wake.sp", _bench_text("wake", [(r"^(let \w+\s*=\s*)v\(xdut\.\w+\)$", r"\g<1>0 * time")]))

@@ -38,6 +38,10 @@ project does about it.
 | Six digits in $& | `echo "x = $&x"` and `tran $&step $&stop` write a control vector with six digits, so a release at 1001.002 us was echoed as 1001 and a stop time lost its last 2 ns | benches/wake.sp prints its times with print under numdgt=8 and runs its transient as a .tran line that the block starts with run |
 | Wiring in Rs's loop | with wiring resistance extracted, about 170 ohm of NS wiring sat in series with Rs, and the current in Rs fell 3.4 % at tt and 27 C, so nominal_low failed at 9.464 uA | Rs is 8.65u a segment, and a change of the layout is judged on the rc-extracted op bench before it lands |
 | KLU on a stalled cell | with KLU, the restart bench under startup_open stopped on a time step too small at 50 us (tt, 27 C), where nothing moves | benches/restart.sp runs at reltol 1e-4, as the startup bench does |
+| Power-down operating point | an operating point with PD at VDD did not converge at the cold ss corners, with rshunt or a small gmin, since the held nets float and only femtoamps reach them; ngspice's fallbacks ended in states that drew microamps into PD's gates | benches/pd.sp enters power-down from the working point by a transient and reads the currents 50 us later |
+| Working point with power-down switches | without a guess for the switched nets, the compliance sweep's first point at ss_bcs and -40 C and the restart .op landed in other states | every first-release bench sets .nodeset of PDB and the switched nets at their working values |
+| Drops of small stacks | the two tracks of a small switch stack lie 0.6 um apart, so their vias met on Metal3 and the drop placement found no room | a short pin takes its via at its middle or either end, and the switch groups keep 3 um between stacks |
+| Wiring in a switched source | the sink bank's switched source SKS on one 0.3 um track raised the bank 3 mV and cost the sinks 9 % at 0.35 V at ss_wcs and -40 C | SKS runs on a 2 um track with drops every 6 um along its pins |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules
