@@ -20,7 +20,8 @@ def runs(tmp_path_factory):
     return {"tt":      plot_cases.write_tt(root / "tt"),
             "op":      plot_cases.write_op(root / "op"),
             "startup": plot_cases.write_startup(root / "startup"),
-            "mc":      plot_cases.write_mc(root / "mc")}
+            "mc":      plot_cases.write_mc(root / "mc"),
+            "wake":    plot_cases.write_wake(root / "wake")}
 
 
 def _copy(source: Path, folder: Path) -> Path:
@@ -46,10 +47,10 @@ def _png_size(path: Path):
 # ------------------------------------------------------------------------------
 
 def test_every_plot_written(runs, built_gds, tmp_path):
-    written = plots.write_all(runs["tt"], runs["op"], runs["startup"], runs["mc"],
+    written = plots.write_all(runs["tt"], runs["op"], runs["startup"], runs["mc"], runs["wake"],
                               built_gds / "cgm_bias.gds", tmp_path)
     assert sorted(path.name for path in written) == sorted(
-        ["supply.png", "compliance.png", "startup.png", "mc.png", "gm_rs.png", "layout.png"])
+        ["supply.png", "compliance.png", "startup.png", "mc.png", "wake.png", "gm_rs.png", "layout.png"])
     for path in written:
         assert 1000 < path.stat().st_size <= plots.MOST_BYTES
         assert _png_size(path)[0] > 500
@@ -118,6 +119,86 @@ def test_startup_at_another_ramp_fails(runs, tmp_path):
     folder.rename(folder.parent / "ff_wcs_ramp_us_10_temp_125")
     with pytest.raises(plots.PlotError, match="holds 0 runs"):
         plots.startup_figure(start, plots.read_values(start))
+
+
+def _wake_lines(figure, starts: str) -> list:
+    return [line for line in figure.axes[1].lines if line.get_label().startswith(starts)]
+
+
+@pytest.mark.parametrize("slow", [None, "isnk1", "isrc4"])
+def test_wake_times_drawn_at_the_slowest_output(tmp_path, slow):
+    runs = plot_cases.write_wake(tmp_path / "wake", slow=slow)
+    figure = plots.wake_figure(runs, plots.read_values(runs))
+
+    # an error a exp(-t / tau) leaves a band b at tau ln(a / b)
+    tau = plot_cases.WAKE_TAU * (2 if slow else 1)
+    for starts, band in (("within 10 %", 0.10), ("within 2 %", 0.02)):
+        drawn = _wake_lines(figure, starts)
+        assert len(drawn) == 1
+        assert drawn[0].get_xdata()[0] == pytest.approx(tau * math.log(plot_cases.WAKE_ERROR / band), abs=0.01)
+
+
+def test_wake_never_within_2_percent(tmp_path):
+    # at ten times tau, 4 us, an error of 50 % reaches 2 % after 4 ln(25) = 12.9 us, past the 5 us window
+    runs = plot_cases.write_wake(tmp_path / "wake", slow="isrc2", slower=10.0)
+    figure = plots.wake_figure(runs, plots.read_values(runs))
+    assert not _wake_lines(figure, "within 2 %")
+    assert len(_wake_lines(figure, "not within 2 % in the 5 us window")) == 1
+
+
+def test_wake_outputs_relative_to_their_working_point(runs):
+    figure = plots.wake_figure(runs["wake"], plots.read_values(runs["wake"]))
+    sinks = [line for line in figure.axes[1].lines if line.get_label() == "sinks"]
+    assert -plots.BEFORE_US <= min(sinks[0].get_xdata()) < 0
+    assert sinks[0].get_xdata()[-1] == pytest.approx(plot_cases.PD_WINDOW)
+
+    # the hold's zero current and the working point at the end of the window
+    assert min(sinks[0].get_ydata()) == pytest.approx(0.0)
+    assert sinks[0].get_ydata()[-1] == pytest.approx(100.0, abs=0.01)
+
+
+def test_wake_held_net_is_the_table_value(runs):
+    figure = plots.wake_figure(runs["wake"], plots.read_values(runs["wake"]))
+    table = plots.table(plot_cases.wake_folder(runs["wake"]) / "wake.txt", ["vbnc"])
+    vbnc = [line for line in figure.axes[0].lines if line.get_label() == "VBNC"]
+    assert list(vbnc[0].get_ydata()) == list(table["vbnc"])
+
+
+def test_wake_other_than_signoffs_fails(runs, tmp_path):
+    wake = _copy(runs["wake"], tmp_path)
+    path = wake / "spec" / "values.csv"
+    lines = path.read_text().splitlines(True)
+    fields = lines[2].split(",")
+    fields[2] = str(float(fields[2]) * 2)
+    lines[2] = ",".join(fields)
+    path.write_text("".join(lines))
+    with pytest.raises(plots.PlotError, match="pd_resettle"):
+        plots.wake_figure(wake, plots.read_values(wake))
+
+
+def test_wake_at_another_hold_fails(runs, tmp_path):
+    wake = _copy(runs["wake"], tmp_path)
+    folder = plot_cases.wake_folder(wake)
+    folder.rename(folder.parent / "ss_wcs_pd_us_10_temp_125")
+    with pytest.raises(plots.PlotError, match="holds 0 runs at ss_wcs pd_us=1000 temp=125"):
+        plots.wake_figure(wake, plots.read_values(wake))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda folder: (folder / "wake.txt").unlink(), "wake.txt is missing"),
+    (lambda folder: (folder / "run.log").unlink(), "run.log is missing"),
+    (lambda folder: (folder / "run.log").write_text((folder / "run.log").read_text().replace("release_us", "end_us")),
+     "never released"),
+    (lambda folder: (folder / "wake.txt").write_text((folder / "wake.txt").read_text().replace("e-01", "e-0x", 1)),
+     "not numbers"),
+    (lambda folder: (folder / "wake.txt").write_text((folder / "wake.txt").read_text().replace("vbpo", "vbpx", 1)),
+     "does not hold the columns"),
+])
+def test_garbled_wake_run_fails(runs, tmp_path, change, says):
+    wake = _copy(runs["wake"], tmp_path)
+    change(plot_cases.wake_folder(wake))
+    with pytest.raises(plots.PlotError, match=says):
+        plots.wake_figure(wake, plots.read_values(wake))
 
 
 def test_startup_line_at_the_least_reference(runs):
@@ -234,7 +315,7 @@ def test_short_startup_window_fails(runs, tmp_path):
 
 def test_command_fails_on_a_missing_run(runs, built_gds, tmp_path):
     result = run_python("-m", "ribstrand.views.plots", "--tt", str(runs["tt"]), "--op", str(runs["op"]),
-                        "--startup", str(tmp_path / "absent"), "--mc", str(runs["mc"]),
+                        "--startup", str(tmp_path / "absent"), "--mc", str(runs["mc"]), "--wake", str(runs["wake"]),
                         "--gds", str(built_gds / "cgm_bias.gds"), "--out", str(tmp_path))
     assert result.returncode == 1
     assert "plots: " in result.stderr and "is missing" in result.stderr

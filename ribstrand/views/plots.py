@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import settle_post  # noqa: E402
 import sweep_post   # noqa: E402
+import wake_post    # noqa: E402
 
 TEMPS        = (-40, 27, 125)
 CORNERS      = ("tt", "ss_wcs", "ff_bcs", "ss_bcs", "ff_wcs", "sf", "fs")
@@ -31,14 +32,18 @@ SOURCES      = [f"isrc{k}" for k in range(1, 5)]
 OUTPUTS      = SINKS + SOURCES
 SAMPLES      = 300
 START        = ("ff_wcs", 1, 125)          # corner, ramp in us, temperature
+WAKE         = ("ss_wcs", 1000, 125)       # corner, hold in us, temperature
 GM_RS_LIMITS = (0.85, 1.15)
 AGREE        = 1e-4                        # relative, a figure against signoff's values.csv
 AFTER_US     = 15.0                        # of the start-up wave shown past the ramp
+BEFORE_US    = 0.5                         # of the wake wave shown before the release
 DPI          = 100
 SIZE         = (7.0, 3.6)
 LAYOUT_WIDTH = 1400
 MOST_BYTES   = 150_000
 COLOURS      = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
+NET_COLOURS  = {"vbn": "tab:blue", "vbp": "tab:orange", "vbnc": "tab:green", "vbno": "tab:red",
+                "vbpc": "tab:purple", "vbpo": "tab:brown"}
 HEADER       = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -258,6 +263,68 @@ def startup_figure(runs: Path, values: dict):
     return figure
 
 
+def wake_figure(runs: Path, values: dict):
+    """The held nets over the hold, and every output after the release at the slowest point."""
+    corner, hold, temp = WAKE
+    settings = {"pd_us": hold, "temp": temp}
+    folder = point_folder(runs, "wake", corner, settings)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PlotError(f"{log} is missing")
+    try:
+        figures = dict(line.split(" = ") for line in wake_post.wake(folder) if not line.startswith("*"))
+        start, end, release = wake_post.read_edges(log.read_text())
+        times, waves, nets = wake_post.read_waves(folder / "wake.txt")
+        references = {name: settle_post.printed(log.read_text(), f"ref_{name}_ua") for name in OUTPUTS}
+    except sweep_post.PostError as error:
+        raise PlotError(f"{folder}: {error}") from None
+    wake, settle = float(figures["wake_us"]), float(figures["settle_us"])
+    agree(wake, value_at(values, "pd_wake", corner, settings), "pd_wake")
+    agree(settle, value_at(values, "pd_resettle", corner, settings), "pd_resettle")
+    window = times[-1] - release
+
+    figure, (held, outputs) = _two_panels(f"Wake after {hold:g} us of power-down, {corner}, {temp} C, "
+                                          "outputs at 0.6 V")
+
+    # held nets over the whole run
+    times = np.asarray(times)
+    for net in wake_post.NETS:
+        held.plot(times, nets[net], color=NET_COLOURS[net], linewidth=1, label=net.upper())
+    for edge in (start, release):
+        held.axvline(edge, color="black", linestyle="--", linewidth=0.8)
+    held.set_title(f"Held nets, PD at VDD from {start:g} to {end:g} us", fontsize=9)
+    held.set_xlabel("Time (us)", fontsize=8)
+    held.set_ylabel("Voltage (V)", fontsize=8)
+    held.legend(fontsize=7, ncol=3, loc="best", frameon=False)
+
+    # outputs against their working points after the release
+    after = times - release
+    shown = after >= -BEFORE_US
+    for name in OUTPUTS:
+        colour = "tab:blue" if name in SINKS else "tab:orange"
+        kind = "sinks" if name in SINKS else "sources"
+        share = 100 * np.asarray(waves[name]) / references[name]
+        outputs.plot(after[shown], share[shown], color=colour, linewidth=1,
+                     label=kind if name in ("isnk1", "isrc1") else None)
+    for band, style in ((wake_post.WAKE_BAND, "--"), (wake_post.SETTLE_BAND, ":")):
+        for sign in (-1, 1):
+            outputs.axhline(100 * (1 + sign * band), color="grey", linestyle=style, linewidth=0.8,
+                            label=f"{100 * band:.0f} % band" if sign < 0 else None)
+    outputs.axvline(wake, color="tab:red", linestyle="--", linewidth=0.8, label=f"within 10 %, {wake:.2f} us")
+    if settle < window - wake_post.SLACK:
+        outputs.axvline(settle, color="tab:red", linestyle=":", linewidth=0.8, label=f"within 2 %, {settle:.2f} us")
+    else:
+        outputs.plot([], [], color="tab:red", linestyle=":", linewidth=0.8,
+                     label=f"not within 2 % in the {window:.0f} us window")
+    outputs.set_xlim(-BEFORE_US, window)
+    outputs.set_ylim(0, 200)
+    outputs.set_title("Outputs after the release", fontsize=9)
+    outputs.set_xlabel("Time from the release of PD (us)", fontsize=8)
+    outputs.set_ylabel("Share of the working point (%)", fontsize=8)
+    _legend(outputs)
+    return figure
+
+
 def mc_samples(runs: Path, samples: int) -> dict:
     """Each output's current in every mismatch sample; the folder must hold exactly samples of them."""
     folder = Path(runs) / "spec" / "mc"
@@ -330,7 +397,8 @@ def save(figure, path: Path) -> Path:
     return path
 
 
-def write_all(tt: Path, op: Path, start: Path, mc: Path, gds: Path, out: Path, samples: int = SAMPLES) -> list:
+def write_all(tt: Path, op: Path, start: Path, mc: Path, wake: Path, gds: Path, out: Path,
+              samples: int = SAMPLES) -> list:
     """Every plot of the datasheet; nothing is written unless every input reads."""
     out = Path(out)
     if not out.is_dir():
@@ -341,6 +409,7 @@ def write_all(tt: Path, op: Path, start: Path, mc: Path, gds: Path, out: Path, s
         "compliance.png": compliance_figure(tt),
         "startup.png":    startup_figure(start, read_values(start)),
         "mc.png":         mc_figure(mc, read_values(mc), samples),
+        "wake.png":       wake_figure(wake, read_values(wake)),
         "gm_rs.png":      gm_rs_figure(read_values(op)),
     }
     written = [save(figure, out / name) for name, figure in figures.items()]
@@ -362,12 +431,13 @@ def main(argv=None) -> int:
     parser.add_argument("--op", required=True, help="op at every corner")
     parser.add_argument("--startup", required=True, help="startup at ff_wcs, 125 C, 1 us ramp")
     parser.add_argument("--mc", required=True, help="mc with --samples")
+    parser.add_argument("--wake", required=True, help="wake at ss_wcs, 125 C, 1000 us of power-down")
     parser.add_argument("--gds", required=True, help="built cgm_bias GDS")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        written = write_all(Path(args.tt), Path(args.op), Path(args.startup), Path(args.mc),
+        written = write_all(Path(args.tt), Path(args.op), Path(args.startup), Path(args.mc), Path(args.wake),
                             Path(args.gds), Path(args.out), args.samples)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -11,12 +11,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import settle_post  # noqa: E402
+import wake_post    # noqa: E402
 from ribstrand.views.plots import CORNERS, OUTPUTS, TEMPS  # noqa: E402
 
 RELEASE  = 1.0            # us
 WINDOW   = 60.0           # us
 SETTLE   = 2.5            # us of the rise's time constant
 SEED     = 16
+
+# wake run: PD rises at 1 us, falls over 1 ns after 1000 us of hold, 5 us window
+PD_START   = 1.0
+PD_END     = 1001.001
+PD_RELEASE = 1001.002
+PD_WINDOW  = 5.0
+WAKE_ERROR = 0.5          # of the working point, at the release
+WAKE_TAU   = 0.4          # us
+NET_LEVELS = {"vbn": 0.28, "vbp": 0.74, "vbnc": 0.50, "vbno": 0.30, "vbpc": 0.60, "vbpo": 0.76}
 
 
 def _table(path: Path, names: list, rows) -> Path:
@@ -109,4 +119,42 @@ def write_mc(runs: Path, samples: int = 300) -> Path:
         (folder / "run.log").write_text("".join(f"{name}_ua = {float(draws[name][k])!r}\n" for name in OUTPUTS))
     _values(runs, [[f"mismatch_{name[1:]}", f"tt, sigma/mean of {samples} samples",
                     float(np.std(draws[name], ddof=1) / np.mean(draws[name])), "", "layout"] for name in OUTPUTS])
+    return runs
+
+
+def wake_folder(runs: Path) -> Path:
+    return runs / "spec" / "wake" / "ss_wcs_pd_us_1000_temp_125"
+
+
+def write_wake(runs: Path, slow: str = None, slower: float = 2.0) -> Path:
+    """Every output off over the hold and back as 1 - a exp(-t / tau), slow at slower times tau; the
+    held nets drifting over the hold; values.csv holding the wake and settle times of wake_post."""
+    folder = wake_folder(runs)
+    folder.mkdir(parents=True, exist_ok=True)
+    reference = current(125)
+    times = np.concatenate([np.arange(0.0, PD_END, 0.5), [PD_START + 0.001, PD_END, PD_RELEASE],
+                            PD_RELEASE + np.arange(0.005, PD_WINDOW + 1e-9, 0.005)])
+    times = np.unique(np.round(times, 6))
+    after = times - PD_RELEASE
+    held = (times > PD_START) & (times < PD_RELEASE)
+    waves = {}
+    for k, name in enumerate(OUTPUTS):
+        tau = slower * WAKE_TAU if name == slow else WAKE_TAU
+        level = reference * (1 + 0.001 * k)
+        back = level * (1 - WAKE_ERROR * np.exp(-np.clip(after, 0, None) / tau))
+        waves[name] = np.where(times <= PD_START, level, np.where(held, 0.0, back))
+    drift = np.clip((times - PD_START) / (PD_END - PD_START), 0, 1)
+    nets = {net: level + 0.2 * drift * (1 if k % 2 else -1) for k, (net, level) in enumerate(NET_LEVELS.items())}
+    _table(folder / "wake.txt", ["time"] + OUTPUTS + wake_post.NETS,
+           [[t * 1e-6] + [waves[n][i] for n in OUTPUTS] + [nets[n][i] for n in wake_post.NETS]
+            for i, t in enumerate(times)])
+    log = [f"ref_{name}_ua = {reference * (1 + 0.001 * k):.6g}" for k, name in enumerate(OUTPUTS)]
+    log += [f"pd_start_us = {PD_START}", f"pd_end_us = {PD_END}", f"release_us = {PD_RELEASE}",
+            f"window_us = {PD_WINDOW}"]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+    figures = dict(line.split(" = ") for line in wake_post.wake(folder) if not line.startswith("*"))
+    where = "ss_wcs pd_us=1000 temp=125"
+    _values(runs, [["pd_wake", where, float(figures["wake_us"]), "us", "layout"],
+                   ["pd_resettle", where, float(figures["settle_us"]), "us", "layout"]])
     return runs
