@@ -121,53 +121,53 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
      - 125 C
    * - snk_i0
      - uA
-     - 7.064
-     - 9.754
-     - 15.39
+     - 7.108
+     - 9.799
+     - 15.47
    * - snk_kvdd
      - 1/V
-     - 0.009904
-     - 0.01028
-     - 0.02565
+     - 0.009359
+     - 0.0106
+     - 0.02497
    * - snk_kout
      - 1/V
-     - 0.008417
-     - 0.006972
-     - -0.0007214
+     - 0.008398
+     - 0.007346
+     - 0.003881
    * - snk_knee
      - mV
-     - 72.1
-     - 99.3
-     - 154.9
+     - 66.7
+     - 91.8
+     - 142.9
    * - src_i0
      - uA
-     - 7.855
-     - 10.17
-     - 15.13
+     - 7.647
+     - 9.886
+     - 14.71
    * - src_kvdd
      - 1/V
-     - 0.01747
-     - 0.01923
-     - 0.06428
+     - 0.01667
+     - 0.01932
+     - 0.05259
    * - src_kout
      - 1/V
-     - 0.0007228
-     - 0.0005107
-     - 0.001227
+     - 0.0008173
+     - 0.000583
+     - 0.001089
    * - src_knee
      - mV
-     - 56.3
-     - 71.6
-     - 97.9
+     - 56
+     - 71.2
+     - 97.2
    * - iq
      - uA
-     - 24.02
-     - 30.71
-     - 44.09
+     - 24
+     - 30.64
+     - 43.97
    * - settle_on
      - V
      - 0.725
-     - 0.6
+     - 0.575
      - 0.45
    * - settle_width
      - V
@@ -177,13 +177,13 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
    * - settle_tau
      - us
      - 1.6
-     - 1.8
+     - 1.9
      - 2.3
 
 The re-settling modes are fitted to the wake run at 27 C alone and serve at every
 temperature. For each kind, the mean error of its four outputs against their working
 points is taken from 25 ns to 5 us after the release. The first 25 ns are left out, since
-the switches' charge injection drives the outputs up to 380 % off there for a few
+the switches' charge injection drives the outputs up to 2,022 % off there for a few
 nanoseconds. The fit tries every set of four time constants from 31 values spaced evenly
 on a log scale from 0.05 to 4 us, any two of them at least three steps apart, and solves the
 amplitudes of each set by linear least squares. The modes are the following, as the same
@@ -198,31 +198,32 @@ command prints them.
      - Sources, a
      - Sources, tau
    * - 1
-     - 6.253 %
+     - 2.255 %
      - 0.05 us
-     - -36.666 %
+     - -47.145 %
      - 0.1201 us
    * - 2
-     - -5.339 %
-     - 0.0775 us
-     - 85.553 %
+     - -22.299 %
+     - 0.2493 us
+     - 113.643 %
      - 0.2154 us
    * - 3
-     - -21.188 %
-     - 0.2885 us
-     - -69.392 %
+     - 14.397 %
+     - 0.5989 us
+     - -111.174 %
      - 0.3339 us
    * - 4
-     - 13.900 %
-     - 0.5989 us
-     - 20.441 %
-     - 0.6931 us
+     - -1.985 %
+     - 0.9283 us
+     - 45.763 %
+     - 0.5175 us
 
-The sum of the source modes starts at -0.06 % at the release, rises to 4.3 % after 0.14 us
-and stays between 2.1 and 2.3 % from 0.5 to 1.0 us before it decays, as the cell's sources
-do. The sinks start at -6.4 %, cross their working point after 0.25 us and peak at 2.5 %
-after 0.64 us. Since the sources stay just above 2 % for half a microsecond, their settle
-time hangs on a small part of their error, and the fit must follow that stretch closely.
+The sum of the source modes starts at 1.1 % at the release, rises to 6.5 % after 0.13 us
+and falls slowly from 2.4 % at 0.75 us to 2.1 % at 1.0 us, leaving the 2 % band after
+1.12 us, as the cell's sources do. The sinks start at -7.6 %, cross their working point
+after 0.26 us and peak at 2.2 % after 0.62 us. Since the sources stay just above 2 % for
+about half a microsecond, their settle time hangs on a small part of their error, and the
+fit must follow that stretch closely.
 
 5 Use in ngspice
 ================
@@ -270,7 +271,7 @@ The model's two times are also read off the sum of the fitted modes without ngsp
 simulated times must match them within 0.01 us.
 
 The model carries the mean of each kind's four outputs, so most of its error is the
-spread of the cell's outputs, which differ by up to 0.72 % between ISNK1 and ISNK4. The
+spread of the cell's outputs, which differ by up to 0.37 % between ISRC1 and ISRC4. The
 worst errors are the following, as ``python -m pytest -s tests/test_va_model.py`` printed
 them on 2026-12-26 with the fitted values of section 4.
 
@@ -281,29 +282,29 @@ them on 2026-12-26 with the fitted values of section 4.
      - Worst error
      - Where
    * - op, extracted, 3 temperatures
-     - 0.419 %
-     - ISNK4 at -40 C, 7.064 against 7.094 uA
+     - 0.218 %
+     - ISRC4 at 125 C
    * - supply, extracted, 3 temperatures
-     - 0.493 %
+     - 0.367 %
      - ISRC1 at 125 C and 1.08 V
    * - compliance, extracted, 3 temperatures
-     - 0.887 %
-     - ISNK4 at 125 C and 0.35 V
+     - 0.257 %
+     - ISRC4 at 125 C and 0.85 V
    * - op, extracted in the test, 27 C
-     - 0.417 %
-     - ISNK4, 9.754 against 9.794 uA
+     - 0.200 %
+     - ISRC4
    * - op, extracted in the test, 85 C
-     - 0.371 %
-     - ISNK4
+     - 0.231 %
+     - ISRC4
    * - supply, extracted in the test, 27 C
-     - 0.418 %
-     - ISNK4 at 1.08 V
+     - 0.201 %
+     - ISRC4 at 1.32 V
    * - settle time, 1 us ramp
-     - 0.31 us
-     - 4.81 against 4.50 us at 125 C
+     - 0.25 us
+     - 4.81 against 4.56 us at 125 C
    * - settle time, 10 us ramp
-     - 0.49 us
-     - 0.49 against 0 us at -40 C
+     - 0.50 us
+     - 0.50 against 0 us at 27 C
    * - output in power-down, PD at VDD and at 0.601 V
      - 0 uA
      - every output
@@ -312,15 +313,16 @@ them on 2026-12-26 with the fitted values of section 4.
      - 0 against 0.019 us
    * - settle_us, 10 us of power-down, 27 C
      - 0.006 us
-     - 1.233 against 1.239 us
+     - 1.116 against 1.110 us
 
-The tolerance of 1 % catches a model whose sinks and sources are swapped, which is 196 to
-205 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
-off, and the test holds both. The sinks' and the sources' currents differ by 4.3 % at
-27 C, against 11.2 % at -40 C and 1.7 % at 125 C, so a model with the two kinds' currents
-exchanged is 3.9 to 4.6 % off at 27 C, as the test holds too. A model whose outputs stay on
-in power-down, the fault tests/faults/va_pd_ignored.patch, fails the power-down check, and so
-does a model with every mode's time constant doubled, whose re-settling is twice as slow.
+The tolerance of 1 % catches a model whose sinks and sources are swapped, which drives each
+pin the other way and is more than 190 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
+off, and the test holds both. The sources' mean current lies 7.6 % above the sinks' at
+-40 C, 0.9 % above at 27 C and 4.9 % below at 125 C, so a model with the two kinds' currents
+exchanged is judged at -40 C, where the test finds every output at least 6.92 % off. A model
+whose outputs stay on in power-down, the fault tests/faults/va_pd_ignored.patch, fails the
+power-down check, and so does a model with every mode's time constant doubled, whose
+re-settling is twice as slow.
 
 7 Limits
 ========

@@ -154,13 +154,19 @@ def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
     assert error == pytest.approx(100 * abs(factor - 1), abs=1.0)
 
 
-# The two kinds differ by only 4.3 % at 27 C, so each is 3.9 to 4.6 % off.
+# The two kinds differ by 0.9 % at 27 C but by 7.6 % at -40 C, so the exchange is judged
+# at -40 C with every term of each kind's current swapped.
 def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
-    model = op_of(osdi, tmp_path, 27.0, overrides={"snk_i0": FITTED["src_i0"], "src_i0": FITTED["snk_i0"]})
-    found = vafit.errors("op", "27", model, points["op"]["27"])
+    swapped = {}
+    for term in ("i0", "i0_t1", "i0_t2"):
+        swapped[f"snk_{term}"] = FITTED[f"src_{term}"]
+        swapped[f"src_{term}"] = FITTED[f"snk_{term}"]
+    model = op_of(osdi, tmp_path, -40.0, overrides=swapped)
+    found = vafit.errors("op", "-40", model, points["op"]["-40"])
     with pytest.raises(vafit.FitError, match="past 1.0 %"):
         vafit.held(found)
-    assert min(error for error, _ in found) > 2.0
+    print(f"\nexchanged kinds at -40 C, least error {min(error for error, _ in found):.2f} %")
+    assert min(error for error, _ in found) > 5.0
 
 
 # ------------------------------------------------------------------------------
