@@ -66,12 +66,14 @@ views: layouts
 PLOTS ?= doc/plots
 
 # The datasheet's runs on the extracted cgm_bias, outside CI. The Monte Carlo run of 300
-# samples takes the longest. The wake run is the slowest point of pd_wake and pd_resettle.
+# samples takes the longest. The wake run is the slowest point of pd_wake and pd_resettle,
+# which miss there, so its exit of 1 is taken only when it measured pd_resettle.
 plot-runs: netlists layouts
 	signoff sim $(CONFIG) op supply compliance startup --corner tt -j 2 --out $(BUILD)/ds_tt
 	signoff sim $(CONFIG) op -j 2 --out $(BUILD)/ds_op
 	signoff sim $(CONFIG) startup --corner ff_wcs --at ramp_us=1 --at temp=125 -j 1 --out $(BUILD)/ds_start
-	signoff sim $(CONFIG) wake --corner ss_wcs --at pd_us=1000 --at temp=125 -j 1 --out $(BUILD)/ds_wake
+	signoff sim $(CONFIG) wake --corner ss_wcs --at pd_us=1000 --at temp=125 -j 1 --out $(BUILD)/ds_wake \
+	    || grep -Eq '^pd_resettle,[^,]*,[0-9.]+,' $(BUILD)/ds_wake/spec/values.csv
 	signoff sim $(CONFIG) mc --samples 300 -j 2 --out $(BUILD)/ds_mc
 
 # The plots of doc/datasheet.rst, written from the runs of plot-runs into doc/plots.

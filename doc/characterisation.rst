@@ -20,7 +20,9 @@ shortened from segments of 8.9u to 8.65u for the wiring resistance of the extrac
 (section 9.4). Every run of sections 3 to 8, and the schematic and C-only runs of section
 9, had Rs at 8.9u, and the runs on the netlist extracted with wiring resistance and
 capacitance have it at 8.65u. Section 11 is a run on the schematic netlist of the cell with
-PD, with Rs at 8.65u.
+PD, with Rs at 8.65u. Section 12 is the power-down on the netlist extracted with wiring
+resistance and capacitance. Sections 8 to 10 were run before the power-down switches were
+added, and the datasheet gives the cell's figures with them.
 
 2 Sizes in use
 ==============
@@ -1194,7 +1196,7 @@ goes as C V / I, spreads about three times more on cgm_bias than on a plain resi
 The drift of a held net over the long hold and the re-settling after the short one are
 each compared with a hand figure. ``.venv/bin/python benches/pd_hand.py`` ran them on
 2026-12-26 at tt and 27 C on the schematic netlist cells/cgm_bias.spice, with two ngspice
-runs at a time of one thread each. It made five runs in 21 s: the wake bench with pd_us at
+runs at a time of one thread each. It made five runs in 23 s: the wake bench with pd_us at
 10 and at 1000, benches/pd_hand.sp at the levels that end each hold, and
 benches/pd_hand_loop.sp at the working point. tests/test_pd_hand.py makes the same run and
 fails when a hand figure and its measured figure differ by more than a factor of 1.4
@@ -1205,8 +1207,8 @@ figures of this section are on the schematic, none on an extracted netlist.
 -----------------------------
 
 The droop of every held net grows from the 10 us hold to the 1000 us hold. The growth is
--45.63 mV on VBN, 82.99 mV on VBP, -41.78 mV on VBNC, -29.00 mV on VBNO, 14.72 mV on VBPC
-and 55.44 mV on VBPO. VBP grows most, so it is the net of the check. Its droop is the
+-46.13 mV on VBN, 83.33 mV on VBP, -43.01 mV on VBNC, -9.06 mV on VBNO, 36.60 mV on VBPC
+and 55.66 mV on VBPO. VBP grows most, so it is the net of the check. Its droop is the
 step at the entry and the leakage over the hold together, so the difference of the two
 droops keeps the leakage alone, over 990 us.
 
@@ -1225,38 +1227,38 @@ figures at the two ends of the drift are the following.
      - End of the 10 us hold
      - End of the 1000 us hold
    * - VBP
-     - 0.780414 V
-     - 0.863404 V
+     - 0.781907 V
+     - 0.865234 V
    * - Leakage into VBP
-     - 0.869308 nA
-     - 0.270111 nA
+     - 0.858107 nA
+     - 0.266288 nA
    * - Capacitance of VBP
-     - 7.95686 pF
-     - 5.47206 pF
+     - 7.94011 pF
+     - 5.37844 pF
 
-The leakage falls to a third and the capacitance by 31 % over the drift, so the hand
-figure takes the mean of each at the two ends. The mean current of 0.5697 nA over 990 us on
-the mean capacitance of 6.7145 pF gives 84.00 mV, against the measured drift of 82.99 mV
-(129.843 mV after 1000 us less 46.853 mV after 10 us), a ratio of 1.012. The figures of the
-start alone would give 108.2 mV, and the mean current on the start's capacitance 70.9 mV,
-so the choice of mean moves the hand figure by up to 30 %, within the check's factor of
+The leakage falls to a third and the capacitance by 32 % over the drift, so the hand
+figure takes the mean of each at the two ends. The mean current of 0.5622 nA over 990 us on
+the mean capacitance of 6.6593 pF gives 83.58 mV, against the measured drift of 83.33 mV
+(131.549 mV after 1000 us less 48.222 mV after 10 us), a ratio of 1.003. The figures of the
+start alone would give 107.0 mV, and the mean current on the start's capacitance 70.1 mV,
+so the choice of mean moves the hand figure by up to 28 %, within the check's factor of
 1.4.
 
 11.3 Re-settling after the short hold
 -------------------------------------
 
-After the 10 us hold, settle_us is 0.858 us, and ISNK1 is the slowest output. All four
+After the 10 us hold, settle_us is 0.844 us, and ISNK1 is the slowest output. All four
 sinks move alike on the schematic, and ISNK1 is the first of them. Its error stays above
-the 2 % band from 0.5 us until 0.858 us after the release, with its largest value of
-2.26 % at 0.631 us, so the error is still turning over from that peak and is not an
+the 2 % band from 0.5 us until 0.844 us after the release, with its largest value of
+2.25 % at 0.621 us, so the error is still turning over from that peak and is not an
 exponential there. The fit therefore runs over the decade of the tail that follows the
-entry into the 2 % band, from 0.858 us to 2.545 us, where the error stays within 0.2 %.
-A least-squares fit of the error's logarithm gives a time constant of 0.7154 us.
+entry into the 2 % band, from 0.844 us to 2.446 us, where the error stays within 0.2 %.
+A least-squares fit of the error's logarithm gives a time constant of 0.6791 us.
 
 A sink's current is set by VBNO and VBNC alone, so the net that dominates the tail is the
 one of the two whose deviation from its working point, times a best constant, explains
-the sink's error over the fitted tail. VBNO leaves 0.44 % of the error unexplained and
-VBNC 11.5 %, so the tail is VBNO's. benches/pd_hand_loop.sp drives an AC current into VBNO
+the sink's error over the fitted tail. VBNO leaves 0.45 % of the error unexplained and
+VBNC 13.0 %, so the tail is VBNO's. benches/pd_hand_loop.sp drives an AC current into VBNO
 at the working point, with PD at VSS and every other node free, and reads its admittance
 at 1 kHz, whose real part is the conductance that restores the net. The figures are the
 following.
@@ -1267,26 +1269,286 @@ following.
    * - Figure
      - Value
    * - Capacitance of VBNO
-     - 21.0296 pF
+     - 20.5646 pF
    * - Conductance of VBNO, from the admittance
-     - 28.8002 uS
+     - 29.7476 uS
    * - gm of the sink reference's two bottom devices, by device probe
-     - 31.2702 uS
+     - 31.388 uS
    * - C / g, from the admittance
-     - 0.7302 us
+     - 0.6913 us
    * - C / gm, from the probe
-     - 0.6725 us
+     - 0.6552 us
    * - Time constant fitted to the tail of ISNK1
-     - 0.7154 us
+     - 0.6791 us
 
-The hand time constant C / g is 1.021 times the fitted one, and C / gm 0.940 times. The
+The hand time constant C / g is 1.018 times the fitted one, and C / gm 0.965 times. The
 tail is the slowest mode of the legs' loop, in which VBNO is coupled to the other bias
-nets, so its time constant need not equal VBNO's own C / g, and the 2 % between them is
-not split further by any run here. The admittance's conductance lies 8 % below the gm of
+nets, so its time constant need not equal VBNO's own C / g, and the 1.8 % between them is
+not split further by any run here. The admittance's conductance lies 5 % below the gm of
 the diode devices, as the rest of the cell also answers a change of VBNO. No run here
-splits those 8 % either.
+splits those 5 % either.
 
-After the 1000 us hold the same run read wake_us 1.454 us and settle_us 3.114 us, with
-ISRC1 the slowest output. Both lie past pd_wake's 1.0 us and pd_resettle's 3.0 us on the
-schematic at tt and 27 C. This section checks the drift and the time constant and does
-not judge those rows.
+After the 1000 us hold the same run read wake_us 1.341 us and settle_us 2.948 us, with
+ISRC1 the slowest output. On the schematic at tt and 27 C, wake_us lies past pd_wake's
+1.0 us and settle_us within pd_resettle's 3.0 us. This section checks the drift and the
+time constant and does not judge those rows.
+
+12 Power-down
+=============
+
+12.1 Circuit
+------------
+
+PD at VDD powers the cell down, and PD at VSS lets it run. A stacked inverter of two
+1.4u x 0.13u devices in series on each side draws PDB, its complement, inside the cell. In
+power-down every current path of the core, the start-up leg, the three legs and the copies
+is opened, while the pMOS sources stay on VDD and the gates of the six bias nets VBN, VBP,
+VBNO, VBPO, VBNC and VBPC are left floating on their own capacitance. Opening a path at
+the drain or cascode side, rather than at the pMOS sources, keeps the step coupled into
+the held gates small at the entry and at the release, as the study of the design review's
+finding R17 asked.
+
+Each switch is a stack of two equal devices in series with their gates tied, drawn by the
+cascode primitive in one diffusion and placed inside a ring with the other switches of its
+kind. The switches are the following, with the width and length of each of the two devices
+of a stack and its number of fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Kind
+     - Each device
+     - Opens
+   * - core_switch, two
+     - nMOS, on at PDB
+     - 64u x 0.13u, 4 fingers
+     - the drains ND1 and ND2 of MN1 and MN2 from the sources C1S and C2S of their cascodes
+   * - mirror_switch, two
+     - pMOS, on at PD low
+     - 128u x 0.13u, 8 fingers
+     - the drains PD3 and PD4 of MP3 and MP4 from the sources M3S and M4S of their cascodes
+   * - rs_switch
+     - nMOS
+     - 160u x 0.13u, 10 fingers
+     - the foot RSB of Rs from VSS
+   * - r_star_switch
+     - pMOS
+     - 1.4u x 0.5u, 1 finger
+     - R* from VDD
+   * - startup_clamp
+     - nMOS, on at PD
+     - 1.4u x 0.13u, 1 finger
+     - none; it pulls SU to VSS, which holds S3 off
+   * - leg_gate_n and leg_gate_p, three pairs
+     - transmission gates
+     - 16u x 0.13u nMOS and 32u x 0.13u pMOS, 2 fingers
+     - the pMOS copy's drain PCD from VBNC, the sink leg from VBNC, and the source leg from
+       VBPC
+   * - sink_switch
+     - nMOS
+     - 96u x 0.13u, 6 fingers
+     - the shared source SKS of the sink bank and of the nMOS copy from VSS
+   * - reference_switch
+     - pMOS
+     - 8u x 0.13u, 2 fingers
+     - the source bank's reference drain SQR from VBPO
+   * - source_gate_n and source_gate_p, four pairs
+     - transmission gates
+     - 8u x 0.13u nMOS and 16u x 0.13u pMOS, 2 fingers
+     - each source output's drain SQ1 to SQ4 from its pin ISRC1 to ISRC4
+
+The sinks have no switch at their pins. Their bank's sources stand on SKS, so that the
+sink switch stacks with every off sink and its leakage in power-down falls with the stack
+effect, while a sink's own stack holds no extra device in normal operation. The core
+switches sit between each core device and its cascode, so that opening them leaves MN1's
+diode connection through its cascode open, and the mirror switches do the same for MP3.
+Rs is let go of VSS, so that NS floats rather than collapsing the source of MN2. With Rs
+freed and both core branches open, no current reaches VBN or VBP, and both bank references
+and the two self-biased wide-swing legs are cut by the reference switch and the leg gates.
+The source leg resistor was shortened from 68u to 63u, so that MP3 and MP4 keep 50 mV above
+vdsat at ff and -40 C with the switches' drops added.
+
+12.2 Benches
+------------
+
+The pd bench holds the sinks at 0.95 V and the sources at 0.25 V, enters power-down from
+the working point by a PD edge at 1 us and reads iq_ua and iout_max_ua 50 us later. The
+specification's pd bench is an operating point with PD at VDD, but a plain operating point
+did not converge at the cold ss corners, where the held nets float and only femtoamps reach
+them, with rshunt or a small gmin. ngspice's fallbacks ended at states that drew
+microamps into the gates fed by PD. The transient reaches the power-down state from the
+working point, as a user's cell does, and its figures at 50 us include the leakage that
+has settled by then.
+
+The wake bench finds the working point from its own .op with PD at VSS, raises PD over
+1 ns at 1 us, holds it for pd_us, and releases it over 1 ns. It prints wake_us and
+settle_us, the times after the release after which every output stays within 10 % and
+within 2 % of its working point, and the droop of each of the six bias nets over the hold.
+Its window runs 5 us past the release. The step is held to 10 ns around each edge by grid
+breakpoints and grows to 500 ns in the hold, so the 1 ms hold costs little.
+
+12.3 Rows on the extracted netlist
+----------------------------------
+
+The rows of the power-down were judged by ``make signoff``, which ran ``signoff run
+signoff/ribstrand.toml`` on 2026-12-26 after ``make netlists layouts lef`` on the netlist
+extracted with wiring resistance and capacitance, the sign-off run of this section. The pd
+bench made 63 runs, seven corners at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, in 589 s
+of CPU time with at most 30 s a run. The wake bench made 42 runs, seven corners at -40, 27
+and 125 C with holds of 10 and 1000 us, in 2,017 s of CPU time with at most 73 s a run. The
+spec check took 2,327 s in all, while other runs shared the machine. The worst figures are
+the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Hold
+     - Worst figure
+     - Where
+     - Points met
+   * - pd_supply
+     - at most 1 uA
+     -
+     - 0.5774 uA
+     - ff_wcs, 125 C, 1.32 V
+     - 63 of 63
+   * - pd_leak
+     - at most 0.1 uA
+     -
+     - 0.0770 uA
+     - ff_bcs, 125 C, 1.2 V
+     - 63 of 63
+   * - pd_wake
+     - at most 1.0 us
+     - 10 us
+     - 1.064 us
+     - ss_bcs, 125 C
+     - 20 of 21
+   * - pd_wake
+     - at most 1.0 us
+     - 1000 us
+     - 3.788 us
+     - ss_wcs, 125 C
+     - 4 of 21
+   * - pd_resettle
+     - at most 3.0 us
+     - 10 us
+     - 3.639 us
+     - ff_wcs, 125 C
+     - 20 of 21
+   * - pd_resettle
+     - at most 3.0 us
+     - 1000 us
+     - 5 us, the window, not within 2 %
+     - ss_wcs and ff_wcs, 125 C
+     - 6 of 21
+
+pd_supply and pd_leak are met at every point. pd_wake and pd_resettle are missed. After the
+10 us hold each misses at one point, both at 125 C, and at tt and 27 C the cell is within
+10 % 0.019 us after the release and within 2 % after 1.110 us. After the 1000 us hold
+pd_wake is met only at ss_wcs and ss_bcs at -40 and 27 C, and pd_resettle only there, at tt
+and 27 C and at sf and -40 C. The same run met every row of the first release with PD held
+at VSS. The following table gives the droop of each held net over the hold, the change from
+the entry to the release, at four points of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - tt, 27 C, 10 us
+     - tt, 27 C, 1000 us
+     - tt, 125 C, 1000 us
+     - ss_wcs, 125 C, 1000 us
+   * - VBN
+     - -13.7 mV
+     - -64.4 mV
+     - 184.1 mV
+     - 416.9 mV
+   * - VBP
+     - 42.4 mV
+     - 128.6 mV
+     - 351.2 mV
+     - 489.0 mV
+   * - VBNC
+     - 36.6 mV
+     - -8.2 mV
+     - 305.9 mV
+     - 382.1 mV
+   * - VBNO
+     - 380.3 mV
+     - 368.2 mV
+     - 242.5 mV
+     - 275.8 mV
+   * - VBPC
+     - 105.0 mV
+     - 141.7 mV
+     - 14.3 mV
+     - 80.2 mV
+   * - VBPO
+     - 34.2 mV
+     - 84.9 mV
+     - 331.7 mV
+     - 351.6 mV
+
+VBNO rises early in every hold, at tt and 27 C by 0.26 V within 0.1 us and 0.34 V within
+1 us of the entry. The likely cause, found by reasoning and not by a run that prints SKS, is
+that SKS floats up once the sink switch opens and the sinks' gates follow their shared
+source. VBNO returns at the release, and the sinks wake within 0.02 us at tt and 27 C. The droops of
+the other nets grow with the hold and with temperature. At ss_wcs and 125 C VBP passes 1.15 V
+94 us after the entry and 1.19 V after 151 us, in the datasheet wake run, so that after 1 ms the
+cell restarts from a state that no longer holds its working point.
+
+
+12.4 Attempts on pd_wake and pd_resettle
+----------------------------------------
+
+The power-down was built in three recorded attempts, each run at the seven corners, at -40,
+27 and 125 C, and after both holds. The first two were studies on the schematic, with decks
+kept outside the repository, and the third is the design of section 12.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Form
+     - Result
+   * - 1
+     - The form of finding R17: the diode connections of MN1 and MP3 opened, the leg
+       resistors and bank references cut, the outputs cut at their pins and the currents cut
+       at the drain side, with ideal switches of 100 ohm on and 1 pS off
+     - At tt and 27 C after 10 us the sinks settled in 2.43 us and the sources in 2.89 us. At
+       ff_bcs and 125 C after 1 ms they took 3.91 and 4.37 us. The cut collapsed NS and the
+       cascodes' channels, which stepped VBN by -72 mV and VBNC by -261 mV, and the copy-leg
+       loop took about 2 us to recover. A two-phase release, the cuts closing 100 ns before
+       the other switches, gave 2.49 and 2.93 us at tt and 27 C, no better.
+   * - 2
+     - Stacked switches between each bottom device and its cascode in every stack, per
+       finger in the banks, and Rs let go of VSS, so that no channel under a held gate
+       collapses
+     - After 10 us pd_wake and pd_resettle were met at all 21 points, with 0.24 us and 2.62 us
+       at worst. After 1 ms the wake took up to 5.0 us, and the outputs were not within 2 %
+       in the 8 us window at ss_wcs and sf and 125 C. The per-finger switches leaked 139 to
+       192 nA a sink at ff and 125 C and 1.32 V, against pd_leak's 0.1 uA, and a third gate in
+       every bank finger has no room for its poly bar, so the form was set aside.
+   * - 3
+     - The design of section 12.1, with the banks' switches outside the stacks, on the
+       netlist extracted with wiring resistance and capacitance
+     - pd_supply and pd_leak met, pd_wake and pd_resettle met after 10 us at 20 of 21 points
+       and missed after 1 ms, as in section 12.3
+
+Gate tunnelling alone sets a floor under the droop. A separate run on a 10u x 10u device
+with source, drain and bulk at the rail, at tt, drew 0.49 pA/um2 through an nMOS gate at
+0.3 V and 9.9 pA/um2 at 0.6 V at 27 C, and 1.3 and 19.6 pA/um2 at 125 C, and 2.0 and
+3.4 pA/um2 through a pMOS gate at 0.5 V. On the gate's own capacitance of about 12.2 fF/um2
+that moves a held gate by 0.04 to 1.6 mV/us, tens to hundreds of millivolts over 1 ms, and
+a larger gate leaks in proportion to its larger capacitance, so sizing does not change the
+rate. The 2 % band of a sink in weak inversion is about 0.7 mV of gate voltage, n UT ln 1.02.
+Holding the nets within that band over 1 ms would take an added hold capacitance some
+hundreds of times the gates' own, or a refresh of the core, whose 21 to 51 uA leave a duty
+of at most 2 to 5 % within pd_supply's 1 uA and need a timer that runs in power-down. None
+of those was built. By this analysis and the three attempts, pd_wake and pd_resettle after
+the 1 ms hold are out of reach of a held-net power-down on these devices, and the two rows
+stay in signoff/pending, printed unmet with the figures above.

@@ -22,9 +22,10 @@ These runs were C-only. The extracted netlist of that time held wiring capacitan
 wiring resistance, and Rs was 8 segments of 2.5u x 8.9u. The project now extracts the cell
 with wiring resistance and capacitance, and Rs is 8.65u a segment (cgm_bias
 characterisation, section 9.4). The crossings have not been run again with wiring
-resistance, so every figure of this page is of the C-only netlist with Rs at 8.9u. The op
+resistance or with the power-down switches of the cell in use, so every figure of this page
+is of the C-only netlist with Rs at 8.9u and no power-down. The op
 bench's figures at every crossing are among the 63 points of the datasheet corners run
-with wiring resistance (cgm_bias datasheet, sections 6 and 11), and no restart, compliance
+with wiring resistance (cgm_bias datasheet, sections 6 and 12), and no restart, compliance
 or startup run at a supply end has been made with wiring resistance.
 
 2 Results

@@ -17,11 +17,12 @@ fix of each, and the test or run of this project meant to cover it. The primitiv
 checks, the sizing code, the schematic and layout of cgm_bias, all of its benches and the ring
 study are built, every bench has run in full on the netlist extracted with wiring resistance and
 capacitance, and the specification's rows are judged there by ``signoff run``. The crossing runs
-are recorded in cgm_bias crossing runs. The power-down, ring_osc and relax_osc are not built yet,
-so the findings of the next-release round are not yet covered, and section 6 says by what they will
-be. Figures of sections 2 to 5 are those of the sizes in use, with Rs at 8.65u, from the extracted
-set and the extracted 300 with wiring resistance and capacitance of cgm_bias characterisation,
-section 9, made on 2026-12-25, unless a figure is named as one of the schematic or of the netlist
+are recorded in cgm_bias crossing runs. The power-down of cgm_bias is built and judged on the
+extracted netlist, so R13 and R17 are covered, while ring_osc and relax_osc are not built yet,
+and section 6 says by what R14 to R16 will be covered. Figures of sections 2 to 5 are those of
+the sizes before the power-down switches, with Rs at 8.65u, from the extracted set and the
+extracted 300 with wiring resistance and capacitance of cgm_bias characterisation, section 9,
+made on 2026-12-25, unless a figure is named as one of the schematic or of the netlist
 with wiring capacitance only, both of which had Rs at 8.9u.
 
 2 Findings
@@ -260,8 +261,10 @@ following.
 ====================
 
 The next-release round read the plan's power-down, ring oscillator, relaxation oscillator,
-their primitives, extraction and budgets. Its findings, and the rows and runs that are to cover
-them once their parts are built, are the following. None of them is covered yet.
+their primitives, extraction and budgets. Its findings, and the rows and runs that cover them
+or are to cover them once their parts are built, are the following. R13 and R17 are covered by
+the sign-off run of 2026-12-26 (cgm_bias characterisation, section 12), and the others are not
+covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +283,10 @@ them once their parts are built, are the following. None of them is covered yet.
      - Every path that discharges one of the six bias nets is opened, the legs included, and the
        wake bench prints each net's droop.
      - pd_resettle at 10 us and 1 ms of power-down, and the droops that the wake bench prints.
-       Not yet covered, since cgm_bias has no power-down yet.
+       Every path named in the finding is opened by a switch, and after the 10 us hold VBNC
+       has moved by 36.6 mV at tt and 27 C and by at most 135.2 mV, at sf and 125 C, over the
+       21 points of the sign-off run (cgm_bias characterisation, section 12.3). pd_resettle is met after 10 us at 20 of 21 points and
+       missed after 1 ms at 15, and stays in signoff/pending, printed unmet.
    * - R14, a single-stage comparator breaks relax_temp
      - high
      - A pMOS pair with a mirror load and an inverter, tail and ramp on a constant-gm current,
@@ -319,5 +325,9 @@ them once their parts are built, are the following. None of them is covered yet.
      - The rows pd_wake, 10 % within 1.0 us, and pd_resettle, 2 % within 3.0 us, after both
        sleeps, with the pMOS sources kept on VDD and the currents cut at the drain or cascode
        side.
-     - pd_wake and pd_resettle at 10 us and 1 ms, and the printed droops. Not yet covered, since
-       cgm_bias has no power-down yet.
+     - pd_wake and pd_resettle at 10 us and 1 ms, and the printed droops. The pMOS sources stay
+       on VDD and every cut is at the drain or cascode side. After 10 us pd_wake and
+       pd_resettle are each met at 20 of 21 points, and after 1 ms pd_wake is met at 4 and
+       pd_resettle at 6, since leakage moves the held nets by up to 489 mV at ss_wcs and
+       125 C. Three recorded attempts are in cgm_bias characterisation, section 12.4, and
+       both rows stay in signoff/pending, printed unmet.

@@ -183,7 +183,7 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
 The re-settling modes are fitted to the wake run at 27 C alone and serve at every
 temperature. For each kind, the mean error of its four outputs against their working
 points is taken from 25 ns to 5 us after the release. The first 25 ns are left out, since
-the switches' charge injection drives the outputs up to 2,022 % off there for a few
+the switches' charge injection drives the outputs up to 2,149 % off there for a few
 nanoseconds. The fit tries every set of four time constants from 31 values spaced evenly
 on a log scale from 0.05 to 4 us, any two of them at least three steps apart, and solves the
 amplitudes of each set by linear least squares. The modes are the following, as the same

@@ -21,6 +21,9 @@ the following.
      - gm Rs of MN1 over the seven corners and three temperatures
    * - startup.png
      - the outputs after a 1 us ramp of VDD at ff_wcs and 125 C
+   * - wake.png
+     - the held nets over 1000 us of power-down and the outputs after the release, at ss_wcs
+       and 125 C
    * - mc.png
      - a histogram of each output over 300 mismatch samples at tt and 27 C
    * - layout.png

@@ -68,8 +68,9 @@ by PyPI, so no substitute is used.
 The bias cell `cgm_bias` is laid out whole from instances of the primitives' cells, each in
 its own ring, and routed on Metal3 channels and Metal4 drops. `signoff run` checks it in DRC
 and LVS, extracts it, and judges the specification's rows on the extracted netlist with its
-op, supply, compliance, mc, startup and restart benches at every corner, temperature and ramp.
-doc/characterisation.rst records its floorplan, area and extracted figures.
+op, supply, compliance, mc, startup, restart, pd and wake benches at every corner, temperature,
+ramp and hold. doc/characterisation.rst records its floorplan, area and extracted figures, and
+its section 12 the power-down.
 
 The other cells are the primitives' test cells, signed off in DRC, LVS and extraction.
 
@@ -84,6 +85,7 @@ The other cells are the primitives' test cells, signed off in DRC, LVS and extra
 | cascode_narrow | a stack at the least finger that the generator accepts, 1.4u x 0.13u |
 | cascode_apart | a stack with unequal levels, a 6u x 2u nMOS in two fingers under a 2u x 0.5u cascode, side by side, with the middle node out as port X, inside its p+ ring |
 | bank | a pMOS output bank of 3u fingers ordered D 1 1 2 2 R R 2 2 1 1 D, two outputs split about their reference, inside its n+ ring |
+| switch | a power-down switch, two 8u x 0.13u nMOS in two fingers each in series in one diffusion with their gates tied, inside its p+ ring |
 
 The cascode, rarray and nring cells take their sizes from the first sizes of
 ribstrand/sizing.py. The common-centroid test cell keeps the plan's 120 um2 unit.
