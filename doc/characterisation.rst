@@ -1366,8 +1366,9 @@ diode connection through its cascode open, and the mirror switches do the same f
 Rs is let go of VSS, so that NS floats rather than collapsing the source of MN2. With Rs
 freed and both core branches open, no current reaches VBN or VBP, and both bank references
 and the two self-biased wide-swing legs are cut by the reference switch and the leg gates.
-The source leg resistor was shortened from 68u to 63u, so that MP3 and MP4 keep 50 mV above
-vdsat at ff and -40 C with the switches' drops added.
+The source leg resistor is 63u long, against 68u before the switches, which keeps MP3 and MP4
+50 mV above vdsat at ff and -40 C with the leg gates in the legs while the supply row stays
+met.
 
 12.2 Benches
 ------------
@@ -1395,8 +1396,9 @@ The rows of the power-down were judged by ``make signoff``, which ran ``signoff 
 signoff/ribstrand.toml`` on 2026-12-26 after ``make netlists layouts lef`` on the netlist
 extracted with wiring resistance and capacitance, the sign-off run of this section. The pd
 bench made 63 runs, seven corners at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, in 589 s
-of CPU time with at most 30 s a run. The wake bench made 42 runs, seven corners at -40, 27
-and 125 C with holds of 10 and 1000 us, in 2,017 s of CPU time with at most 73 s a run. The
+of CPU time and 593 s of wall time, with at most 30 s a run. The wake bench made 42 runs,
+seven corners at -40, 27 and 125 C with holds of 10 and 1000 us, in 2,017 s of CPU time and
+516 s of wall time, with at most 73 s a run. The times are those of the runs' files, and the
 spec check took 2,327 s in all, while other runs shared the machine. The worst figures are
 the following.
 
