@@ -113,12 +113,18 @@ def test_startup_run_twice_fails(runs, tmp_path):
         plots.startup_figure(start, plots.read_values(start))
 
 
-def test_startup_at_another_ramp_fails(runs, tmp_path):
-    start = _copy(runs["startup"], tmp_path)
-    folder = plot_cases.startup_folder(start)
-    folder.rename(folder.parent / "ff_wcs_ramp_us_10_temp_125")
-    with pytest.raises(plots.PlotError, match="holds 0 runs"):
-        plots.startup_figure(start, plots.read_values(start))
+@pytest.mark.parametrize("bench, find, moved, draw, says", [
+    ("startup", plot_cases.startup_folder, "ff_wcs_ramp_us_10_temp_125", plots.startup_figure,
+     "holds 0 runs at ff_wcs ramp_us=1 temp=125"),
+    ("wake",    plot_cases.wake_folder,    "ss_wcs_pd_us_10_temp_125",   plots.wake_figure,
+     "holds 0 runs at ss_wcs pd_us=1000 temp=125"),
+])
+def test_run_at_another_point_fails(runs, tmp_path, bench, find, moved, draw, says):
+    copy = _copy(runs[bench], tmp_path)
+    folder = find(copy)
+    folder.rename(folder.parent / moved)
+    with pytest.raises(plots.PlotError, match=says):
+        draw(copy, plots.read_values(copy))
 
 
 def _wake_lines(figure, starts: str) -> list:
@@ -173,14 +179,6 @@ def test_wake_other_than_signoffs_fails(runs, tmp_path):
     lines[2] = ",".join(fields)
     path.write_text("".join(lines))
     with pytest.raises(plots.PlotError, match="pd_resettle"):
-        plots.wake_figure(wake, plots.read_values(wake))
-
-
-def test_wake_at_another_hold_fails(runs, tmp_path):
-    wake = _copy(runs["wake"], tmp_path)
-    folder = plot_cases.wake_folder(wake)
-    folder.rename(folder.parent / "ss_wcs_pd_us_10_temp_125")
-    with pytest.raises(plots.PlotError, match="holds 0 runs at ss_wcs pd_us=1000 temp=125"):
         plots.wake_figure(wake, plots.read_values(wake))
 
 
