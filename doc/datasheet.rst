@@ -447,8 +447,8 @@ point.
 
 The slowest release is plotted below, from the datasheet wake run, which reads the same
 times as the sign-off run at ss_wcs, 125 C and 1000 us. On the left are the held nets over the
-hold, and on the right the outputs after the release, each kind as the mean of its four
-outputs relative to its working point.
+hold, and on the right each of the eight outputs after the release relative to its working
+point, on a scale that ends at 200 %.
 
 .. image:: plots/wake.png
    :width: 100%
