@@ -437,7 +437,7 @@ bank (a pMOS bank D 1 1 2 2 R R 2 2 1 1 D) hold both drawings in CI.
 -------------
 
 ribstrand/layout/cgm_bias.py places every part of the cell as an instance of a cell drawn
-by the primitives' generators, named part_ and the part's name, each inside its own guard
+by the primitives' generators, named ``part_`` and the part's name, each inside its own guard
 ring. The cell generator places no PCell itself. Three rows of nMOS parts stand above the
 VSS rail, the sink bank at the bottom, the core cascodes, the three start-up stacks and the
 nMOS copy above it, and the core pair MN1:MN2 with Rs on top. The three leg
