@@ -1541,6 +1541,53 @@ kept outside the repository, and the third is the design of section 12.1.
      - pd_supply and pd_leak met, pd_wake and pd_resettle met after 10 us at 20 of 21 points
        and missed after 1 ms, as in section 12.3
 
+A further run on 2026-12-26 asked how much of the drift the switches' own leakage makes. It
+replaced every power-down switch of the schematic netlist, the inverter aside, with an ngspice
+voltage-controlled switch of 100 ohm on and 1e15 ohm off, so that the switches leak nothing
+and only the cell's own devices leak into the held nets, and ran the wake bench at six
+points with the deck kept outside the repository. Its figures beside the schematic with the
+drawn switches are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Drawn switches, wake and settle
+     - Ideal switches, wake and settle
+     - Ideal switches, droop of VBN and VBP
+   * - tt, 27 C, 1000 us
+     - 1.34 and 2.95 us
+     - 2.04 and 3.47 us
+     - -34.8 and 101.3 mV
+   * - tt, 125 C, 1000 us
+     - 3.21 and 4.63 us
+     - 2.52 and 3.89 us
+     - 338.9 and 440.5 mV
+   * - ss_wcs, 125 C, 1000 us
+     - 3.55 us and never within 2 %
+     - 1.79 and 2.83 us
+     - 475.8 and 487.6 mV
+   * - ff_wcs, 125 C, 1000 us
+     - 3.31 and 4.81 us
+     - 3.10 and 4.69 us
+     - 231.4 and 343.1 mV
+   * - ff_wcs, 125 C, 10 us
+     - 0.71 and 3.33 us
+     - 0.50 and 2.28 us
+     - 3.3 and 77.6 mV
+   * - ss_bcs, 125 C, 10 us
+     - 1.21 and 2.65 us
+     - 1.28 and 2.79 us
+     - -2.3 and 93.2 mV
+
+Without any leakage of the switches, VBN and VBP still move by 231 to 488 mV over 1 ms at
+125 C, and after 1 ms the cell misses pd_wake at all four points run and pd_resettle at three
+of them, so the drift of the long hold is the cell's own and not the switches'. At tt and
+27 C the ideal switches are slower than the drawn ones, whose leakage there partly offsets
+that of the cell. After 10 us at ff_wcs and 125 C the ideal
+switches meet pd_resettle where the drawn ones miss it, so there the switches' leakage is
+the difference.
+
 Gate tunnelling alone sets a floor under the droop. A separate run on a 10u x 10u device
 with source, drain and bulk at the rail, at tt, drew 0.49 pA/um2 through an nMOS gate at
 0.3 V and 9.9 pA/um2 at 0.6 V at 27 C, and 1.3 and 19.6 pA/um2 at 125 C, and 2.0 and
@@ -1551,6 +1598,6 @@ rate. The 2 % band of a sink in weak inversion is about 0.7 mV of gate voltage, 
 Holding the nets within that band over 1 ms would take an added hold capacitance some
 hundreds of times the gates' own, or a refresh of the core, whose 21 to 51 uA leave a duty
 of at most 2 to 5 % within pd_supply's 1 uA and need a timer that runs in power-down. None
-of those was built. By this analysis and the three attempts, pd_wake and pd_resettle after
+of those was built. By this analysis, the three attempts and the run with ideal switches, pd_wake and pd_resettle after
 the 1 ms hold are out of reach of a held-net power-down on these devices, and the two rows
 stay in signoff/pending, printed unmet with the figures above.

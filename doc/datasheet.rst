@@ -640,8 +640,9 @@ The cell misses the following rows and cases, each listed with its reason.
      - Over a 1 ms hold, gate tunnelling and the leakage of the off switches move the held
        nets by tens to hundreds of millivolts, and the 2 % band of a weak-inversion sink is
        about 0.7 mV of gate voltage. Gate leakage grows with the gate's area as its
-       capacitance does, so larger devices do not slow the drift. Three recorded attempts,
-       in cgm_bias characterisation, section 12, did not meet the rows after 1 ms. After
+       capacitance does, so larger devices do not slow the drift, and with ideal switches in
+       place of the drawn ones VBN and VBP still moved by up to 488 mV. Three recorded
+       attempts, in cgm_bias characterisation, section 12, did not meet the rows after 1 ms. After
        10 us each row misses at one point of 21, at 125 C.
    * - area, stretch row
      - 86,787 um2 against 20,000 um2, from the sign-off run
