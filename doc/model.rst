@@ -257,8 +257,10 @@ benches/supply.sp do, and in benches/compliance.sp and benches/startup.sp themse
 compares every output at every point with the extracted cell's points at -40, 27 and
 125 C. It also builds the layout in its own folder, extracts ``cgm_bias`` from it with
 wiring resistance and capacitance by ``signoff extract`` with the sign-off configuration,
-and runs the op bench on that netlist at 27 and 85 C and the supply bench at 27 C to
-compare with as well, so that a model left behind by a change of the cell fails there.
+and runs the op bench on that netlist at 85 C with VDD at 1.08, 1.2 and 1.32 V to compare
+with as well, so that a model left behind by a change of the cell fails there. The sign-off
+runs its benches at -40, 27 and 125 C only, so these runs add a point between the fitted
+temperatures instead of repeating one of its own.
 Each output's current must lie within 1 % of the cell's at every point, and the settle
 time of the start-up bench within 1 us of the cell's.
 
@@ -290,15 +292,15 @@ them on 2026-12-26 with the fitted values of section 4.
    * - compliance, extracted, 3 temperatures
      - 0.257 %
      - ISRC4 at 125 C and 0.85 V
-   * - op, extracted in the test, 27 C
-     - 0.200 %
+   * - op, extracted in the test, 85 C, 1.08 V
+     - 0.337 %
      - ISRC4
-   * - op, extracted in the test, 85 C
+   * - op, extracted in the test, 85 C, 1.2 V
      - 0.231 %
      - ISRC4
-   * - supply, extracted in the test, 27 C
-     - 0.201 %
-     - ISRC4 at 1.32 V
+   * - op, extracted in the test, 85 C, 1.32 V
+     - 0.237 %
+     - ISRC1
    * - settle time, 1 us ramp
      - 0.25 us
      - 4.81 against 4.56 us at 125 C

@@ -19,7 +19,6 @@ BENCHES = ("op", "supply", "compliance")
 KEYS    = [f"{t:g}" for t in vafit.TEMPS]
 WAKE    = f"{vafit.WAKE_TEMP:g}"
 OP      = opcheck.ROOT / "benches" / "op.sp"
-SUPPLY  = opcheck.ROOT / "benches" / "supply.sp"
 CONFIG  = opcheck.ROOT / "signoff" / "ribstrand.toml"
 FAULTS  = opcheck.ROOT / "tests" / "faults"
 FITTED  = vafit.read_fit()
@@ -109,24 +108,30 @@ def extracted(built_gds, tmp_path_factory):
     return netlist
 
 
-# 85 C lies between the fitted temperatures, so it tries the second-order forms too.
-@pytest.mark.parametrize("temp", [27.0, 85.0])
-def test_model_holds_a_fresh_extraction_op(osdi, cell, extracted, tmp_path, temp):
-    log, _ = opcheck.run_bench(OP, "tt", temp, tmp_path / "cell", cell=extracted)
+# The sign-off runs the op and supply benches on the extracted cell at -40, 27 and 125 C only,
+# so the cell extracted here runs at 85 C. It lies between the fitted temperatures and tries
+# the second-order forms too, and the two supply ends try the slope that a supply sweep would.
+# This case replaces test_model_holds_a_fresh_extraction_op[27.0] and
+# test_model_holds_a_fresh_extraction_supply, which ran the sign-off's own op and supply points
+# at tt and 27 C. test_model_holds_the_cell[op-27] and [supply-27] keep the comparison at that
+# point, against the committed points of a signoff sim run.
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_model_holds_a_fresh_extraction_op(osdi, cell, extracted, tmp_path, vdd):
+    log, _ = opcheck.run_bench(OP, "tt", 85.0, tmp_path / "cell", vdd, cell=extracted)
     figures = opcheck.figures_of(log)
     theirs = {name: figures[f"{name}_ua"] for name in vafit.OUTPUTS}
-    model = vafit.run_model("op", temp, tmp_path / "model", cell, osdi)
-    error, where = vafit.held(vafit.errors("op", f"{temp:g}", model, theirs))
-    print(f"\nworst model error {error:.3g} % at {where}")
+    model = vafit.run_model("op", 85.0, tmp_path / "model", cell, osdi, vdd=vdd)
+    error, where = vafit.held(vafit.errors("op", "85", model, theirs))
+    print(f"\nworst model error {error:.3g} % at {where}, {vdd} V")
 
 
-def test_model_holds_a_fresh_extraction_supply(osdi, cell, extracted, tmp_path):
-    _, folder = opcheck.run_bench(SUPPLY, "tt", 27.0, tmp_path / "cell", cell=extracted)
-    table = vafit.sweep_post.read_table(folder / "supply.txt")
-    theirs = {"vdd": table["v-sweep"], **{name: table[name] for name in vafit.OUTPUTS}}
-    model = vafit.run_model("supply", 27.0, tmp_path / "model", cell, osdi)
-    error, where = vafit.held(vafit.errors("supply", "27", model, theirs))
-    print(f"\nworst model error {error:.3g} % at {where}")
+# At 27 C and VDD past the start-up's rise, the sinks scale by 1 + snk_kvdd0 (VDD - 1.2) alone,
+# so their ratio across the supply ends shows that the op deck ran at the VDD given.
+def test_model_at_the_supply_ends_by_hand(osdi, cell, tmp_path):
+    low, high = (vafit.run_model("op", 27.0, tmp_path / f"{vdd}", cell, osdi, vdd=vdd) for vdd in (1.08, 1.32))
+    slope = FITTED["snk_kvdd0"]
+    assert FITTED["settle_on0"] + FITTED["settle_width0"] < 1.08
+    assert high["isnk1"] / low["isnk1"] == pytest.approx((1 + 0.12 * slope) / (1 - 0.12 * slope), rel=1e-5)
 
 
 # ------------------------------------------------------------------------------

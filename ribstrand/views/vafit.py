@@ -495,7 +495,7 @@ def _bench_text(bench: str, changes: list) -> str:
 
 
 def run_model(bench: str, temp: float, folder: Path, cell: Path, osdi: Path, ramp: float = None,
-              pd_v: float = None) -> dict:
+              pd_v: float = None, vdd: float = VDD) -> dict:
     """One bench on the model: op and supply from decks here, the others the project's own.
 
     pd holds PD at VDD, or at pd_v when given; wake writes the deck's six bias-net columns as
@@ -515,7 +515,7 @@ def run_model(bench: str, temp: float, folder: Path, cell: Path, osdi: Path, ram
         deck = _deck(folder, "wake.sp", _bench_text("wake", [(r"^(let \w+\s*=\s*)v\(xdut\.\w+\)$", r"\g<1>0 * time")]))
     else:
         deck = ROOT / "benches" / f"{bench}.sp"
-    log, run = opcheck.run_bench(deck, "tt", temp, folder, control=load, params=params or None, cell=cell)
+    log, run = opcheck.run_bench(deck, "tt", temp, folder, vdd, control=load, params=params or None, cell=cell)
     if bench == "op":
         figures = opcheck.figures_of(log)
         return {name: figures[f"{name}_ua"] for name in OUTPUTS + ["iq"]}
