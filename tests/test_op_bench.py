@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -26,6 +27,9 @@ def log(values: dict) -> str:
 
 FLAT = {name: 10.0 for name in op_post.OUTPUTS}
 CLEAR = {name: 80.0 for name in op_post.MARGINS}
+
+# make unit runs six test workers, so the 42 points take two runs at a time on any machine.
+RUNS_AT_ONCE = 2
 
 
 # ------------------------------------------------------------------------------
@@ -203,14 +207,17 @@ def test_core_margin_replica_against_probe(core_point, device):
 
 @pytest.fixture(scope="module")
 def every_point(tmp_path_factory):
-    """The four core margins at every corner, temperature and supply end."""
+    """The four core margins at every corner, temperature and supply end, RUNS_AT_ONCE runs side by side."""
     folder = tmp_path_factory.mktemp("every_point")
-    found = {}
-    for corner in opcheck.CORNERS:
-        for temp in (-40.0, 27.0, 125.0):
-            for vdd in (1.08, 1.32):
-                figures = opcheck.run(corner, temp, folder / f"{corner}_{temp:g}_{vdd}", vdd)
-                found[(corner, temp, vdd)] = {name: figures[name] for name in op_post.MARGINS}
+    points = [(corner, temp, vdd) for corner in opcheck.CORNERS for temp in (-40.0, 27.0, 125.0) for vdd in (1.08, 1.32)]
+
+    def one(point):
+        corner, temp, vdd = point
+        figures = opcheck.run(corner, temp, folder / f"{corner}_{temp:g}_{vdd}", vdd)
+        return {name: figures[name] for name in op_post.MARGINS}
+
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        found = dict(zip(points, pool.map(one, points)))
     assert len(found) == 42
     return found
 

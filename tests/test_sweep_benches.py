@@ -20,6 +20,9 @@ import sweep_post  # noqa: E402
 SOURCE_LIMIT_PCT = 2.0
 POINTS = [(corner, temp) for corner in opcheck.CORNERS for temp in (-40.0, 27.0, 125.0)]
 
+# make unit runs six test workers, so the sweeps take two runs at a time on any machine.
+RUNS_AT_ONCE = 2
+
 
 def table(path: Path, names, rows):
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.8e}" for v in row) + "\n" for row in rows))
@@ -149,7 +152,7 @@ def test_compliance_figure_by_hand_from_the_raw_sweep(tmp_path):
 
 @pytest.fixture(scope="module")
 def source_spreads(tmp_path_factory):
-    """Source spread at every corner and temperature, the runs side by side on the machine's cores."""
+    """Source spread at every corner and temperature, RUNS_AT_ONCE runs side by side."""
     base = tmp_path_factory.mktemp("compliance")
 
     def one(point):
@@ -157,7 +160,7 @@ def source_spreads(tmp_path_factory):
         _, folder = opcheck.run_bench(ROOT / "benches" / "compliance.sp", corner, temp, base / f"{corner}_{temp:g}")
         return opcheck.figures_of("\n".join(sweep_post.compliance(folder)))["source_spread_pct"]
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         return dict(zip(POINTS, pool.map(one, POINTS)))
 
 
