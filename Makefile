@@ -15,7 +15,7 @@ BUILD         := build
 
 # ihp-hdl21 7.0.0 pins hdl21 7.0.0 and pydantic 2.6.4, so they live in this venv only.
 PACKAGES := ihp-hdl21==7.0.0 hdl21==7.0.0 klayout==0.30.14 numpy==2.4.6 pytest==9.2.0 psutil==7.2.2 \
-            matplotlib==3.11.2
+            matplotlib==3.11.2 pytest-xdist==3.8.0
 
 .PHONY: all venv netlists layouts lef cells views plot-runs plots checks check-placement check-rings check-lu-b check-wide-space unit signoff test clean clean-venv
 
@@ -117,8 +117,13 @@ check-wide-space: layouts
 
 checks: check-placement check-rings check-lu-b check-wide-space
 
+# Six test workers whatever the machine's cores, each taking whole files, so that the runs a
+# module shares are made once. Three fixtures that run two ngspice at a time take the last two
+# cores. numpy's OpenBLAS would start a thread a core in every worker, so it gets one.
+UNIT_WORKERS := 6
+
 unit: $(SETUP)
-	$(PY) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PY) -m pytest -q -n $(UNIT_WORKERS) --dist loadfile tests
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -53,7 +53,7 @@ The project needs the following tools on the machine. The venv holds its Python 
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS by Magic and netgen, extraction, the specification's rows and the faults |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, PCells (SG13_dev) and rule decks |
-| Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil, pytest and matplotlib |
+| Python 3.11 | the venv with ihp-hdl21 7.0.0, the PyPI klayout module, psutil, pytest, pytest-xdist and matplotlib |
 | ngspice, Magic, netgen, KLayout | called by `signoff` |
 | OpenVAF | compiles the Verilog-A model of cgm_bias for the unit tests |
 | xschem | netlists the symbol's testbench in the unit tests |
