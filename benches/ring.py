@@ -20,7 +20,9 @@ from ribstrand.spice import SimulationError, run_deck  # noqa: E402
 BENCHES = ROOT / "benches"
 LIMITS  = ROOT / "signoff" / "ribstrand.limits.toml"
 RING    = BENCHES / "ring.sp"
-FEEDS   = {"cgm": BENCHES / "ring_cgm.sp", "fixed": BENCHES / "ring_fixed.sp"}
+INPUT   = BENCHES / "ring_input.sp"
+CELL    = BENCHES / "ring_cgm.sp"
+FEEDS   = {"cgm": BENCHES / "ring_handoff.sp", "fixed": BENCHES / "ring_fixed.sp"}
 TEMPS   = (-40.0, 27.0, 125.0)
 TYPICAL = ("tt", 27.0)
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -29,7 +31,9 @@ STAGES   = 5
 PERIODS  = 10        # rising edges 3 to 13
 SETTLED  = 0.01      # greatest difference of the two halves' periods, relative
 SINK_V   = (0.35, 0.95)   # range of ISNK1, Ribstrand architecture section 2.4
+DIODE_V  = 0.001     # greatest difference of V(feed) at ISNK1 and in the ring run
 MEASURES = ("t_first", "t_middle", "t_last", "t_high", "t_low")
+UNSOLVED = r"(?im)simulation\(s\) aborted|timestep too small|iterations without convergence"
 
 
 class RingError(RuntimeError):
@@ -112,15 +116,24 @@ def corner_header(header: str, corner: Corner, temp: float) -> str:
     return header
 
 
-def deck_text(feed: str, header: str, corner: Corner, temp: float, ring: Path = RING) -> str:
-    """One run's deck; the cgm feed includes the cell from cells.spice one folder up."""
+def input_text(header: str, corner: Corner, temp: float) -> str:
+    """The hand-off operating point: cgm_bias from cells.spice one folder up, on the ring's input."""
+    return (f"* ring study, ISNK1 on the ring's input at {corner.name}, {temp:g} C\n"
+            + corner_header(header, corner, temp) + ".include ../cells.spice\n"
+            + CELL.read_text() + INPUT.read_text())
+
+
+def deck_text(feed: str, header: str, corner: Corner, temp: float, ring: Path = RING, feed_ua: float = None) -> str:
+    """One ring run's deck; the cgm feed is the current handed over from ISNK1, in uA."""
     if feed not in FEEDS:
         raise RingError(f"no feed {feed!r}")
     if not ring.is_file():
         raise RingError(f"the ring deck {ring} is missing")
-    cell = ".include ../cells.spice\n" if feed == "cgm" else ""
+    if (feed == "cgm") != (feed_ua is not None):
+        raise RingError(f"the {feed} feed takes {'a' if feed == 'cgm' else 'no'} handed current")
+    handed = f".param feed_ua = {feed_ua:.9g}\n" if feed == "cgm" else ""
     return (f"* ring study, {feed} feed at {corner.name}, {temp:g} C\n"
-            + corner_header(header, corner, temp) + cell
+            + corner_header(header, corner, temp) + handed
             + FEEDS[feed].read_text() + ring.read_text())
 
 
@@ -135,14 +148,34 @@ def printed(log: str, name: str) -> float:
     return float(found[0])
 
 
-def read_run(log: str, temp: float = None) -> Run:
-    """Feed current and frequency of one run's log; a ring that did not oscillate fails."""
-    if re.search(r"(?im)timestep too small|simulation\(s\) aborted|^\s*error", log):
-        raise RingError("ngspice stopped with an error")
+def check_temp(log: str, temp: float) -> None:
     if temp is not None:
         temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
         if not temps or any(abs(value - temp) > 0.01 for value in temps):
             raise RingError(f"the run was at {sorted(temps)} C, not {temp:g} C")
+
+
+def read_input(log: str, temp: float = None) -> tuple:
+    """ISNK1's current in uA and voltage from the hand-off operating point."""
+    if re.search(UNSOLVED, log):
+        raise RingError("the operating point of ISNK1 on the ring's input did not converge")
+    if re.search(r"(?im)^\s*error", log):
+        raise RingError("the operating point of ISNK1 on the ring's input stopped with an error")
+    try:
+        current, volts = printed(log, "feed_ua"), printed(log, "feed_v")
+    except RingError as error:
+        raise RingError(f"the operating point printed no current or voltage of ISNK1: {error}") from None
+    check_temp(log, temp)
+    if not current > 0:
+        raise RingError(f"ISNK1 carries {current} uA out of the ring's input, not a positive current")
+    return current, volts
+
+
+def read_run(log: str, temp: float = None) -> Run:
+    """Feed current and frequency of one run's log; a ring that did not oscillate fails."""
+    if re.search(r"(?im)timestep too small|simulation\(s\) aborted|^\s*error", log):
+        raise RingError("ngspice stopped with an error")
+    check_temp(log, temp)
     feed = printed(log, "feed_ua")
     if not feed > 0:
         raise RingError(f"the feed carries {feed} uA")
@@ -157,6 +190,16 @@ def read_run(log: str, temp: float = None) -> Run:
     if abs(early - late) > SETTLED * late:
         raise RingError(f"the period moved from {early:.5g} to {late:.5g} s, so the ring had not settled")
     return Run(feed, printed(log, "feed_v"), PERIODS / (last - first) / 1e6)
+
+
+def handed(run: Run, current: float, volts: float) -> Run:
+    """The ring run on the handed current, with ISNK1's own current and voltage."""
+    # The ring's diode on the handed current must sit where ISNK1 held it, or the ring ran
+    # on another input than ring_input.sp or on another current.
+    if abs(run.feed_v - volts) > DIODE_V:
+        raise RingError(f"the ring's diode sits at {run.feed_v:.6g} V on the handed current and ISNK1 at "
+                        f"{volts:.6g} V, so the ring did not run at ISNK1's operating point")
+    return Run(current, volts, run.f_mhz)
 
 
 # ------------------------------------------------------------------------------
@@ -216,6 +259,39 @@ def run_one(deck: Path, folder: Path, temp: float) -> Run:
         raise RingError(f"{folder}: {error}") from None
 
 
+def run_input(deck: Path, folder: Path, temp: float) -> tuple:
+    try:
+        log = run_deck(deck, folder)
+    except SimulationError as error:
+        text = (folder / "run.txt").read_text() if (folder / "run.txt").is_file() else ""
+        if re.search(UNSOLVED, text):
+            raise RingError(f"{folder}: the operating point of ISNK1 on the ring's input did not converge: "
+                            f"{error}") from None
+        raise RingError(str(error)) from None
+    try:
+        return read_input(log, temp)
+    except RingError as error:
+        raise RingError(f"{folder}: {error}") from None
+
+
+def run_point(folder: Path, feed: str, header: str, corner: Corner, temp: float, ring: Path = RING) -> Run:
+    """One point's ring; on the cgm feed the ring runs alone on ISNK1's handed current.
+
+    A joint transient of the ring and the rc-extracted cgm_bias costs 20 to 57 s, against a
+    few seconds for the operating point and the ring alone (Ribstrand architecture, section 16)."""
+    name = run_name(feed, corner.name, temp)
+    (folder / "decks").mkdir(parents=True, exist_ok=True)
+    current = volts = None
+    if feed == "cgm":
+        deck = folder / "decks" / f"{name}_input.sp"
+        deck.write_text(input_text(header, corner, temp))
+        current, volts = run_input(deck, folder / f"{name}_input", temp)
+    deck = folder / "decks" / f"{name}.sp"
+    deck.write_text(deck_text(feed, header, corner, temp, ring, current))
+    run = run_one(deck, folder / name, temp)
+    return handed(run, current, volts) if feed == "cgm" else run
+
+
 def study(folder: Path, header: str, netlist: str, points: list, ring: Path = RING) -> dict:
     """{(feed, corner, temp): Run} over points [(feed, Corner, temp)], run one after another.
 
@@ -225,11 +301,7 @@ def study(folder: Path, header: str, netlist: str, points: list, ring: Path = RI
     (folder / "cells.spice").write_text(netlist)
     results = {}
     for feed, corner, temp in points:
-        name = run_name(feed, corner.name, temp)
-        deck = folder / "decks" / f"{name}.sp"
-        deck.parent.mkdir(exist_ok=True)
-        deck.write_text(deck_text(feed, header, corner, temp, ring))
-        results[(feed, corner.name, temp)] = run_one(deck, folder / name, temp)
+        results[(feed, corner.name, temp)] = run_point(folder, feed, header, corner, temp, ring)
     return results
 
 
@@ -286,7 +358,8 @@ def main(argv: list = ()) -> int:
         print(f"ring: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    print(f"* {len(points)} runs, {time.monotonic() - start:.0f} s in this command")
+    runs = len(points) + sum(feed == "cgm" for feed, _, _ in points)
+    print(f"* {len(points)} points in {runs} runs, {time.monotonic() - start:.0f} s in this command")
     return 0
 
 

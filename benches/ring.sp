@@ -1,10 +1,10 @@
 * ring.sp  Five-stage current-starved ring, its mirrors and its frequency measures
 * ==============================================================================
-* benches/ring.py puts a feed (ring_cgm.sp or ring_fixed.sp) and one corner's
-* models ahead of this text. The feed pulls its current out of node feed, which
-* Vfeed joins to the ring's pMOS diode. The ring starts from the kick of .ic and
-* stops once every measure has its value, so the run's length is counted in
-* periods; 400 ns at 50 ps steps is only the bound.
+* benches/ring.py puts a feed (ring_handoff.sp or ring_fixed.sp) and one
+* corner's models ahead of this text. The feed pulls its current out of node
+* feed, which Vfeed joins to the ring's pMOS diode. The ring starts from the kick
+* of .ic and stops once every measure has its value, so the run's length is
+* counted in periods; 400 ns at 50 ps steps is only the bound.
 * ==============================================================================
 
 .param half = {vdd / 2}

@@ -57,6 +57,12 @@ def log(feed: float = 10.0, feed_v: float = 0.6, period: float = 8e-9, drift: fl
     return text + "\nngspice-45 done\n"
 
 
+def input_log(feed: str = "9.80659", feed_v: str = "0.610281", temp: float = 27.0) -> str:
+    """The hand-off operating point's log in ngspice's form."""
+    return (f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n"
+            f"No. of Data Rows : 1\nfeed_ua = {feed}\nfeed_v = {feed_v}\nngspice-45 done\n")
+
+
 # ------------------------------------------------------------------------------
 # Spread and gain
 # ------------------------------------------------------------------------------
@@ -169,6 +175,82 @@ def test_isnk1_just_either_side_of_its_range(volts, inside):
 
 
 # ------------------------------------------------------------------------------
+# Hand-off operating point
+# ------------------------------------------------------------------------------
+
+def test_input_gives_isnk1_current_and_voltage():
+    assert ring.read_input(input_log(), 27.0) == (9.80659, 0.610281)
+
+
+@pytest.mark.parametrize("feed, positive", [("0", False), ("-0", False), ("-9.8", False), ("1e-06", True)])
+def test_input_current_just_either_side_of_zero(feed, positive):
+    if positive:
+        assert ring.read_input(input_log(feed=feed))[0] == pytest.approx(1e-6)
+    else:
+        with pytest.raises(ring.RingError, match="not a positive current"):
+            ring.read_input(input_log(feed=feed))
+
+
+UNSOLVED_LOG = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                "op simulation(s) aborted\nError: RHS \"1e6 * i(vfeed)\" invalid\n")
+
+GARBLED_INPUT = {
+    "empty":             ("", "printed no current"),
+    "no_current":        (input_log().replace("feed_ua = 9.80659\n", ""), "printed no current"),
+    "no_voltage":        (input_log().replace("feed_v = 0.610281\n", ""), "printed no current"),
+    "current_blank":     (input_log(feed=""), "printed no current"),
+    "current_nan":       (input_log(feed="nan"), "printed no current"),
+    "printed_twice":     (input_log() + "feed_ua = 9.8\n", "printed no current"),
+    "aborted":           (UNSOLVED_LOG + input_log(feed="", feed_v=""), "did not converge"),
+    "too_many_steps":    ("doAnalyses: Too many iterations without convergence\n" + input_log(), "did not converge"),
+    "error_line":        (input_log() + "Error: unknown subckt: cgm_bias\n", "stopped with an error"),
+    "other_temperature": (input_log(temp=125.0), "not 27 C"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED_INPUT)
+def test_missing_or_garbled_input_fails(name):
+    text, message = GARBLED_INPUT[name]
+    with pytest.raises(ring.RingError, match=message):
+        ring.read_input(text, 27.0)
+
+
+@pytest.mark.parametrize("ring_v, agrees", [(0.6109, True), (0.6111, False), (0.5101, True), (0.5099, False)])
+def test_diodes_just_either_side_of_agreement(ring_v, agrees):
+    volts = 0.610 if ring_v > 0.6 else 0.511
+    run = ring.Run(9.80659, ring_v, 127.6)
+    if agrees:
+        assert ring.handed(run, 9.80659, volts) == ring.Run(9.80659, volts, 127.6)
+    else:
+        with pytest.raises(ring.RingError, match="did not run at ISNK1's operating point"):
+            ring.handed(run, 9.80659, volts)
+
+
+def test_handed_run_carries_isnk1_figures():
+    assert ring.handed(ring.Run(9.8066, 0.6103, 127.6), 9.80659, 0.610281) == ring.Run(9.80659, 0.610281, 127.6)
+
+
+def test_hand_off_deck_draws_the_current_out_of_feed():
+    text = ring.deck_text("cgm", header(), TT, 27.0, feed_ua=9.80659)
+    assert ".param feed_ua = 9.80659\n" in text
+    assert "Ifeed   feed   0      {feed_ua * 1e-6}" in text
+    assert ".include ../cells.spice" not in text and "Xdut" not in text
+
+
+@pytest.mark.parametrize("feed, current", [("cgm", None), ("fixed", 10.0)])
+def test_ring_deck_without_or_with_a_stray_current_fails(feed, current):
+    with pytest.raises(ring.RingError, match="handed current"):
+        ring.deck_text(feed, header(), TT, 27.0, feed_ua=current)
+
+
+def test_input_deck_holds_the_cell_its_feed_and_the_ring_input():
+    text = ring.input_text(header("ff", "bcs"), SS_WCS, -40.0)
+    assert ".temp -40\n" in text and "mos_ss\n" in text
+    assert text.index(".include ../cells.spice") < text.index("Xdut") < text.index("Xmpd")
+    assert "tran" not in text.split(".control")[1]
+
+
+# ------------------------------------------------------------------------------
 # Corners and headers
 # ------------------------------------------------------------------------------
 
@@ -206,9 +288,11 @@ def test_header_moved_to_the_run_corner():
 
 
 def test_header_of_every_command_gives_the_same_deck():
-    decks = {ring.deck_text("cgm", header(process, res, 27), SS_WCS, 125.0)
+    decks = {ring.deck_text("cgm", header(process, res, 27), SS_WCS, 125.0, feed_ua=9.8)
              for process, res in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))}
-    assert len(decks) == 1
+    inputs = {ring.input_text(header(process, res, 27), SS_WCS, 125.0)
+              for process, res in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))}
+    assert len(decks) == 1 and len(inputs) == 1
 
 
 @pytest.mark.parametrize("cut", [".temp 27\n", ".param vdd=1.2\n", "cornerRES.lib res_typ\n", "cornerMOSlv.lib mos_tt\n"])
@@ -233,7 +317,9 @@ def test_header_with_mismatch_models_fails():
 # ------------------------------------------------------------------------------
 
 class FakeRuns:
-    """Stands in for run_deck: writes each run's log, from a frequency by feed, corner and temperature."""
+    """Stands in for run_deck: writes each run's log, from a frequency by feed, corner and temperature.
+
+    The hand-off operating points give 10 uA at 0.6 V, as the ring runs' logs do."""
 
     def __init__(self, fail: str = ""):
         self.calls, self.fail = [], fail
@@ -251,7 +337,11 @@ class FakeRuns:
         if folder.name == self.fail:
             raise SimulationError(f"{deck.name} failed in {folder}: Error: no convergence")
         folder.mkdir(parents=True, exist_ok=True)
-        text = log(period=1e-6 / self.frequency(folder.name), temp=float(deck.read_text().split(".temp ")[1].split()[0]))
+        temp = float(deck.read_text().split(".temp ")[1].split()[0])
+        if folder.name.endswith("_input"):
+            text = input_log(feed="10.0", feed_v="0.6", temp=temp)
+        else:
+            text = log(period=1e-6 / self.frequency(folder.name), temp=temp)
         (folder / "run.txt").write_text(text)
         return text
 
@@ -263,15 +353,20 @@ def test_study_runs_every_point_in_its_own_folder(tmp_path, monkeypatch):
     fake = FakeRuns()
     monkeypatch.setattr(ring, "run_deck", fake)
     results = ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
-    assert sorted(fake.calls) == sorted(ring.run_name(f, c.name, t) for f, c, t in POINTS)
+    inputs = [ring.run_name(f, c.name, t) + "_input" for f, c, t in POINTS if f == "cgm"]
+    assert sorted(fake.calls) == sorted([ring.run_name(f, c.name, t) for f, c, t in POINTS] + inputs)
+    assert all(fake.calls.index(name) + 1 == fake.calls.index(name[:-len("_input")]) for name in inputs)
     assert results[("cgm", "ss_wcs", 125.0)].f_mhz == pytest.approx(FakeRuns.frequency("cgm_ss_wcs_125"), rel=1e-9)
     assert (tmp_path / "tt" / "cgm_ss_wcs_125" / "run.txt").is_file()
 
 
-def test_a_failed_run_fails_the_study(tmp_path, monkeypatch):
-    monkeypatch.setattr(ring, "run_deck", FakeRuns(fail="fixed_tt_27"))
+@pytest.mark.parametrize("fail", ["fixed_tt_27", "cgm_ss_wcs_125_input", "cgm_ss_wcs_125"])
+def test_a_failed_run_fails_the_study(tmp_path, monkeypatch, fail):
+    fake = FakeRuns(fail=fail)
+    monkeypatch.setattr(ring, "run_deck", fake)
     with pytest.raises(ring.RingError, match="no convergence"):
         ring.study(tmp_path / "tt", header(), "* cells\n", POINTS)
+    assert fake.calls[-1] == fail
 
 
 def command_environment(tmp_path, netlist_text: str = ".subckt cgm_bias VDD VSS\n.ends\n") -> dict:
@@ -302,6 +397,7 @@ def test_command_prints_every_frequency_both_spreads_and_the_gain(tmp_path, monk
     assert float(figures["spread_fixed"]) == pytest.approx(expected("fixed"), rel=1e-5)
     assert float(figures["spread_gain"]) == pytest.approx(expected("fixed") / expected("cgm"), rel=1e-5)
     assert "* cgm: fastest fs 125 C, slowest tt -40 C" in printed.getvalue()
+    assert "* 42 points in 63 runs" in printed.getvalue()
 
 
 @pytest.mark.parametrize("trouble", ["no_environment", "no_header", "no_cell"])
@@ -334,7 +430,7 @@ def test_deck_defaults_to_the_signoff_ring():
 def test_deck_takes_the_chosen_ring(tmp_path):
     chosen = tmp_path / "other.sp"
     chosen.write_text("* other ring\n.end\n")
-    text = ring.deck_text("cgm", header(), TT, 27.0, chosen)
+    text = ring.deck_text("cgm", header(), TT, 27.0, chosen, 9.8)
     assert text.endswith(ring.FEEDS["cgm"].read_text() + "* other ring\n.end\n")
     assert "ring_stage" not in text
 
@@ -351,8 +447,8 @@ def test_command_runs_the_chosen_ring(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     with redirect_stdout(io.StringIO()):
         assert ring.main(["--ring", str(GM_RING)]) == 0
-    decks = list((tmp_path / "tt" / "decks").glob("*.sp"))
-    assert len(decks) == 42 == len(fake.calls)
+    decks = [deck for deck in (tmp_path / "tt" / "decks").glob("*.sp") if not deck.stem.endswith("_input")]
+    assert len(decks) == 42 and len(fake.calls) == 63
     assert all("gm_stage" in deck.read_text() and "ring_stage" not in deck.read_text() for deck in decks)
 
 
@@ -377,12 +473,9 @@ def test_command_with_an_unknown_option_fails():
 # ------------------------------------------------------------------------------
 
 def run_ring(tmp_path, feed: str, cell: Path = None, deck_path: Path = ring.RING) -> ring.Run:
-    (tmp_path / "decks").mkdir()
     if cell:
         (tmp_path / "cells.spice").write_text(cell.read_text())
-    deck = tmp_path / "decks" / f"{feed}.sp"
-    deck.write_text(ring.deck_text(feed, header(), TT, 27.0, deck_path))
-    return ring.run_one(deck, tmp_path / feed, 27.0)
+    return ring.run_point(tmp_path, feed, header(), TT, 27.0, deck_path)
 
 
 # Load of a node at mid-swing, from the kit's PSP operating point at tt and 27 C (fF): the
@@ -413,8 +506,37 @@ def test_ring_on_a_starved_bias_does_not_oscillate_and_fails(tmp_path):
 
 
 def test_ring_on_a_dead_bias_fails(tmp_path):
-    with pytest.raises(ring.RingError, match="did not oscillate"):
+    with pytest.raises(ring.RingError, match="not a positive current"):
         run_ring(tmp_path, "cgm", CASES / "ring_dead_bias.spice")
+    assert not (tmp_path / "cgm_tt_27").exists()
+
+
+def test_ring_on_a_bias_without_operating_point_fails(tmp_path):
+    with pytest.raises(ring.RingError, match="did not converge"):
+        run_ring(tmp_path, "cgm", CASES / "ring_unsolved_bias.spice")
+    assert not (tmp_path / "cgm_tt_27").exists()
+
+
+def test_hand_off_against_the_joint_run_on_an_ideal_sink(tmp_path):
+    """On a sink of an ideal 10 uA the ring must run as it does beside the sink itself."""
+    handed = run_ring(tmp_path, "cgm", CASES / "ring_ideal_bias.spice")
+    deck = tmp_path / "decks" / "joint.sp"
+    deck.write_text("* joint run\n" + ring.corner_header(header(), TT, 27.0) + ".include ../cells.spice\n"
+                    + ring.CELL.read_text() + ring.RING.read_text())
+    joint = ring.run_one(deck, tmp_path / "joint", 27.0)
+    assert handed.feed_ua == joint.feed_ua == pytest.approx(10.0, rel=1e-5)
+    assert handed.feed_v == pytest.approx(joint.feed_v, abs=1e-5)
+    assert handed.f_mhz == pytest.approx(joint.f_mhz, rel=1e-4)
+
+
+def test_ring_deck_with_another_input_diode_fails(tmp_path):
+    other = tmp_path / "wide_diode.sp"
+    text = ring.RING.read_text()
+    line = "Xmpd    VBP    VBP    VDD    VDD    sg13_lv_pmos w=4u   l=1u    ng=1 m=1"
+    assert text.count(line) == 1
+    other.write_text(text.replace(line, line.replace("w=4u ", "w=8u ")))
+    with pytest.raises(ring.RingError, match="did not run at ISNK1's operating point"):
+        run_ring(tmp_path, "cgm", CASES / "ring_ideal_bias.spice", other)
 
 
 # Load of an output node of the C / gm ring at balance, from the kit's PSP operating point at
@@ -440,7 +562,7 @@ def test_gm_ring_against_hand_calculation(tmp_path):
     so the swing grows until it compresses the pair, which slows the ring: the run reads 26 %
     below the formula. 35 % holds that and still fails a factor of 2 in g or in C."""
     run = run_ring(tmp_path, "cgm", ROOT / "cells" / "cgm_bias.spice", GM_RING)
-    figures = printed_figures((tmp_path / "cgm" / "run.txt").read_text())
+    figures = printed_figures((tmp_path / "cgm_tt_27" / "run.txt").read_text())
     conductance = (figures["gm_load_us"] + figures["gds_load_us"] - figures["gm_cross_us"]
                    + figures["gds_cross_us"] + figures["gds_pair_us"]) * 1e-6
     hand = conductance / (2 * math.pi * GM_NODE_FF * 1e-15) / 1e6
@@ -452,5 +574,5 @@ def test_gm_ring_against_hand_calculation(tmp_path):
 
 
 def test_gm_ring_on_a_dead_bias_fails(tmp_path):
-    with pytest.raises(ring.RingError, match="did not oscillate|feed carries"):
+    with pytest.raises(ring.RingError, match="not a positive current"):
         run_ring(tmp_path, "cgm", CASES / "ring_dead_bias.spice", GM_RING)
