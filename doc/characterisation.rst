@@ -1187,6 +1187,199 @@ So the platform group's ring VCOs and timers would follow cgm_bias only if their
 set by C / gm of devices at MN1's current density. A current-starved inverter, whose delay
 goes as C V / I, spreads about three times more on cgm_bias than on a plain resistor.
 
+10.5 Hand-off form
+------------------
+
+A joint transient of the ring and the rc-extracted cgm_bias costs 23 to 56 CPU s a run, so
+the ring study now takes the hand-off form of Ribstrand architecture, section 16. At each
+corner and temperature, benches/ring_input.sp runs one operating point of the extracted
+cgm_bias with ISNK1 on the ring's pMOS diode through Vfeed, and prints ISNK1's current and
+voltage. The ring alone, benches/ring.sp, then runs on an ideal current of that value, which
+benches/ring_handoff.sp draws out of node feed as a bench stimulus. The resistor feed is
+unchanged. benches/ring.py still holds V(ISNK1) within 0.35 to 0.95 V. It fails a point
+whose operating point did not converge, printed no current or gave a current that is not
+positive, and a point where the ring's diode on the handed current sits more than 1 mV from
+ISNK1's voltage.
+
+Both forms were run on 2026-12-26 on the rc-extracted netlist of the cell with power-down.
+The joint runs come from ``signoff sim signoff/ribstrand.toml ring --corner tt -j 1 --out
+build/ring_joint`` with benches/ring.py of commit c4a1ba4, and the hand-off runs from the
+same command with ``--out build/ring_handoff`` in the hand-off form. Each made the 7 corners
+at -40, 27 and 125 C at 1.2 V. The ring's frequencies on cgm_bias are given in the
+following table, with the hand-off's difference from the joint run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Joint (MHz)
+     - Hand-off (MHz)
+     - Difference (%)
+   * - tt
+     - -40
+     - 91.977
+     - 92.046
+     - +0.076
+   * - tt
+     - 27
+     - 127.534
+     - 127.613
+     - +0.062
+   * - tt
+     - 125
+     - 197.436
+     - 197.492
+     - +0.028
+   * - ss_wcs
+     - -40
+     - 77.210
+     - 77.283
+     - +0.095
+   * - ss_wcs
+     - 27
+     - 106.630
+     - 106.715
+     - +0.080
+   * - ss_wcs
+     - 125
+     - 164.663
+     - 164.754
+     - +0.055
+   * - ff_bcs
+     - -40
+     - 105.901
+     - 105.994
+     - +0.088
+   * - ff_bcs
+     - 27
+     - 148.457
+     - 148.527
+     - +0.047
+   * - ff_bcs
+     - 125
+     - 231.921
+     - 231.913
+     - -0.003
+   * - ss_bcs
+     - -40
+     - 98.217
+     - 98.312
+     - +0.097
+   * - ss_bcs
+     - 27
+     - 135.703
+     - 135.823
+     - +0.088
+   * - ss_bcs
+     - 125
+     - 204.361
+     - 204.484
+     - +0.060
+   * - ff_wcs
+     - -40
+     - 80.717
+     - 80.804
+     - +0.108
+   * - ff_wcs
+     - 27
+     - 112.169
+     - 112.243
+     - +0.066
+   * - ff_wcs
+     - 125
+     - 176.288
+     - 176.291
+     - +0.002
+   * - sf
+     - -40
+     - 92.079
+     - 92.145
+     - +0.072
+   * - sf
+     - 27
+     - 127.214
+     - 127.294
+     - +0.063
+   * - sf
+     - 125
+     - 196.518
+     - 196.589
+     - +0.036
+   * - fs
+     - -40
+     - 91.744
+     - 91.817
+     - +0.079
+   * - fs
+     - 27
+     - 127.538
+     - 127.615
+     - +0.060
+   * - fs
+     - 125
+     - 197.484
+     - 197.521
+     - +0.019
+
+Every frequency agrees within 0.11 %, the worst being +0.108 % at ff_wcs and -40 C, inside
+the 0.5 % of Ribstrand architecture, section 16, so the ring study keeps the hand-off form.
+ISNK1's current is the same to six digits in both forms at all 21 points. The hand-off reads
+faster at 20 of the 21 points, by 0.07 to 0.11 % at -40 C and by at most 0.06 % at 125 C.
+The ideal source lacks ISNK1's output conductance and the capacitance of its output net on
+VBP, which is the likely cause. No run has traced it further.
+
+The spreads and the gain of both forms are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Joint
+     - Hand-off
+   * - spread_cgm
+     - 1.2131
+     - 1.2117
+   * - spread_fixed
+     - 0.4328
+     - 0.4328
+   * - spread_gain
+     - 0.3567
+     - 0.3571
+
+In both forms the ring on cgm_bias is slowest at ss_wcs and -40 C and fastest at ff_bcs and
+125 C. Its spread falls by 0.11 %, as the slowest point reads 0.095 % faster and the point
+at tt and 27 C 0.062 % faster, while the fastest point moves by 0.003 %. The resistor feed's
+21 runs are the same decks in both forms and gave the same figures to six digits.
+
+The CPU seconds are the user and system time of each ngspice process, which /usr/bin/time
+recorded around ngspice in both commands, and they are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Joint form
+     - Hand-off form
+   * - cgm_bias feed
+     - 820.2 s in 21 joint runs of 23.3 to 56.3 s
+     - 85.1 s in 21 operating points of 3.0 to 7.3 s, and 18.5 s in 21 ring runs of 0.55 to
+       1.29 s
+   * - Resistor feed
+     - 21.1 s in 21 runs
+     - 21.9 s in the same 21 runs
+   * - Whole command
+     - 872.0 s, 14.6 min of wall time
+     - 151.9 s, 2.6 min of wall time
+
+The cgm_bias feed costs 103.6 CPU s in the hand-off form against 820.2 s in the joint form,
+an eighth, and its longest run falls from 56.3 s to 7.3 s. The whole command also holds
+signoff's own extraction of cgm_bias and its set-up, 31 and 26 s. Other sign-off runs shared
+the machine during both commands, which may have raised every run's CPU seconds a little.
+tests/test_ring_bench.py holds the hand-off form to a joint run of the same ring on a
+stand-in ISNK1 of an ideal 10 uA within 0.01 %, and the two printed the same figures to six
+digits when the test was written.
+
 11 Hand checks of the power-down
 ================================
 
