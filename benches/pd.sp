@@ -15,6 +15,10 @@
 * ngspice's fallbacks ended at states that drew microamps into PD's gates.
 .option method=gear reltol=1e-4
 .param hold_us = 50
+
+* The largest step is 500 ns, which the hold reaches once only leakage settles, and
+* ngspice shortens its step at the corners of PD's edge. 200 ns and 500 ns gave the
+* same currents within 0.15 % at tt 27 C and at ff_wcs 125 C 1.32 V.
 .csparam hold  = {hold_us}
 
 * supply, PD and loads
@@ -40,7 +44,7 @@ Vsrc4   src4   0      {vsource}
 .control
 option numdgt=8
 let stop = (1 + hold) * 1e-6
-tran 10n $&stop 0 200n
+tran 10n $&stop 0 500n
 let last  = length(time) - 1
 let iq    = -1e6 * i(Vdd)[last]
 let ipd   = -1e6 * i(Vpd)[last]

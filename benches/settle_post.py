@@ -12,6 +12,7 @@ OUTPUTS   = [f"isnk{k}" for k in range(1, 5)] + [f"isrc{k}" for k in range(1, 5)
 SHARE     = 0.9          # of each output's working-point current
 MIN_AFTER = 50.0         # us of window after the release that a run must hold
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+STOPPED   = r"(?im)timestep too small|simulation\(s\) aborted"
 
 
 # ------------------------------------------------------------------------------
@@ -23,6 +24,14 @@ def printed(text: str, name: str) -> float:
     if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
         raise PostError(f"{name} printed {len(found)} times or not as a number")
     return float(found[0])
+
+
+def refuse_stopped(text: str) -> None:
+    """A transient that ngspice stopped short leaves a waveform that ends early; refuse it by its log."""
+    found = re.search(STOPPED, text)
+    if found:
+        line = next(line for line in text.splitlines() if found.group(0) in line)
+        raise PostError(f"ngspice stopped the run short: {line.strip()}")
 
 
 def read_waves(path: Path) -> tuple:
@@ -70,6 +79,7 @@ def settle(folder: Path, wave_file: str) -> list:
     if not log.is_file():
         raise PostError(f"{log} is missing")
     text = log.read_text()
+    refuse_stopped(text)
     release = printed(text, "release_us")
     times, waves = read_waves(folder / wave_file)
     settles = {name: settle_time(times, waves[name], printed(text, f"ref_{name}_ua"), release)

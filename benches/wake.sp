@@ -17,7 +17,7 @@
 .param pd_start_us = 1
 .param edge_ns     = 1
 .param grid_ns     = 10
-.param step_ns     = 500
+.param step_ns     = 1000
 
 .param pd_start    = {pd_start_us * 1u}
 .param edge        = {edge_ns * 1n}
@@ -56,10 +56,12 @@ Vsrc4   src4   0      {vout}
 .nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
 
 * time grids
-* The largest step is step_ns, so that the hold costs little. ngspice lands on
-* every corner of a PWL and shortens its step after each, so these idle sources
-* keep the step under grid_ns from 50 ns before the entry to 0.4 us after it,
-* and from 50 ns before the release to the end of the window.
+* The largest step is step_ns, so that the hold costs little. The held nets drift
+* over tens of microseconds there, and 1 us in place of 500 ns moved wake_us and
+* settle_us by at most 0.005 us at tt 27 C and at the rows' tightest points.
+* ngspice lands on every corner of a PWL and shortens its step after each, so these
+* idle sources keep the step under grid_ns from 50 ns before the entry to 0.4 us
+* after it, and from 50 ns before the release to the end of the window.
 Ventry  entry  0      PWL(0 0
 + {entry_grid +  0 * grid} 0 {entry_grid +  1 * grid} 0 {entry_grid +  2 * grid} 0 {entry_grid +  3 * grid} 0
 + {entry_grid +  4 * grid} 0 {entry_grid +  5 * grid} 0 {entry_grid +  6 * grid} 0 {entry_grid +  7 * grid} 0

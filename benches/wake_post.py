@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from settle_post import printed
+from settle_post import printed, refuse_stopped
 from sweep_post import PostError, read_table, run, value_at
 
 OUTPUTS = [f"isnk{k}" for k in range(1, 5)] + [f"isrc{k}" for k in range(1, 5)]
@@ -83,6 +83,7 @@ def wake(folder: Path) -> list:
     if not log.is_file():
         raise PostError(f"{log} is missing")
     text = log.read_text()
+    refuse_stopped(text)
     references = {name: printed(text, f"ref_{name}_ua") for name in OUTPUTS}
     for name, value in references.items():
         if not value > 0:

@@ -123,14 +123,24 @@ def garble(folder: Path, how: str):
         log.write_text(log.read_text().replace("release_us", "released"))
     elif how == "no_log":
         (folder / "run.log").unlink()
+    elif how == "step_too_small":
+        log = folder / "run.log"
+        log.write_text(log.read_text() + 'doAnalyses: TRAN:  Timestep too small; time = 4.79e-05, '
+                       'timestep = 1.25e-18: trouble with node "xdut.vdd"\n')
+    elif how == "aborted":
+        log = folder / "run.log"
+        log.write_text(log.read_text() + "run simulation(s) aborted\n")
 
 
-@pytest.mark.parametrize("how", ["missing", "header", "word", "nan", "short", "no_release", "no_log"])
+@pytest.mark.parametrize("how", ["missing", "header", "word", "nan", "short", "no_release", "no_log",
+                                 "step_too_small", "aborted"])
 def test_missing_or_garbled_input_fails(tmp_path, how):
     garble(write_run(tmp_path, {}), how)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "settle_us" not in done.stdout
+    if how in ("step_too_small", "aborted"):
+        assert "ngspice stopped the run short" in done.stderr
 
 
 def test_wrong_bench_name_fails(tmp_path):

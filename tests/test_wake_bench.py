@@ -223,6 +223,11 @@ def garble(folder: Path, how: str):
         rewrite(waves, lambda lines: lines[:40] + [lines[40].replace(lines[40].split()[3], "nan")] + lines[41:])
     elif how == "empty":
         waves.write_text("")
+    elif how == "step_too_small":
+        rewrite(log, lambda lines: lines + ['doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, '
+                                            'timestep = 1.25e-18: trouble with node "xdut.vbno"'])
+    elif how == "aborted":
+        rewrite(log, lambda lines: lines + ["run simulation(s) aborted"])
 
 
 FAILURES = {
@@ -242,6 +247,8 @@ FAILURES = {
     "word":                  "is not numbers",
     "nan":                   "holds nan",
     "empty":                 "too few",
+    "step_too_small":        "ngspice stopped the run short: doAnalyses: TRAN:  Timestep too small",
+    "aborted":               "ngspice stopped the run short: run simulation(s) aborted",
 }
 
 
@@ -313,13 +320,13 @@ def test_wake_deck_on_the_standin(tmp_path, pd_us):
     end, release = 1.001 + pd_us, 1.002 + pd_us
     assert (found["pd_start_us"], found["pd_end_us"], found["release_us"]) == pytest.approx((1.0, end, release))
 
-    # time grid: under 10 ns at the entry and from 50 ns before the release, growing in the hold
+    # time grid: under 10 ns at the entry and from 50 ns before the release, growing to 1 us in the hold
     entry_steps, times = timesteps(run / "wake.txt", 0.95, 1.4)
     wake_steps, _ = timesteps(run / "wake.txt", end - 0.05, release + 5.0)
     hold_steps, _ = timesteps(run / "wake.txt", 1.4, end - 0.05)
     assert max(entry_steps) < 0.010 and sum(entry_steps) == pytest.approx(0.45, abs=0.011)
     assert max(wake_steps) < 0.010 and times[-1] == pytest.approx(release + 5.0, abs=1e-6)
-    assert max(hold_steps) == pytest.approx(0.5, abs=1e-6)
+    assert max(hold_steps) == pytest.approx(1.0, abs=1e-6)
     for edge in (1.0, 1.001, end, release):
         assert min(abs(t - edge) for t in times) < 1e-6
 

@@ -28,9 +28,9 @@ project does about it.
 | Contacts snapped one at a time | rounding each contact of a row to the 5 nm grid on its own rounds halves to even, so neighbours came 0.175 um apart (Cnt.b) and vias 0.189 um wide (V1.a) once a finger width such as 4.565 um put the row's centre on a half step | ribstrand/layout/draw.py snaps the first contact of a row and every track centre once, and steps from there by whole pitches |
 | A track over one strip | a Metal2 track 0.3 um wide over a single strip is under Metal2's least area (M2.d) | ribstrand/layout/cascode.py draws such a track at least 0.5 um long |
 | Rerunning a signoff deck | a run folder under build/signoff holds run.sp and cells.spice but no .spiceinit, so ngspice run there finds no PSP model | copy build/signoff/ribstrand/spice/.spiceinit beside the deck first |
-| Time step on the extracted cell | the startup bench at ss_wcs, -40 C and the 10 us ramp stopped on a time step too small at ND2 with a 200 ns largest step | benches/startup.sp holds its step to 50 ns |
+| Time step on the extracted cell | the startup bench at ss_wcs, -40 C and the 10 us ramp stopped on a time step too small at ND2 with a 200 ns largest step, and the 100 us ramp with a 1 us step at sf and at ss_bcs, -40 C, as the cell started | benches/startup.sp holds its step to 50 ns wherever the cell moves, and to a thousandth of the ramp, 1.2 mV of VDD, only in the body of the 100 us and 1 ms ramps |
 | Shielding in a two-layer check | klayout's separation check of a metal against its own wide part, with its default shielding, finds nothing between two wide lines, as the wide line's own edge on the gap counts as a shield | ribstrand/checks/wide_space.py checks with shielding off |
-| A command bench with no_corners | signoff still runs the command once for each of the seven corners, so the ring study's 42 runs are made seven times | benches/ring.py makes them in each corner's own folder, one after another, and each prints the same figures |
+| A command bench with no_corners | signoff still runs the command once for each of the seven corners, so the ring study's 42 points were made seven times | the specification runs the ring row at tt alone, and benches/ring.py makes its 42 points in its own folder, one after another |
 | A .control block without quit | ngspice -b runs the circuit once more after the block and prints the .meas results a second time | benches/ring.sp ends its block with quit, and benches/ring.py takes a figure printed twice as garbled |
 | A subcircuit symbol without a schematic | xschem looks for cgm_bias.sch, writes an empty .subckt cgm_bias that hides the cell's netlist, and a spice_sym_def that includes the netlist makes it reorder the pins by the .subckt's names, so that a wrong pin order passes unseen | cells/cgm_bias.sym sets spice_primitive=true, and the user includes cells/cgm_bias.spice |
 | xschem in batch | it creates ~/.xschem at start and writes no netlist where HOME cannot hold it, and without --rcfile a user's ~/.xschem/xschemrc sets the library path | tests/test_symbol.py runs xschem with its own rcfile and a fresh HOME in the test's folder |
@@ -42,6 +42,7 @@ project does about it.
 | Working point with power-down switches | without a guess for the switched nets, the compliance sweep's first point at ss_bcs and -40 C and the restart .op landed in other states | every first-release bench sets .nodeset of PDB and the switched nets at their working values |
 | Drops of small stacks | the two tracks of a small switch stack lie 0.6 um apart, so their vias met on Metal3 and the drop placement found no room | a short pin takes its via at its middle or either end, and the switch groups keep 3 um between stacks |
 | Wiring in a switched source | the sink bank's switched source SKS on one 0.3 um track raised the bank 3 mV and cost the sinks 9 % at 0.35 V at ss_wcs and -40 C | SKS runs on a 2 um track with drops every 6 um along its pins |
+| A largest step that changes within a run | ngspice takes one largest step, tmax, for a whole transient | an idle PWL source whose corners lie on a grid holds the step fine where it must be, since ngspice lands on every corner and cuts its step to a tenth of the grid after each; the startup and wake benches use one, at about four steps a corner |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
 
 ## 2 Working rules
