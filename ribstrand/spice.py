@@ -9,15 +9,16 @@ from pathlib import Path
 
 from ribstrand.kit import pdk_root
 
-RUN_LIMIT_S = 300
-
 
 class SimulationError(RuntimeError):
     pass
 
 
 def run_deck(deck: Path, folder: Path, extra=()) -> str:
-    """Run deck in folder with the kit's .spiceinit on one thread; returns the log."""
+    """Run deck in folder with the kit's .spiceinit on one thread; returns the log.
+
+    A run is bounded by its deck's stop time and step counts, not by a wall-clock limit,
+    so that a busy machine cannot fail it."""
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice sizes its own thread pool to the machine, whatever OMP_NUM_THREADS says.
     init = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
@@ -29,11 +30,9 @@ def run_deck(deck: Path, folder: Path, extra=()) -> str:
     environment.setdefault("PDK_ROOT", str(pdk_root().parent))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUN_LIMIT_S)
+                              capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name} ran past {RUN_LIMIT_S} s") from None
     log = done.stdout + done.stderr
     (folder / "run.txt").write_text(log)
     if done.returncode != 0 or "\nError" in log or log.startswith("Error"):
