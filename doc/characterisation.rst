@@ -22,7 +22,9 @@ shortened from segments of 8.9u to 8.65u for the wiring resistance of the extrac
 capacitance have it at 8.65u. Section 11 is a run on the schematic netlist of the cell with
 PD, with Rs at 8.65u. Section 12 is the power-down on the netlist extracted with wiring
 resistance and capacitance. Sections 8 to 10 were run before the power-down switches were
-added, and the datasheet gives the cell's figures with them.
+added, and the datasheet gives the cell's figures with them. Section 13 is the cost of the
+sign-off before and after the budget repair, with the step changes of the startup, wake and
+pd benches.
 
 2 Sizes in use
 ==============
@@ -986,7 +988,9 @@ from one rppd of 1u x 328u into an nMOS diode, copied 1:1, which gives 10.0 uA a
 27 C. The figures below come from ``signoff sim signoff/ribstrand.toml ring -j 7``, run on
 2026-12-25, which made the 42 runs at the 7 corners and -40, 27 and 125 C at 1.2 V for each
 corner's command. That run fed the ring from the C-only netlist with Rs at 8.9u, and section
-10.2 gives the figures of the netlist with R and C beside its own.
+10.2 gives the figures of the netlist with R and C beside its own. These runs were joint
+transients of the ring and the cell. Since the budget repair the study runs in the hand-off
+form of section 10.5, once, at tt.
 
 10.2 Results
 ------------
@@ -1580,7 +1584,8 @@ The wake bench finds the working point from its own .op with PD at VSS, raises P
 settle_us, the times after the release after which every output stays within 10 % and
 within 2 % of its working point, and the droop of each of the six bias nets over the hold.
 Its window runs 5 us past the release. The step is held to 10 ns around each edge by grid
-breakpoints and grows to 500 ns in the hold, so the 1 ms hold costs little.
+breakpoints and grew to 500 ns in the hold in the runs of this section, so the 1 ms hold
+costs little. It now grows to 1 us there (section 13.4).
 
 12.3 Rows on the extracted netlist
 ----------------------------------
@@ -1794,3 +1799,336 @@ of at most 2 to 5 % within pd_supply's 1 uA and need a timer that runs in power-
 of those was built. By this analysis, the three attempts and the run with ideal switches, pd_wake and pd_resettle after
 the 1 ms hold are out of reach of a held-net power-down on these devices, and the two rows
 stay in signoff/pending, printed unmet with the figures above.
+
+13 Cost of the sign-off
+=======================
+
+13.1 Runs
+---------
+
+The costs of this section come from the run folders of two runs of ``make signoff`` on
+2026-12-26, on the netlist of the cell with power-down extracted with wiring resistance and
+capacitance. The run before the budget repair was made on a clone of commit c4a1ba4 and took
+56 min 9 s. Its startup and restart benches shared the machine with the step studies of
+sections 13.3 and 13.4 and two helpers' runs, at a load of up to 17 on 8 cores, and took
+about twice their time of an idle machine. The run after the repair, on the working tree of
+the commit that adds this section, took 25 min 2 s on a machine that nothing else loaded.
+Each run of a bench is one ngspice thread, and its time is the span of its folder's files,
+from the deck written to the last file. Eight runs at a time share the cores, so these
+seconds stand for CPU seconds of one core, somewhat raised by the sharing. The plan's table
+(Ribstrand architecture, section 16) comes from a clean-clone CI of the same design on the
+same day, and gives the startup bench 84 runs in 6,774 s with at most 260 s a run.
+
+13.2 Benches, faults and unit tests
+-----------------------------------
+
+The spec check's benches before and after the budget repair are given in the following
+table. The mismatch rows ran at tt and 27 C before and run at the 21 points of every corner
+and temperature after, and the ring study ran at each of the seven corners before and runs
+at tt alone after, in the hand-off form of section 10.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - Seconds before
+     - Longest before
+     - Runs after
+     - Seconds after
+     - Longest after
+   * - startup
+     - 84
+     - 13,383
+     - 764 s
+     - 84
+     - 2,691
+     - 65 s
+   * - wake
+     - 42
+     - 2,210
+     - 80 s
+     - 42
+     - 2,234
+     - 89 s
+   * - mc
+     - 40
+     - 52
+     - 2 s
+     - 840
+     - 1,717
+     - 15 s
+   * - pd
+     - 63
+     - 502
+     - 14 s
+     - 63
+     - 423
+     - 13 s
+   * - compliance
+     - 21
+     - 291
+     - 50 s
+     - 21
+     - 285
+     - 46 s
+   * - op
+     - 85
+     - 224
+     - 8 s
+     - 85
+     - 240
+     - 9 s
+   * - restart
+     - 21
+     - 278
+     - 26 s
+     - 21
+     - 217
+     - 17 s
+   * - supply
+     - 21
+     - 80
+     - 7 s
+     - 21
+     - 62
+     - 6 s
+   * - ring study
+     - 294
+     - 5,738
+     - 65 s
+     - 63
+     - 123
+     - 5 s
+   * - all
+     - 671
+     - 22,758
+     -
+     - 1,240
+     - 7,992
+     -
+
+The spec check took 2,889 s before and 1,029 s after, and the faults check 474 s before and
+467 s after, each as signoff printed it. The wake bench's 10 us runs took 37 to 55 s and its
+1 ms runs 50 to 89 s in the run after, against 29 to 33 s and 44 to 46 s alone on the
+machine, so its total moved little in that run. The runs before were not timed alone. The
+unit tests took 4 min 43 s in the plan's CI and 6 min 1 s serially on the shared machine
+before, and 1 min 17 s after, with six workers on an otherwise idle machine.
+
+The faults ran as follows, before and after, from the times of their folders. signoff
+builds each fault's copy, extracts it, and runs the row that it must fail at every point of
+that row with one job, the faults side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Build
+     - Extraction and set-up
+     - Simulation before
+     - Simulation after
+   * - pd_switch_stuck
+     - spec:pd_supply, 63 pd runs
+     - 8 s
+     - 28 to 30 s
+     - 436 s
+     - 368 s
+   * - startup_open
+     - spec:startup_zero, 21 restart runs
+     - 8 to 10 s
+     - 26 to 27 s
+     - 157 s
+     - 173 s
+   * - mirror_2x
+     - spec:gm_rs, 21 op runs
+     - 7 to 10 s
+     - 34 to 37 s
+     - 48 s
+     - 56 s
+   * - rs_short
+     - lvs:cgm_bias
+     - 1 to 2 s
+     - 7 to 9 s, LVS of the eleven cells
+     - none
+     - none
+   * - ring_deleted, dummy_removed
+     - the ring and placement checks
+     - 1 to 2 s
+     - 2 s, the check itself
+     - none
+     - none
+
+The faults check lasts as long as pd_switch_stuck, whose 63 pd runs follow one another on
+one core. Its build makes every netlist and layout, about 8 s, and its extraction is its
+own, since the patch changes the cell. The cut is in the pd bench's step (section 13.4),
+which each of its 63 runs repeats. startup_open and mirror_2x end within that time.
+
+13.3 Step of the startup bench
+------------------------------
+
+The startup bench held its largest step to 50 ns over every ramp, so the 1 ms ramp took
+about 21,200 steps, most of them while VDD rose at 1.2 mV/us and the cell followed it
+quasi-statically. benches/startup.sp now holds the step to 50 ns wherever the cell moves.
+On the 1 and 10 us ramps that is the whole run, as before. In the body of the 100 us and
+1 ms ramps the largest step is a thousandth of the ramp, 1.2 mV of VDD, and from 10 grid
+periods before the end of the ramp to the end of the 60 us window an idle PWL source with
+a corner every 125 ns holds the step under 50 ns. ngspice lands on every corner and cuts
+its step to a tenth of the grid after each, so that the step runs 12.5, 25, 50 and
+37.5 ns between corners. The window is as long as before. A first try with 1 us in the
+body of the 100 us ramp stopped on a time step too small at sf and at ss_bcs, both at
+-40 C, as the cell started, 48 us into the ramp. The thousandth of the ramp finished at
+every point tried.
+
+The 1 ms ramp reads 0 us at every point, so the change was judged on the waveforms. Each
+pair of runs below is the committed deck before and after the change on the netlist of the
+cell with power-down, extracted with wiring resistance and capacitance by the baseline
+sign-off run of section 13.1, run on 2026-12-26 outside the repository from that run's
+header and netlist. Each output's 90 % crossing is the first time at which it reaches 90 %
+of its working point, and the currents at the end of the ramp are compared output by
+output. The following table gives the greatest difference over the eight outputs, and the
+user CPU seconds of each run on a machine that other runs shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Ramp
+     - 90 % crossing
+     - Currents at the end of the ramp
+     - CPU s before
+     - CPU s after
+   * - tt, 27 C
+     - 100 us
+     - 0.0032 us, 0.0032 % of the ramp
+     - under 0.0001 %
+     - 51.5
+     - 48.4
+   * - tt, 27 C
+     - 1000 us
+     - 0.0175 us, 0.0018 % of the ramp
+     - under 0.0001 %
+     - 283.4
+     - 44.7
+   * - ss_bcs, -40 C
+     - 100 us
+     - 0.0035 us, 0.0035 % of the ramp
+     - 0.0004 %
+     - 85.0
+     - 83.4
+   * - ss_bcs, -40 C
+     - 1000 us
+     - 0.0189 us, 0.0019 % of the ramp
+     - under 0.0001 %
+     - 320.3
+     - 84.1
+   * - sf, -40 C
+     - 100 us
+     - 0.0031 us, 0.0031 % of the ramp
+     - under 0.0001 %
+     - 65.4
+     - 63.0
+   * - sf, -40 C
+     - 1000 us
+     - 0.0248 us, 0.0025 % of the ramp
+     - under 0.0001 %
+     - 294.3
+     - 63.8
+
+Every difference lies far inside 0.5 % of the ramp and 0.5 % of the currents. The
+100 us ramp costs about what it did, since its window's grid takes back what its body
+saves. The 1 ms ramp runs four to six times faster.
+
+The cell without S3 was run the same way on its schematic netlist, written with
+tests/faults/s3_removed.patch, at ss_bcs and -40 C, with both decks and both slow ramps.
+Every output stayed under 1.4 nA through the 60 us window in all four runs, so against the
+working points of the same point with S3 the bench prints the window, 60 us, as before.
+The bench's own .op lands in the zero-current state there, as the restart bench's does in
+the listed miss test_restart_without_s3_never_settles, so neither bench reads that case
+from its own references yet.
+
+13.4 Steps of the wake and pd benches
+-------------------------------------
+
+The wake bench's largest step in the hold went from 500 ns to 1 us. The held nets drift
+over tens of microseconds there, and the edges keep their 10 ns grids. 5 us was tried
+first and moved wake_us and settle_us by at most 0.005 us on the cell, but it read the
+stand-in of tests/test_wake_bench.py, whose VBN falls with 14.4 us through the 10 us
+hold, 0.4 % off the hand calculation, so the step stays at 1 us, which reads it within
+0.2 %. The pd bench's largest step over its 50 us in power-down went from 200 ns to
+500 ns. 1 us and 2 us were tried as well. At tt and 27 C, 2 us moved iout_max_ua by 1.2 %
+and 1 us by 0.46 %, both on a figure of 0.47 nA, so the step stays at 500 ns.
+
+The figures before and after at tt and 27 C and at each row's tightest point are the
+following, from runs of both decks on 2026-12-26 on the same netlist and header as in
+section 13.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, point
+     - Figure
+     - Before
+     - After
+   * - pd_wake, tt, 27 C, 10 us
+     - wake.wake_us
+     - 0.01918 us
+     - 0.01918 us
+   * - pd_resettle, tt, 27 C, 10 us
+     - wake.settle_us
+     - 1.1096 us
+     - 1.1098 us
+   * - pd_wake_long, tt, 27 C, 1000 us
+     - wake.wake_us
+     - 1.1548 us
+     - 1.1544 us
+   * - pd_resettle_long, tt, 27 C, 1000 us
+     - wake.settle_us
+     - 2.9810 us
+     - 2.9805 us
+   * - pd_wake, ss_bcs, 125 C, 10 us
+     - wake.wake_us
+     - 1.0643 us
+     - 1.0626 us
+   * - pd_resettle, ff_wcs, 125 C, 10 us
+     - wake.settle_us
+     - 3.6395 us
+     - 3.6399 us
+   * - pd_wake_long, ss_wcs, 125 C, 1000 us
+     - wake.wake_us
+     - 3.7884 us
+     - 3.7885 us
+   * - pd_supply, tt, 27 C, 1.2 V
+     - pd.iq_ua
+     - 0.0021243 uA
+     - 0.0021230 uA
+   * - pd_leak, tt, 27 C, 1.2 V
+     - pd.iout_max_ua
+     - 0.00047187 uA
+     - 0.00047115 uA
+   * - pd_supply, ff_wcs, 125 C, 1.32 V
+     - pd.iq_ua
+     - 0.57736 uA
+     - 0.57739 uA
+   * - pd_leak, ff_wcs, 125 C, 1.32 V
+     - pd.iout_max_ua
+     - 0.070785 uA
+     - 0.070763 uA
+
+Every change lies within 0.005 us or 0.2 %. pd_resettle_long at ss_wcs and 125 C reads the
+window, 5 us, in both.
+
+13.5 What sets the rest
+-----------------------
+
+The spec check and the faults took 1,029 s and 467 s after the repair, 24 min 56 s against
+the 20 minutes of cgm_bias's share (Ribstrand architecture, section 16). The spec check's
+1,240 runs take 7,992 s, which eight cores finish in no less than 999 s, so the check is
+bound by the cores. The startup bench's windows take most of its 2,691 s: 60 us at a step
+of at most 50 ns after every ramp. The wake bench's 10 ns grids around the entry and
+through the 5 us window take most of each 10 us run. The 840 mismatch samples take about
+2 s each, of which about 1.4 s is ngspice reading and expanding the extracted netlist. No
+window was shortened and no point, corner, temperature or sample was dropped. The faults
+check is bound by pd_switch_stuck's 63 pd runs in a row, about 5.8 s each. A smaller
+extracted netlist, with fingers combined where matching allows (Ribstrand architecture,
+section 16), would cut every one of these runs, and is left to the compact floorplan.

@@ -126,7 +126,8 @@ The binding rows of the locked specification must hold at the seven corners tt, 
 ff_bcs, ss_bcs, ff_wcs, sf and fs, each at -40, 27 and 125 C, at 1.2 V unless the row names
 more supplies, and after holds of 10 and 1000 us for the wake rows. Their worst figures on
 the extracted netlist are the following, from the sign-off run. The margin is the distance
-from the worst figure to the nearer limit, in the row's unit.
+from the worst figure to the nearer limit, in the row's unit. The mismatch rows of this table
+were judged at tt and 27 C, and section 9 gives them at every corner and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -497,8 +498,13 @@ figures are the binding rows' own, with signoff's fixed seeds, from the sign-off
      - 1.134 %
      - 0.915 %
 
-Every output meets the rows' 1.333 % in both runs, and every output holds the budget of 1.0 %
-of Ribstrand architecture, section 2.1, in 300 samples. The 40-sample figures lie above 1.0 %
+Every output meets the rows' 1.333 % in both runs at tt and 27 C, and every output holds the
+budget of 1.0 % of Ribstrand architecture, section 2.1, in 300 samples there. Since the budget
+repair the specification judges the eight rows at every corner and at -40, 27 and 125 C. The
+sign-off run after that repair (cgm_bias characterisation, section 13) read sigma/mean above
+1.333 % at one to six of the 21 points of each output, all at -40 C, worst 1.569 % at ISRC3,
+ff_wcs and -40 C, and 1.225 % at the worst point at 27 C. The eight rows stand in
+signoff/pending until the cell is resized for the cold. The 40-sample figures lie above 1.0 %
 at every output, and a sigma from 40 samples carries a relative standard error of about 11 %.
 The sources carry the longest chain of mirrors and read highest. The histograms of the 300
 samples are plotted below.

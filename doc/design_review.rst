@@ -11,19 +11,21 @@ Ribstrand design review table
 
 Design review of the Ribstrand plan raised seven findings, R1 to R7, and its layout round five
 more, R8 to R12, and one survivor of a random layout-fault draw. Its next-release round, on the
-power-down of cgm_bias and the two oscillators, raised four more, R13 to R16, and a study of the
-power-down hold made after that round added R17. This table gives the failing case, severity and
-fix of each, and the test or run of this project meant to cover it. The primitives, their own
-checks, the sizing code, the schematic and layout of cgm_bias, all of its benches and the ring
-study are built, every bench has run in full on the netlist extracted with wiring resistance and
-capacitance, and the specification's rows are judged there by ``signoff run``. The crossing runs
-are recorded in cgm_bias crossing runs. The power-down of cgm_bias is built and judged on the
-extracted netlist, so R13 and R17 are covered, while ring_osc and relax_osc are not built yet,
-and section 6 says by what R14 to R16 will be covered. Figures of sections 2 to 5 are those of
-the sizes before the power-down switches, with Rs at 8.65u, from the extracted set and the
-extracted 300 with wiring resistance and capacitance of cgm_bias characterisation, section 9,
-made on 2026-12-25, unless a figure is named as one of the schematic or of the netlist
-with wiring capacitance only, both of which had Rs at 8.9u.
+power-down of cgm_bias and the two oscillators, raised four more, R13 to R16, and a study of
+the power-down hold made after that round added R17, and its budget round six more, R18 to R23.
+This table gives the failing case, severity and fix of each, and the test or run of this
+project meant to cover it. The primitives, their own checks, the sizing code, the schematic and
+layout of cgm_bias, all of its benches and the ring study are built, every bench has run in
+full on the netlist extracted with wiring resistance and capacitance, and the specification's
+rows are judged there by ``signoff run``. The crossing runs are recorded in cgm_bias crossing
+runs. The power-down of cgm_bias is built and judged on the extracted netlist, so R13 and R17
+are covered, while ring_osc and relax_osc are not built yet, and section 6 says by what R14 to
+R16 will be covered. Section 7 gives the budget round, whose findings the budget repair covers
+in part. Figures of sections 2 to 5 are those of the sizes before the power-down switches, with
+Rs at 8.65u, from the extracted set and the extracted 300 with wiring resistance and
+capacitance of cgm_bias characterisation, section 9, made on 2026-12-25, unless a figure is
+named as one of the schematic or of the netlist with wiring capacitance only, both of which had
+Rs at 8.9u.
 
 2 Findings
 ==========
@@ -331,3 +333,89 @@ covered yet.
        pd_resettle at 6, since leakage moves the held nets by up to 489 mV at ss_wcs and
        125 C. Three recorded attempts are in cgm_bias characterisation, section 12.4, and
        both rows stay in signoff/pending, printed unmet.
+
+7 Budget round
+==============
+
+The budget round read the plan's end of section 12, its section 16, the lock and the
+power-down's characterisation, and checked each finding against the runs of a clean-clone CI
+of the cell with power-down. Its findings, and the rows, runs and tests that cover them or are
+to cover them once their parts are built, are the following. The sign-off cost, the startup,
+wake and pd steps and the ring study's hand-off form are recorded in cgm_bias
+characterisation, sections 10.5 and 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 32 25 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18, the budget left out two benches and priced joint runs from a stand-in
+     - high
+     - The first budget listed the startup bench and about 400 CPU s for the rest, without the
+       wake bench (2,295 CPU s), the pd bench (554) and the ring study's 294 runs (6,179). The
+       joint ring runs beside the rc-extracted cgm_bias took 20 to 57 s for about 13 periods.
+     - Every bench in the budget; 6, 20, 12 and 12 minutes for set-up, cgm_bias and each
+       oscillator; the hand-off, two-pass and joint forms; the ring study's row and the spread
+       rows at tt alone.
+     - The cost table of cgm_bias characterisation, section 13, before and after the budget
+       repair, and the CI wall time of each landing. The ring row runs at tt alone in the
+       hand-off form (section 10.5). The oscillators' shares are not yet covered, since
+       ring_osc and relax_osc are not built yet.
+   * - R19, a run that never settles could pass a start or wake row
+     - high
+     - A period drifting 0.8 %/us through ring_start's 17 us window read 14.5 us against the
+       window's last period, and the startup bench's 1 ms ramp reads 0 us at every point, so a
+       coarser step there could not be judged on its figure.
+     - Start and wake rows judged against the settled period, the mean of the last 20 periods
+       once they agree within 0.2 %; the startup step coarsened only in the ramp's body and
+       judged on waveforms; no window shortened.
+     - The startup step is judged on each output's 90 % crossing and the currents at the end
+       of the ramp at tt 27 C, ss_bcs -40 C and sf -40 C, within 0.0035 % of the ramp and
+       0.0004 % (cgm_bias characterisation, section 13.3). The cell without S3 stays under
+       1.4 nA through the window with either step. settle_post.py and wake_post.py refuse a
+       run that ngspice stopped short, held by tests/test_startup_benches.py and
+       tests/test_wake_bench.py. The settled-period rule is not yet covered, since the
+       oscillators' start and wake benches are not built yet.
+   * - R20, the hand-off cannot judge power-down
+     - high
+     - An operating point with PD at VDD did not converge at the cold ss corners, and an ideal
+       source forced into a cut IIN would err by as much as the 0.5 uA row.
+     - ringpd and relaxpd run joint, in the pd bench's transient form.
+     - ring_pd_supply and relax_pd_supply. Not yet covered, since ring_osc and relax_osc are
+       not built yet.
+   * - R21, the hand-off was accepted at one point, and its mismatch halves were correlated
+     - high
+     - A hand-off error within 0.5 % at each point can move relax_supply by its whole 1 %
+       limit, and one seed for both runs replays the same deviates on the first devices of
+       each netlist.
+     - The hand-off compared at every point of each difference row at tt and its worst
+       corner, within a tenth of the limit, and the second run's seed derived by a fixed
+       rule.
+     - The ring study's hand-off form is compared with the joint runs at all 21 points,
+       within 0.11 % (cgm_bias characterisation, section 10.5). The difference rows and the
+       derived seed are not yet covered, since the oscillators' benches are not built yet.
+   * - R22, the long hold was called out of reach on the wrong quantity
+     - high
+     - The analysis bounded the hold, while the rows judge the time to come back, and with ideal
+       switches the cell came back within 2 % in 2.83 us at ss_wcs 125 C after 1 ms. No
+       attempt used a re-settling lever.
+     - pd_wake_long and pd_resettle_long as binding rows of their own with no out_of_reach,
+       and a repair that analyses the re-settling against the state at release and tries a
+       lever.
+     - pd_wake and pd_resettle after 10 us, and pd_wake_long and pd_resettle_long after
+       1 ms, all run by the sign-off and listed in signoff/pending as not met yet, none as
+       out of reach. The analysis, the lever and the hold curve are not yet covered.
+   * - R23, mismatch was judged at tt and 27 C alone, and one op landed on a false solution
+     - high, run after the review
+     - At tt and -40 C, 40 samples read 1.30 to 1.43 % at six of eight outputs against 1.333 %.
+       At ss_bcs and -40 C one sample's op read ISNK3 9.197 uA, against 8.338 uA from other
+       nodesets and after a transient.
+     - The mismatch rows at every corner and temperature; an mc bench that proves each
+       sample's operating point; the cell resized for the cold.
+     - The eight mismatch rows, run by the sign-off at 7 corners and 3 temperatures with 40
+       samples each and listed in signoff/pending with their figures until the mismatch
+       repair meets them. The proof of each sample's operating point is not yet covered.
