@@ -21,9 +21,20 @@ Vsrc2   src2   0      {vout}
 Vsrc3   src3   0      {vout}
 Vsrc4   src4   0      {vout}
 
-* working point of tt 27 C, so that the operating point starts in it
-.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.52 v(xdut.VBNO)=0.32 v(xdut.SU)=0.06
-.nodeset v(xdut.VBP)=0.73 v(xdut.VBPC)=0.63 v(xdut.VBPO)=0.78
+* two guesses of the operating point
+* The figures come from the working point of tt 27 C. An operating point from the
+* other guess must agree with it within apart_pct at every output, or the run
+* prints an error and fails, since one of the two is then a false solution.
+.param apart_pct  = 0.05
+.param guess_vbn  = 0.32
+.param guess_vbnc = 0.45
+.param guess_vbno = 0.40
+.param guess_vbp  = 0.68
+.param guess_vbpc = 0.70
+.param guess_vbpo = 0.72
+.csparam apart_pct = {apart_pct}
+.nodeset v(xdut.VBN)={guess_vbn} v(xdut.VBNC)={guess_vbnc} v(xdut.VBNO)={guess_vbno} v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)={guess_vbp} v(xdut.VBPC)={guess_vbpc} v(xdut.VBPO)={guess_vbpo}
 .nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.22} v(xdut.M4S)={vdd - 0.22}
 .nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.63
 .nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
@@ -42,6 +53,29 @@ Epd4    rpd4   0      xdut.PD4  0   1
 .include replicas.sp
 
 .control
+
+* operating point from the other guess
+op
+let other = vector(8)
+let other[0] = -1e6 * i(Vsnk1)
+let other[1] = -1e6 * i(Vsnk2)
+let other[2] = -1e6 * i(Vsnk3)
+let other[3] = -1e6 * i(Vsnk4)
+let other[4] = 1e6 * i(Vsrc1)
+let other[5] = 1e6 * i(Vsrc2)
+let other[6] = 1e6 * i(Vsrc3)
+let other[7] = 1e6 * i(Vsrc4)
+setplot const
+let other = op1.other
+
+* the working point of tt 27 C
+alterparam guess_vbn  = 0.28
+alterparam guess_vbnc = 0.52
+alterparam guess_vbno = 0.32
+alterparam guess_vbp  = 0.73
+alterparam guess_vbpc = 0.63
+alterparam guess_vbpo = 0.78
+reset
 op
 let gm1     = @n.xmn1.nsg13_lv_nmos[gm]
 let ibias   = i(Vmn2)
@@ -62,22 +96,39 @@ let margin_mn1 = 1000 * (@n.xmn1.nsg13_lv_nmos[vds] - @n.xmn1.nsg13_lv_nmos[vdss
 let margin_mn2 = 1000 * (@n.xmn2a.nsg13_lv_nmos[vds] - @n.xmn2a.nsg13_lv_nmos[vdss])
 let margin_mp3 = 1000 * (@n.xmp3.nsg13_lv_pmos[vds] - @n.xmp3.nsg13_lv_pmos[vdss])
 let margin_mp4 = 1000 * (@n.xmp4.nsg13_lv_pmos[vds] - @n.xmp4.nsg13_lv_pmos[vdss])
-echo "gm_rs = $&gm_rs"
-echo "startup_pct = $&startup"
-echo "ibias_ua = $&ibias_ua"
-echo "iq_ua = $&iq"
-echo "isnk1_ua = $&isnk1"
-echo "isnk2_ua = $&isnk2"
-echo "isnk3_ua = $&isnk3"
-echo "isnk4_ua = $&isnk4"
-echo "isrc1_ua = $&isrc1"
-echo "isrc2_ua = $&isrc2"
-echo "isrc3_ua = $&isrc3"
-echo "isrc4_ua = $&isrc4"
-echo "margin_mn1_mv = $&margin_mn1"
-echo "margin_mn2_mv = $&margin_mn2"
-echo "margin_mp3_mv = $&margin_mp3"
-echo "margin_mp4_mv = $&margin_mp4"
+
+* both answers agree, or the run fails
+let found = vector(8)
+let found[0] = isnk1
+let found[1] = isnk2
+let found[2] = isnk3
+let found[3] = isnk4
+let found[4] = isrc1
+let found[5] = isrc2
+let found[6] = isrc3
+let found[7] = isrc4
+let apart = 100 * vecmax(abs(found - const.other) / abs(const.other))
+echo "op_apart_pct = $&apart"
+if apart > const.apart_pct
+  echo "Error: the operating points from the two guesses lie $&apart % apart, so neither is proven"
+else
+  echo "gm_rs = $&gm_rs"
+  echo "startup_pct = $&startup"
+  echo "ibias_ua = $&ibias_ua"
+  echo "iq_ua = $&iq"
+  echo "isnk1_ua = $&isnk1"
+  echo "isnk2_ua = $&isnk2"
+  echo "isnk3_ua = $&isnk3"
+  echo "isnk4_ua = $&isnk4"
+  echo "isrc1_ua = $&isrc1"
+  echo "isrc2_ua = $&isrc2"
+  echo "isrc3_ua = $&isrc3"
+  echo "isrc4_ua = $&isrc4"
+  echo "margin_mn1_mv = $&margin_mn1"
+  echo "margin_mn2_mv = $&margin_mn2"
+  echo "margin_mp3_mv = $&margin_mp3"
+  echo "margin_mp4_mv = $&margin_mp4"
+end
 .endc
 
 .end

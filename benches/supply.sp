@@ -5,6 +5,7 @@
 * ==============================================================================
 
 .param vout = 0.6
+.csparam vdd = {vdd}
 
 * supply and loads
 Vdd     vdd    0      {vdd}
@@ -18,9 +19,20 @@ Vsrc2   src2   0      {vout}
 Vsrc3   src3   0      {vout}
 Vsrc4   src4   0      {vout}
 
-* working point of tt 27 C, so that the operating point starts in it
-.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.52 v(xdut.VBNO)=0.32 v(xdut.SU)=0.06
-.nodeset v(xdut.VBP)=0.73 v(xdut.VBPC)=0.63 v(xdut.VBPO)=0.78
+* two guesses of the operating point
+* The sweep starts from the working point of tt 27 C. An operating point from the
+* other guess at VDD must agree with the sweep there within apart_pct at every
+* output, or the run prints an error and fails.
+.param apart_pct  = 0.05
+.param guess_vbn  = 0.32
+.param guess_vbnc = 0.45
+.param guess_vbno = 0.40
+.param guess_vbp  = 0.68
+.param guess_vbpc = 0.70
+.param guess_vbpo = 0.72
+.csparam apart_pct = {apart_pct}
+.nodeset v(xdut.VBN)={guess_vbn} v(xdut.VBNC)={guess_vbnc} v(xdut.VBNO)={guess_vbno} v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)={guess_vbp} v(xdut.VBPC)={guess_vbpc} v(xdut.VBPO)={guess_vbpo}
 .nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.22} v(xdut.M4S)={vdd - 0.22}
 .nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.63
 .nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
@@ -42,6 +54,31 @@ Epd4    rpd4   0      xdut.PD4  0   1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* operating point from the other guess
+op
+let other = vector(8)
+let other[0] = -1e6 * i(Vsnk1)
+let other[1] = -1e6 * i(Vsnk2)
+let other[2] = -1e6 * i(Vsnk3)
+let other[3] = -1e6 * i(Vsnk4)
+let other[4] = 1e6 * i(Vsrc1)
+let other[5] = 1e6 * i(Vsrc2)
+let other[6] = 1e6 * i(Vsrc3)
+let other[7] = 1e6 * i(Vsrc4)
+setplot const
+let other = op1.other
+
+* the working point of tt 27 C
+alterparam guess_vbn  = 0.28
+alterparam guess_vbnc = 0.52
+alterparam guess_vbno = 0.32
+alterparam guess_vbp  = 0.73
+alterparam guess_vbpc = 0.63
+alterparam guess_vbpo = 0.78
+reset
+
+* sweep from the working point
 dc Vdd 1.08 1.32 0.01
 let isnk1 = -1e6 * i(Vsnk1)
 let isnk2 = -1e6 * i(Vsnk2)
@@ -52,7 +89,25 @@ let isrc2 = 1e6 * i(Vsrc2)
 let isrc3 = 1e6 * i(Vsrc3)
 let isrc4 = 1e6 * i(Vsrc4)
 let ibias = 1e6 * i(Vmn2)
-wrdata supply.txt isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4 ibias
+
+* the sweep at VDD agrees with the other guess, or the run fails
+let at = floor((const.vdd - 1.08) / 0.01 + 0.5)
+let found = vector(8)
+let found[0] = isnk1[at]
+let found[1] = isnk2[at]
+let found[2] = isnk3[at]
+let found[3] = isnk4[at]
+let found[4] = isrc1[at]
+let found[5] = isrc2[at]
+let found[6] = isrc3[at]
+let found[7] = isrc4[at]
+let apart = 100 * vecmax(abs(found - const.other) / abs(const.other))
+echo "op_apart_pct = $&apart"
+if apart > const.apart_pct
+  echo "Error: the sweep and the operating point from the other guess lie $&apart % apart at VDD, so neither is proven"
+else
+  wrdata supply.txt isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4 ibias
+end
 .endc
 
 .end
