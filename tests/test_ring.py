@@ -215,22 +215,62 @@ def test_empty_ring_cut_at_two_corners(written):
     assert result.findings == [f"open: p+ ring {HOLLOW_RING} {_together('space at (1.500, 1.500)')}"]
 
 
-# Upright, the taps' ends face each other 1.38 um apart along x and JOIN_UM apart along y, or one
-# grid step more. Turned by 90 degrees, the two distances change places.
+# Upright, the taps' ends face each other 1.38 um apart along x and 2 um apart along y, or one grid
+# step more. Turned by 90 degrees, the two distances change places. Their distance does not matter.
 @pytest.mark.parametrize("name, ring, device", [
-    ("resistor_corners_at_join", "(-0.620, -0.620) to (4.520, 6.840)", "(1.950, 3.110)"),
-    ("resistor_turned_at_join",  "(-6.840, -0.620) to (0.620, 4.520)", "(-3.110, 1.950)"),
+    ("resistor_ends_apart",          "(-0.620, -0.620) to (4.520, 6.840)", "(1.950, 3.110)"),
+    ("resistor_ends_farther",        "(-0.620, -0.620) to (4.520, 6.840)", "(1.950, 3.110)"),
+    ("resistor_turned_ends_apart",   "(-6.840, -0.620) to (0.620, 4.520)", "(-3.110, 1.950)"),
+    ("resistor_turned_ends_farther", "(-6.840, -0.620) to (0.620, 4.520)", "(-3.110, 1.950)"),
 ])
-def test_taps_within_join(written, name, ring, device):
+def test_taps_apart_judged_as_one(written, name, ring, device):
     result = check_ring(written[name].path)
     assert result.findings == [f"open: p+ ring {ring} um {_together('device at ' + device)}"]
 
 
-@pytest.mark.parametrize("name", ["resistor_corners_past_join", "resistor_turned_past_join"])
-def test_taps_past_join_judged_apart(written, name):
+RESISTOR_RING = "(-0.620, -0.620) to (4.520, 6.840) um"
+TURNED_RING   = "(-6.840, -0.620) to (0.620, 4.520) um"
+RESISTOR      = "device at (1.950, 3.110)"
+TURNED        = "device at (-3.110, 1.950)"
+SPACE         = "space at (1.500, 1.500)"
+
+
+def _leave(sides: str, what: str) -> str:
+    return f"falls into 2 taps that together leave the {sides} side of the {what} um open"
+
+
+# Cut 2.62 um wide and 2 um tall, the corners leave the top tap from x = 2.000 um and the bottom
+# tap up to 1.900 um, so that neither crosses the resistor's centre line at 1.950 um. Cut 5 um
+# tall, they leave the left tap up to y = 1.840 um and the right one from 4.380 um, either side of
+# the centre line at 3.110 um. The straight tap beside the ring lies farther out than its side.
+@pytest.mark.parametrize("name, ring, words", [
+    ("resistor_across_centre",       RESISTOR_RING, _leave("bottom and top", RESISTOR)),
+    ("resistor_across_turned",       TURNED_RING,   _leave("left and right", TURNED)),
+    ("resistor_ends_far",            RESISTOR_RING, _leave("left and right", RESISTOR)),
+    ("resistor_strip_left",          RESISTOR_RING, _leave("bottom and top", RESISTOR)),
+    ("resistor_strip_right",         RESISTOR_RING, _leave("bottom and top", RESISTOR)),
+    ("resistor_corners_past_body",   RESISTOR_RING, _leave("left, bottom, right and top", RESISTOR)),
+    ("ring_across_centre",           HOLLOW_RING,   _leave("bottom and top", SPACE)),
+    ("ring_corners_ends_past_level", HOLLOW_RING,   _leave("bottom and top", SPACE)),
+])
+def test_ring_cut_at_two_corners(written, name, ring, words):
+    result = check_ring(written[name].path)
+    assert result.findings == [f"open: p+ ring {ring} {words}"]
+
+
+# The resistor's body spans 1.700 to 2.200 um along x. Cut 4 um tall, the left tap ends at
+# y = 2.840 um, below the right tap's start at 3.380 um, and the top and bottom taps count once
+# they reach into that span. The empty ring's taps count once their ends pass each other.
+@pytest.mark.parametrize("name", ["resistor_corners_at_body", "ring_corners_ends_level"])
+def test_taps_short_of_facing_are_no_ring(written, name):
     result = check_ring(written[name].path)
     assert result.findings == [NOTHING]
     assert "no drawn ring" in result.notes
+
+
+def test_closed_ring_hides_tap_behind_it(written):
+    result = check_ring(written["resistor_tap_behind_ring"].path)
+    assert result.findings == [f"open: p+ ring {RESISTOR_RING} leaves the left side of the {RESISTOR} um open"]
 
 
 # A U of tap round an empty space, open at the top, with the space's centre on the grid step below.
@@ -308,7 +348,7 @@ def test_cli_lines_and_exit(written, tmp_path, capsys):
     assert lines[1].startswith(f"FAIL {bad}: open: ")
 
 
-@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "resistor_corners_past_join",
+@pytest.mark.parametrize("name", ["resistor_no_ring", "nmos_no_ring", "resistor_corners_at_body",
                                   "empty_top"])
 def test_cli_without_ring_fails(written, name):
     path = str(written[name].path)

@@ -5,7 +5,7 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from typing import List
+from typing import Dict, List, Optional, Tuple
 
 import klayout.db as db
 
@@ -111,15 +111,16 @@ def judge(layout, kind: RingKind, gates: db.Region, taps: db.Region, result: Rin
 REACH_UM = 0.10    # Metal1 this near tap diffusion counts as lying on it
 LINED    = 0.5     # share of a Metal1 loop's inner edge that tap diffusion must line
 CLOSE_UM = 1.00    # tap diffusion ends this near each other face across a cut
-JOIN_UM  = 2.00    # open taps this near each other, along x and along y, are judged as one
 SIDES    = 3       # sides of a device or space that open taps lie on to be its ring
 RAYS     = ("left", "bottom", "right", "top")
 
 # By the kit's least widths and spaces, a ring opened for a poly wire keeps its ends 0.27 um apart
 # and one opened for a Metal1 wire 0.52 um. A wider cut is found by SIDES alone, since a tap bent
 # round a corner lies on two sides of what it passes. A ring cut at two corners falls into two
-# such taps, so the open taps up to JOIN_UM apart are taken together. A larger reach joins more
-# unrelated taps, such as the strip ties of neighbouring blocks.
+# such taps, which may lie any distance apart, so open taps are grouped by what they surround.
+# The tap nearest a device or space on each side, anywhere across its width, belongs to its ring,
+# and a closed ring in between hides the taps beyond it. The words of a finding name the sides
+# that the centre lines of the device or space cross without meeting a tap.
 
 
 @dataclass
@@ -232,54 +233,146 @@ def _ray(box: db.Box, centre: db.Point, side: str) -> db.Region:
     return db.Region(ends[side])
 
 
-def _joined(layout, taps) -> List[List[db.Polygon]]:
-    """Open taps in groups, each tap within JOIN_UM of another of its group."""
-    reach = round(JOIN_UM / 2 / layout.dbu)
-    zones = db.Region(taps).sized(reach).merged(False, 0)
-    groups = []
-    for zone in zones.each():
-        zone = db.Region(zone)
-        groups.append([tap for tap in taps if not db.Region(tap).interacting(zone).is_empty()])
-    return groups
-
-
 def _by_centre(region: db.Region) -> List[db.Polygon]:
     return sorted(region.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
 
 
-def _wrapping(layout, taps, bodies: db.Region) -> List[DrawnRing]:
-    """Open taps, alone or joined, that lie on SIDES sides or more of a device or of a space they enclose."""
-    rings = []
+def _facing(box: db.Box, bounds: db.Box, side: str) -> db.Box:
+    """The strip from one side of box out to bounds, as wide as that side."""
+    strips = {"left":   db.Box(bounds.left, box.bottom, box.left, box.top),
+              "bottom": db.Box(box.left, bounds.bottom, box.right, box.bottom),
+              "right":  db.Box(box.right, box.bottom, bounds.right, box.top),
+              "top":    db.Box(box.left, box.top, box.right, bounds.top)}
+    return strips[side]
+
+
+def _nearest(box: db.Box, bounds: db.Box, walls) -> Dict[str, Tuple[Optional[int], int]]:
+    """For each side of box, the wall nearest it within the facing strip and that wall's near edge.
+
+    walls holds (index, region) pairs, with index None for the diffusion of a closed ring, which
+    hides whatever open tap lies behind it.
+    """
+    found = {}
+    for side in RAYS:
+        strip = _facing(box, bounds, side)
+        if strip.empty() or strip.area() == 0:
+            continue
+        for index, wall in walls:
+            if not wall.bbox().overlaps(strip):
+                continue
+            common = (wall & db.Region(strip)).bbox()
+            if common.empty() or common.area() == 0:
+                continue
+            edge = {"left": common.right, "bottom": common.top,
+                    "right": common.left, "top": common.bottom}[side]
+            distance = {"left": box.left - edge, "bottom": box.bottom - edge,
+                        "right": edge - box.right, "top": edge - box.top}[side]
+            if side not in found or distance < found[side][2]:
+                found[side] = (index, edge, distance)
+    return {side: (index, edge) for side, (index, edge, _) in found.items()}
+
+
+def _between(taps: db.Region, bounds: db.Box) -> db.Region:
+    """Where open tap lies on both sides, left and right or below and above, outside the taps."""
+    def swept(dx, dy):
+        return taps.minkowski_sum(db.Edge(0, 0, dx, dy)) & db.Region(bounds)
+    across = swept(bounds.width(), 0) & swept(-bounds.width(), 0)
+    upright = swept(0, bounds.height()) & swept(0, -bounds.height())
+    return (across + upright).merged() - taps
+
+
+def _inner(box: db.Box, facing) -> db.Box:
+    """box grown on each faced side to the near edge of the tap there."""
+    left, bottom, right, top = box.left, box.bottom, box.right, box.top
+    for side, (_, edge) in facing.items():
+        if side == "left":
+            left = edge
+        elif side == "bottom":
+            bottom = edge
+        elif side == "right":
+            right = edge
+        else:
+            top = edge
+    return db.Box(left, bottom, right, top)
+
+
+def _wrapping(layout, taps, bodies: db.Region, closed: List[DrawnRing]) -> List[DrawnRing]:
+    """Open taps, alone or together, that lie on SIDES sides or more of a device or of a space they enclose."""
+    if not taps:
+        return []
     least = round(CLOSE_UM / layout.dbu)
-    for group in _joined(layout, taps):
-        area = db.Region(group).merged(False, 0)
-        box = area.bbox()
-        near = (bodies & db.Region(box)) - area
-        near.merge()
+    every = db.Region(taps).merged(False, 0)
+    held = db.Region()
+    walls = [(index, db.Region(tap)) for index, tap in enumerate(taps)]
+    for ring in closed:
+        held += ring.diffusion + ring.inside
+        walls.append((None, ring.diffusion))
+    held.merge()
+    bounds = (every + bodies + held).bbox().enlarged(1, 1)
 
-        # A space no wider or taller than CLOSE_UM is a notch in the tap, not the inside of a ring.
-        spaces = [piece for piece in _by_centre(db.Region(box) - area)
-                  if piece.bbox().width() > least and piece.bbox().height() > least]
-        targets = [("device", piece) for piece in _by_centre(near)] + [("space", piece) for piece in spaces]
+    # devices and spaces outside every closed ring
+    near = (bodies - every).merged()
+    devices = [piece for piece in _by_centre(near) if (db.Region(piece) - held).area() > 0]
+    spaces = _by_centre(_between(every, bounds) - held)
 
-        for name, piece in targets:
-            centre = piece.bbox().center()
-            if not area.interacting(db.Region(db.Box(centre, centre + db.Vector(1, 1)))).is_empty():
-                continue
-            open_sides = [side for side in RAYS if area.interacting(_ray(box, centre, side)).is_empty()]
-            if len(open_sides) > len(RAYS) - SIDES:
-                continue
-            where = f"the {name} at {_point(layout, centre)}"
-            alone = len(group) == 1
-            subject = "" if alone else f"falls into {len(group)} taps that together "
-            if open_sides:
-                verb = "leaves" if alone else "leave"
-                words = f"{subject}{verb} the {_series(open_sides)} side of {where} open"
-            else:
-                verb = "runs" if alone else "run"
-                words = f"{subject}{verb} round all four sides of {where} without closing"
-            rings.append(DrawnRing(area, db.Region(piece), unclosed=words))
-            break
+    # devices first, so that a ring is named by what it guards
+    targets = []
+    for piece in devices:
+        box = piece.bbox()
+        targets.append(("device", box, db.Region(piece), _nearest(box, bounds, walls)))
+
+    # A space no wider or taller than CLOSE_UM, out to the taps that face it, is a notch in a tap.
+    for piece in spaces:
+        facing = _nearest(piece.bbox(), bounds, walls)
+        box = _inner(piece.bbox(), facing)
+        if box.width() > least and box.height() > least:
+            targets.append(("space", box, db.Region(box), facing))
+
+    # taps that face one target on SIDES sides or more are one ring
+    parent = list(range(len(taps)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    wrapped = []
+    for name, box, inside, facing in targets:
+        faced = {index for index, _ in facing.values() if index is not None}
+        sides = [side for side, (index, _) in facing.items() if index is not None]
+        if len(sides) < SIDES:
+            continue
+        centre = box.center()
+        if not every.interacting(db.Region(db.Box(centre, centre + db.Vector(1, 1)))).is_empty():
+            continue
+        first = min(faced)
+        for index in faced:
+            parent[root(index)] = root(first)
+        wrapped.append((name, box, inside, faced))
+
+    # one ring a group, named by its first device or else its first space
+    rings, named = [], set()
+    for name, box, inside, faced in wrapped:
+        group = root(min(faced))
+        if group in named:
+            continue
+        named.add(group)
+        members = [tap for index, tap in enumerate(taps) if root(index) == group]
+        area = db.Region(members).merged(False, 0)
+        outline = area.bbox()
+        centre = box.center()
+        open_sides = [side for side in RAYS if area.interacting(_ray(outline, centre, side)).is_empty()]
+        where = f"the {name} at {_point(layout, centre)}"
+        alone = len(members) == 1
+        subject = "" if alone else f"falls into {len(members)} taps that together "
+        if open_sides:
+            verb = "leaves" if alone else "leave"
+            words = f"{subject}{verb} the {_series(open_sides)} side of {where} open"
+        else:
+            verb = "runs" if alone else "run"
+            words = f"{subject}{verb} round all four sides of {where} without closing"
+        rings.append(DrawnRing(area, inside, unclosed=words))
     return rings
 
 
@@ -301,7 +394,7 @@ def find_rings(layout, activ: db.Region, gate: db.Region, metal1: db.Region,
 
     # Metal1 that bridged taps in the loop search is dropped here, since a Metal1 wire is no tap.
     taps = list((free & db.Region(rest)).merged(False, 0).each())
-    rings += loops + _wrapping(layout, taps, devices)
+    rings += loops + _wrapping(layout, taps, devices, rings + loops)
     return sorted(rings, key=lambda r: (r.diffusion.bbox().center().x, r.diffusion.bbox().center().y))
 
 

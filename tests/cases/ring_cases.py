@@ -18,7 +18,7 @@ import klayout.db as db  # noqa: E402
 import ribstrand.layout  # noqa: E402,F401  registers SG13_dev
 from ribstrand import kit  # noqa: E402
 from ribstrand.layout import draw  # noqa: E402
-from ribstrand.checks.ring import CLOSE_UM, JOIN_UM, REACH_UM  # noqa: E402
+from ribstrand.checks.ring import CLOSE_UM, REACH_UM  # noqa: E402
 from ribstrand.layout.mos import draw_device, pcell_string  # noqa: E402
 from ribstrand.layout.ring import IMPLANT_ENC, RING_WIDTH, draw_pring  # noqa: E402
 
@@ -40,7 +40,12 @@ WIDE_CUT     = 2.0            # a cut well past CLOSE_UM
 BENT_ARM     = 10.0           # width of the lower arm of an L-shaped ring
 SPACE_SIDE   = 3.0            # the space's other side in a U-shaped tap
 CORNERS      = ["upper left", "lower right"]
-JOIN_CUT     = JOIN_UM + RING_WIDTH    # corner cut that leaves the taps' ends JOIN_UM apart
+APART        = 2.0            # between the taps' ends across a long corner cut
+LONG_CUT     = APART + RING_WIDTH       # corner cut that leaves the taps' ends APART
+FAR_CUT      = 5.0            # corner cut that leaves the taps' ends 2.54 um apart round a resistor
+DEEP_CUT     = 4.0            # corner cut that leaves the side taps' ends short of each other
+LEVEL_CUT    = HOLLOW[1] / 2 + RING_WIDTH    # corner cut that leaves the taps' ends level round a space
+STRIP_SPACE  = 2.0            # between a ring and a straight tap beside it
 
 
 @dataclass
@@ -363,20 +368,21 @@ def tap_bent_beside_ring(top):
     return []
 
 
-def _clear_corners(top, outer: db.DBox, corners, height: float) -> None:
-    """Activ, Metal1 and contacts cleared at corners of a ring, WIDE_CUT wide and height tall."""
-    boxes = {"upper left":  db.DBox(outer.left, outer.top - height, outer.left + WIDE_CUT, outer.top),
-             "lower right": db.DBox(outer.right - WIDE_CUT, outer.bottom, outer.right, outer.bottom + height)}
+def _clear_corners(top, outer: db.DBox, corners, height: float, width: float = WIDE_CUT) -> None:
+    """Activ, Metal1 and contacts cleared at corners of a ring, width wide and height tall."""
+    boxes = {"upper left":  db.DBox(outer.left, outer.top - height, outer.left + width, outer.top),
+             "lower right": db.DBox(outer.right - width, outer.bottom, outer.right, outer.bottom + height)}
     for corner in corners:
         for spec in (kit.ACTIV, kit.METAL1, kit.CONT):
             _clear(top, spec, boxes[corner])
 
 
-def _corners_cut(corners, height: float = WIDE_CUT, beside: bool = True, turned: bool = False):
+def _corners_cut(corners, height: float = WIDE_CUT, beside: bool = True, turned: bool = False,
+                 width: float = WIDE_CUT):
     """The ring round a resistor cut at corners, beside a closed empty ring or alone, upright or turned."""
     def build(top):
         outer = draw_pring(top, _resistor(top, 0, 0))
-        _clear_corners(top, outer, corners, height)
+        _clear_corners(top, outer, corners, height, width)
         if beside:
             draw_pring(top, _hollow(GROUP_PITCH))
 
@@ -385,6 +391,43 @@ def _corners_cut(corners, height: float = WIDE_CUT, beside: bool = True, turned:
             top.transform(db.DTrans(db.DTrans.R90))
         return []
     return build
+
+
+def _corners_at_body(reach: float):
+    """Corners cut DEEP_CUT tall, leaving the top and bottom taps reach inside the resistor's span."""
+    def build(top):
+        inner = _resistor(top, 0, 0)
+        outer = draw_pring(top, inner)
+        width = RING_WIDTH + inner.width() / 2 + RESISTOR[0] / 2 - reach
+        _clear_corners(top, outer, CORNERS, DEEP_CUT, width)
+        return []
+    return build
+
+
+def _strip(top, left: float, bottom: float, top_edge: float) -> None:
+    """A straight p+ tap RING_WIDTH wide, drawn in Activ, Metal1 and pSD."""
+    for spec, grow in ((kit.ACTIV, 0.0), (kit.METAL1, 0.0), (kit.PSD, IMPLANT_ENC)):
+        draw.box(top, spec, left - grow, bottom - grow, left + RING_WIDTH + grow, top_edge + grow)
+
+
+def _across_centre_with_strip(side: str):
+    """The ring round a resistor cut across its centre lines, with a straight tap STRIP_SPACE to one side."""
+    def build(top):
+        outer = draw_pring(top, _resistor(top, 0, 0))
+        _clear_corners(top, outer, CORNERS, WIDE_CUT, LONG_CUT)
+        x = outer.left - STRIP_SPACE - RING_WIDTH if side == "left" else outer.right + STRIP_SPACE
+        _strip(top, x, outer.bottom, outer.top)
+        return []
+    return build
+
+
+def resistor_tap_behind_ring(top):
+    """The tap round three sides of a resistor, a closed empty ring to its left and a straight tap beyond."""
+    _resistor_sides_removed(["left"])(top)
+    hollow = _hollow(-GROUP_PITCH + 2 * RING_WIDTH)
+    outer = draw_pring(top, hollow)
+    _strip(top, outer.left - STRIP_SPACE - RING_WIDTH, outer.bottom, outer.top)
+    return []
 
 
 def resistor_no_ring(top):
@@ -406,11 +449,15 @@ def ring_cut_wide_beside_ring(top):
     return []
 
 
-def ring_corners_cut_beside_ring(top):
-    outer = draw_pring(top, _hollow())
-    _clear_corners(top, outer, CORNERS, WIDE_CUT)
-    draw_pring(top, _hollow(GROUP_PITCH))
-    return []
+def _hollow_corners(width: float, height: float, beside: bool = True):
+    """The empty ring cut at two corners, width wide and height tall, beside a closed empty ring or alone."""
+    def build(top):
+        outer = draw_pring(top, _hollow())
+        _clear_corners(top, outer, CORNERS, height, width)
+        if beside:
+            draw_pring(top, _hollow(GROUP_PITCH))
+        return []
+    return build
 
 
 def _u_tap(width: float, depth: float):
@@ -575,16 +622,27 @@ CASES = [
     Case("resistor_corner_touch",        "open",     resistor_corner_touch),
     Case("resistor_corner_cut",          "open",     _corners_cut(["upper left"])),
     Case("resistor_corners_cut",         "open",     _corners_cut(CORNERS)),
-    Case("resistor_corners_at_join",     "open",     _corners_cut(CORNERS, JOIN_CUT, False)),
-    Case("resistor_corners_past_join",   "missing",  _corners_cut(CORNERS, JOIN_CUT + GAP, False)),
-    Case("resistor_turned_at_join",      "open",     _corners_cut(CORNERS, JOIN_CUT, False, True)),
-    Case("resistor_turned_past_join",    "missing",  _corners_cut(CORNERS, JOIN_CUT + GAP, False, True)),
+    Case("resistor_ends_apart",          "open",     _corners_cut(CORNERS, LONG_CUT, False)),
+    Case("resistor_ends_farther",        "open",     _corners_cut(CORNERS, LONG_CUT + GAP, False)),
+    Case("resistor_turned_ends_apart",   "open",     _corners_cut(CORNERS, LONG_CUT, False, True)),
+    Case("resistor_turned_ends_farther", "open",     _corners_cut(CORNERS, LONG_CUT + GAP, False, True)),
+    Case("resistor_ends_far",            "open",     _corners_cut(CORNERS, FAR_CUT)),
+    Case("resistor_across_centre",       "open",     _corners_cut(CORNERS, WIDE_CUT, True, False, LONG_CUT)),
+    Case("resistor_across_turned",       "open",     _corners_cut(CORNERS, WIDE_CUT, True, True, LONG_CUT)),
+    Case("resistor_corners_at_body",     "missing",  _corners_at_body(0.0)),
+    Case("resistor_corners_past_body",   "open",     _corners_at_body(GAP)),
+    Case("resistor_strip_left",          "open",     _across_centre_with_strip("left")),
+    Case("resistor_strip_right",         "open",     _across_centre_with_strip("right")),
+    Case("resistor_tap_behind_ring",     "open",     resistor_tap_behind_ring),
     Case("resistor_no_ring",             "missing",  resistor_no_ring),
     Case("ring_cut_one_step",            "open",     ring_cut_one_step),
     Case("ring_cut_at_close",            "open",     _hollow_slit(CLOSE_UM)),
     Case("ring_cut_past_close",          "open",     _hollow_slit(CLOSE_UM + GAP)),
     Case("ring_cut_wide_beside_ring",    "open",     ring_cut_wide_beside_ring),
-    Case("ring_corners_cut_beside_ring", "open",     ring_corners_cut_beside_ring),
+    Case("ring_corners_cut_beside_ring", "open",     _hollow_corners(WIDE_CUT, WIDE_CUT)),
+    Case("ring_across_centre",           "open",     _hollow_corners(LONG_CUT, WIDE_CUT)),
+    Case("ring_corners_ends_level",      "missing",  _hollow_corners(LONG_CUT, LEVEL_CUT, False)),
+    Case("ring_corners_ends_past_level", "open",     _hollow_corners(LONG_CUT, LEVEL_CUT - GAP, False)),
     Case("tap_narrow_at_close",          "pass",     _u_tap(CLOSE_UM, SPACE_SIDE)),
     Case("tap_narrow_past_close",        "open",     _u_tap(CLOSE_UM + GAP, SPACE_SIDE)),
     Case("tap_shallow_at_close",         "pass",     _u_tap(SPACE_SIDE, CLOSE_UM)),
