@@ -254,10 +254,15 @@ following.
        built rarray cell with its left pSD side removed, n+ rings under pSD, and two rings with
        the bad one on either side. Gateless rings cut through both their diffusion and their
        Metal1, by one grid step or by up to 1 um, and a ring round a resistor with a whole side
-       left out, fail as open. Open taps up to 2 um apart are judged together, so a ring cut by
-       2 um at two opposite corners fails as well. tests/test_ring.py holds such rings with the
-       ends of their taps 2 um apart along x or along y, which fail as open, and one grid step
-       farther, where the taps are judged apart.
+       left out, fail as open. Open taps are grouped by the device or space they surround, the
+       nearest tap on each side anywhere across its width, however far apart the taps lie, so a
+       ring cut at two opposite corners fails as open. tests/test_ring.py holds such rings round
+       a resistor with the ends of their taps 2 um apart along x or along y, one grid step
+       farther and 2.54 um apart, and cut by 2.62 by 2 um boxes across the resistor's centre
+       lines beside a closed ring, upright and turned, which fail as open. Taps that stop on the
+       edges of the resistor's span without facing each other across the middle are no ring,
+       and one grid step farther in they fail as open. Round an empty space, the taps of a ring
+       cut at two corners fail as open once their ends pass each other by one grid step.
 
 6 Next-release round
 ====================
