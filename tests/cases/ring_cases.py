@@ -643,6 +643,8 @@ CASES = [
     Case("ring_across_centre",           "open",     _hollow_corners(LONG_CUT, WIDE_CUT)),
     Case("ring_corners_ends_level",      "missing",  _hollow_corners(LONG_CUT, LEVEL_CUT, False)),
     Case("ring_corners_ends_past_level", "open",     _hollow_corners(LONG_CUT, LEVEL_CUT - GAP, False)),
+    Case("ring_corners_level_beside_ring", "open",   _hollow_corners(LONG_CUT, LEVEL_CUT),
+         miss="pieces whose ends stop level are no ring to the check, so beside a closed ring they pass"),
     Case("tap_narrow_at_close",          "pass",     _u_tap(CLOSE_UM, SPACE_SIDE)),
     Case("tap_narrow_past_close",        "open",     _u_tap(CLOSE_UM + GAP, SPACE_SIDE)),
     Case("tap_shallow_at_close",         "pass",     _u_tap(SPACE_SIDE, CLOSE_UM)),
