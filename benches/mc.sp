@@ -21,6 +21,9 @@ Vsrc4   src4   0      {vout}
 * prints no figure and fails. At ss_bcs and -40 C one sample's operating point from
 * the working point read ISNK3 9.197 uA, and 8.338 uA from VBNO at 0.25 or 0.40 V or
 * after a transient from it, and which one came out moved with the extraction.
+* reltol is tightened so that two answers of one working point agree far within
+* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C.
+.option reltol=1e-4
 .param apart_pct  = 0.05
 .param guess_vbn  = 0.32
 .param guess_vbnc = 0.45

@@ -25,6 +25,9 @@ Vsrc4   src4   0      {vout}
 * The figures come from the working point of tt 27 C. An operating point from the
 * other guess must agree with it within apart_pct at every output, or the run
 * prints an error and fails, since one of the two is then a false solution.
+* reltol is tightened so that two answers of one working point agree far within
+* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C.
+.option reltol=1e-4
 .param apart_pct  = 0.05
 .param guess_vbn  = 0.32
 .param guess_vbnc = 0.45

@@ -23,6 +23,9 @@ Vsrc4   src4   0      {vout}
 * The sweep starts from the working point of tt 27 C. An operating point from the
 * other guess at VDD must agree with the sweep there within apart_pct at every
 * output, or the run prints an error and fails.
+* reltol is tightened so that two answers of one working point agree far within
+* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C.
+.option reltol=1e-4
 .param apart_pct  = 0.05
 .param guess_vbn  = 0.32
 .param guess_vbnc = 0.45
