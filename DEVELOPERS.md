@@ -45,6 +45,7 @@ project does about it.
 | Wiring in a switched source | the sink bank's switched source SKS on one 0.3 um track raised the bank 3 mV and cost the sinks 9 % at 0.35 V at ss_wcs and -40 C | SKS runs on a 2 um track with drops every 6 um along its pins |
 | A largest step that changes within a run | ngspice takes one largest step, tmax, for a whole transient | an idle PWL source whose corners lie on a grid holds the step fine where it must be, since ngspice lands on every corner and cuts its step to a tenth of the grid after each; the startup and wake benches use one, at about four steps a corner |
 | Editable installs | a venv that imports ribstrand from this checkout would hide a fault's patched copy | the package is not installed into the venv; every command runs from the project's root |
+| mm_ok=0 and the seed | with mm_ok=0 on some kit devices, the devices left on draw other values from the same seed than in the cell with every device on; at seed 1 and 2, tt and -40 C, the sinks bank alone plus the rest alone missed the whole cell's shift by up to 0.17 uA of 7.4 uA | benches/mismatch_split.py takes each part alone as a sample of its own and compares variances over 200 seeds, never sample by sample |
 
 ## 2 Working rules
 
