@@ -92,6 +92,7 @@ class Statement:
     name:   str
     nodes:  tuple
     model:  str
+    params: tuple
     last:   int       # index of its last line
 
 
@@ -107,7 +108,7 @@ class Device:
 
 
 def statements(text: str) -> tuple:
-    """Subcircuits {name: (ports, [Statement])} of a netlist whose elements are all instances."""
+    """Subcircuits {name: (ports, [Statement of each instance])} of a netlist of instances and wiring."""
     logical, current = [], None
     for index, line in enumerate(text.splitlines()):
         stripped = line.strip()
@@ -143,7 +144,7 @@ def statements(text: str) -> tuple:
             if end < 3:
                 raise SplitError(f"instance {tokens[0]} on line {last + 1} has no nodes or no model")
             subckts[inside][1].append(Statement(inside, tokens[0].lower(), tuple(tokens[1:end - 1]),
-                                                tokens[end - 1], last))
+                                                tokens[end - 1], tuple(tokens[end:]), last))
         elif keyword[0] in "rc" and inside is not None:
             continue     # wiring of an extracted netlist, without mismatch
         else:
@@ -237,7 +238,7 @@ def variant(text: str, found: list, on: str) -> str:
     for subckt, (_, body) in statements(text).items():
         for statement in body:
             if (subckt, statement.name) in wanted and not wanted[(subckt, statement.name)]:
-                if re.search(r"(?i)\bmm_ok\s*=", lines[statement.last]):
+                if any(param.lower().startswith("mm_ok=") for param in statement.params):
                     raise SplitError(f"{statement.name} of {subckt} sets mm_ok already")
                 lines[statement.last] = lines[statement.last].rstrip() + " mm_ok=0"
     return "\n".join(lines) + "\n"

@@ -2132,3 +2132,858 @@ window was shortened and no point, corner, temperature or sample was dropped. Th
 check is bound by pd_switch_stuck's 63 pd runs in a row, about 5.8 s each. A smaller
 extracted netlist, with fingers combined where matching allows (Ribstrand architecture,
 section 16), would cut every one of these runs, and is left to the compact floorplan.
+
+14 Mismatch at every corner and temperature
+===========================================
+
+Since the budget repair the eight mismatch rows are judged at every corner and at -40,
+27 and 125 C. The sign-off run of 2026-12-26 on the netlist extracted with wiring
+resistance and capacitance missed them at -40 C alone, worst at ISRC3 with 1.569 % at
+ff_wcs and -40 C, against the row's 1.333 %. This section splits the variance of each
+output over the parts of the cell at the worst points, gives the inversion level of each
+part, and names the parts that a resize would take up. Every run is on the schematic
+netlist cells/cgm_bias.spice, with Rs at 8.65u and the power-down switches, unless it
+names the extracted netlist.
+
+14.1 Runs
+---------
+
+The study is benches/mismatch_split.py. For each part it writes a copy of the netlist in
+which every kit device outside the part carries mm_ok=0, the kit's switch for a device's
+mismatch, and it runs the operating point of the mc bench on each copy with the sign-off's
+statistical model sections and seeds 1 to 200. A device belongs to a part by its
+subcircuit and by the net that its drain reaches through the devices stacked on it, so
+that each finger of a bank is known by its output. The 24 dummies, whose terminals all
+sit on one net, keep their mismatch in the whole cell and lose it with each part alone.
+With some devices switched off, the devices left on draw other values from a seed than in
+the whole cell (Notes for Ribstrand developers, section 1), so each part alone is a set
+of 200 samples of its own. A part's share is its variance over the whole cell's, from
+sigma/mean, and the sample standard deviation takes n - 1, as the sign-off does.
+
+Each sample of the whole cell was solved a second time from the nominal working point of
+its corner and temperature, and the two answers agreed within 0.021 % at every point. No
+sample of any run lay more than 6 standard deviations off the other samples of its run.
+The runs used the mc bench of commit dcf9fa7, which solves one operating point from the
+working point of tt and 27 C. The bench that now proves its own operating point gave the
+same figures within one count of the sixth digit for seeds 1 to 3, with the whole cell and
+with the sink bank reference alone, at ff_wcs and -40 C.
+
+The runs were made on 2026-12-26 with the following commands, from the project's root.
+
+.. code-block:: text
+
+   python3 benches/mismatch_split.py split --corner ff_wcs --temp -40 --samples 200 --jobs 2
+   python3 benches/mismatch_split.py split --corner tt --temp -40 --samples 200 --jobs 2
+   python3 benches/mismatch_split.py split --corner tt --temp 27 --samples 200 --jobs 4
+   python3 benches/mismatch_split.py split --corner ff_wcs --temp -40 --first 201 --samples 200 --parts all --jobs 6
+   python3 benches/mismatch_split.py split --corner ff_wcs --temp -40 --samples 200 --parts all \
+       --cell build/mismatch_split/extracted/cgm_bias_rc.spice --folder build/mismatch_split/extracted --jobs 4
+   python3 benches/mismatch_split.py levels --corner tt --temp -40
+   python3 benches/mismatch_split.py levels --corner tt --temp 27
+   python3 benches/mismatch_split.py levels --corner ff_wcs --temp -40
+
+The extracted netlist is a copy of the one that the sign-off simulated, and seeds 1 to 40
+on it gave the sign-off's own figures to six digits. The printed outputs are kept in
+tests/cases/mismatch_split, where the unit tests hold them to the hand calculations of
+section 14.4. The runs and their cost are given in the following table. A run's time is
+the span from its deck written to its log written, one ngspice thread each, and is raised
+by the sharing of the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and netlist
+     - Runs
+     - Runs at a time
+     - Wall time
+     - Summed run time
+   * - ff_wcs, -40 C, schematic, 15 sets of seeds 1 to 200
+     - 3,201
+     - 2
+     - 1,443 s
+     - 2,873 s
+   * - tt, -40 C, schematic, 15 sets of seeds 1 to 200
+     - 3,201
+     - 2
+     - 1,726 s
+     - 3,450 s
+   * - tt, 27 C, schematic, 15 sets of seeds 1 to 200
+     - 3,201
+     - 4
+     - 983 s
+     - 3,909 s
+   * - ff_wcs, -40 C, schematic, whole cell, seeds 201 to 400
+     - 401
+     - 6
+     - 64 s
+     - 374 s
+   * - ff_wcs, -40 C, extracted, whole cell, seeds 1 to 200
+     - 401
+     - 4
+     - 144 s
+     - 574 s
+   * - Inversion levels at the three points
+     - 3
+     - 1
+     - 4 s
+     - 4 s
+
+Each point of 15 sets holds the whole cell, the 14 parts alone, the second solutions of
+the whole cell and one nominal run. The study made 10,408 runs in about 11,200 s of run
+time. The point ss_bcs and -40 C was not split, for the count of runs. The sign-off
+met every row there, at 1.213 to 1.309 %.
+
+The whole cell's figures at ff_wcs and -40 C are compared with the sign-off's in the
+following table. Each cell gives the range over the four sinks and over the four sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist and seeds
+     - Sinks
+     - Sources
+   * - Extracted, seeds 1 to 40, the sign-off's run
+     - 1.400 to 1.495 %
+     - 1.510 to 1.569 %
+   * - Extracted, seeds 41 to 80
+     - 1.090 to 1.209 %
+     - 1.298 to 1.490 %
+   * - Extracted, seeds 81 to 120
+     - 0.987 to 1.098 %
+     - 1.001 to 1.089 %
+   * - Extracted, seeds 121 to 160
+     - 1.075 to 1.209 %
+     - 1.100 to 1.227 %
+   * - Extracted, seeds 161 to 200
+     - 1.211 to 1.297 %
+     - 1.190 to 1.206 %
+   * - Extracted, seeds 1 to 200
+     - 1.191 to 1.231 %
+     - 1.269 to 1.295 %
+   * - Schematic, seeds 1 to 40
+     - 1.166 to 1.397 %
+     - 1.292 to 1.376 %
+   * - Schematic, seeds 1 to 200
+     - 1.188 to 1.212 %
+     - 1.258 to 1.295 %
+   * - Schematic, seeds 201 to 400
+     - 1.126 to 1.183 %
+     - 1.286 to 1.322 %
+
+The schematic and the extracted netlist read the same over 200 seeds, 1.19 to 1.23 % at
+the sinks and 1.26 to 1.30 % at the sources. The sign-off's seeds 1 to 40 are the highest
+of the five sets of 40 on the extracted netlist, about 20 % above its 200-seed figure. At
+tt and -40 C the schematic gave 1.108 to 1.131 % at the sinks and 1.153 to 1.186 % at the
+sources over 200 seeds, against the sign-off's 1.298 to 1.387 % and 1.377 to 1.432 %. At
+tt and 27 C it gave 0.868 to 0.883 % and 0.913 to 0.938 %, against 1.023 to 1.083 % and
+1.094 to 1.137 %, and near the 300-sample figures of section 9.3. The extracted netlist
+was run over 200 seeds at ff_wcs and -40 C alone.
+
+14.2 Shares of the variance
+---------------------------
+
+The shares of ff_wcs and -40 C, the worst point of the sign-off, are given in the
+following table. The first row is each output's sigma/mean with every part's mismatch,
+each further row the share of one part alone in that output's variance, and the last row
+the sum of the shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - ISNK1
+     - ISNK2
+     - ISNK3
+     - ISNK4
+     - ISRC1
+     - ISRC2
+     - ISRC3
+     - ISRC4
+   * - All parts, sigma/mean
+     - 1.212 %
+     - 1.198 %
+     - 1.205 %
+     - 1.188 %
+     - 1.295 %
+     - 1.277 %
+     - 1.258 %
+     - 1.280 %
+   * - Core pair MN1:MN2
+     - 12.8 %
+     - 13.1 %
+     - 12.9 %
+     - 13.3 %
+     - 9.6 %
+     - 9.9 %
+     - 10.2 %
+     - 9.9 %
+   * - Core mirror MP3:MP4
+     - 21.8 %
+     - 22.3 %
+     - 22.0 %
+     - 22.7 %
+     - 16.5 %
+     - 17.0 %
+     - 17.5 %
+     - 16.9 %
+   * - Rs
+     - 2.6 %
+     - 2.7 %
+     - 2.6 %
+     - 2.7 %
+     - 2.0 %
+     - 2.0 %
+     - 2.1 %
+     - 2.0 %
+   * - Core and mirror cascodes
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Start-up
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - pMOS copy
+     - 11.8 %
+     - 12.1 %
+     - 11.9 %
+     - 12.3 %
+     - 9.0 %
+     - 9.3 %
+     - 9.5 %
+     - 9.2 %
+   * - Sink leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - nMOS copy
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 6.2 %
+     - 6.4 %
+     - 6.6 %
+     - 6.4 %
+   * - Source leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sink bank reference
+     - 28.6 %
+     - 29.3 %
+     - 28.9 %
+     - 29.8 %
+     - 22.3 %
+     - 22.9 %
+     - 23.6 %
+     - 22.8 %
+   * - Sink output fingers
+     - 8.7 %
+     - 9.1 %
+     - 7.3 %
+     - 8.9 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Source bank reference
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 14.5 %
+     - 14.9 %
+     - 15.3 %
+     - 14.8 %
+   * - Source output fingers
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 4.8 %
+     - 4.9 %
+     - 4.2 %
+     - 4.7 %
+   * - Power-down switches
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sum of the shares
+     - 86.3 %
+     - 88.6 %
+     - 85.8 %
+     - 89.7 %
+     - 84.8 %
+     - 87.3 %
+     - 89.1 %
+     - 86.7 %
+
+The shares of tt and -40 C are given in the following table, in the same form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - ISNK1
+     - ISNK2
+     - ISNK3
+     - ISNK4
+     - ISRC1
+     - ISRC2
+     - ISRC3
+     - ISRC4
+   * - All parts, sigma/mean
+     - 1.131 %
+     - 1.117 %
+     - 1.125 %
+     - 1.108 %
+     - 1.186 %
+     - 1.170 %
+     - 1.153 %
+     - 1.173 %
+   * - Core pair MN1:MN2
+     - 13.3 %
+     - 13.6 %
+     - 13.4 %
+     - 13.8 %
+     - 10.1 %
+     - 10.4 %
+     - 10.7 %
+     - 10.3 %
+   * - Core mirror MP3:MP4
+     - 22.3 %
+     - 22.8 %
+     - 22.5 %
+     - 23.2 %
+     - 16.9 %
+     - 17.4 %
+     - 17.9 %
+     - 17.3 %
+   * - Rs
+     - 3.0 %
+     - 3.1 %
+     - 3.0 %
+     - 3.1 %
+     - 2.3 %
+     - 2.3 %
+     - 2.4 %
+     - 2.3 %
+   * - Core and mirror cascodes
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Start-up
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - pMOS copy
+     - 11.5 %
+     - 11.8 %
+     - 11.6 %
+     - 11.9 %
+     - 8.7 %
+     - 9.0 %
+     - 9.2 %
+     - 8.9 %
+   * - Sink leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - nMOS copy
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 6.0 %
+     - 6.1 %
+     - 6.3 %
+     - 6.1 %
+   * - Source leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sink bank reference
+     - 27.4 %
+     - 28.0 %
+     - 27.7 %
+     - 28.5 %
+     - 21.2 %
+     - 21.8 %
+     - 22.4 %
+     - 21.7 %
+   * - Sink output fingers
+     - 8.7 %
+     - 9.2 %
+     - 7.3 %
+     - 9.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Source bank reference
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 14.8 %
+     - 15.2 %
+     - 15.6 %
+     - 15.1 %
+   * - Source output fingers
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 4.9 %
+     - 5.1 %
+     - 4.3 %
+     - 4.8 %
+   * - Power-down switches
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sum of the shares
+     - 86.2 %
+     - 88.5 %
+     - 85.5 %
+     - 89.6 %
+     - 84.8 %
+     - 87.3 %
+     - 89.0 %
+     - 86.6 %
+
+The shares of tt and 27 C are given in the following table, in the same form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - ISNK1
+     - ISNK2
+     - ISNK3
+     - ISNK4
+     - ISRC1
+     - ISRC2
+     - ISRC3
+     - ISRC4
+   * - All parts, sigma/mean
+     - 0.883 %
+     - 0.872 %
+     - 0.879 %
+     - 0.868 %
+     - 0.938 %
+     - 0.926 %
+     - 0.913 %
+     - 0.930 %
+   * - Core pair MN1:MN2
+     - 12.5 %
+     - 12.8 %
+     - 12.6 %
+     - 12.9 %
+     - 9.6 %
+     - 9.8 %
+     - 10.1 %
+     - 9.7 %
+   * - Core mirror MP3:MP4
+     - 24.3 %
+     - 24.9 %
+     - 24.5 %
+     - 25.1 %
+     - 18.6 %
+     - 19.0 %
+     - 19.6 %
+     - 18.9 %
+   * - Rs
+     - 5.7 %
+     - 5.8 %
+     - 5.7 %
+     - 5.9 %
+     - 4.3 %
+     - 4.5 %
+     - 4.6 %
+     - 4.4 %
+   * - Core and mirror cascodes
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Start-up
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - pMOS copy
+     - 12.7 %
+     - 13.0 %
+     - 12.8 %
+     - 13.1 %
+     - 9.7 %
+     - 10.0 %
+     - 10.3 %
+     - 9.9 %
+   * - Sink leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - nMOS copy
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 5.3 %
+     - 5.4 %
+     - 5.6 %
+     - 5.4 %
+   * - Source leg resistor
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sink bank reference
+     - 24.4 %
+     - 25.1 %
+     - 24.7 %
+     - 25.3 %
+     - 19.2 %
+     - 19.7 %
+     - 20.2 %
+     - 19.5 %
+   * - Sink output fingers
+     - 7.5 %
+     - 7.9 %
+     - 6.2 %
+     - 7.6 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Source bank reference
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 14.5 %
+     - 14.8 %
+     - 15.3 %
+     - 14.7 %
+   * - Source output fingers
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 4.8 %
+     - 5.0 %
+     - 4.2 %
+     - 4.7 %
+   * - Power-down switches
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Sum of the shares
+     - 87.1 %
+     - 89.5 %
+     - 86.5 %
+     - 90.0 %
+     - 86.0 %
+     - 88.2 %
+     - 89.8 %
+     - 87.2 %
+
+The shares barely move from point to point, and the totals follow the gm/Id of the
+devices, which rises by 1.3 to 1.4 times from 27 to -40 C at tt (section 14.3). At ff_wcs
+and -40 C the chain that every output shares, made of the sink bank reference, the core
+mirror, the core pair, the pMOS copy and Rs, holds 78 to 81 % of a sink's variance and 59
+to 63 % of a source's. The sinks add their own fingers, 7 to 9 %. The sources add their
+bank reference, 15 %, the nMOS copy, 6 to 7 %, and their own fingers, 4 to 5 %. The core
+and mirror cascodes, the start-up, the two leg resistors and the power-down switches hold
+at most 0.013 % each.
+
+The shares add up to 85 to 90 % at every point. A variance from 200 samples is known to
+about 10 %, and the same seeds serve every part and every point, so the sums move
+together. Over seeds 1 to 400 the whole cell reads 1.16 to 1.20 % at the sinks and 1.28 to
+1.30 % at the sources, which puts the sums at 87 to 94 % and 84 to 86 %. Every kit device
+but the dummies lies in one part, and the study did not tell whether the rest is sampling
+or a cross term that no part alone shows.
+
+14.3 Inversion levels
+---------------------
+
+The gm/Id of each part's devices comes from the device probes of the schematic at the
+nominal working point, with the kit's corner sections without mismatch. The slope factor
+n is taken at each device's own working point as n = 1 + gmb/gm, the body transconductance
+over the gate's, which the EKV model gives in saturation. It read 1.10 to 1.13 for the
+nMOS and 1.16 to 1.19 for the pMOS devices. A sink finger alone, swept deep into weak
+inversion at tt and 27 C, gave n = 1.196 from its peak gm/Id = 1/(n UT), against 1.131 from
+gmb/gm at its working point, so n is known to about 6 % and IC to about 15 %. The
+inversion coefficient solves the EKV relation gm n UT / Id = (sqrt(1 + 4 IC) - 1) / (2 IC),
+which gives IC = (1 - g) / g^2 for g = gm n UT / Id.
+
+The gm/Id and IC of each part's devices are given in the following table. A device with
+its VDS under its vdsat is marked triode, and has no inversion level. Of the start-up, S3
+and S4 are off, S1 and S2 in triode, and S5 and S6 carry 0.2 to 1.8 nA at every point. The
+power-down switches are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - gm/Id at tt, -40 C
+     - IC at tt, -40 C
+     - gm/Id at tt, 27 C
+     - IC at tt, 27 C
+     - gm/Id at ff_wcs, -40 C
+     - IC at ff_wcs, -40 C
+   * - MN1
+     - 17.9 /V
+     - 3.70
+     - 12.8 /V
+     - 4.56
+     - 19.1 /V
+     - 3.12
+   * - MN2, each of 4 units
+     - 27.3 /V
+     - 1.03
+     - 20.1 /V
+     - 1.24
+     - 28.6 /V
+     - 0.88
+   * - MP3
+     - 16.7 /V
+     - 3.86
+     - 12.7 /V
+     - 4.00
+     - 17.8 /V
+     - 3.28
+   * - MP4
+     - 16.7 /V
+     - 3.86
+     - 12.7 /V
+     - 4.00
+     - 17.8 /V
+     - 3.28
+   * - MNC1, over MN1
+     - triode
+     - triode
+     - triode
+     - triode
+     - triode
+     - triode
+   * - MNC2, over MN2
+     - 38.0 /V
+     - 0.22
+     - 29.1 /V
+     - 0.24
+     - 38.6 /V
+     - 0.20
+   * - MPC3, over MP3
+     - 38.1 /V
+     - 0.14
+     - 29.3 /V
+     - 0.15
+     - 38.0 /V
+     - 0.14
+   * - MPC4, over MP4
+     - 38.8 /V
+     - 0.11
+     - 29.8 /V
+     - 0.12
+     - 38.7 /V
+     - 0.11
+   * - pMOS copy, bottom
+     - 16.6 /V
+     - 3.94
+     - 12.6 /V
+     - 4.09
+     - 17.5 /V
+     - 3.39
+   * - pMOS copy, cascode
+     - 28.6 /V
+     - 0.73
+     - 21.5 /V
+     - 0.81
+     - 29.9 /V
+     - 0.61
+   * - nMOS copy, bottom
+     - 15.8 /V
+     - 5.02
+     - 11.5 /V
+     - 5.80
+     - 17.3 /V
+     - 4.00
+   * - nMOS copy, cascode
+     - 33.1 /V
+     - 0.48
+     - 25.0 /V
+     - 0.54
+     - 34.6 /V
+     - 0.39
+   * - Sink reference, bottom
+     - 17.1 /V
+     - 4.10
+     - 12.2 /V
+     - 5.00
+     - 18.3 /V
+     - 3.44
+   * - Sink reference, cascode
+     - 28.8 /V
+     - 0.85
+     - triode
+     - triode
+     - 29.9 /V
+     - 0.74
+   * - Sink output, bottom
+     - 17.1 /V
+     - 4.11
+     - 12.2 /V
+     - 5.01
+     - 18.3 /V
+     - 3.44
+   * - Sink output, cascode
+     - 29.2 /V
+     - 0.82
+     - 21.5 /V
+     - 0.99
+     - 30.5 /V
+     - 0.69
+   * - Source reference, bottom
+     - 20.2 /V
+     - 2.28
+     - 15.7 /V
+     - 2.21
+     - 21.8 /V
+     - 1.83
+   * - Source reference, cascode
+     - 29.4 /V
+     - 0.66
+     - 22.5 /V
+     - 0.68
+     - 30.8 /V
+     - 0.54
+   * - Source output, bottom
+     - 20.2 /V
+     - 2.28
+     - 15.7 /V
+     - 2.21
+     - 21.8 /V
+     - 1.83
+   * - Source output, cascode
+     - 29.7 /V
+     - 0.63
+     - 22.8 /V
+     - 0.65
+     - 31.3 /V
+     - 0.50
+
+The devices on one gate net share their gate voltage, so that their inversion levels
+differ only by their thresholds. At ff_wcs and -40 C the sink bottoms and the sink
+reference on VBNO sit at IC 3.4 and the longer nMOS copy at 4.0, the source bottoms and
+their reference on VBPO at 1.8, and MP3, MP4 and the pMOS copy on VBP at 3.3 and 3.4.
+
+14.4 What the shares say
+------------------------
+
+Each part that mirrors its current straight to the outputs reads the hand figure of its
+fingers in parallel within 9 % at all three points. A finger's figure is gm/Id times the
+kit's sigma(VT) over the root of its gate area, with the kit's mobility, dW and dL terms
+added in square. The core mirror reads twice its ratio error, as Ribstrand architecture,
+section 2.1 has it, within 5 %. These parts are therefore bound by gate area at their
+inversion level, and a part's variance halves for twice its gate area at the same W/L.
+
+The largest share, the sink bank reference of two fingers of 4.565u x 12u, sets VBNO for
+the sinks and, through the nMOS copy, for the sources. More reference fingers halve its
+share for each doubling, at the price of a ratio of outputs to reference other than 4. The
+core mirror of 2 + 2 units of 36u x 5u and the pMOS copy of 18u x 5u share VBP, where
+MP3 and MP4 keep 52 mV and the pMOS copy 6 mV above vdsat at ff_wcs and -40 C. They have no
+room for a higher level and are area-bound. The core pair holds 10 to 14 % with units of
+658 um2 already, and moves with the offset over Rs I_BIAS rather than with gm/Id.
+
+A higher inversion level lowers gm/Id at the same area, and from IC 3.4 to about 8 the
+EKV relation cuts gm/Id by about 28 %, near half of the variance, for some 40 mV more
+vdsat. That suits the nMOS devices on VBNO better than the pMOS devices on VBPO. The
+sink bottoms' vdsat of 120 mV and their cascodes' 92 mV leave room against the sinks'
+0.35 V, while the source bottoms' 102 mV and their cascodes' 89 mV take most of the
+sources' 0.25 V from VDD. The sources' own reference of two fingers of 11.375u x 3.5u,
+15 % of their variance, is area-bound for that reason. These figures are the model's vdsat
+at the nominal working point, and the compliance bench judges any such change.
+
+By the shares alone, twice the gate area of the sink bank reference, the core mirror and
+the pMOS copy at ff_wcs and -40 C would take 31 to 32 % off a sink's variance and 24 to
+25 % off a source's, which gives 0.98 to 1.01 % and 1.09 to 1.13 %. The sources' reference
+at twice its area would take 7 to 8 % more, for 1.03 to 1.07 %. These are estimates from
+the shares of section 14.2, not runs. The rows judge 40 fixed seeds, and on the extracted
+netlist seeds 1 to 40 read about 20 % above its 200-seed figure at ff_wcs and -40 C. A
+40-sample sigma is known to about 11 % (Ribstrand architecture, section 2.1), so a cell at
+1.2 % over many seeds reads above 1.333 % in about one draw of six.
