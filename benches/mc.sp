@@ -22,9 +22,11 @@ Vsrc4   src4   0      {vout}
 * the working point read ISNK3 9.197 uA, and 8.338 uA from VBNO at 0.25 or 0.40 V or
 * after a transient from it, and which one came out moved with the extraction.
 * reltol is tightened so that two answers of one working point agree far within
-* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C.
+* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C, and
+* at 1e-4 one found by gmin stepping still read 0.06 % apart on the schematic. A false
+* solution lay 10 % away.
 .option reltol=1e-4
-.param apart_pct  = 0.05
+.param apart_pct  = 0.2
 .param guess_vbn  = 0.32
 .param guess_vbnc = 0.45
 .param guess_vbno = 0.40

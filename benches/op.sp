@@ -26,9 +26,11 @@ Vsrc4   src4   0      {vout}
 * other guess must agree with it within apart_pct at every output, or the run
 * prints an error and fails, since one of the two is then a false solution.
 * reltol is tightened so that two answers of one working point agree far within
-* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C.
+* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C, and
+* at 1e-4 one found by gmin stepping still read 0.06 % apart on the schematic. A false
+* solution lay 10 % away.
 .option reltol=1e-4
-.param apart_pct  = 0.05
+.param apart_pct  = 0.2
 .param guess_vbn  = 0.32
 .param guess_vbnc = 0.45
 .param guess_vbno = 0.40

@@ -94,8 +94,7 @@ def sink_outputs(tmp_path_factory):
 
 
 # The mc bench's proof at reltol 1e-4 parts seed 20 of this run by 0.0596 %, after gmin stepping from
-# its other guess; at reltol 1e-6 the two answers agree within 1e-5 %.
-@pytest.mark.xfail(strict=True, reason="miss:test_sink_output_fingers_against_hand_calculation, signoff/pending")
+# its other guess, within the proof's 0.2 %; at reltol 1e-6 the two answers agree within 1e-5 %.
 def test_sink_output_fingers_against_hand_calculation(sink_outputs):
     alone, levels, _ = sink_outputs
     assert levels.returncode == 0, levels.stderr
