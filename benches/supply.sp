@@ -23,21 +23,21 @@ Vsrc4   src4   0      {vout}
 * The sweep starts from the working point of tt 27 C. An operating point from the
 * other guess at VDD must agree with the sweep there within apart_pct at every
 * output, or the run prints an error and fails.
+* The other guess moves VBNO and VBPO, the nets of the two bank references, where the
+* false solution was seen. A guess that moved every bias net fell back on ngspice's
+* transient op at tt and at fs, -40 C, for two samples of a study, and its answer lay
+* 1 to 2 % off the working point, which this guess found within 3e-5 %.
 * reltol is tightened so that two answers of one working point agree far within
 * apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C, and
 * at 1e-4 one found by gmin stepping still read 0.06 % apart on the schematic. A false
 * solution lay 10 % away.
 .option reltol=1e-4
 .param apart_pct  = 0.2
-.param guess_vbn  = 0.32
-.param guess_vbnc = 0.45
 .param guess_vbno = 0.40
-.param guess_vbp  = 0.68
-.param guess_vbpc = 0.70
 .param guess_vbpo = 0.72
 .csparam apart_pct = {apart_pct}
-.nodeset v(xdut.VBN)={guess_vbn} v(xdut.VBNC)={guess_vbnc} v(xdut.VBNO)={guess_vbno} v(xdut.SU)=0.06
-.nodeset v(xdut.VBP)={guess_vbp} v(xdut.VBPC)={guess_vbpc} v(xdut.VBPO)={guess_vbpo}
+.nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.52 v(xdut.VBNO)={guess_vbno} v(xdut.SU)=0.06
+.nodeset v(xdut.VBP)=0.73 v(xdut.VBPC)=0.63 v(xdut.VBPO)={guess_vbpo}
 .nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.22} v(xdut.M4S)={vdd - 0.22}
 .nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.63
 .nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
@@ -75,11 +75,7 @@ setplot const
 let other = op1.other
 
 * the working point of tt 27 C
-alterparam guess_vbn  = 0.28
-alterparam guess_vbnc = 0.52
 alterparam guess_vbno = 0.32
-alterparam guess_vbp  = 0.73
-alterparam guess_vbpc = 0.63
 alterparam guess_vbpo = 0.78
 reset
 
