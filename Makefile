@@ -101,10 +101,10 @@ check-placement: layouts
 	$(PLACEMENT) --bank --reference DR --outputs D1,D2 --ratio 2:4:4 --kind pmos --bulk S $(BUILD)/gds/bank.gds
 	$(PLACEMENT) --cell part_core            --gates VBN  VBN  --drains ND1 ND2 --ratio 1:4 --kind nmos --bulk VSS $(CGM_BIAS)
 	$(PLACEMENT) --cell part_core_cascodes   --gates VBNC VBNC --drains VBN VBP --ratio 2:2 --kind nmos --bulk VSS $(CGM_BIAS)
-	$(PLACEMENT) --cell part_mirror          --gates VBP  VBP  --drains PD3 PD4 --ratio 2:2 --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --cell part_mirror          --gates VBP  VBP  --drains PD3 PD4 --ratio 4:4 --kind pmos --bulk VDD $(CGM_BIAS)
 	$(PLACEMENT) --cell part_mirror_cascodes --gates VBPC VBPC --drains VBP VBN --ratio 2:2 --kind pmos --bulk VDD $(CGM_BIAS)
 	$(PLACEMENT) --bank --cell part_sinks   --reference VBNO --outputs ISNK1,ISNK2,ISNK3,ISNK4 --ratio 2:8:8:8:8 --gates VBNO VBNC --kind nmos --bulk SKS $(CGM_BIAS)
-	$(PLACEMENT) --bank --cell part_sources --reference SQR --outputs SQ1,SQ2,SQ3,SQ4 --ratio 2:8:8:8:8 --gates VBPO VBPC --kind pmos --bulk VDD $(CGM_BIAS)
+	$(PLACEMENT) --bank --cell part_sources --reference SQR --outputs SQ1,SQ2,SQ3,SQ4 --ratio 4:8:8:8:8 --gates VBPO VBPC --kind pmos --bulk VDD $(CGM_BIAS)
 
 check-rings: layouts
 	$(PY) -m ribstrand.checks.ring $(GDS)

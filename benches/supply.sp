@@ -20,26 +20,27 @@ Vsrc3   src3   0      {vout}
 Vsrc4   src4   0      {vout}
 
 * two guesses of the operating point
-* The sweep starts from the working point of tt 27 C. An operating point from the
-* other guess at VDD must agree with the sweep there within apart_pct at every
-* output, or the run prints an error and fails.
-* The other guess moves VBNO and VBPO, the nets of the two bank references, where the
-* false solution was seen. A guess that moved every bias net fell back on ngspice's
-* transient op at tt and at fs, -40 C, for two samples of a study, and its answer lay
-* 1 to 2 % off the working point, which this guess found within 3e-5 %.
-* reltol is tightened so that two answers of one working point agree far within
-* apart_pct; at the default, one working point read 0.025 % apart at sf and 27 C, and
-* at 1e-4 one found by gmin stepping still read 0.06 % apart on the schematic. A false
-* solution lay 10 % away.
-.option reltol=1e-4
-.param apart_pct  = 0.2
+* The sweep starts from the working point of tt 27 C. An operating point
+* from the other guess, which moves VBNO and VBPO, the nets of the two bank references,
+* must put the six bias nets within apart_mv of the sweep's at VDD, or the run prints
+* an error and fails. At ss_bcs and -40 C one sample's operating point from the working
+* point read ISNK3 9.197 uA, and 8.338 uA from VBNO at 0.25 or 0.40 V or after a
+* transient from it. The nets are compared and not the currents, since an operating
+* point that falls back on ngspice's transient op at the cold ss corners puts its nets
+* within a few uV of the working point but its currents up to 1 % off, with the
+* charging currents of its last step. reltol is tightened so that two answers of one
+* working point agree far within apart_mv. The deck solves with Sparse 1.3, since with
+* KLU a candidate of the mismatch repair fell back on the transient op at ss_wcs and
+* -40 C where Sparse found its operating point by gmin stepping.
+.option reltol=1e-4 sparse
+.param apart_mv   = 0.2
 .param guess_vbno = 0.40
 .param guess_vbpo = 0.72
-.csparam apart_pct = {apart_pct}
+.csparam apart_mv = {apart_mv}
 .nodeset v(xdut.VBN)=0.28 v(xdut.VBNC)=0.52 v(xdut.VBNO)={guess_vbno} v(xdut.SU)=0.06
-.nodeset v(xdut.VBP)=0.73 v(xdut.VBPC)=0.63 v(xdut.VBPO)={guess_vbpo}
-.nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.22} v(xdut.M4S)={vdd - 0.22}
-.nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.63
+.nodeset v(xdut.VBP)=0.78 v(xdut.VBPC)=0.60 v(xdut.VBPO)={guess_vbpo}
+.nodeset v(xdut.PDB)={vdd} v(xdut.C1S)=0.27 v(xdut.C2S)=0.33 v(xdut.M3S)={vdd - 0.25} v(xdut.M4S)={vdd - 0.25}
+.nodeset v(xdut.RSB)=0 v(xdut.RST)={vdd - 0.06} v(xdut.PCD)=0.52 v(xdut.RLA)=0.52 v(xdut.RLB)=0.61
 .nodeset v(xdut.SKS)=0 v(xdut.SQR)=0.78
 
 * copies of the labelled nets
@@ -62,15 +63,13 @@ option numdgt=8
 
 * operating point from the other guess
 op
-let other = vector(8)
-let other[0] = -1e6 * i(Vsnk1)
-let other[1] = -1e6 * i(Vsnk2)
-let other[2] = -1e6 * i(Vsnk3)
-let other[3] = -1e6 * i(Vsnk4)
-let other[4] = 1e6 * i(Vsrc1)
-let other[5] = 1e6 * i(Vsrc2)
-let other[6] = 1e6 * i(Vsrc3)
-let other[7] = 1e6 * i(Vsrc4)
+let other = vector(6)
+let other[0] = v(xdut.VBN)
+let other[1] = v(xdut.VBNC)
+let other[2] = v(xdut.VBNO)
+let other[3] = v(xdut.VBP)
+let other[4] = v(xdut.VBPC)
+let other[5] = v(xdut.VBPO)
 setplot const
 let other = op1.other
 
@@ -93,19 +92,17 @@ let ibias = 1e6 * i(Vmn2)
 
 * the sweep at VDD agrees with the other guess, or the run fails
 let at = floor((const.vdd - 1.08) / 0.01 + 0.5)
-let found = vector(8)
-let found[0] = isnk1[at]
-let found[1] = isnk2[at]
-let found[2] = isnk3[at]
-let found[3] = isnk4[at]
-let found[4] = isrc1[at]
-let found[5] = isrc2[at]
-let found[6] = isrc3[at]
-let found[7] = isrc4[at]
-let apart = 100 * vecmax(abs(found - const.other) / abs(const.other))
-echo "op_apart_pct = $&apart"
-if apart > const.apart_pct
-  echo "Error: the sweep and the operating point from the other guess lie $&apart % apart at VDD, so neither is proven"
+let found = vector(6)
+let found[0] = v(xdut.VBN)[at]
+let found[1] = v(xdut.VBNC)[at]
+let found[2] = v(xdut.VBNO)[at]
+let found[3] = v(xdut.VBP)[at]
+let found[4] = v(xdut.VBPC)[at]
+let found[5] = v(xdut.VBPO)[at]
+let apart = 1000 * vecmax(abs(found - const.other))
+echo "op_apart_mv = $&apart"
+if apart > const.apart_mv
+  echo "Error: the sweep and the operating point from the other guess lie $&apart mV apart on the bias nets at VDD, so neither is proven"
 else
   wrdata supply.txt isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4 ibias
 end

@@ -7,14 +7,17 @@ from dataclasses import dataclass
 from ribstrand.params import ArrayParams, BankParams, CascodeParams, Level, PairParams
 
 # Each output split in two halves about the reference, each half two mirrored pairs of fingers (R12).
-OUTPUT_ROLES = tuple("D" + "1111" + "2222" + "3333" + "4444" + "RR" + "4444" + "3333" + "2222" + "1111" + "D")
+# The source reference has four fingers to each output's eight, so the source leg runs at half of
+# I_BIAS, which charges the source bank's gates twice as fast and gives its reference twice the area.
+SINK_ROLES   = tuple("D" + "1111" + "2222" + "3333" + "4444" + "RR" + "4444" + "3333" + "2222" + "1111" + "D")
+SOURCE_ROLES = tuple("D" + "1111" + "2222" + "3333" + "4444" + "RRRR" + "4444" + "3333" + "2222" + "1111" + "D")
 
 
 @dataclass(frozen=True)
 class BiasDesign:
     core:             PairParams       # MN1:MN2, 1:4
     core_cascodes:    PairParams       # MNC1:MNC2 on VBNC, 1:1 as 2:2 units
-    mirror:           PairParams       # MP3:MP4, 1:1 as 2:2 units
+    mirror:           PairParams       # MP3:MP4, 1:1 as 4:4 units
     mirror_cascodes:  PairParams       # MPC3:MPC4 on VBPC
     rs:               ArrayParams
     r_star:           ArrayParams
@@ -24,7 +27,7 @@ class BiasDesign:
     startup_lift:     CascodeParams    # S4 from VBNC under S3 from VDD; middle VBN
     startup_cascodes: CascodeParams    # S6 on VBN under S5 on SU, pulling VBPC; middle S5X
     p_copy:           CascodeParams    # pMOS copy of I_BIAS feeding the sink leg
-    n_copy:           CascodeParams    # nMOS copy of I_BIAS feeding the source leg
+    n_copy:           CascodeParams    # nMOS copy of half I_BIAS feeding the source leg
     sinks:            BankParams       # four sinks and their reference on VBNO and VBNC
     sources:          BankParams
 
@@ -61,19 +64,19 @@ def _switch(kind: str, width: float, fingers: int, length: float = 0.13) -> Casc
 DESIGN = BiasDesign(
     core             = PairParams("nmos", width=47.0,  length=14.0, fingers=4,  ratio=(1, 4)),
     core_cascodes    = PairParams("nmos", width=96.0,  length=2.0,  fingers=8,  ratio=(2, 2)),
-    mirror           = PairParams("pmos", width=36.0,  length=5.0,  fingers=2,  ratio=(2, 2)),
+    mirror           = PairParams("pmos", width=36.0,  length=5.0,  fingers=2,  ratio=(4, 4)),
     mirror_cascodes  = PairParams("pmos", width=144.0, length=0.5,  fingers=12, ratio=(2, 2)),
     rs               = ArrayParams(segments=8,  width=2.5, length=8.65),
     r_star           = ArrayParams(segments=10, width=1.0, length=69.3),
     r_sink_leg       = ArrayParams(segments=4,  width=1.0, length=77.0),
-    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=63.0),
+    r_source_leg     = ArrayParams(segments=4,  width=1.0, length=31.5),
     startup_pull     = CascodeParams("nmos", Level(47.0, 14.0, 4), Level(10.0, 2.0, 1), middle=True),
     startup_lift     = CascodeParams("nmos", Level(4.0,  1.0,  1), Level(4.0,  1.0, 1), middle=True),
     startup_cascodes = CascodeParams("nmos", Level(20.0, 1.0,  2), Level(2.0,  8.0, 1), middle=True),
-    p_copy           = CascodeParams("pmos", Level(18.0, 5.0,  1), Level(18.0, 1.0, 1)),
-    n_copy           = CascodeParams("nmos", Level(18.26, 28.0, 4), Level(18.26, 2.0, 4)),
-    sinks            = BankParams("nmos", finger=4.565,  bottom_length=12.0, cascode_length=2.0, roles=OUTPUT_ROLES),
-    sources          = BankParams("pmos", finger=11.375, bottom_length=3.5,  cascode_length=1.0, roles=OUTPUT_ROLES),
+    p_copy           = CascodeParams("pmos", Level(36.0, 5.0,  2), Level(18.0, 1.0, 1)),
+    n_copy           = CascodeParams("nmos", Level(36.52, 23.4, 8), Level(36.52, 2.0, 8)),
+    sinks            = BankParams("nmos", finger=6.455,  bottom_length=16.97, cascode_length=2.0, roles=SINK_ROLES),
+    sources          = BankParams("pmos", finger=11.375, bottom_length=3.5,  cascode_length=1.0, roles=SOURCE_ROLES),
 
     inverter_n       = _switch("nmos", 1.4,   1),
     inverter_p       = _switch("pmos", 1.4,   1),

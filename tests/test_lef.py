@@ -144,8 +144,8 @@ def test_size_is_the_bounding_box(read, drawn, written):
 
 
 def test_size_by_hand(read):
-    # bounding box of the built cell as klayout printed it, (0,0;637440,136150) in nm
-    assert read["size"] == ("637.440", "136.150")
+    # bounding box of the built cell as klayout printed it, (0,0;810940,136150) in nm
+    assert read["size"] == ("810.940", "136.150")
 
 
 def test_ports_are_pins_in_schematic_order(read):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from ribstrand.design import DESIGN
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import mismatch_split as split        # noqa: E402
@@ -27,7 +29,7 @@ SIGMA_DL      = 2e-3       # um
 HAND_LIMIT    = 1.2        # simulated over hand, either way; a factor of 2 lies outside
 
 # fingers of each part that mirrors its current straight to an output
-SINK_FINGER   = (4.565, 12.0)
+SINK_FINGER   = (DESIGN.sinks.finger, DESIGN.sinks.bottom_length)
 SINK_FINGERS  = 8
 HAND_PARTS = {             # part, its bottom devices' level key, kind, finger, fingers, output
     "sink_reference":   ("sink_reference_vbno_vbno",   "nmos", (4.565, 12.0),  2, "isnk1"),
@@ -93,8 +95,9 @@ def sink_outputs(tmp_path_factory):
     return alone, levels, folder
 
 
-# The mc bench's proof at reltol 1e-4 parts seed 20 of this run by 0.0596 %, after gmin stepping from
-# its other guess, within the proof's 0.2 %; at reltol 1e-6 the two answers agree within 1e-5 %.
+# Seed 20 of this run once failed the mc bench's proof, which then compared output currents within
+# 0.05 %: after gmin stepping from its other guess they lay 0.0596 % apart, and at reltol 1e-6 within
+# 1e-5 %. The proof now compares the bias nets within 0.2 mV.
 def test_sink_output_fingers_against_hand_calculation(sink_outputs):
     alone, levels, _ = sink_outputs
     assert levels.returncode == 0, levels.stderr
@@ -383,9 +386,9 @@ def test_parts_hold_the_cell(cell):
     counts = {}
     for device in found:
         counts[split.part_of(device)] = counts.get(split.part_of(device), 0) + 1
-    assert counts == {"core_pair": 5, "core_mirror": 4, "rs": 8, "cascodes": 8, "startup": 16, "p_copy": 2,
-                      "r_sink_leg": 4, "n_copy": 8, "r_source_leg": 4, "sink_reference": 4, "sink_outputs": 64,
-                      "source_reference": 4, "source_outputs": 64, "switches": 148, None: 24}
+    assert counts == {"core_pair": 5, "core_mirror": 8, "rs": 8, "cascodes": 8, "startup": 16, "p_copy": 2,
+                      "r_sink_leg": 4, "n_copy": 16, "r_source_leg": 4, "sink_reference": 4, "sink_outputs": 64,
+                      "source_reference": 8, "source_outputs": 64, "switches": 148, None: 24}
 
 
 def test_bank_fingers_reach_their_outputs(cell):

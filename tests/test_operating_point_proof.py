@@ -14,9 +14,9 @@ ROOT       = Path(__file__).resolve().parent.parent
 TWO_POINTS = ROOT / "tests" / "cases" / "cgm_bias_two_points.spice"
 ONE_POINT  = ROOT / "tests" / "cases" / "cgm_bias_pd_standin.spice"
 
-# The stand-in's sinks carry 10 uA from the working point's guess of VBNO, 0.32 V, and
-# 12.5 uA from the other guess, 0.40 V, so the two answers lie 2.5 / 12.5 = 20 % apart.
-HAND_APART_PCT = 100 * (12.5 - 10.0) / 12.5
+# The stand-in's VBNO settles at the working point's guess, 0.32 V, and at the other guess,
+# 0.40 V, so the two answers lie 80 mV apart on the bias nets.
+HAND_APART_MV = 1000 * (0.40 - 0.32)
 
 
 def run(bench: str, cell: Path, folder: Path, params: dict = None) -> tuple:
@@ -36,7 +36,7 @@ def run(bench: str, cell: Path, folder: Path, params: dict = None) -> tuple:
 
 
 def apart(log: str) -> list:
-    return [float(value) for value in re.findall(r"^\w*apart_pct = (\S+)\s*$", log, re.M)]
+    return [float(value) for value in re.findall(r"^\w*apart_mv = (\S+)\s*$", log, re.M)]
 
 
 # ------------------------------------------------------------------------------
@@ -47,14 +47,14 @@ def apart(log: str) -> list:
 def test_two_working_points_fail(tmp_path, bench):
     log, error = run(bench, TWO_POINTS, tmp_path)
     assert error is not None and "apart" in error
-    assert apart(log) and max(apart(log)) == pytest.approx(HAND_APART_PCT, rel=1e-4)
+    assert apart(log) and max(apart(log)) == pytest.approx(HAND_APART_MV, rel=1e-4)
     assert not re.search(r"^(gm_rs|isnk\d_ua|isrc\d_ua) = ", log, re.M)
 
 
 @pytest.mark.parametrize("bench", ["op.sp", "mc.sp"])
-@pytest.mark.parametrize("limit, fails", [(HAND_APART_PCT - 0.1, True), (HAND_APART_PCT + 0.1, False)])
+@pytest.mark.parametrize("limit, fails", [(HAND_APART_MV - 0.1, True), (HAND_APART_MV + 0.1, False)])
 def test_either_side_of_the_limit(tmp_path, bench, limit, fails):
-    log, error = run(bench, TWO_POINTS, tmp_path, {"apart_pct": limit})
+    log, error = run(bench, TWO_POINTS, tmp_path, {"apart_mv": limit})
     assert (error is not None) == fails
     if not fails:
         figures = opcheck.figures_of(log)
@@ -65,5 +65,5 @@ def test_mc_deck_on_one_working_point(tmp_path):
     log, error = run("mc.sp", ONE_POINT, tmp_path)
     assert error is None, error
     figures = opcheck.figures_of(log)
-    assert figures["op_apart_pct"] < 1e-6
+    assert figures["op_apart_mv"] < 1e-3
     assert all(f"{kind}{k}_ua" in figures for kind in ("isnk", "isrc") for k in range(1, 5))

@@ -459,7 +459,8 @@ def test_makefile_states_the_ratios_in_use():
                **{f"part_{name}": getattr(DESIGN, name) for name in
                   ("core", "core_cascodes", "mirror", "mirror_cascodes", "sinks", "sources")}}
     assert stated == {name: _ratio(record) for name, record in records.items()}
-    assert (stated["part_core"], stated["part_mirror"], stated["part_sinks"]) == ("1:4", "2:2", "2:8:8:8:8")
+    assert (stated["part_core"], stated["part_mirror"], stated["part_sinks"], stated["part_sources"]) == \
+        ("1:4", "4:4", "2:8:8:8:8", "4:8:8:8:8")
 
 
 def _option(words, name, count=1):

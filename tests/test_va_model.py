@@ -159,8 +159,9 @@ def test_current_off_by_two_fails(osdi, points, tmp_path, parameter, factor):
     assert error == pytest.approx(100 * abs(factor - 1), abs=1.0)
 
 
-# The two kinds differ by 0.9 % at 27 C but by 7.6 % at -40 C, so the exchange is judged
-# at -40 C with every term of each kind's current swapped.
+# The two kinds differ by 0.5 % at 27 C and by 1.3 % at -40 C since the mismatch repair, whose
+# nMOS copy tracks the sink reference over temperature, so the exchange is judged at -40 C with
+# every term of each kind's current swapped, just past the model's 1 % there.
 def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
     swapped = {}
     for term in ("i0", "i0_t1", "i0_t2"):
@@ -171,7 +172,7 @@ def test_kinds_with_each_others_current_fail(osdi, points, tmp_path):
     with pytest.raises(vafit.FitError, match="past 1.0 %"):
         vafit.held(found)
     print(f"\nexchanged kinds at -40 C, least error {min(error for error, _ in found):.2f} %")
-    assert min(error for error, _ in found) > 5.0
+    assert min(error for error, _ in found) > 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -243,7 +244,7 @@ def test_twice_slower_resettling_fails(osdi, points, tmp_path):
     slow = {name: 2 * FITTED[name] for name in WAKE_PARAMETERS}
     cell = vafit.wrapper(tmp_path, osdi, overrides=slow)
     model = vafit.run_model("wake", vafit.WAKE_TEMP, tmp_path / "wake", cell, osdi)
-    with pytest.raises(vafit.FitError, match="settle_us"):
+    with pytest.raises(vafit.FitError, match="wake_us|settle_us"):
         vafit.wake_held(model, points["wake"][WAKE])
     assert model["settle_us"] > 1.5 * points["wake"][WAKE]["settle_us"]
 

@@ -40,7 +40,8 @@ project does about it.
 | KLU on a stalled cell | with KLU, the restart bench under startup_open stopped on a time step too small at 50 us (tt, 27 C), where nothing moves | benches/restart.sp runs at reltol 1e-4, as the startup bench does |
 | Power-down operating point | an operating point with PD at VDD did not converge at the cold ss corners, with rshunt or a small gmin, since the held nets float and only femtoamps reach them; ngspice's fallbacks ended in states that drew microamps into PD's gates | benches/pd.sp enters power-down from the working point by a transient and reads the currents 50 us later |
 | Working point with power-down switches | without a guess for the switched nets, the compliance sweep's first point at ss_bcs and -40 C and the restart .op landed in other states | every first-release bench sets .nodeset of PDB and the switched nets at their working values |
-| A false operating point | at ss_bcs and -40 C one mismatch sample's operating point read ISNK3 9.197 uA from the benches' guess and 8.338 uA from VBNO at 0.25 or 0.40 V, and which one came out moved with the extraction's last digits | the op, supply, compliance and mc benches find a second operating point from another guess after alterparam and reset, and print an error where the two lie more than 0.2 % apart, so that such a run fails; at reltol 1e-4 two answers of one working point lay up to 0.06 % apart |
+| A false operating point | at ss_bcs and -40 C one mismatch sample's operating point read ISNK3 9.197 uA from the benches' guess and 8.338 uA from VBNO at 0.25 or 0.40 V, and which one came out moved with the extraction's last digits | the op, supply, compliance and mc benches find a second operating point from another guess, VBNO and VBPO moved, after alterparam and reset, and print an error where the six bias nets of the two lie more than 0.2 mV apart, so that such a run fails |
+| Currents of a transient op | where the operating point fell back on ngspice's transient op, at the cold ss corners with KLU, its nets lay within a few uV of the working point but the currents of the loads' sources up to 1 % off, with the charging currents of the last step | the operating-point proof compares the bias nets, not the currents |
 | Drops of small stacks | the two tracks of a small switch stack lie 0.6 um apart, so their vias met on Metal3 and the drop placement found no room | a short pin takes its via at its middle or either end, and the switch groups keep 3 um between stacks |
 | Wiring in a switched source | the sink bank's switched source SKS on one 0.3 um track raised the bank 3 mV and cost the sinks 9 % at 0.35 V at ss_wcs and -40 C | SKS runs on a 2 um track with drops every 6 um along its pins |
 | A largest step that changes within a run | ngspice takes one largest step, tmax, for a whole transient | an idle PWL source whose corners lie on a grid holds the step fine where it must be, since ngspice lands on every corner and cuts its step to a tenth of the grid after each; the startup and wake benches use one, at about four steps a corner |
