@@ -24,7 +24,9 @@ PD, with Rs at 8.65u. Section 12 is the power-down on the netlist extracted with
 resistance and capacitance. Sections 8 to 10 were run before the power-down switches were
 added, and the datasheet gives the cell's figures with them. Section 13 is the cost of the
 sign-off before and after the budget repair, with the step changes of the startup, wake and
-pd benches.
+pd benches. Section 14 is the mismatch at every corner and temperature and the resize of
+the mismatch repair. Section 2 gives the sizes of that repair, and every run of sections 3
+to 13 and 14.1 to 14.4 was made on the sizes before it.
 
 2 Sizes in use
 ==============
@@ -47,7 +49,11 @@ fingers and the reference one pair (section 7). The fingers are therefore half a
 as before, 4.565u in the sinks and 11.375u in the sources, and the source leg resistor
 is longer, for the pMOS cascodes' headroom that the narrower source fingers took.
 
-The sizes are the following.
+The mismatch repair (section 14.6) resized five parts for the cold: the core mirror to 4 + 4
+units, the pMOS copy to twice its width, the sink bank's fingers to twice their gate area at
+the same W/L, and the source leg to half of I_BIAS, with a reference of four fingers, an
+nMOS copy of twice the width at 23.4u and a leg resistor of half the length. The sizes are
+the following, those of the mismatch repair in the table.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +68,7 @@ The sizes are the following.
      - ccpair, nMOS 2:2
      - units of 96u x 2u in 8 fingers
    * - MP3:MP4
-     - ccpair, pMOS 2:2
+     - ccpair, pMOS 4:4
      - units of 36u x 5u in 2 fingers
    * - MPC3:MPC4
      - ccpair, pMOS 2:2
@@ -84,19 +90,19 @@ The sizes are the following.
      - 20u x 1u in 2 fingers under 2u x 8u
    * - pMOS copy
      - cascode, one diffusion
-     - 18u, bottom 5u, cascode 1u
+     - bottom 36u x 5u in 2 fingers, cascode 18u x 1u
    * - nMOS copy
      - cascode, one diffusion
-     - 4 fingers of 4.565u, bottom 28u, cascode 2u
+     - 8 fingers of 4.565u, bottom 23.4u, cascode 2u
    * - Sinks and their reference
      - bank, nMOS
-     - 4.565u fingers, bottom 12u, cascode 2u, 8 fingers a sink and 2 for the reference
+     - 6.455u fingers, bottom 16.97u, cascode 2u, 8 fingers a sink and 2 for the reference
    * - Sources and their reference
      - bank, pMOS
-     - 11.375u fingers, bottom 3.5u, cascode 1u, 8 fingers a source and 2 for the reference
+     - 11.375u fingers, bottom 3.5u, cascode 1u, 8 fingers a source and 4 for the reference
    * - Leg resistors, sink and source
      - rarray
-     - 4 segments of 1u x 77u and of 1u x 68u
+     - 4 segments of 1u x 77u, and 4 segments of 1u x 31.5u
 
 3 Supply shift of the core and the cell
 =======================================
@@ -450,7 +456,8 @@ the pMOS copy stands above the channel, under the VDD rail. VDD and VSS run on M
 2.5 um wide along the top and bottom edges. Each part's pins reach the channel through
 Metal4 drops, and every output leaves on its own track at the right edge. Every port and
 every labelled inner net is labelled on metal in the top cell. The picture below is
-doc/cgm_bias.png, drawn by KLayout from the built GDS with ``make views``.
+doc/cgm_bias.png, drawn by KLayout from the built GDS with ``make views``. It shows the cell
+resized for mismatch (section 14.8), whose floorplan is the one described here.
 
 .. image:: cgm_bias.png
    :width: 100%
@@ -2141,9 +2148,11 @@ Since the budget repair the eight mismatch rows are judged at every corner and a
 resistance and capacitance missed them at -40 C alone, worst at ISRC3 with 1.569 % at
 ff_wcs and -40 C, against the row's 1.333 %. This section splits the variance of each
 output over the parts of the cell at the worst points, gives the inversion level of each
-part, and names the parts that a resize would take up. Every run is on the schematic
-netlist cells/cgm_bias.spice, with Rs at 8.65u and the power-down switches, unless it
-names the extracted netlist.
+part, and names the parts that a resize would take up. Sections 14.1 to 14.4 are runs on
+the sizes before the mismatch repair, and sections 14.5 to 14.8 give the proof of each
+operating point, the resize and its rows. Every run is on the schematic netlist
+cells/cgm_bias.spice, with Rs at 8.65u and the power-down switches, unless it names the
+extracted netlist.
 
 14.1 Runs
 ---------
@@ -2987,3 +2996,220 @@ the shares of section 14.2, not runs. The rows judge 40 fixed seeds, and on the 
 netlist seeds 1 to 40 read about 20 % above its 200-seed figure at ff_wcs and -40 C. A
 40-sample sigma is known to about 11 % (Ribstrand architecture, section 2.1), so a cell at
 1.2 % over many seeds reads above 1.333 % in about one draw of six.
+
+14.5 Proof of each operating point
+----------------------------------
+
+The op, supply, compliance and mc benches find each operating point twice. The first comes
+from another guess, with VBNO at 0.40 V and VBPO at 0.72 V and every other net at the
+working point of tt and 27 C, and the second, after alterparam and reset, from the working
+point itself, which gives the figures. A sweep is held to the first at VDD or at the
+outputs' 0.6 V. Where the six bias nets of the two lie more than 0.2 mV apart, the run
+prints an error, so that signoff voids it and the row is not measured. The nets are
+compared and not the currents. Where an operating point falls back on ngspice's transient
+op, its nets lie within a few microvolts of the working point, but the currents of the
+loads' sources were up to 1 % off on a candidate of section 14.6, with the charging
+currents of its last step. A guess that moved every bias net fell back that way for two
+samples of a candidate at tt and at fs, -40 C, so the other guess moves the two nets of
+the bank references alone, where the false solution of finding R23 lay. The benches solve
+at a reltol of 1e-4 with Sparse 1.3, since with KLU a candidate fell back on the transient
+op at ss_wcs and -40 C where Sparse found its operating point by gmin stepping.
+
+The stand-in tests/cases/cgm_bias_two_points.spice has two stable working points, VBNO at
+0.32 V and at 0.40 V, and each of the four benches refuses it with the nets 80 mV apart, in
+tests/test_operating_point_proof.py. On the resized cell the 840 samples of the sign-off run
+of section 14.7 all passed the proof, as did the 840 samples of a run of the mc bench on
+the sizes before the repair, ``signoff sim signoff/ribstrand.toml mc -j 4 --out
+build/mc_proof``, when the proof still compared currents within 0.05 %.
+
+14.6 Resize
+-----------
+
+The candidates were judged first on the schematic at ff_wcs and -40 C, each output's
+sigma/mean over seeds 1 to 40, the sign-off's, and over seeds 1 to 200. Each candidate's
+netlist was written from DESIGN with its changes by a scratch script outside the
+repository, and its runs came from ``python3 benches/mismatch_split.py split --corner
+ff_wcs --temp -40 --samples 200 --parts all --cell NETLIST`` on 2026-12-26, then the same
+with ``--samples 40 --reuse``. The candidates and their worst figures are the following,
+sinks and sources apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Change from the sizes before the repair
+     - Sinks, 40 and 200 seeds
+     - Sources, 40 and 200 seeds
+   * - before
+     - none
+     - 1.397 and 1.212 %
+     - 1.376 and 1.295 %
+   * - legs
+     - both legs at half of I_BIAS, references of four fingers, both copies twice as wide,
+       leg resistors half as long
+     - 1.126 and 1.130 %
+     - 1.048 and 1.100 %
+   * - legs and mirror
+     - the legs, the core mirror at 4 + 4 units, the pMOS copy 72u x 5u
+     - 0.793 and 0.921 %
+     - 0.829 and 0.931 %
+   * - mirror
+     - the core mirror at 4 + 4 units, the pMOS copy 36u x 5u
+     - 0.953 and 1.044 %
+     - 1.084 and 1.227 %
+   * - mirror, sink leg
+     - the mirror, the sink leg alone at half of I_BIAS
+     - 0.908 and 0.894 %
+     - 0.874 and 0.970 %
+   * - mirror, sink fingers
+     - the mirror, sink fingers of twice the gate area at the same W/L
+     - 0.808 and 0.944 %
+     - 1.091 and 1.247 %
+   * - mirror, both banks
+     - the mirror, both banks' fingers and the nMOS copy at twice the gate area
+     - 0.785 and 0.902 %
+     - 0.861 and 1.000 %
+   * - mirror, source leg
+     - the mirror, the source leg alone at half of I_BIAS, nMOS copy 8 fingers at 28u
+     - 0.985 and 1.077 %
+     - 1.040 and 1.051 %
+   * - in use
+     - the mirror, the source leg at half of I_BIAS, sink fingers of twice the gate area,
+       nMOS copy 8 fingers at 23.4u
+     - 0.834 and 0.935 %
+     - 0.956 and 1.011 %
+
+A core mirror of the same area at 51u x 7.07u, tried first, read 1.42 to 1.47 % with the legs,
+since its outputs fell 7.5 % and the core cascode MNC1 sat in triode, and was dropped. Every
+candidate with the sink leg at half of I_BIAS lost its operating point at ss_bcs and ss_wcs,
+-40 C, on the schematic. Gmin stepping met a singular matrix at the inner node of the sink leg
+resistor, source stepping failed, and ngspice fell back on its transient op, with KLU and with
+Sparse 1.3, and with rshunt, gminsteps, srcsteps or itl1 raised. The pMOS copy at half of
+I_BIAS alone did the same, and the candidate with the sink leg alone, given nodesets at its
+exact working point, converged at once. The candidate with both banks at twice the gate area
+was met in every row on the schematic but restart, whose worst settle time rose from 5.73 to
+8.96 us at ff_wcs and 125 C, as the quarter-current legs charge twice the gates. The sizes in
+use keep the sink leg at a quarter of I_BIAS, run the source leg at half, whose doubled current
+charges the source bank's gates as fast as before with a reference of twice the area, and give
+the sinks fingers of twice the gate area. The nMOS copy's length sets the sources against the
+sinks, since it copies the sink reference at another length. At 25.2u, 24.0u and 23.4u the
+sources read 0.940, 0.978 and 0.998 of the sinks at tt and 27 C on the schematic.
+
+14.7 Rows after the resize
+--------------------------
+
+Every row was judged by ``make signoff`` on 2026-12-26 on the design of commit f892e70, on
+the netlist extracted with wiring resistance and capacitance, and again by the sign-off run
+of ``.ci/run`` on a clean clone of that commit the same day, which read the same worst
+figures (cgm_bias datasheet, section 13). Its spec check met every
+binding row of cgm_bias but the four wake rows of the power-down, and the faults check
+caught all six faults. The worst figures are the following, beside those before the repair,
+which come from the sign-off run of section 12.3 and, for the mismatch rows, from the run
+after the budget repair of section 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before the repair
+     - After the repair
+   * - gm_rs
+     - 0.9614, ss_bcs 125 C
+     - 0.9609, ss_bcs 125 C
+   * - nominal_low, nominal_high
+     - 9.794 to 9.906 uA
+     - 9.742 to 9.816 uA
+   * - supply
+     - 2.482 %
+     - 2.341 %, ss_bcs 125 C
+   * - startup_ramp
+     - 4.71 us
+     - 6.84 us, ss_wcs 125 C, 1 us ramp
+   * - startup_zero
+     - 5.92 us
+     - 7.44 us, ss_wcs 125 C
+   * - startup_leg
+     - 0.0057 %
+     - 0.0057 %, ff_wcs 125 C
+   * - compliance
+     - 1.928 %
+     - 1.917 %, ff_bcs 125 C
+   * - mismatch, sinks
+     - 1.495 % at ISNK2, ff_wcs -40 C
+     - 1.035 % at ISNK4, ff_wcs -40 C
+   * - mismatch, sources
+     - 1.569 % at ISRC3, ff_wcs -40 C
+     - 1.100 % at ISRC4, ff_wcs -40 C
+   * - pd_supply
+     - 0.577 uA
+     - 0.571 uA, ff_wcs 125 C 1.32 V
+   * - pd_leak
+     - 0.077 uA
+     - 0.081 uA, ff_bcs 125 C 1.08 V
+   * - supply_current, stretch
+     - 51.24 uA
+     - 55.98 uA, ss_bcs 125 C
+   * - source_compliance, project
+     - 0.254 %
+     - 0.308 %, ss_bcs 125 C
+   * - core_margin, project
+     - 15.1 mV
+     - 15.1 mV, ff_wcs 125 C 1.08 V
+
+Every mismatch row is met at all 21 points, the worst 40-sample figure 1.100 % against
+1.333 %. The datasheet gives each output at every point (cgm_bias datasheet, section 9).
+
+14.8 Wake and area
+------------------
+
+The larger gates slow the nets that the sinks hang on and the doubled source leg speeds
+those of the sources. ``python3 benches/pd_hand.py`` on the schematic at tt and 27 C on
+2026-12-26, with the netlist before and after the repair, gave the conductance that drives
+each held net and its capacitance as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+   * - VBN
+     - 22.4 pF on 57.3 uS, 0.39 us
+     - 24.1 pF on 57.2 uS, 0.42 us
+   * - VBP
+     - 15.5 pF on 54.8 uS, 0.28 us
+     - 23.5 pF on 70.3 uS, 0.33 us
+   * - VBNO
+     - 20.6 pF on 29.7 uS, 0.69 us
+     - 34.7 pF on 30.5 uS, 1.14 us
+   * - VBPO
+     - 12.5 pF on 40.5 uS, 0.31 us
+     - 13.0 pF on 80.9 uS, 0.16 us
+
+After the 10 us hold at tt and 27 C the extracted cell is within 2 % 0.37 us after the release,
+where it took 1.11 us before. At 125 C it is slower than before at some points. The wake rows
+after the resize, from the run of section 14.7, are the following, with the points that miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before the repair
+     - After the repair
+   * - pd_wake, 10 us
+     - 1.06 us at ss_bcs 125 C, 1 of 21 missed
+     - 1.43 us at ss_bcs 125 C and 1.22 us at sf 125 C, 2 of 21 missed
+   * - pd_resettle, 10 us
+     - 3.64 us at ff_wcs 125 C, 1 of 21 missed
+     - 3.64, 3.62 and 3.56 us at ss_bcs, ff_wcs and sf 125 C, 3 of 21 missed
+   * - pd_wake_long, 1 ms
+     - 3.79 us at ss_wcs 125 C, 17 of 21 missed
+     - 3.92 us at ss_wcs 125 C, 13 of 21 missed
+   * - pd_resettle_long, 1 ms
+     - the 5 us window at ss_wcs and ff_wcs 125 C, 15 of 21 missed
+     - the 5 us window at five points, 19 of 21 missed
+
+The cell is 810.94 um by 136.15 um, 110,409 um2 by the area run and the sign-off's area row,
+where it was 637.44 um by 136.15 um and 86,787 um2, since the sink bank's fingers are wider and
+the mirror, the source reference and both copies hold more fingers. The area stretch row of
+20,000 um2 stays missed.

@@ -421,6 +421,9 @@ characterisation, sections 10.5 and 13.
        nodesets and after a transient.
      - The mismatch rows at every corner and temperature; an mc bench that proves each
        sample's operating point; the cell resized for the cold.
-     - The eight mismatch rows, run by the sign-off at 7 corners and 3 temperatures with 40
-       samples each and listed in signoff/pending with their figures until the mismatch
-       repair meets them. The proof of each sample's operating point is not yet covered.
+     - The eight mismatch rows, met by the sign-off at 7 corners and 3 temperatures with 40
+       samples each on the resized cell, worst 1.100 % at ISRC4, ff_wcs and -40 C (cgm_bias
+       characterisation, section 14.7). The op, supply, compliance and mc benches find each
+       operating point from two guesses and fail a run whose bias nets lie more than 0.2 mV
+       apart, held by tests/test_operating_point_proof.py on a stand-in with two working
+       points (section 14.5).

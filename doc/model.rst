@@ -52,9 +52,9 @@ Each sink draws I(ISNK, VSS) and each source pushes I(VDD, ISRC) of
 where v is the output's headroom, V(ISNK, VSS) for a sink and V(VDD, ISRC) for a source, and
 each of i0, kvdd, kout and knee has values of its own for the sinks and for the sources. Each
 value is a second-order polynomial in the temperature less 27 C. The tanh term is the
-compliance knee. At the compliance edges, 0.35 V of headroom for either kind, it is at least
-0.99 at every fitted temperature, and it falls to 0 at no headroom. The quiescent current
-iq(T) s(t) (1 - d) flows from VDD to VSS.
+compliance knee. At the compliance edges, 0.35 V of headroom for either kind, it is 0.986 for
+the sinks at 125 C and at least 0.998 at the other fitted points, and it falls to 0 at no
+headroom. The quiescent current iq(T) s(t) (1 - d) flows from VDD to VSS.
 
 The settle state s(t) is the voltage of an internal node, a first-order lag with time
 constant tau(T) behind a target that rises smoothly from 0 at VDD = on(T) to 1 at
@@ -88,7 +88,8 @@ and the fit runs models/knee.sp on the same netlist to sweep sink 1 and source 1
 whole supply, since the compliance bench stops at its edges. The re-settling modes come from
 ``signoff sim signoff/ribstrand.toml wake --corner tt --at temp=27 --at pd_us=10 -j 1 --out build/va_wake``,
 one release after 10 us of power-down. Both sets were run on 2026-12-26 after
-``make netlists layouts lef``, on the cell with PD of the commit that fitted these values.
+``make netlists layouts lef``, on the cell resized for mismatch, at commit f892e70, which
+fitted these values.
 The static and start-up values are found as follows at each of -40, 27 and 125 C.
 
 * i0 is the mean of the four outputs of each kind in the op bench, divided by the knee
@@ -103,13 +104,13 @@ The static and start-up values are found as follows at each of -40, 27 and 125 C
 * on, width and tau are the grid point that best fits, in least squares, the mean start-up
   wave of each kind after the 1 and 10 us ramps of the start-up bench, among the grid
   points whose settle times after both ramps lie within 0.5 us of the cell's. The sources'
-  reverse current at a supply near 0 V is clipped to 0 for the fit. Without the bound on
-  the settle times, the best fit settled 1.08 to 1.44 us after the end of the 10 us ramp,
-  where the cell is settled when the ramp ends.
+  reverse current at a supply near 0 V is clipped to 0 for the fit.
 
 The three values of each quantity fix its second-order polynomial, so the model meets
 the fitted values exactly at -40, 27 and 125 C. The values at the three temperatures are
-the following, as ``python -m ribstrand.views.vafit --table`` prints them.
+the following, as the table writer of ``python -m ribstrand.views.vafit --table`` gives them
+from the fit of models/cgm_bias_points.json, which reproduces models/cgm_bias_fit.va to its
+last digit.
 
 .. list-table::
    :header-rows: 1
@@ -121,73 +122,73 @@ the following, as ``python -m ribstrand.views.vafit --table`` prints them.
      - 125 C
    * - snk_i0
      - uA
-     - 7.108
-     - 9.799
-     - 15.47
+     - 7.116
+     - 9.806
+     - 15.53
    * - snk_kvdd
      - 1/V
-     - 0.009359
-     - 0.0106
-     - 0.02497
+     - 0.007493
+     - 0.009203
+     - 0.02264
    * - snk_kout
      - 1/V
-     - 0.008398
-     - 0.007346
-     - 0.003881
+     - 0.007383
+     - 0.006536
+     - 0.004071
    * - snk_knee
      - mV
-     - 66.7
-     - 91.8
-     - 142.9
+     - 65.8
+     - 90.8
+     - 141.8
    * - src_i0
      - uA
-     - 7.647
-     - 9.886
-     - 14.71
+     - 7.022
+     - 9.755
+     - 15.59
    * - src_kvdd
      - 1/V
-     - 0.01667
-     - 0.01932
-     - 0.05259
+     - 0.01557
+     - 0.01781
+     - 0.05061
    * - src_kout
      - 1/V
-     - 0.0008173
-     - 0.000583
-     - 0.001089
+     - 0.0008533
+     - 0.0005665
+     - 0.001037
    * - src_knee
      - mV
-     - 56
-     - 71.2
-     - 97.2
+     - 54.8
+     - 71.3
+     - 100
    * - iq
      - uA
-     - 24
-     - 30.64
-     - 43.97
+     - 25.6
+     - 33
+     - 48.12
    * - settle_on
      - V
-     - 0.725
-     - 0.575
-     - 0.45
+     - 0.7
+     - 0.5
+     - 0.5
    * - settle_width
      - V
-     - 0.175
-     - 0.3
-     - 0.325
+     - 0.225
+     - 0.525
+     - 0.35
    * - settle_tau
      - us
-     - 1.6
-     - 1.9
-     - 2.3
+     - 2.1
+     - 2.4
+     - 2.9
 
-The re-settling modes are fitted to the wake run at 27 C alone and serve at every
-temperature. For each kind, the mean error of its four outputs against their working
-points is taken from 25 ns to 5 us after the release. The first 25 ns are left out, since
-the switches' charge injection drives the outputs up to 2,149 % off there for a few
-nanoseconds. The fit tries every set of four time constants from 31 values spaced evenly
-on a log scale from 0.05 to 4 us, any two of them at least three steps apart, and solves the
-amplitudes of each set by linear least squares. The modes are the following, as the same
-command prints them.
+The re-settling modes are fitted to the wake run at 27 C alone and serve at every temperature.
+For each kind, the mean error of its four outputs against their working points is taken from 25
+ns to 5 us after the release, on the points file's grid of 10 ns. The first 25 ns are left out,
+since the switches' charge injection drives the outputs far from their working points there. On
+that grid the sources' mean error reads 2,459 % at the release and the sinks' -96.7 % 20 ns
+after it. The fit tries every set of four time constants from 31 values spaced evenly on a log
+scale from 0.05 to 4 us, any two of them at least three steps apart, and solves the amplitudes
+of each set by linear least squares. The modes are the following, from the same fit.
 
 .. list-table::
    :header-rows: 1
@@ -198,32 +199,31 @@ command prints them.
      - Sources, a
      - Sources, tau
    * - 1
-     - 2.255 %
+     - 4.107 %
      - 0.05 us
-     - -47.145 %
-     - 0.1201 us
+     - -83.451 %
+     - 0.05786 us
    * - 2
-     - -22.299 %
+     - -10.638 %
      - 0.2493 us
-     - 113.643 %
-     - 0.2154 us
+     - 74.704 %
+     - 0.1038 us
    * - 3
-     - 14.397 %
-     - 0.5989 us
-     - -111.174 %
-     - 0.3339 us
+     - 5.164 %
+     - 0.8022 us
+     - 0.745 %
+     - 2.581 us
    * - 4
-     - -1.985 %
-     - 0.9283 us
-     - 45.763 %
-     - 0.5175 us
+     - -2.531 %
+     - 1.243 us
+     - -0.625 %
+     - 4 us
 
-The sum of the source modes starts at 1.1 % at the release, rises to 6.5 % after 0.13 us
-and falls slowly from 2.4 % at 0.75 us to 2.1 % at 1.0 us, leaving the 2 % band after
-1.12 us, as the cell's sources do. The sinks start at -7.6 %, cross their working point
-after 0.26 us and peak at 2.2 % after 0.62 us. Since the sources stay just above 2 % for
-about half a microsecond, their settle time hangs on a small part of their error, and the
-fit must follow that stretch closely.
+The sum of the source modes starts at -8.6 % at the release, rises to 13.9 % after 0.09 us,
+falls below 10 % after 0.17 us and leaves the 2 % band after 0.37 us, as the cell does, whose
+wake_us and settle_us read 0.174 and 0.373 us in the fitted run. The sinks start at -3.9 %,
+reach -4.8 % after 0.05 us and stay within 2 % from 0.26 us on. The two slow source modes, of
+2.6 and 4 us, fit a tail that stays under 0.1 % of the working point.
 
 5 Use in ngspice
 ================
@@ -273,9 +273,9 @@ The model's two times are also read off the sum of the fitted modes without ngsp
 simulated times must match them within 0.01 us.
 
 The model carries the mean of each kind's four outputs, so most of its error is the
-spread of the cell's outputs, which differ by up to 0.37 % between ISRC1 and ISRC4. The
-worst errors are the following, as ``python -m pytest -s tests/test_va_model.py`` printed
-them on 2026-12-26 with the fitted values of section 4.
+spread of the cell's outputs, which differ by up to 0.38 % between ISRC1 and ISRC4. The
+worst errors are the following, as ``python -m pytest -s -p no:xdist tests/test_va_model.py``
+printed them on 2026-12-26 with the fitted values of section 4, 81 cases passed.
 
 .. list-table::
    :header-rows: 1
@@ -284,47 +284,47 @@ them on 2026-12-26 with the fitted values of section 4.
      - Worst error
      - Where
    * - op, extracted, 3 temperatures
-     - 0.218 %
+     - 0.227 %
      - ISRC4 at 125 C
    * - supply, extracted, 3 temperatures
-     - 0.367 %
+     - 0.433 %
      - ISRC1 at 125 C and 1.08 V
    * - compliance, extracted, 3 temperatures
-     - 0.257 %
+     - 0.251 %
      - ISRC4 at 125 C and 0.85 V
    * - op, extracted in the test, 85 C, 1.08 V
-     - 0.337 %
+     - 0.312 %
      - ISRC4
    * - op, extracted in the test, 85 C, 1.2 V
-     - 0.231 %
+     - 0.182 %
      - ISRC4
    * - op, extracted in the test, 85 C, 1.32 V
-     - 0.237 %
+     - 0.328 %
      - ISRC1
    * - settle time, 1 us ramp
-     - 0.25 us
-     - 4.81 against 4.56 us at 125 C
+     - 0.48 us
+     - 4.51 against 4.99 us at -40 C
    * - settle time, 10 us ramp
      - 0.50 us
-     - 0.50 against 0 us at 27 C
+     - 1.65 against 1.15 us at -40 C, and 0.50 us at 27 and 125 C as well
    * - output in power-down, PD at VDD and at 0.601 V
      - 0 uA
      - every output
    * - wake_us, 10 us of power-down, 27 C
-     - 0.019 us
-     - 0 against 0.019 us
+     - 0.0004 us
+     - 0.1732 against 0.1736 us
    * - settle_us, 10 us of power-down, 27 C
-     - 0.006 us
-     - 1.116 against 1.110 us
+     - 0.001 us
+     - 0.3745 against 0.3735 us
 
-The tolerance of 1 % catches a model whose sinks and sources are swapped, which drives each
-pin the other way and is more than 190 % off at the op bench, and one with a current doubled or halved, which is 100 % or 50 %
-off, and the test holds both. The sources' mean current lies 7.6 % above the sinks' at
--40 C, 0.9 % above at 27 C and 4.9 % below at 125 C, so a model with the two kinds' currents
-exchanged is judged at -40 C, where the test finds every output at least 6.92 % off. A model
-whose outputs stay on in power-down, the fault tests/faults/va_pd_ignored.patch, fails the
-power-down check, and so does a model with every mode's time constant doubled, whose
-re-settling is twice as slow.
+The tolerance of 1 % catches a model whose sinks and sources are swapped, which drives each pin
+the other way and which the test holds to more than 190 % off at the op bench, and one with a
+current doubled or halved, which is 100 % or 50 % off. The sources' mean current lies 1.3 %
+below the sinks' at -40 C, 0.5 % below at 27 C and 0.4 % above at 125 C, so a model with the
+two kinds' currents exchanged is judged at -40 C, where the test finds every output at least
+1.14 % off. A model whose outputs stay on in power-down, the fault
+tests/faults/va_pd_ignored.patch, fails the power-down check, and so does a model with every
+mode's time constant doubled, whose re-settling is twice as slow.
 
 7 Limits
 ========
@@ -332,22 +332,23 @@ re-settling is twice as slow.
 The model departs from the cell in the following ways.
 
 * At a negative headroom the tanh term reverses each output's current at the same knee,
-  where the cell's devices behave otherwise. The cell's sources carry up to 15 uA at 27 C
-  and 85 uA at 125 C each, the mean of the four, back into VDD while it is near 0 V with the
-  pins held at 0.6 V, which the model does not.
+  where the cell's devices behave otherwise. At the start of the tt start-up runs, with VDD
+  near 0 V and the pins held at 0.6 V, the cell's sources carry 2.0 uA at -40 C, 19.8 uA at
+  27 C and 80.3 uA at 125 C each back into VDD, the mean of the four, which the model does
+  not.
 * The settle state lags a function of VDD only. The cell's own start-up depends on the
-  charge of its internal nodes. At tt the model's settle time lies between 0.29 us shorter
-  and 0.49 us longer than the cell's.
+  charge of its internal nodes. At tt the model settles 0.32 to 0.48 us before the cell after
+  the 1 us ramp and 0.50 us after it after the 10 us ramp.
 * Every output of a kind carries the same current, the mean of the four. The wiring
-  resistance of the cell sets its outputs of a kind apart by up to 0.72 %, ISNK1 lowest
-  and ISNK4 highest, which the model does not.
+  resistance of the cell sets its sources apart by up to 0.38 %, ISRC1 lowest and ISRC4
+  highest, and its sinks by 0.17 %, ISNK4 lowest and ISNK1 highest, which the model does
+  not.
 * Between the fitted temperatures the second-order forms were checked at 85 C only, on
   the op bench of the cell that the test extracts.
-* Power-down is instant in the model. The cell's sinks still carry 16 % of their current
-  50 ns after PD rises, and its outputs leak up to 1.7 nA at the end of the 10 us hold of the
-  wake run. The model draws no supply current in power-down, where the cell draws the
-  current that the pd bench reads.
+* Power-down is instant in the model. The model draws no supply current in power-down, where
+  the cell draws the current that the pd bench reads.
 * The re-settling is fitted at tt and 27 C after 10 us of power-down and serves at every
-  temperature and after any hold. Each mode reaches its amplitude within 4 us of power-down,
-  so a hold shorter than that releases the model with a smaller error. The cell's droop over
+  temperature and after any hold. Each mode charges toward its amplitude with its own time
+  constant, of up to 4 us, so a hold shorter than a few of them releases the model with a
+  smaller error. The cell's droop over
   a long hold, and the spikes of its first 25 ns after the release, are not modelled.

@@ -1,12 +1,12 @@
 .. =============================================================================
-.. doc/plots/README.rst  Note on the generated plots of the datasheet
+.. doc/plots/README.rst  Folder of the datasheet's generated plots
 .. =============================================================================
 
-The pictures in this folder are generated and are not edited by hand.
-``python -m ribstrand.views.plots``, the command of ``make plots``, wrote them from the runs
-of ``make plot-runs`` on cgm_bias extracted with wiring resistance and capacitance. The
-cgm_bias datasheet, section 3, names each run and its command as it was run. The pictures are
-the following.
+``python -m ribstrand.views.plots``, the command of ``make plots``, writes the datasheet's
+plots into this folder from the runs of ``make plot-runs`` on cgm_bias extracted with wiring
+resistance and capacitance. The command refuses a folder that does not exist, so this note
+keeps it. No plot is committed here, since those runs have not been made on the cell in use,
+and the cgm_bias datasheet, section 3, says so. The command writes the following pictures.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ lef/cgm_bias.lef are copies of the built files, and the sign-off holds the LEF e
 built one and judges it against the layout. models/cgm_bias.va is a Verilog-A model of the
 cell's outputs at tt, power-down and re-settling included, for OpenVAF and ngspice,
 described in doc/model.rst. doc/datasheet.rst is the datasheet of cgm_bias, with its ports,
-its rows on the extracted netlist, its known limits and the verdict of the release check.
+its rows on the extracted netlist, its known limits and the verdict of its sign-off run.
 
 ## 2 Tools
 
@@ -76,11 +76,11 @@ The other cells are the primitives' test cells, signed off in DRC, LVS and extra
 
 | Cell | Contents |
 |---|---|
-| ccpair | MN1:MN2 of the core, a 1:4 nMOS common-centroid pair of 16u x 7.5u units in two fingers, one dummy at each row end, inside its p+ ring |
+| ccpair | a 1:4 nMOS common-centroid pair of the kind of MN1:MN2 of the core, of 16u x 7.5u units in two fingers, one dummy at each row end, inside its p+ ring |
 | pring | the p+ substrate ring around one 1u x 0.5u nMOS |
-| cascode | one sink output, a 36.5u x 12u nMOS bottom device under a 36.5u x 1u cascode in one diffusion, two fingers, inside its p+ ring |
-| rarray | Rs of the core, eight 2.5u x 12u rppd segments in series with a dummy at each end, inside a p+ ring |
-| nring | MP3:MP4 of the core, a 2:2 pMOS common-centroid pair of 18u x 5u units, inside its n+ ring in one n-well |
+| cascode | a stack of the kind of one sink output, a 36.5u x 12u nMOS bottom device under a 36.5u x 1u cascode in one diffusion, two fingers, inside its p+ ring |
+| rarray | a resistor of the kind of Rs of the core, eight 2.5u x 12u rppd segments in series with a dummy at each end, inside a p+ ring |
+| nring | a 2:2 pMOS common-centroid pair of the kind of MP3:MP4 of the core, of 18u x 5u units, inside its n+ ring in one n-well |
 | ccpair_two_rows | a 2:2 nMOS pair of 4u x 1u units in two rows, which holds the row joiners and the dummies between rows to the rules |
 | cascode_narrow | a stack at the least finger that the generator accepts, 1.4u x 0.13u |
 | cascode_apart | a stack with unequal levels, a 6u x 2u nMOS in two fingers under a 2u x 0.5u cascode, side by side, with the middle node out as port X, inside its p+ ring |
@@ -111,6 +111,6 @@ The repository is laid out as follows.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, cases/ (own inputs), faults/ (deliberate test bugs) |
 | benches/ | ngspice decks and their post scripts, fit/ for the sizing record |
-| doc/ | datasheet and its plots, design review table, hand sizing, the characterisation runs, the crossing runs and the model |
+| doc/ | datasheet, the picture of cgm_bias, the folder of the datasheet's plots, design review table, hand sizing, the characterisation runs, the crossing runs and the model |
 
 DEVELOPERS.md holds the traps seen on this machine.
