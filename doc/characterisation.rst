@@ -2143,16 +2143,15 @@ section 16), would cut every one of these runs, and is left to the compact floor
 14 Mismatch at every corner and temperature
 ===========================================
 
-Since the budget repair the eight mismatch rows are judged at every corner and at -40,
-27 and 125 C. The sign-off run of 2026-12-26 on the netlist extracted with wiring
-resistance and capacitance missed them at -40 C alone, worst at ISRC3 with 1.569 % at
-ff_wcs and -40 C, against the row's 1.333 %. This section splits the variance of each
-output over the parts of the cell at the worst points, gives the inversion level of each
-part, and names the parts that a resize would take up. Sections 14.1 to 14.4 are runs on
-the sizes before the mismatch repair, and sections 14.5 to 14.8 give the proof of each
-operating point, the resize and its rows. Every run is on the schematic netlist
-cells/cgm_bias.spice, with Rs at 8.65u and the power-down switches, unless it names the
-extracted netlist.
+Since the budget repair the eight mismatch rows are judged at every corner and at -40, 27 and
+125 C. The sign-off run of 2026-12-26 on the netlist extracted with wiring resistance and
+capacitance missed them at -40 C alone, worst at ISRC3 with 1.569 % at ff_wcs and -40 C,
+against the row's 1.333 %. This section splits the variance of each output over the parts of
+the cell at the worst points, gives the inversion level of each part, and names the parts that
+a resize would take up. Sections 14.1 to 14.4 are runs on the sizes before the mismatch repair,
+and sections 14.5 to 14.9 give the proof of each operating point, the resize, its rows and the
+cost of its sign-off. Every run is on the schematic netlist cells/cgm_bias.spice, with Rs at
+8.65u and the power-down switches, unless it names the extracted netlist.
 
 14.1 Runs
 ---------
@@ -3213,3 +3212,80 @@ The cell is 810.94 um by 136.15 um, 110,409 um2 by the area run and the sign-off
 where it was 637.44 um by 136.15 um and 86,787 um2, since the sink bank's fingers are wider and
 the mirror, the source reference and both copies hold more fingers. The area stretch row of
 20,000 um2 stays missed.
+
+14.9 Cost of the sign-off after the resize
+------------------------------------------
+
+The sign-off run of ``.ci/run`` on a clean clone of commit f892e70 on 2026-12-26 took
+3,080 s in all, with its spec check in 2,513 s and its faults check in 428 s, as signoff
+printed them. The model test and ``make views`` shared the machine with it for about three
+minutes, and nothing else did. Each bench's runs are given in the following table, timed as
+in section 13.1 from the run folders, beside the run after the budget repair of section 13.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds after the budget repair
+     - Seconds after the resize
+     - Longest run after the resize
+   * - mc
+     - 840
+     - 1,717
+     - 9,825
+     - 85 s
+   * - startup
+     - 84
+     - 2,691
+     - 3,203
+     - 77 s
+   * - wake
+     - 42
+     - 2,234
+     - 2,124
+     - 73 s
+   * - compliance
+     - 21
+     - 285
+     - 1,483
+     - 280 s
+   * - op
+     - 85
+     - 240
+     - 1,415
+     - 78 s
+   * - supply
+     - 21
+     - 62
+     - 577
+     - 68 s
+   * - pd
+     - 63
+     - 423
+     - 397
+     - 12 s
+   * - restart
+     - 21
+     - 217
+     - 230
+     - 17 s
+   * - ring study
+     - 1 command
+     - 123
+     - 123
+     - 123 s
+   * - all
+     -
+     - 7,992
+     - 19,377
+     -
+
+The four benches that prove each operating point (section 14.5) take 13,300 s of the 19,377 s.
+In the mc bench 175 of the 840 samples found their operating points only by gmin stepping,
+every sample at ss_bcs, ss_wcs and sf at -40 C, 49 of the 80 at ff_bcs and ff_wcs at -40 C,
+five at fs and -40 C and one at tt and 27 C. They took 18 to 85 s each and 7,114 s together,
+and the other 665 samples 3 to 8 s each and 2,705 s together, by the folders' file times to the
+second. The spec check of cgm_bias and its faults thus take 49 min, against the 20 min of their
+budget (Ribstrand architecture, section 16), and CI as a whole 51 min, against the plan's 50
+and the limit of 60.
